@@ -1,0 +1,3 @@
+# Syltune measurements and trim
+
+__version__ = "0.1.0"

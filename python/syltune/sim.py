@@ -1,0 +1,114 @@
+"""Running ngspice for the command benches."""
+
+import os
+import re
+import subprocess
+import sys
+from dataclasses import dataclass
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[2]
+TESTER_TEMP = 27.0
+TESTER_VDD = 1.80
+
+# ngspice lines that mean a run cannot be trusted
+FAULTS = re.compile(r"(?im)^(?:error\b.*|.*\berror:.*|.*singular matrix.*|.*timestep too small.*"
+                    r"|.*no such vector.*|.*could not find a valid modelname.*|.*unknown subckt.*)$")
+SPICEINIT = "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n"
+
+
+class SimulationError(RuntimeError):
+    pass
+
+
+@dataclass
+class Point:
+    """One corner, and one mismatch sample, as signoff hands it to a command bench."""
+    corner: str
+    process: str
+    vdd: float
+    temp: float
+    seed: str
+    folder: Path
+    header: Path
+    netlist: Path
+
+    @classmethod
+    def from_environment(cls):
+        names = ("CORNER", "PROCESS", "VDD", "TEMP", "DIR", "HEADER", "NETLIST")
+        missing = [name for name in names if not os.environ.get(f"SIGNOFF_{name}")]
+        if missing:
+            raise SimulationError("not run by signoff: SIGNOFF_" + ", SIGNOFF_".join(missing) + " unset")
+        get = lambda name: os.environ[f"SIGNOFF_{name}"]
+        point = cls(get("CORNER"), get("PROCESS"), float(get("VDD")), float(get("TEMP")), os.environ.get("SIGNOFF_SEED", ""),
+                    Path(get("DIR")), Path(get("HEADER")), Path(get("NETLIST")))
+        for path in (point.header, point.netlist):
+            if not path.is_file():
+                raise SimulationError(f"{path} is missing")
+        return point
+
+    def header_text(self, tester=False):
+        """The corner's header; with tester=True the tester's own temperature and supply replace the corner's."""
+        text = self.header.read_text()
+        if not tester:
+            return text
+        text, temps = re.subn(r"(?m)^\.temp\s+\S+\s*$", f".temp {TESTER_TEMP:g}", text)
+        text, supplies = re.subn(r"(?m)^\.param\s+vdd\s*=\s*\S+\s*$", f".param vdd={TESTER_VDD:g}", text)
+        if temps != 1 or supplies != 1:
+            raise SimulationError(f"{self.header}: expected one .temp and one .param vdd line, found {temps} and {supplies}")
+        return text
+
+
+def testbench(code, stimulus="VEMF emf 0 dc 0 ac 1", board=""):
+    """The amplifier on its board, fed from an EMF behind 50 ohm, at one code."""
+    return f"""
+.include {ROOT}/spice/syltune_lna.spice
+.include {ROOT}/board/syltune_board.spice
+VDD vdd 0 {{vdd}}
+{stimulus}
+XSRC emf in syltune_source
+XBRD in rfin src out iref code3 code2 code1 code0 vdd syltune_board code={code} {board}
+XDUT rfin src out iref code3 code2 code1 code0 vdd 0 syltune_lna
+"""
+
+
+def deck(point, title, body, control, tester=False):
+    """A whole deck: the corner's header, the cells signoff hands over, the circuit and its control block."""
+    header = point.folder / ("tester_header.spice" if tester else "corner_header.spice")
+    header.write_text(point.header_text(tester))
+    return f"""* {title}
+.include {header}
+.include {point.netlist}
+{body}
+.control
+set wr_singlescale
+set wr_vecnames
+{control}
+.endc
+.end
+"""
+
+
+def run(point, name, text):
+    """Run one deck in the point's folder; any ngspice error or a non-zero exit raises."""
+    folder = point.folder
+    folder.mkdir(parents=True, exist_ok=True)
+    path = folder / f"{name}.sp"
+    path.write_text(text)
+    environment = dict(os.environ)
+    if not environment.get("SPICE_USERINIT_DIR"):
+        (folder / ".spiceinit").write_text(SPICEINIT)
+        environment["SPICE_USERINIT_DIR"] = str(folder)
+    done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, env=environment, capture_output=True, text=True,
+                          timeout=1800)
+    log = done.stdout + done.stderr
+    (folder / f"{name}.log").write_text(log)
+    faults = FAULTS.findall(log)
+    if done.returncode != 0 or faults:
+        reason = faults[0].strip() if faults else f"exit code {done.returncode}"
+        raise SimulationError(f"ngspice failed on {path}: {reason}")
+    return log
+
+
+def progress(message):
+    print(f"-- {message}", file=sys.stderr, flush=True)
