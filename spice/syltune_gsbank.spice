@@ -2,45 +2,45 @@
 
 .subckt syltune_gsbank GATE SRC CODE3 CODE2 CODE1 CODE0 VDD VSS
 
-* fixed part, 1.3 pF: puts code 0 near 370 MHz with Lg and Ls
-XCF GATE SRC sky130_fd_pr__cap_mim_m3_1 w=25.5 l=25.5
+* fixed part, 1.4 pF: puts code 0 near 365 MHz with Lg and Ls
+XCF GATE SRC sky130_fd_pr__cap_mim_m3_1 w=26.3 l=26.3
 
-* bit 0, one unit: 133 fF MIM, 20 um switch for branch Q over 50 at ss and 85 C
-XC0A GATE N0 sky130_fd_pr__cap_mim_m3_1 w=8 l=8
+* bit 0, one unit: 129 fF MIM, 20 um switch for branch Q over 50 at ss and 85 C
+XC0A GATE N0 sky130_fd_pr__cap_mim_m3_1 w=7.87 l=7.87
 XS0A N0 G0 SRC VSS sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=4 ad=2.9 as=2.9 pd=21.16 ps=21.16
 
 * bit 1, two units
-XC1A GATE N1 sky130_fd_pr__cap_mim_m3_1 w=8 l=8
+XC1A GATE N1 sky130_fd_pr__cap_mim_m3_1 w=7.87 l=7.87
 XS1A N1 G1 SRC VSS sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=4 ad=2.9 as=2.9 pd=21.16 ps=21.16
-XC1B GATE N1 sky130_fd_pr__cap_mim_m3_1 w=8 l=8
+XC1B GATE N1 sky130_fd_pr__cap_mim_m3_1 w=7.87 l=7.87
 XS1B N1 G1 SRC VSS sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=4 ad=2.9 as=2.9 pd=21.16 ps=21.16
 
 * bit 2, four units
-XC2A GATE N2 sky130_fd_pr__cap_mim_m3_1 w=8 l=8
+XC2A GATE N2 sky130_fd_pr__cap_mim_m3_1 w=7.87 l=7.87
 XS2A N2 G2 SRC VSS sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=4 ad=2.9 as=2.9 pd=21.16 ps=21.16
-XC2B GATE N2 sky130_fd_pr__cap_mim_m3_1 w=8 l=8
+XC2B GATE N2 sky130_fd_pr__cap_mim_m3_1 w=7.87 l=7.87
 XS2B N2 G2 SRC VSS sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=4 ad=2.9 as=2.9 pd=21.16 ps=21.16
-XC2C GATE N2 sky130_fd_pr__cap_mim_m3_1 w=8 l=8
+XC2C GATE N2 sky130_fd_pr__cap_mim_m3_1 w=7.87 l=7.87
 XS2C N2 G2 SRC VSS sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=4 ad=2.9 as=2.9 pd=21.16 ps=21.16
-XC2D GATE N2 sky130_fd_pr__cap_mim_m3_1 w=8 l=8
+XC2D GATE N2 sky130_fd_pr__cap_mim_m3_1 w=7.87 l=7.87
 XS2D N2 G2 SRC VSS sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=4 ad=2.9 as=2.9 pd=21.16 ps=21.16
 
 * bit 3, eight units
-XC3A GATE N3 sky130_fd_pr__cap_mim_m3_1 w=8 l=8
+XC3A GATE N3 sky130_fd_pr__cap_mim_m3_1 w=7.87 l=7.87
 XS3A N3 G3 SRC VSS sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=4 ad=2.9 as=2.9 pd=21.16 ps=21.16
-XC3B GATE N3 sky130_fd_pr__cap_mim_m3_1 w=8 l=8
+XC3B GATE N3 sky130_fd_pr__cap_mim_m3_1 w=7.87 l=7.87
 XS3B N3 G3 SRC VSS sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=4 ad=2.9 as=2.9 pd=21.16 ps=21.16
-XC3C GATE N3 sky130_fd_pr__cap_mim_m3_1 w=8 l=8
+XC3C GATE N3 sky130_fd_pr__cap_mim_m3_1 w=7.87 l=7.87
 XS3C N3 G3 SRC VSS sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=4 ad=2.9 as=2.9 pd=21.16 ps=21.16
-XC3D GATE N3 sky130_fd_pr__cap_mim_m3_1 w=8 l=8
+XC3D GATE N3 sky130_fd_pr__cap_mim_m3_1 w=7.87 l=7.87
 XS3D N3 G3 SRC VSS sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=4 ad=2.9 as=2.9 pd=21.16 ps=21.16
-XC3E GATE N3 sky130_fd_pr__cap_mim_m3_1 w=8 l=8
+XC3E GATE N3 sky130_fd_pr__cap_mim_m3_1 w=7.87 l=7.87
 XS3E N3 G3 SRC VSS sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=4 ad=2.9 as=2.9 pd=21.16 ps=21.16
-XC3F GATE N3 sky130_fd_pr__cap_mim_m3_1 w=8 l=8
+XC3F GATE N3 sky130_fd_pr__cap_mim_m3_1 w=7.87 l=7.87
 XS3F N3 G3 SRC VSS sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=4 ad=2.9 as=2.9 pd=21.16 ps=21.16
-XC3G GATE N3 sky130_fd_pr__cap_mim_m3_1 w=8 l=8
+XC3G GATE N3 sky130_fd_pr__cap_mim_m3_1 w=7.87 l=7.87
 XS3G N3 G3 SRC VSS sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=4 ad=2.9 as=2.9 pd=21.16 ps=21.16
-XC3H GATE N3 sky130_fd_pr__cap_mim_m3_1 w=8 l=8
+XC3H GATE N3 sky130_fd_pr__cap_mim_m3_1 w=7.87 l=7.87
 XS3H N3 G3 SRC VSS sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=4 ad=2.9 as=2.9 pd=21.16 ps=21.16
 
 * off-unit hold, 154 kohm to VDD

@@ -1,0 +1,46 @@
+# Syltune
+
+VENV := build/venv
+PYTHON := $(VENV)/bin/python3
+export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
+export PIP_NO_CACHE_DIR := 1
+export PDK_ROOT ?= /opt/pdk
+
+CONFIG := signoff/syltune.toml
+CORNER ?= tt_027C_1v80
+
+.PHONY: setup test pytest signoff sim crossings plots clean
+
+setup: $(VENV)/.installed
+
+$(VENV)/.installed: pyproject.toml
+	python3 -m venv $(VENV)
+	$(PYTHON) -m pip install -q --upgrade pip
+	$(PYTHON) -m pip install -q -e '.[test]'
+	touch $@
+
+# unit tests, then the whole sign-off
+test: setup
+	$(MAKE) pytest
+	$(MAKE) signoff
+
+pytest: setup
+	$(PYTHON) -m pytest -v tests
+
+signoff: setup
+	signoff run $(CONFIG)
+
+# one bench at one corner while designing: make sim BENCH=trim CORNER=ss_085C_1v62_rclow
+sim: setup
+	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER) --samples 0 --out build/sim/$(BENCH)_$(CORNER)
+
+# the corner crossings that the locked corners leave out, run once outside CI
+crossings: setup
+	$(PYTHON) scripts/crossings.py
+
+plots: setup
+	$(PYTHON) -m pip install -q matplotlib
+	$(PYTHON) scripts/plots.py
+
+clean:
+	rm -rf build spec
