@@ -15,7 +15,7 @@ XM5 VCAS VCAS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 nf=1
 + ad=0.29 as=0.29 pd=2.58 ps=2.58
 XRV VDD VCAS VSS sky130_fd_pr__res_high_po_0p35 l=30
 
-* feed to the gate: 40 kohm keeps its noise near 0.02 of F
+* feed to the gate: 44 kohm keeps its noise near 0.02 of F
 XRF IREF GATE VSS sky130_fd_pr__res_high_po_0p35 l=43
 
 * mirror node bypass, 1.8 pF

@@ -20,7 +20,7 @@ XCB6 GATE RFIN sky130_fd_pr__cap_mim_m3_1 w=48 l=48
 XCB7 GATE RFIN sky130_fd_pr__cap_mim_m3_1 w=48 l=48
 XCB8 GATE RFIN sky130_fd_pr__cap_mim_m3_1 w=48 l=48
 
-* drain-tank load: sets the loaded Q near 2.5 and so the gain
+* drain-tank load, 485 ohm: sets the loaded Q near 3 and so the gain
 XRL OUT VDD VSS sky130_fd_pr__res_high_po_2p85 l=3
 
 * cascode gate decoupling, 2 x 1.8 pF: well over five times Cgs of M2

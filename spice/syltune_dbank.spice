@@ -43,7 +43,7 @@ XS3G N3 G3 VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=4 ad=2.9 as=2.9 pd=21.
 XC3H OUT N3 sky130_fd_pr__cap_mim_m3_1 w=8.85 l=8.85
 XS3H N3 G3 VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=4 ad=2.9 as=2.9 pd=21.16 ps=21.16
 
-* off-unit hold, 154 kohm to VDD
+* off-unit hold, 165 kohm to VDD
 * OUT swings several hundred millivolts about VDD. An off unit's inner node
 * follows it through the MIM, so it is held at VDD to keep the switch junction
 * reverse-biased. Above 150 kohm the resistor adds no noise of note.
@@ -52,7 +52,7 @@ XRH1 N1 VDD VSS sky130_fd_pr__res_high_po_0p35 l=165
 XRH2 N2 VDD VSS sky130_fd_pr__res_high_po_0p35 l=165
 XRH3 N3 VDD VSS sky130_fd_pr__res_high_po_0p35 l=165
 
-* switch gate feeds, 20 kohm: the gates ride the swing instead of loading it
+* switch gate feeds, 21 kohm: the gates ride the swing instead of loading it
 XRG0 CODE0 G0 VSS sky130_fd_pr__res_high_po_0p35 l=21
 XRG1 CODE1 G1 VSS sky130_fd_pr__res_high_po_0p35 l=21
 XRG2 CODE2 G2 VSS sky130_fd_pr__res_high_po_0p35 l=21

@@ -43,7 +43,7 @@ XS3G N3 G3 SRC VSS sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=4 ad=2.9 as=2.9 pd=21.
 XC3H GATE N3 sky130_fd_pr__cap_mim_m3_1 w=7.87 l=7.87
 XS3H N3 G3 SRC VSS sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=4 ad=2.9 as=2.9 pd=21.16 ps=21.16
 
-* off-unit hold, 154 kohm to VDD
+* off-unit hold, 165 kohm to VDD
 * An off unit's inner node is pulled to VDD so that the switch junction stays
 * reverse-biased on any swing. The resistor is a shunt at the gate when off, so
 * it is kept above 150 kohm for its noise.
@@ -52,7 +52,7 @@ XRH1 N1 VDD VSS sky130_fd_pr__res_high_po_0p35 l=165
 XRH2 N2 VDD VSS sky130_fd_pr__res_high_po_0p35 l=165
 XRH3 N3 VDD VSS sky130_fd_pr__res_high_po_0p35 l=165
 
-* switch gate feeds, 20 kohm: the gates ride the signal instead of loading it
+* switch gate feeds, 21 kohm: the gates ride the signal instead of loading it
 XRG0 CODE0 G0 VSS sky130_fd_pr__res_high_po_0p35 l=21
 XRG1 CODE1 G1 VSS sky130_fd_pr__res_high_po_0p35 l=21
 XRG2 CODE2 G2 VSS sky130_fd_pr__res_high_po_0p35 l=21

@@ -324,6 +324,17 @@ def test_tone_amplitude_refuses_bad_record():
 
 # Two-tone intercept
 
+def test_emf_for_available_power():
+    # 0 dBm into 50 ohm is an EMF of sqrt(8 * 50 * 1 mW) = 0.632 V peak
+    assert measure.emf_peak_for_dbm(0.0) == pytest.approx(0.6324555, rel=1e-6)
+    assert measure.emf_peak_for_dbm(-40.0, rs=100.0) == pytest.approx(math.sqrt(8 * 100 * 1e-7), rel=1e-9)
+    assert measure.available_power_dbm(measure.emf_peak_for_dbm(-37.5)) == pytest.approx(-37.5, abs=1e-9)
+    with pytest.raises(measure.MeasurementError):
+        measure.emf_peak_for_dbm(float("nan"))
+    with pytest.raises(measure.MeasurementError):
+        measure.emf_peak_for_dbm(-40.0, rs=0.0)
+
+
 def test_available_power():
     assert measure.available_power_dbm(1.0) == pytest.approx(10 * math.log10(2.5), abs=1e-9)
     assert measure.available_power_dbm(1.0, rs=100.0) == pytest.approx(

@@ -353,6 +353,15 @@ def available_power_dbm(emf_peak, rs=50.0):
     return _result(10.0 * np.log10(emf_peak**2 / (8.0 * rs) / 1e-3))
 
 
+def emf_peak_for_dbm(available_dbm, rs=50.0):
+    """EMF amplitude behind rs that makes the given available power."""
+    available_dbm = _scalar("available_dbm", available_dbm)
+    rs = _scalar("rs", rs)
+    if rs <= 0:
+        raise MeasurementError(f"rs must be positive, got {rs:g}")
+    return float(np.sqrt(8.0 * rs * 1e-3 * 10.0 ** (available_dbm / 10.0)))
+
+
 def iip3_dbm(p_in_dbm, fund, im3):
     """Input intercept, the lower of the two sides when both are given."""
     p_in_dbm = _scalar("p_in_dbm", p_in_dbm)

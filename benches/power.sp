@@ -1,0 +1,36 @@
+* Syltune supply power
+
+.include $ROOT/spice/syltune_lna.spice
+.include $ROOT/board/syltune_board.spice
+
+* supply ramp and board at code 7
+VDD vdd 0 pwl(0 0 1u {vdd})
+VEMF emf 0 dc 0
+XSRC emf in syltune_source
+XBRD in rfin src out iref_board code3 code2 code1 code0 vdd syltune_board code=7
+XDUT rfin src out_dut iref code3 code2 code1 code0 vdd 0 syltune_lna
+
+* current probes for the mirror ratio
+* RL returns about 1% of the drain current to VDD inside the core, around
+* VDRAIN, so the ratio reads that much low.
+VDRAIN out out_dut 0
+VREF iref_board iref 0
+
+* The run starts from zero because the operating point at zero supply drives
+* IREF to tens of volts. The gate then settles through the feed resistor into
+* CB and the gate capacitance (about 40 kohm and 40 pF), so the readings start
+* 17 us after the ramp, about ten time constants.
+.tran 5n 30u 0 5n uic
+.save v(vdd) i(vdd) i(vdrain) i(vref)
+
+* supply current at three times
+.meas tran idd_a_ma avg par('-1000*i(vdd)') from=18u to=20u
+.meas tran idd_b_ma avg par('-1000*i(vdd)') from=23u to=25u
+.meas tran idd_c_ma avg par('-1000*i(vdd)') from=28u to=30u
+.meas tran settle_change_pct param='100*abs(idd_c_ma-idd_b_ma)/idd_c_ma'
+
+* power and mirror ratio from the last window
+.meas tran supply_mw avg par('-1000*v(vdd)*i(vdd)') from=28u to=30u
+.meas tran mirror_ratio avg par('i(vdrain)/i(vref)') from=28u to=30u
+
+.end
