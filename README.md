@@ -32,7 +32,7 @@ Higher code means more capacitance and a lower frequency; code 0 tunes highest.
 Every figure below comes from the schematic (the layout is not drawn yet), with
 junction areas on every MOSFET and estimated wire loads. They were made by one
 run of `.ci/run` (`make test`, which ends in `signoff run
-signoff/syltune.toml`) on a clean clone of commit fe3f3df on 2026-12-24, at the
+signoff/syltune.toml`) on a clean clone of commit 50475bd on 2026-12-24, at the
 four locked corners tt_027C_1v80, ss_085C_1v62_rclow, ss_n40C_1v62_rchigh and
 ff_n40C_1v98_rchigh, with 20 fixed-seed mismatch samples of both banks at
 typical. Trimmed rows are taken at the code that the trim procedure picks for
