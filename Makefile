@@ -9,7 +9,7 @@ export PDK_ROOT ?= /opt/pdk
 CONFIG := signoff/syltune.toml
 CORNER ?= tt_027C_1v80
 
-.PHONY: setup test pytest signoff sim crossings plots clean
+.PHONY: setup test pytest signoff sim plots clean
 
 setup: $(VENV)/.installed
 
@@ -33,10 +33,6 @@ signoff: setup
 # one bench at one corner while designing: make sim BENCH=trim CORNER=ss_085C_1v62_rclow
 sim: setup
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER) --samples 0 --out build/sim/$(BENCH)_$(CORNER)
-
-# the corner crossings that the locked corners leave out, run once outside CI
-crossings: setup
-	$(PYTHON) scripts/crossings.py
 
 plots: setup
 	$(PYTHON) -m pip install -q matplotlib
