@@ -11,7 +11,7 @@ from syltune.spicedata import read_wrdata  # noqa: E402
 
 TARGET_MHZ = 315
 AVAILABLE_DBM = -50.0
-STOP_US = 10.0
+STOP_US = 2.0
 WINDOW_CYCLES = 63
 SETTLED_PCT_PER_US = 0.2
 
@@ -20,10 +20,7 @@ def main():
     point = sim.Point.from_environment()
     code = tester.picked_codes(point, [TARGET_MHZ])[TARGET_MHZ].code
 
-    # Run the tone at the picked code for 10 us. The board's code drivers rise
-    # from 0 at the start of every transient, and the bank units that switch on
-    # then pull the gate about 30 mV low. The bias recovers through the feed
-    # resistor with a time constant near 1.8 us.
+    # run the tone at the picked code
     freq = TARGET_MHZ * 1e6
     amplitude = measure.emf_peak_for_dbm(AVAILABLE_DBM)
     step = 1.0 / (64 * freq)

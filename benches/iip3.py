@@ -16,7 +16,7 @@ TONES_MHZ = (314.0, 316.0)
 # keep the IM3 products more than 30 dB above it.
 LEVELS_DBM = (-40.0, -35.0)
 
-SETTLE_US = 10.0
+SETTLE_US = 4.0
 RECORD_US = 2.0
 SETTLED_PCT_PER_US = 0.2
 SLOPE_RANGE = (2.5, 3.5)
@@ -30,10 +30,10 @@ def main():
     point = sim.Point.from_environment()
     code = tester.picked_codes(point, [TARGET_MHZ])[TARGET_MHZ].code
 
-    # Run both levels in one deck. The record starts 10 us in, once the bias
-    # has recovered from the code drivers, which rise from 0 at the start of
-    # every transient. Its 2 us hold whole periods of the 2 MHz spacing, so the
-    # four fitted frequencies are orthogonal.
+    # Run both levels in one deck. The record starts 4 us in, once the tones'
+    # own start has died away, and the 2 us before it serve the settling
+    # check. Its 2 us hold whole periods of the 2 MHz spacing, so the four
+    # fitted frequencies are orthogonal.
     low, high = (freq * 1e6 for freq in TONES_MHZ)
     step = 1.0 / (64 * (2 * high - low))
     start = SETTLE_US * 1e-6

@@ -23,7 +23,7 @@ MOTIONAL_F = 1.0 / (2 * math.pi * SAW_MHZ * 1e6 * SAW_Q * MOTIONAL_OHM)  # 2.526
 
 # 20 uA of motional current gives about 2 mV at the sensor, as in the function bench
 START_A = 20e-6
-RELEASE_US = 10.0
+RELEASE_US = 0.5
 RECORD_US = 1.0
 SKIP_NS = 50.0
 
@@ -60,11 +60,9 @@ def main():
     point = sim.Point.from_environment()
     code = tester.picked_codes(point, [TARGET_MHZ])[TARGET_MHZ].code
 
-    # Hold the motional current with a source across LM until the amplifier has
-    # settled, then drop it so that the branch rings down freely. ngspice takes
-    # an inductor's initial current only with uic, which would also start the
-    # amplifier unbiased. The 10 us let the bias recover from the code drivers,
-    # which rise from 0 at the start of every transient.
+    # Hold the motional current with a source across LM, then drop it so that
+    # the branch rings down freely. ngspice takes an inductor's initial current
+    # only with uic, which would also start the amplifier unbiased.
     release = RELEASE_US * 1e-6
     stop = release + RECORD_US * 1e-6
     step = 1.0 / (64 * SAW_MHZ * 1e6)

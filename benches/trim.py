@@ -1,5 +1,6 @@
 """Trim bench: tester sweep, code pick, then noise figure, match, gain and peak at each target."""
 
+import os
 import sys
 from pathlib import Path
 
@@ -15,19 +16,30 @@ STEP_MHZ = 0.25
 
 # noise breakdown points: the band's ends at the codes that reach them
 BREAKDOWN = ((285, 15), (345, 0))
+
+# Group the noise by block instance, because extracted devices are renumbered.
+# Every block listed in MUST_NOISE makes noise, so a zero there means that its
+# devices went missing from the grouping.
 GROUPS = (
-    ("m1", "xcore.xm1."),
-    ("cascode", "xcore.xm2."),
-    ("load", "xcore.xrl."),
-    ("gsbank_switch", "xgsbank.xs"),
-    ("gsbank_resistor", "xgsbank.xr"),
-    ("dbank", "xdbank."),
-    ("bias", "xbias."),
+    ("core", "xdut.xcore."),
+    ("gsbank", "xdut.xgsbank."),
+    ("dbank", "xdut.xdbank."),
+    ("bias", "xdut.xbias."),
     ("lg", "xbrd.rlg"),
     ("ls", "xbrd.rls"),
     ("ld", "xbrd.rld"),
     ("code_driver", "xbrd.rc"),
 )
+MUST_NOISE = ("core", "gsbank", "dbank", "bias", "lg", "ls", "ld")
+
+# device groups of the schematic, printed with SYLTUNE_NOISE_DEVICES=1 (make noise-devices)
+DEVICE_GROUPS = (
+    ("m1", "xdut.xcore.xm1."),
+    ("cascode", "xdut.xcore.xm2."),
+    ("load", "xdut.xcore.xrl."),
+    ("gsbank_switch", "xdut.xgsbank.xs"),
+    ("gsbank_resistor", "xdut.xgsbank.xr"),
+) + GROUPS[2:]
 
 
 def device_totals(names):
@@ -37,17 +49,20 @@ def device_totals(names):
             if not any(name != other and name.startswith(other) and name[len(other)] in "._" for other in names)]
 
 
-def breakdown(vectors, gain, label):
-    """F-1 shares of each device group at one frequency."""
+def breakdown(vectors, gain, label, groups=GROUPS):
+    """F-1 shares of each group at one frequency."""
     total = vectors["onoise_spectrum"][0] ** 2
-    shares = dict.fromkeys([group for group, _ in GROUPS] + ["other"], 0.0)
+    shares = dict.fromkeys([group for group, _ in groups] + ["other"], 0.0)
     for name in device_totals(vectors):
-        group = next((group for group, key in GROUPS if key in name), "other")
+        group = next((group for group, key in groups if key in name), "other")
         shares[group] += vectors[name][0] ** 2
     scale = 1.0 / (4 * measure.BOLTZMANN * 290.0 * 50.0 * gain**2)
     listed = sum(shares.values())
     if not 0.98 < listed / total < 1.02:
         raise sim.SimulationError(f"{label}: device noise adds to {listed / total:.3f} of the total")
+    silent = [group for group in MUST_NOISE if group in shares and not shares[group] > 0.0]
+    if silent:
+        raise sim.SimulationError(f"{label}: no noise found under {', '.join(silent)}")
     for group, value in shares.items():
         print(f"noise_{label}_{group} = {value * scale:.5f}")
 
@@ -94,6 +109,8 @@ def main():
         else:
             print(f"nf_{frequency}_code{code}_db = {nf:.4f}")
             breakdown(noise, gain, f"{frequency}_code{code}")
+            if os.environ.get("SYLTUNE_NOISE_DEVICES") == "1":
+                breakdown(noise, gain, f"{frequency}_code{code}_device", DEVICE_GROUPS)
 
 
 if __name__ == "__main__":

@@ -22,17 +22,20 @@ RLD LDX OUT {wq*ld}
 CLOAD OUT 0 2p
 
 * reference current, drawn from VDD
-IREF VDD IREF 100u
+* The source fades as its headroom (VDD less IREF) falls below about 0.2 V, as
+* a real reference's output device leaves saturation, so a supply ramp can
+* start every node from zero.
+BIREF VDD IREF i = 100u*tanh(max(v(VDD,IREF),0)/0.07)
 
-* code pins through 1 kohm with 1 ns edges; dc for small-signal runs
+* fused code pins, static at VSS or VDD, through 1 kohm
 .param b3 = {floor(code/8)}
 .param b2 = {floor(code/4) - 2*floor(code/8)}
 .param b1 = {floor(code/2) - 2*floor(code/4)}
 .param b0 = {code - 2*floor(code/2)}
-VC3 C3X 0 dc {vdd*b3} pwl(0 0 1n {vdd*b3})
-VC2 C2X 0 dc {vdd*b2} pwl(0 0 1n {vdd*b2})
-VC1 C1X 0 dc {vdd*b1} pwl(0 0 1n {vdd*b1})
-VC0 C0X 0 dc {vdd*b0} pwl(0 0 1n {vdd*b0})
+EC3 C3X 0 VDD 0 {b3}
+EC2 C2X 0 VDD 0 {b2}
+EC1 C1X 0 VDD 0 {b1}
+EC0 C0X 0 VDD 0 {b0}
 RC3 C3X CODE3 1k
 RC2 C2X CODE2 1k
 RC1 C1X CODE1 1k
