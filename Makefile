@@ -5,11 +5,12 @@ PYTHON := $(VENV)/bin/python3
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 export PIP_NO_CACHE_DIR := 1
 export PDK_ROOT ?= /opt/pdk
+PYTHON_EXE ?= /opt/eda/bin/python3
 
 CONFIG := signoff/syltune.toml
 CORNER ?= tt_027C_1v80
 
-.PHONY: setup test pytest signoff sim noise-devices plots clean
+.PHONY: setup test pytest layout layout-png signoff sim noise-devices crossings plots clean
 
 setup: $(VENV)/.installed
 
@@ -27,8 +28,19 @@ test: setup
 pytest: setup
 	$(PYTHON) -m pytest -v tests
 
-signoff: setup
-	signoff run $(CONFIG)
+# the drawn cells, into build/layout
+layout:
+	mkdir -p build/layout
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/syltune.tcl
+
+# pictures of the drawn cells for doc/
+layout-png: layout
+	$(PYTHON_EXE) scripts/layout_png.py
+
+# every configuration in signoff/, the limits files aside
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+signoff: setup layout
+	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
 # one bench at one corner while designing: make sim BENCH=trim CORNER=ss_085C_1v62_rclow
 sim: setup
@@ -38,6 +50,17 @@ sim: setup
 # build/sim/noise_devices_CORNER/spec/trim/CORNER/command.log
 noise-devices: setup
 	SYLTUNE_NOISE_DEVICES=1 signoff sim $(CONFIG) trim --corner $(CORNER) --schematic --samples 0 --out build/sim/noise_devices_$(CORNER)
+
+# the corners that the locked ones leave out, outside CI; each row's verdict
+# goes to build/crossings/rows.txt
+CROSSINGS := ff_085C_1v62_rclow ss_n40C_1v98_rchigh ff_n40C_1v62_rclow ss_085C_1v98_rchigh
+crossings: setup
+	rm -rf build/crossings && mkdir -p build/crossings
+	status=0; for corner in $(CROSSINGS); do for bench in sweep trim stability power; do \
+	  signoff sim corners/crossings.toml $$bench --corner $$corner --samples 0 --out build/crossings/$${bench}_$$corner \
+	    > build/crossings/$${bench}_$$corner.log 2>&1 || status=1; \
+	  grep '^row ' build/crossings/$${bench}_$$corner.log | tee -a build/crossings/rows.txt; \
+	done; done; exit $$status
 
 plots: setup
 	$(PYTHON) -m pip install -q matplotlib

@@ -4,7 +4,9 @@ Design review
 The plan was reviewed before any circuit was drawn, by reviewers who saw only
 the requirements and the plan. They worked concrete cases through it by hand and
 reported the faults that they could show. A second reading of the plan added
-cases A1 and A2. The table below gives each failing case, how serious it was,
+cases A1 and A2. The first cut was then reviewed in the same way, on its cells,
+board, benches and sign-off configuration (G1 to G7), and so was the plan for
+the drawn core and the model (H1 to H4). The table below gives each failing case, how serious it was,
 what changed, and the bench or test that now covers it.
 
 .. list-table::
@@ -138,3 +140,80 @@ what changed, and the bench or test that now covers it.
        feed resistor into CB plus the gate after the ramp, and the last two
        must agree within 1%.
      - power bench; project row ``power_settled``.
+   * - G1
+     - No simulated noise figure holds M1's gate resistance: the kit's
+       nfet_01v8 has none, and the extraction is capacitance only.
+     - minor
+     - M1's gates are contacted at both ends in the layout, and the README
+       gives the drawn gate resistance and its share of F-1.
+     - layout/syltune.tcl; README, noise paragraph.
+   * - G2
+     - The board's ideal 100 uA reference drove IREF to about 55 V at zero
+       supply, so the power bench started with uic and never showed start-up.
+     - serious
+     - The reference fades below about 0.2 V of headroom, and the power bench
+       starts from a supply ramp without uic at every corner.
+     - project row ``power_startup``.
+   * - G3
+     - The trim procedure never met a mismatched bank, whose MSB units can
+       move codes 7 and 8 off the fitted line where no tester point looks.
+     - minor
+     - Project rows on the trim's peak error over the 20-sample mismatch run.
+     - rows ``peak_285_mismatch``, ``peak_315_mismatch`` and
+       ``peak_345_mismatch``.
+   * - G4
+     - The locked corners do not hold the worst S11 and the lowest code 15,
+       which fall at crossings of process, temperature, supply and passives.
+     - minor
+     - The crossings are run once outside CI and recorded.
+     - ``make crossings``; doc/crossings.rst.
+   * - G5
+     - CB was 8 MIM units of 48 um, which the kit's generator cannot draw, so
+       LVS would compare unlike devices.
+     - serious
+     - CB is 20 units of 30 um, in the schematic and the layout.
+     - lvs in signoff/syltune_core.toml.
+   * - G6
+     - Code 15's reach and the in-band step had almost no margin before the
+       layout's capacitance.
+     - serious
+     - Retuned on the extraction.
+     - rows ``reach_code0``, ``reach_code15`` and ``inband_step`` on the
+       extracted cells.
+   * - G7
+     - An off drain-bank switch sees VDD plus the output swing from drain to
+       gate.
+     - minor
+     - The datasheet gives an absolute maximum input level from a transient
+       at ff and 1.98 V that prints each switch's and M2's largest voltages.
+     - open: that bench comes with the datasheet.
+   * - H1
+     - Once the banks are drawn, a bank fault patched into a schematic alone
+       no longer reaches the simulated netlist.
+     - serious
+     - The MSB slip is planted in the gate-source bank's schematic and the
+       layout script together; the drain bank's swap moves to the top cell's
+       XDBANK line, which is never drawn.
+     - the faults check (``input_step`` and ``monotonic``).
+   * - H2
+     - CI ran one configuration, so DRC, LVS and the layout fault could never
+       gate a landing.
+     - serious
+     - ``make signoff`` runs every configuration in signoff/ after
+       ``make layout``.
+     - .ci/run's output, which lists both configurations.
+   * - H3
+     - The model follows its characterisation, so a bias slip cannot fail the
+       model row.
+     - serious
+     - The model carries the characterised supply current, and a project row
+       holds its supply power to 8 mW at typical.
+     - open: comes with the model.
+   * - H4
+     - Extracted devices are renumbered, so the noise groups by device name
+       would put every share under "other".
+     - serious
+     - The trim bench groups the noise by block instance and fails when a
+       block that must make noise reads zero; ``make noise-devices`` gives
+       the schematic's device groups.
+     - trim bench on the extracted cells.

@@ -10,15 +10,27 @@ XM1 D1 GATE SRC VSS sky130_fd_pr__nfet_01v8 w=300 l=0.15 nf=60
 XM2 OUT VCAS D1 VSS sky130_fd_pr__nfet_01v8 w=150 l=0.15 nf=30
 + ad=21.75 as=21.75 pd=158.7 ps=158.7
 
-* input DC block, 8 x 4.6 pF: ten times the gate capacitance at code 15
-XCB1 GATE RFIN sky130_fd_pr__cap_mim_m3_1 w=48 l=48
-XCB2 GATE RFIN sky130_fd_pr__cap_mim_m3_1 w=48 l=48
-XCB3 GATE RFIN sky130_fd_pr__cap_mim_m3_1 w=48 l=48
-XCB4 GATE RFIN sky130_fd_pr__cap_mim_m3_1 w=48 l=48
-XCB5 GATE RFIN sky130_fd_pr__cap_mim_m3_1 w=48 l=48
-XCB6 GATE RFIN sky130_fd_pr__cap_mim_m3_1 w=48 l=48
-XCB7 GATE RFIN sky130_fd_pr__cap_mim_m3_1 w=48 l=48
-XCB8 GATE RFIN sky130_fd_pr__cap_mim_m3_1 w=48 l=48
+* input DC block, 20 units of 1.8 pF: ten times the gate capacitance at code 15
+XCB1 RFIN GATE sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCB2 RFIN GATE sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCB3 RFIN GATE sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCB4 RFIN GATE sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCB5 RFIN GATE sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCB6 RFIN GATE sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCB7 RFIN GATE sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCB8 RFIN GATE sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCB9 RFIN GATE sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCB10 RFIN GATE sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCB11 RFIN GATE sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCB12 RFIN GATE sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCB13 RFIN GATE sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCB14 RFIN GATE sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCB15 RFIN GATE sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCB16 RFIN GATE sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCB17 RFIN GATE sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCB18 RFIN GATE sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCB19 RFIN GATE sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCB20 RFIN GATE sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 
 * drain-tank load, 485 ohm: sets the loaded Q near 3 and so the gain
 XRL OUT VDD VSS sky130_fd_pr__res_high_po_2p85 l=3
@@ -26,11 +38,5 @@ XRL OUT VDD VSS sky130_fd_pr__res_high_po_2p85 l=3
 * cascode gate decoupling, 2 x 1.8 pF: well over five times Cgs of M2
 XCV1 VCAS VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 XCV2 VCAS VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-
-* estimated wire loads
-CW1 GATE VSS 25f
-CW2 D1 VSS 15f
-CW3 OUT VSS 30f
-CW4 RFIN VSS 40f
 
 .ends syltune_core

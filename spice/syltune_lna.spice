@@ -5,4 +5,11 @@ XCORE RFIN GATE SRC OUT VCAS VDD VSS syltune_core
 XGSBANK GATE SRC CODE3 CODE2 CODE1 CODE0 VDD VSS syltune_gsbank
 XDBANK OUT CODE3 CODE2 CODE1 CODE0 VDD VSS syltune_dbank
 XBIAS IREF GATE VCAS VDD VSS syltune_bias
+
+* estimated loads of the routes between the cells, which are not drawn
+CW1 GATE VSS 20f
+CW2 SRC VSS 20f
+CW3 OUT VSS 20f
+CW4 RFIN VSS 10f
+CW5 VCAS VSS 5f
 .ends syltune_lna

@@ -1,0 +1,406 @@
+# Syltune drawn cells
+
+namespace path ::tcl::mathop
+set out build/layout
+
+# Assign a bit to each unit place of each bank, top row first (d is a dummy)
+set plan(syltune_gsbank) {
+    {d d d d d d d}
+    {d 3 3 2 3 3 d}
+    {d 2 1 0 1 2 d}
+    {d 3 3 2 3 3 d}
+    {d d d d d d d}
+}
+set plan(syltune_dbank) {
+    {d d d d d d d}
+    {d 3 3 2 3 3 d}
+    {d 2 1 0 1 2 d}
+    {d 3 3 2 3 3 d}
+    {d d d d d d d}
+}
+
+set spent {}
+
+# Paint on the 5 nm grid, coordinates in um
+proc um {v} { return [format %.3fum [expr {round($v * 200) / 200.0}]] }
+
+# Paint one rectangle
+proc rect {layer x1 y1 x2 y2} {
+    box values [um $x1] [um $y1] [um $x2] [um $y2]
+    paint $layer
+}
+
+# Paint relative to the switch being drawn
+proc at {layer x1 y1 x2 y2} {
+    global ox oy
+    rect $layer [expr {$ox + $x1}] [expr {$oy + $y1}] [expr {$ox + $x2}] [expr {$oy + $y2}]
+}
+
+# Label a net on metal already drawn
+proc tag {name layer x1 y1 x2 y2 {port 1}} {
+    box values [um $x1] [um $y1] [um $x2] [um $y2]
+    label $name center $layer
+    if {$port} { port make }
+}
+
+# Draw a kit device and move its bounding box to x y
+# Each new device starts far off, because Magic refuses a copy on top of an identical one.
+proc device {generator name x y args} {
+    box values -900um -900um -900um -900um
+    magic::gencell sky130::$generator $name {*}$args
+    select cell $name
+    move to [um $x] [um $y]
+    select clear
+}
+
+# Strap the switch fingers, gate and ring taps
+proc switch_wires {} {
+    at m1 -0.385 2.66 1.6 2.89
+    at m1 -0.865 -2.89 1.6 -2.66
+    at via1 1.32 2.645 1.58 2.905
+    at via1 1.32 -2.905 1.58 -2.645
+    at m1 1.29 2.615 1.61 2.935
+    at m1 1.29 -2.935 1.61 -2.615
+    at m2 1.3 -2.935 1.6 2.935
+    foreach x {-0.48 0.48} { at via1 [expr {$x - 0.13}] 0.6 [expr {$x + 0.13}] 2.1 }
+    at m2 -2.7 0.5 0.65 2.2
+    at via2 -2.65 0.6 -2.15 2.1
+    foreach x {-0.96 0 0.96} { at via1 [expr {$x - 0.13}] -2.1 [expr {$x + 0.13}] -0.6 }
+    at m2 -1.15 -2.2 1.15 -0.5
+    foreach side {1 -1} {
+        at m1 -1.615 [expr {$side * 3.13}] 1.615 [expr {$side * 3.44}]
+        at mcon -1.0 [expr {$side * 3.2}] 1.0 [expr {$side * 3.37}]
+    }
+}
+
+proc bank {cell size top source fixed} {
+    global plan out ox oy spent
+    puts "Drawing $cell"
+    load $cell
+
+    # Drop the cells of the bank written before, because Magic loses the
+    # resistor implant (rpm) when it writes a cell a second time.
+    foreach old $spent { cellname delete $old }
+
+    set wm [expr {$size + 1.86}]
+    set hm [expr {$size + 0.4}]
+    set wf [expr {$fixed + 1.86}]
+    set px [expr {$wm + 6.2}]
+    set py [expr {$hm + 5.5}]
+    set ya [expr {4 * $py + $hm}]
+    set tx(S) [expr {$wf + 1}]
+    set tw(S) 1.5
+    set xa [expr {$wf + 5.5}]
+    set xr [expr {$xa + 7 * $px}]
+    set nets {N0 N1 N2 N3 G0 G1 G2 G3}
+    foreach net $nets {
+        set tx($net) [expr {$xr + 0.5 + [lsearch $nets $net]}]
+        set tw($net) 0.6
+    }
+
+    # Place units, straps and local wiring
+    set stubs {}
+    set spine [expr {$xa + $wm + 3.2}]
+    for {set r 0} {$r < 5} {incr r} {
+        set last {}
+        for {set c 0} {$c < 7} {incr c} {
+            set bit [lindex $plan($cell) [expr {4 - $r}] $c]
+            set x [expr {$xa + $c * $px}]
+            set y [expr {$r * $py}]
+            set ox [expr {$x + $wm + 3.2}]
+            set oy [expr {$y + $hm / 2.0}]
+            device sky130_fd_pr__cap_mim_m3_1 C${r}_$c $x $y w $size l $size
+            device sky130_fd_pr__nfet_01v8 M${r}_$c [expr {$ox - 1.795}] [expr {$oy - 3.55}] \
+                w 5 l 0.15 nf 4 guard 1
+            switch_wires
+
+            # Strap the switch drain to the bottom plate
+            at m3 -3.5 0.55 -2.1 2.15
+
+            if {$bit eq "d"} {
+                # Tie every dummy terminal to the ring tap
+                at m2 -0.7 -2.2 1.6 2.2
+                at m2 1.3 2.9 1.6 3.45
+                at via1 1.32 3.16 1.58 3.42
+                rect m4 [expr {$x + $size}] [expr {$oy - 1}] [expr {$x + $wm - 0.3}] [expr {$oy + 1}]
+                continue
+            }
+            lappend stubs [list $r N$bit [expr {$ox - 2.7}] [expr {$ox - 2.1}] [expr {$oy + 0.55}]]
+            lappend stubs [list [expr {$r - 1}] S [expr {$ox - 0.9}] [expr {$ox + 0.9}] [expr {$oy - 0.55}]]
+            lappend stubs [list [expr {$r - 1}] G$bit [expr {$ox + 1.25}] [expr {$ox + 1.65}] [expr {$oy - 1.27}]]
+            at via2 -0.85 -2.1 0.85 -0.6
+            at via2 1.31 -1.6 1.59 -1.32
+
+            # Keep via4 off the plate, where Magic cannot stack it on the MIM contact
+            rect m4 [expr {$x - 1.3}] [expr {$oy - 1.5}] [expr {$x + 1}] [expr {$oy + 1.5}]
+            rect via4 [expr {$x - 1.25}] [expr {$oy - 1.3}] [expr {$x - 0.05}] [expr {$oy + 1.3}]
+            set last [expr {$x + 0.5}]
+        }
+
+        # Join the top plates of the row on metal5
+        if {$last ne ""} {
+            rect m5 [expr {$spine - 1}] [expr {$oy - 1.5}] $last [expr {$oy + 1.5}]
+            if {![info exists low]} { set low [expr {$oy - 1.5}] }
+        }
+
+        # Tie the ring taps of each column to VSS
+        for {set c 0} {$c < 7} {incr c} {
+            set xc [expr {$xa + $c * $px + $wm + 3.2}]
+            set ylow [expr {$r == 0 ? -0.5 : $oy - $py + 3.44}]
+            rect m1 [expr {$xc - 0.3}] $ylow [expr {$xc + 0.3}] [expr {$oy - 3.13}]
+            if {$r == 4} { rect m1 [expr {$xc - 0.3}] [expr {$oy + 3.44}] [expr {$xc + 0.3}] [expr {$ya + 0.5}] }
+        }
+    }
+
+    # Run channel tracks on metal2 with metal3 stubs
+    # The gate tracks are placed between the inner-node tracks and the source
+    # track, so that no Nk track runs beside SRC.
+    for {set k 0} {$k < 4} {incr k} {
+        set cursor [expr {$k * $py + $hm + 0.1}]
+        foreach net {N3 N2 N1 N0 G3 G2 G1 G0 S} {
+            set mine [lmap s $stubs { expr {[lindex $s 0] == $k && [lindex $s 1] eq $net ? $s : [continue]} }]
+            if {$mine eq ""} continue
+            set t1 $cursor
+            set t2 [expr {$t1 + ($net eq "S" ? 1.2 : 0.4)}]
+            set cursor [expr {$t2 + 0.4}]
+            set left [tcl::mathfunc::min $tx($net) {*}[lmap s $mine {lindex $s 2}]]
+            set right [tcl::mathfunc::max [expr {$tx($net) + $tw($net)}] {*}[lmap s $mine {lindex $s 3}]]
+            rect m2 $left $t1 $right $t2
+            rect via2 [expr {$tx($net) + 0.06}] [expr {$t1 + 0.06}] [expr {$tx($net) + $tw($net) - 0.06}] [expr {$t2 - 0.06}]
+            lappend span($net) $t1 $t2
+            foreach s $mine {
+                lassign $s - - x1 x2 yend
+                rect m3 $x1 [expr {min($yend, $t1)}] $x2 [expr {max($yend, $t2)}]
+                rect via2 [expr {$x1 + 0.06}] [expr {$t1 + 0.06}] [expr {$x2 - 0.06}] [expr {$t2 - 0.06}]
+            }
+        }
+    }
+
+    # Draw the hold and gate-feed resistors, snaked
+    # A snake's l includes its end contacts, so l is set for an extracted
+    # length of 165 and 21 um.
+    set rx [expr {$tx(G3) + 3}]
+    set ry 6.3
+    for {set i 0} {$i < 8} {incr i} {
+        set net [lindex $nets $i]
+        lassign [lindex {{RH 3.67 33.73 5} {RG 2.01 8.3 3}} [expr {$i / 4}]] kind width height folds
+        device sky130_fd_pr__res_high_po_0p35 $kind[expr {$i % 4}] $rx $ry \
+            l $height snake 1 nx $folds guard 0
+        set xt [expr {$rx + $width - 0.35}]
+        set yt [expr {$ry + $height}]
+        rect mcon [expr {$rx + 0.08}] [expr {$ry + 0.15}] [expr {$rx + 0.27}] [expr {$ry + 2.01}]
+        rect mcon [expr {$xt + 0.08}] [expr {$yt - 2.01}] [expr {$xt + 0.27}] [expr {$yt - 0.15}]
+        rect m1 $xt [expr {$yt - 2.11}] [expr {$xt + 0.35}] [expr {$yt + 0.9}]
+
+        # Link the lower end to its trunk, one level per resistor
+        set yl [expr {0.5 + (7 - $i) * 0.7}]
+        rect m1 $rx $yl [expr {$rx + 0.35}] [expr {$ry + 2.11}]
+        rect m1 $tx($net) $yl [expr {$rx + 0.35}] [expr {$yl + 0.35}]
+        rect m2 [expr {$tx($net) + 0.1}] [expr {$yl - 0.03}] [expr {$tx($net) + 0.5}] [expr {$yl + 0.38}]
+        foreach via {via1 via2} {
+            rect $via [expr {$tx($net) + 0.15}] [expr {$yl + 0.025}] [expr {$tx($net) + 0.45}] [expr {$yl + 0.325}]
+        }
+        lappend span($net) [expr {$yl - 0.1}]
+
+        if {$i == 0} { set vdd $xt }
+        if {$i == 3} {
+            rect m1 $vdd [expr {$yt + 0.5}] [expr {$xt + 0.35}] [expr {$yt + 0.9}]
+            tag VDD m1 $vdd [expr {$yt + 0.5}] [expr {$xt + 0.35}] [expr {$yt + 0.9}]
+        }
+        if {$i >= 4} { tag CODE[expr {$i - 4}] m1 $xt [expr {$yt + 0.3}] [expr {$xt + 0.35}] [expr {$yt + 0.9}] }
+        set rx [expr {$rx + $width + 1.5}]
+    }
+
+    # Place the fixed MIM left of the array and tie its bottom plate to the source trunk
+    set yf [expr {$ya - 1.4 - $fixed}]
+    set ym [expr {$yf + $fixed / 2.0 + 0.2}]
+    device sky130_fd_pr__cap_mim_m3_1 CF 0 $yf w $fixed l $fixed
+    rect m4 [expr {$wf - 0.5}] [expr {$ym - 1}] [expr {$tx(S) + 1.5}] [expr {$ym + 1}]
+    rect via3 [expr {$tx(S) + 0.2}] [expr {$ym - 0.8}] [expr {$tx(S) + 1.3}] [expr {$ym + 0.8}]
+    lappend span(S) [expr {$ym - 1}] [expr {$ym + 1}]
+
+    # Join the rows and the fixed MIM on metal5
+    rect m4 1 [expr {$ya - 2}] [expr {$fixed - 1}] [expr {$ya + 0.5}]
+    rect via4 1.2 [expr {$ya - 0.85}] [expr {$fixed - 1.2}] [expr {$ya + 0.35}]
+    rect m5 1 [expr {$ya - 1}] [expr {$fixed - 1}] [expr {$ya + 4}]
+    rect m5 [expr {$spine - 1}] $low [expr {$spine + 1}] [expr {$ya + 4}]
+    rect m5 1 [expr {$ya + 2}] [expr {$spine + 1}] [expr {$ya + 4}]
+    tag $top m5 [expr {$spine - 1}] [expr {$ya + 2}] [expr {$spine + 1}] [expr {$ya + 4}]
+
+    # Run the VSS rails and land a VSS source trunk on the lower one
+    rect m1 $tx(S) -1.5 $xr -0.5
+    rect m1 [expr {$xa - 0.5}] [expr {$ya + 0.5}] $xr [expr {$ya + 1.5}]
+    tag VSS m1 [expr {$xa - 0.5}] -1.5 $xr -0.5
+    if {$source eq "VSS"} {
+        rect m2 [expr {$tx(S) + 0.1}] -1.45 [expr {$tx(S) + 1.4}] -0.55
+        foreach via {via1 via2} { rect $via [expr {$tx(S) + 0.2}] -1.4 [expr {$tx(S) + 1.3}] -0.6 }
+        lappend span(S) -1.5
+    }
+
+    # Draw the trunks on metal3 and name them
+    foreach net [concat $nets S] {
+        set y1 [tcl::mathfunc::min {*}$span($net)]
+        set y2 [tcl::mathfunc::max {*}$span($net)]
+        rect m3 $tx($net) $y1 [expr {$tx($net) + $tw($net)}] $y2
+        set name [expr {$net eq "S" ? $source : $net}]
+        tag $name m3 $tx($net) $y1 [expr {$tx($net) + $tw($net)}] [expr {$y1 + 1}] [expr {$name eq "SRC"}]
+    }
+
+    select top cell
+    puts "$cell: [format %.2f [expr {[box width] / 200.0}]] x [format %.2f [expr {[box height] / 200.0}]] um"
+    gds write $out/$cell.gds
+    puts "wrote $out/$cell.gds"
+    set spent [concat $cell [cellname list children $cell]]
+}
+
+# Draw both banks
+bank syltune_gsbank 7.7 GATE SRC 22.5
+bank syltune_dbank 8.7 OUT VSS 9.5
+foreach old $spent { cellname delete $old }
+
+# Paint a rectangle and label it
+proc pin {name layer x1 y1 x2 y2} {
+    rect $layer $x1 $y1 $x2 $y2
+    label $name center $layer
+}
+
+# Place a generated device with its reference point at x y
+proc place {name x y device args} {
+    box position [format %.3fum $x] [format %.3fum $y]
+    magic::gencell sky130::$device $name {*}$args
+    puts "placed $name ($device $args)"
+}
+
+# Find column k and finger k of a device with n real fingers and two dummies
+proc col {cx n k} {expr {$cx + ($k - $n / 2 - 1) * 0.48}}
+proc finger {cx n k} {+ [col $cx $n $k] 0.24}
+
+# Wire the fingers of a device centred at cx cy
+proc fingers {cx cy n oddlow} {
+    set f1 [finger $cx $n 1]
+    set f2 [finger $cx $n 2]
+    set fl [finger $cx $n [- $n 1]]
+    set fn [finger $cx $n $n]
+
+    # Bar the poly at both ends
+    # At l = 0.15 the generator contacts each finger at one end only, alternating,
+    # so these bars give every real finger a contact row at both ends.
+    rect poly [- $f1 0.165] [+ $cy 2.61] [+ $fn 0.075] [+ $cy 2.94]
+    rect poly [- $f1 0.075] [- $cy 2.94] [+ $fn 0.165] [- $cy 2.61]
+
+    # Strap the gate contacts on m1
+    rect metal1 [- $f1 0.145] [+ $cy 2.66] [+ $fl 0.145] [+ $cy 3.7]
+    rect via1 $f1 [+ $cy 2.75] $fl [+ $cy 3.61]
+    rect metal1 [- $f2 0.145] [- $cy 3.7] [+ $fn 0.145] [- $cy 2.66]
+    rect via1 $f2 [- $cy 3.61] $fn [- $cy 2.75]
+
+    # Tie each dummy's gate to its two columns
+    rect metal1 [- [col $cx $n 0] 0.13] [- $cy 2.89] [+ [col $cx $n 1] 0.13] [- $cy 2.3]
+    rect metal1 [- [col $cx $n [+ $n 1]] 0.13] [+ $cy 2.3] [+ [col $cx $n [+ $n 2]] 0.13] [+ $cy 2.89]
+
+    # Drop vias on the columns, odd ones to the lower strap if oddlow
+    for {set k 1} {$k <= $n + 1} {incr k} {
+        set x [col $cx $n $k]
+        set y [expr {($k % 2 == 1) == $oddlow ? $cy - 2.3 : $cy + 0.3}]
+        rect via1 [- $x 0.13] $y [+ $x 0.13] [+ $y 2.0]
+    }
+}
+
+# Start the core
+load syltune_core
+box 0 0 0 0
+
+# Set the core floorplan
+set cy -85.0
+set m1x -49.8
+set m2x -26.1
+set rlx -13.0
+set rly -89.0
+
+# Place the capacitor arrays
+place cb 33.66 48.0 sky130_fd_pr__cap_mim_m3_1 w 30 l 30 nx 4 ny 5
+place cv 33.66 -114.4 sky130_fd_pr__cap_mim_m3_1 w 30 l 30 nx 2 ny 1
+
+# Place the transistors, sharing one guard-ring side
+place m1 [- $m1x 15.45] [- $cy 3.285] sky130_fd_pr__nfet_01v8 w 5 l 0.15 nf 62
+place m2 [- $m2x 8.25] [- $cy 3.285] sky130_fd_pr__nfet_01v8 w 5 l 0.15 nf 32 viagr 100
+
+# Place the load
+place rl [- $rlx 1.99] [- $rly 4.145] sky130_fd_pr__res_high_po_2p85 l 3 viagl 100 viagr 100
+
+# Wire the fingers
+fingers $m1x $cy 60 1
+fingers $m2x $cy 30 0
+puts "wired the fingers"
+
+# Strap SRC, D1 and OUT
+rect metal2 [- [col $m1x 60 1] 0.16] [- $cy 2.4] [+ [col $m1x 60 61] 0.16] [- $cy 0.2]
+rect metal2 [- [col $m1x 60 2] 0.16] [+ $cy 0.2] [+ [col $m2x 30 31] 0.16] [+ $cy 2.4]
+rect metal2 [- [col $m2x 30 2] 0.16] [- $cy 2.4] [+ $rlx 1.4] [- $cy 0.2]
+rect via1 [- $rlx 1.2] [- $cy 2.3] [+ $rlx 1.2] [- $cy 0.6]
+
+# Stack M1's gate bars up to m3, joined at both ends
+set gl [- [col $m1x 60 0] 0.52]
+set gr [+ [col $m1x 60 62] 0.12]
+foreach y [list [+ $cy 2.66] [- $cy 3.7]] {
+    rect metal2 $gl $y $gr [+ $y 1.04]
+    rect via2 [+ $gl 0.1] [+ $y 0.09] [+ $gl 0.8] [+ $y 0.95]
+    rect via2 [- $gr 0.8] [+ $y 0.09] [- $gr 0.1] [+ $y 0.95]
+}
+rect metal3 $gl [+ $cy 2.66] $gr [+ $cy 3.7]
+rect metal3 $gl [- $cy 3.7] [+ $gl 0.9] [+ $cy 3.7]
+rect metal3 [- $gr 0.9] [- $cy 3.7] $gr [+ $cy 3.7]
+rect via2 [+ $gl 1.2] [+ $cy 2.75] [- $gr 1.2] [+ $cy 3.61]
+rect via3 [+ $gl 1.2] [+ $cy 2.75] [- $gr 1.2] [+ $cy 3.61]
+
+# Run GATE along the foot of CB and out to the left edge
+pin GATE metal4 -65.52 -83.0 65.52 -80.0
+for {set k 0} {$k < 4} {incr k} {
+    rect metal4 [+ -34.18 [* 33.06 $k]] -80.0 [+ -33.66 [* 33.06 $k]] -79.0
+}
+
+# Run RFIN along the head of CB
+pin RFIN metal4 -65.52 80.0 65.52 83.0
+for {set k 0} {$k < 4} {incr k} {
+    rect metal4 [+ -50.58 [* 33.06 $k]] 79.0 [+ -50.06 [* 33.06 $k]] 80.0
+}
+
+# Bring SRC to the bottom edge on wide m3
+rect via2 [+ [col $m1x 60 4] 0.06] [- $cy 2.3] [- [col $m1x 60 58] 0.06] [- $cy 0.3]
+rect metal3 [col $m1x 60 4] -92.0 [col $m1x 60 58] [- $cy 0.2]
+pin SRC metal3 -56.0 -117.4 -43.6 -92.0
+
+# Join M2's gate bars at the right end and run VCAS to CV
+foreach y [list [+ $cy 2.66] [- $cy 3.7]] {
+    rect metal2 -33.3 $y -16.9 [+ $y 1.04]
+    rect via2 -17.7 [+ $y 0.09] -17.0 [+ $y 0.95]
+}
+rect metal3 -17.8 -117.4 -16.9 [+ $cy 3.7]
+rect via3 -17.7 -117.3 -17.0 -115.5
+pin VCAS metal4 -18.2 -117.4 63.6 -115.4
+rect metal4 10.0 -115.4 20.0 -113.9
+rect metal4 44.0 -115.4 54.0 -113.9
+
+# Tie the guard rings and CV's bottom plates to VSS
+rect metal1 -17.965 -87.8 -14.875 -86.8
+rect metal1 -11.125 -92.0 -8.5 -90.0
+rect via1 -9.8 -91.8 -8.7 -90.2
+rect via2 -9.8 -91.8 -8.7 -90.2
+rect metal3 -10.0 -92.0 1.6 -90.0
+rect metal3 32.4 -110.0 33.7 -88.0
+pin VSS metal3 -8.0 -117.4 -5.0 -90.0
+
+# Bring VDD down from the load
+rect via1 [- $rlx 1.2] [- $rly 3.3] [+ $rlx 1.2] [- $rly 1.7]
+pin VDD metal2 [- $rlx 1.4] -117.4 [+ $rlx 1.4] [- $rly 1.5]
+
+# Label the inner node and the output
+pin D1 metal2 -30.0 [+ $cy 0.2] -28.0 [+ $cy 2.4]
+pin OUT metal2 -16.4 [- $cy 2.4] -15.4 [- $cy 0.2]
+
+# Write the core
+select top cell
+gds write $out/syltune_core.gds
+puts "wrote $out/syltune_core.gds"
+
+quit -noprompt
