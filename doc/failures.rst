@@ -49,3 +49,67 @@ Steps shrink with frequency cubed along the band, so the natural smallest
 step (code 14 to 15) was already 0.60 of the mean, near the 0.5 bar. The
 nominal step is now taken from a straight line of 1/f^2 in code at that code,
 and the healthy design reads 0.93 while the gate-source fault reads 0.15.
+
+Tuning range fell on the first extraction
+-----------------------------------------
+
+With the core and both banks simulated from their extraction, code 0 peaked at
+332.5 MHz at ss_n40C_1v62_rchigh (349 MHz at least) and the input resonance of
+code 0 fell by 11%. The bank's inner nodes carry 4 to 9 times the estimated
+wiring (bottom plate, the switch's own straps and the tracks to the trunks),
+which raises every off unit's residual, and Magic counts the metal4 over each
+MIM's metal3 as about 5% more capacitance. CB's bottom plate, then on RFIN,
+added about 0.3 pF there. Both fixed MIMs were made smaller to pull the range
+back up.
+
+Trim refused at the slow corner's tester point
+----------------------------------------------
+
+At ss_085C_1v62_rclow the tester sweep (27 C, 1.80 V, slow devices, passives
+low) gave a code 0 peak 1.06 to 1.11 MHz off the picker's straight line of
+1/f^2 in code, and the trim procedure refused the part, so every trimmed row
+went unmeasured there. The peaks at codes 0, 5, 10 and 15 lay on a concave
+curve, and a 1000 pF ideal capacitor across CB did not change it, so CB's
+series capacitance was not the cause. The curve came from the input tank,
+whose S11 minimum runs 1.45 MHz off a straight line at typical against
+0.76 MHz for the drain tank, because the input resistance falls as the code
+rises. Three fixes were tried. Moving CB's bottom plate from RFIN to GATE
+removed the 0.3 pF shunt before CB but left the curve at 0.99 MHz at
+typical. A shorter or longer Ls (2.7 and 3.9 nH) moved it by less than
+0.02 MHz. Tuning the input tank about 2% below the drain tank, so that the
+drain tank sets more of the peak, brought the worst to 0.94 MHz, with the
+units 1% larger to keep the reach.
+
+CB's flipped plates left one column open
+----------------------------------------
+
+When CB's plates were swapped, the gate bar stopped short of the last
+column's bottom-plate strip, and LVS found one MIM with a floating bottom
+plate. The bar now runs the full width of the array.
+
+Gates contacted at one end only
+-------------------------------
+
+At l = 0.15 um the kit's nfet generator contacts alternate fingers at
+alternate ends, whatever topc and botc say, which gives M1 about 12 ohm of
+gate resistance. A poly bar at each end of M1 and M2 joins every finger to
+both contact rows, which brings M1 to about 5 ohm.
+
+Layout script steps that the tools refused
+------------------------------------------
+
+Magic would not place a generated cell exactly on top of an identical one, so
+each device is generated far off and moved into place. Magic dropped the
+resistor implant (rpm) when it wrote the same resistor cell a second time, and
+KLayout then reported rpm.1a on the second bank, so the first bank's cells are
+deleted before the second is drawn. A via4 on a MIM's top plate broke Magic's
+MIM contact rule, so the via4s sit beside the plate on a metal4 tab. Via1 on
+the nfet's 0.23 um gate pads broke via.5a, so 0.32 um metal1 pads were added.
+
+Two-tone record not settled after 2 us
+--------------------------------------
+
+With the code pins coming up with the supply, the IIP3 bench first started
+its record 2 us in. The fundamental still moved 0.26% per us, against 0.2%
+allowed, because the tones' own start had not died away. The record now
+starts at 4 us, where it moves 0.0004% per us at tt_027C_1v80.

@@ -43,7 +43,7 @@ def main():
     match_axes.axhline(-10, color="k", linewidth=0.6, linestyle="--")
     match_axes.set_xlabel("frequency (MHz)")
     match_axes.legend(title="code", fontsize=7, title_fontsize=7, loc="lower right")
-    figure.suptitle(f"Syltune schematic, all 16 codes, {CORNER}", fontsize=10)
+    figure.suptitle(f"Syltune, extracted core and banks, all 16 codes, {CORNER}", fontsize=10)
     figure.tight_layout()
     path = ROOT / "doc" / "sweep_tt.png"
     figure.savefig(path, dpi=80)

@@ -29,75 +29,130 @@ Higher code means more capacitance and a lower frequency; code 0 tunes highest.
 
 ## Results
 
-Every figure below comes from the schematic (the layout is not drawn yet), with
-junction areas on every MOSFET and estimated wire loads. They were made by one
-run of `.ci/run` (`make test`, which ends in `signoff run
-signoff/syltune.toml`) on a clean clone of commit 50475bd on 2026-12-24, at the
-four locked corners tt_027C_1v80, ss_085C_1v62_rclow, ss_n40C_1v62_rchigh and
-ff_n40C_1v98_rchigh, with 20 fixed-seed mismatch samples of both banks at
-typical. Trimmed rows are taken at the code that the trim procedure picks for
-285, 315 and 345 MHz. The run's verdict was SIGNOFF OPEN, with the model row
-pending (signoff/pending).
+The core and both banks are drawn (layout/syltune.tcl), and every row below
+simulates their extraction (capacitance only), with the bias block and the
+estimated loads of the routes between the cells from the schematic. The
+figures were made by one run of `signoff run signoff/syltune.toml` at commit
+d643201 on 2026-12-24, at the four locked corners tt_027C_1v80,
+ss_085C_1v62_rclow, ss_n40C_1v62_rchigh and ff_n40C_1v98_rchigh, with 20
+fixed-seed mismatch samples of both banks at typical. Trimmed rows are taken
+at the code that the trim procedure picks for 285, 315 and 345 MHz. The run's
+verdict was SIGNOFF OPEN, with the model row pending (signoff/pending).
 
 | row | limit | typical | worst | worst at |
 |---|---|---|---|---|
-| nf_285 | at most 4.0 dB | 1.02 dB | 1.26 dB | ss_085C_1v62_rclow |
-| nf_315 | at most 4.0 dB | 0.97 dB | 1.15 dB | ss_085C_1v62_rclow |
-| nf_345 | at most 4.0 dB | 0.93 dB | 1.12 dB | ss_085C_1v62_rclow |
-| s11_285 | at most -10 dB | -19.7 dB | -15.0 dB | ss_n40C_1v62_rchigh |
-| s11_315 | at most -10 dB | -22.9 dB | -15.7 dB | ss_n40C_1v62_rchigh |
-| s11_345 | at most -10 dB | -21.7 dB | -16.6 dB | ss_n40C_1v62_rchigh |
+| nf_285 | at most 4.0 dB | 1.04 dB | 1.26 dB | ss_085C_1v62_rclow |
+| nf_315 | at most 4.0 dB | 0.96 dB | 1.18 dB | ss_085C_1v62_rclow |
+| nf_345 | at most 4.0 dB | 0.92 dB | 1.14 dB | ss_085C_1v62_rclow |
+| s11_285 | at most -10 dB | -14.5 dB | -12.0 dB | ss_n40C_1v62_rchigh |
+| s11_315 | at most -10 dB | -17.0 dB | -14.9 dB | ss_n40C_1v62_rchigh |
+| s11_345 | at most -10 dB | -17.5 dB | -12.1 dB | ss_n40C_1v62_rchigh |
 | gain_285 | at least 20 dB | 29.2 dB | 28.0 dB | ss_085C_1v62_rclow |
-| gain_315 | at least 20 dB | 29.6 dB | 28.6 dB | ss_085C_1v62_rclow |
-| gain_345 | at least 20 dB | 29.9 dB | 28.9 dB | ss_085C_1v62_rclow |
-| peak_285 | at most 8 MHz | 1.28 MHz | 3.07 MHz | ss_n40C_1v62_rchigh |
-| peak_315 | at most 8 MHz | 1.49 MHz | 2.88 MHz | ss_n40C_1v62_rchigh |
-| peak_345 | at most 8 MHz | 2.84 MHz | 2.84 MHz | tt_027C_1v80 |
+| gain_315 | at least 20 dB | 29.8 dB | 28.6 dB | ss_085C_1v62_rclow |
+| gain_345 | at least 20 dB | 30.3 dB | 29.1 dB | ss_085C_1v62_rclow |
+| peak_285 | at most 8 MHz | 0.06 MHz | 3.45 MHz | ss_n40C_1v62_rchigh |
+| peak_315 | at most 8 MHz | 1.11 MHz | 2.81 MHz | ff_n40C_1v98_rchigh |
+| peak_345 | at most 8 MHz | 0.42 MHz | 6.39 MHz | ff_n40C_1v98_rchigh |
 | monotonic | 1 | 1 | 1 | every corner |
 | monotonic_mismatch | 1 in every sample | 1 | 1 | 20 samples |
-| stability (least K, 10 MHz to 3 GHz, all codes) | above 1 | 12.5 | 12.5 | tt_027C_1v80 |
+| stability (least K, 10 MHz to 3 GHz, all codes) | above 1 | 8.99 | 8.99 | tt_027C_1v80 |
 | power | at most 8 mW at typical | 5.92 mW | | |
 | model | within 1 dB | not measured | not measured | model not built |
-| function (315 MHz tone, transient) | at least 20 dB | 29.6 dB | 28.6 dB | ss_085C_1v62_rclow |
-| function_ringdown (typical) | at least 20 dB | 29.6 dB | | |
-| nf_315_stretch (typical) | at most 3.0 dB | 0.97 dB | | |
-| iip3_stretch (typical) | at least -15 dBm | -5.9 dBm | | |
-| input_step | at least 0.5 | 0.93 | 0.92 | ss_085C_1v62_rclow |
-| input_step_mismatch | at least 0.5 | 0.92 | | 20 samples |
-| reach_code0 | at least 349 MHz | 359.8 MHz | 354.2 MHz | ss_n40C_1v62_rchigh |
-| reach_code15 | at most 281 MHz | 269.1 MHz | 280.0 MHz | ss_085C_1v62_rclow |
-| inband_step | at most 9.7 MHz | 8.6 MHz | 9.58 MHz | ss_n40C_1v62_rchigh |
-| power_settled | at most 1% | 0.001% | 0.010% | ss_n40C_1v62_rchigh |
+| function (315 MHz tone, transient) | at least 20 dB | 29.8 dB | 28.6 dB | ss_085C_1v62_rclow |
+| function_ringdown (typical) | at least 20 dB | 29.8 dB | | |
+| nf_315_stretch (typical) | at most 3.0 dB | 0.96 dB | | |
+| iip3_stretch (typical) | at least -15 dBm | -6.9 dBm | | |
+| input_step | at least 0.5 | 0.86 | 0.85 | ss_085C_1v62_rclow |
+| input_step_mismatch | at least 0.5 | 0.86 | 0.85 | 20 samples |
+| reach_code0 | at least 349 MHz | 352.9 MHz | 349.8 MHz | ss_n40C_1v62_rchigh |
+| reach_code15 | at most 281 MHz | 269.4 MHz | 279.0 MHz | ss_085C_1v62_rclow |
+| inband_step | at most 9.7 MHz | 8.28 MHz | 9.19 MHz | ff_n40C_1v98_rchigh |
+| power_settled | at most 1% | 0.002% | 0.035% | ff_n40C_1v98_rchigh |
+| power_startup | at most 1% | 0.021% | 0.20% | ff_n40C_1v98_rchigh |
+| peak_285_mismatch | at most 8 MHz | 0.06 MHz | 0.15 MHz | 20 samples |
+| peak_315_mismatch | at most 8 MHz | 1.11 MHz | 1.34 MHz | 20 samples |
+| peak_345_mismatch | at most 8 MHz | 0.42 MHz | 0.56 MHz | 20 samples |
 
-The last five rows are the project's own (signoff/syltune.toml). The model row
-stays unmeasured until the Verilog-A model is built. The simulated noise figure
-leaves out M1's gate resistance, because nfet_01v8 is modelled without one; the
-plan puts it near 0.02 of F-1, which the 2.7 dB margin to the limit carries.
+The rows from input_step down are the project's own (signoff/syltune.toml).
+The model row stays unmeasured until the Verilog-A model is built. The
+thinnest margins are code 0's reach (0.8 MHz) and peak_345 at
+ff_n40C_1v98_rchigh (1.6 MHz), because the input tank is tuned about 2% under
+the drain tank to keep the picker's line within 1 MHz of the tester's peaks
+(doc/failures.rst).
 
-At ss_085C_1v62_rclow the trim bench's noise breakdown (F-1 at 285 MHz with code
-15) is 0.16 from M1, 0.12 from the loss of Lg, 0.021 from the gate-source bank's
-switches, 0.020 from the bias (feed resistor and mirror) and 0.013 from RL. At
-345 MHz with code 0 the off units' hold resistors add 0.035.
+At ss_085C_1v62_rclow the trim bench's noise breakdown (F-1 at 285 MHz with
+code 15, by block) is 0.19 from the core, 0.12 from the loss of Lg, 0.021 from
+the gate-source bank and 0.020 from the bias. At 345 MHz with code 0 the
+gate-source bank's off units add 0.032. `make noise-devices` prints the same
+breakdown by device group on the schematic.
+
+nfet_01v8 is modelled without gate resistance, and the extraction is
+capacitance only, so the noise figures above leave out M1's poly gate. Drawn
+with a poly bar at both ends, each of the 60 fingers has 34.8 squares of poly
+(1.68 kohm, or 140 ohm as a distributed line contacted at both ends) and one
+0.17 um contact (161 ohm with its mcon), which gives about 5.0 ohm in all (5.2
+ohm counting the bars between fingers). With 5.2 ohm placed in series with
+M1's gate in the extracted core, a copy of the trim bench's deck at
+ss_085C_1v62_rclow (commit d643201) gave F-1 0.044 higher at 285 MHz with code
+15 (NF 1.32 to 1.46 dB) and 0.033 higher at 345 MHz with code 0.
+
+## Layout
+
+layout/syltune.tcl draws the three leaf cells from the kit's Magic device
+generators, and `make layout` writes build/layout/CELL.gds. The bias block
+stays a schematic.
+
+| cell | size | area | contents as drawn |
+|---|---|---|---|
+| syltune_core | 131.0 x 200.4 um | 26,260 um2 | M1 (60 fingers) and M2 (30 fingers), each with a dummy finger at both ends and a poly gate bar at both ends; CB as 20 MIM units of 30 um with the bottom plates on GATE; RL; two 30 um VCAS decoupling units |
+| syltune_gsbank | 184.4 x 68.0 um | 12,536 um2 | 15 units (MIM and switch) in a 5 x 3 array inside a ring of 20 dummy units, each bit spread about the centre; fixed MIM; snaked hold and gate-feed resistors |
+| syltune_dbank | 178.4 x 73.0 um | 13,020 um2 | built like the gate-source bank |
+
+The areas are the figures of `signoff run signoff/syltune_core.toml`. That
+configuration checks the three cells for DRC (the kit's KLayout deck and
+Magic's full rules), LVS and extraction, at tt_027C_1v80, ss_085C_1v62_rclow
+and ff_n40C_1v98_rchigh, with one row on each cell alone:
+
+| row | limit | worst | at |
+|---|---|---|---|
+| core_gm (M1 at 3 mA) | at least 30 mS | 36.0 mS | ss_085C_1v62_rclow |
+| gsbank_q (switched part at code 15, 345 MHz) | at least 50 | 64.5 | ss_085C_1v62_rclow |
+| gsbank_weights | at most 6% | 3.6% | ss_085C_1v62_rclow |
+| dbank_q | at least 50 | 52.3 | ss_085C_1v62_rclow |
+| dbank_weights | at most 6% | 3.1% | ss_085C_1v62_rclow |
+
+In the bank arrays the bits sit as follows (rows of the 5 x 3 active part):
+3 3 2 3 3, 2 1 0 1 2 and 3 3 2 3 3. Magic counts the metal4 over each MIM's
+metal3 as extra capacitance, about 5% of a unit, which the retune absorbs.
+
+![syltune_core](doc/layout_syltune_core.png)
+![syltune_gsbank](doc/layout_syltune_gsbank.png)
+![syltune_dbank](doc/layout_syltune_dbank.png)
+
+The pictures are generated from the built GDS by scripts/layout_png.py
+(`make layout-png`).
 
 ## Status
 
-The four blocks are transistors and work together at every locked corner. Not
-built yet, and listed in signoff/pending: the Verilog-A model and its row, the
-Magic script that draws the core and both banks, the configuration of kind
-analog that checks that layout, the layout fault and the model fault, and the
-one-off run at the corner crossings. The two bank faults are planted
-(tests/faults) and each fails its row.
+Every locked row except the model's is met on the extracted cells at the four
+locked corners and under mismatch, and the drawn cells pass DRC and LVS. Not
+built yet, and listed in signoff/pending: the Verilog-A model, its row and the
+model fault. The bank faults and the layout fault are planted (tests/faults)
+and each fails its row or LVS. The crossings of the corners are recorded in
+doc/crossings.rst.
 
-![Gain and S11 of all 16 codes at typical](doc/sweep_tt.png)
+![Gain and S11 of all 16 codes at typical, extracted core and banks](doc/sweep_tt.png)
 
 ## Using it
 
 The project needs `signoff`, the project's sign-off tool, installed on the
-machine together with ngspice and the sky130A kit under `$PDK_ROOT`. Only a run
+machine together with ngspice, Magic, Netgen, KLayout and the sky130A kit under
+`$PDK_ROOT`. Only a run
 whose last line is `SIGNOFF PASS` is signed off. A run that ends in
 `SIGNOFF OPEN` has failures that are all listed in signoff/pending.
 
-To set up and run the main job (the whole sign-off, every bench at every
+To set up and run the main job (the layout, then both configurations in
+signoff/: DRC, LVS and extraction of the drawn cells, every bench at every
 corner, the mismatch run and the planted faults):
 
     make setup signoff
@@ -106,14 +161,18 @@ To run the tests (the Python unit tests, then the whole sign-off), as CI does:
 
     make test
 
-`.ci/run` installs what is missing (ngspice, make and patch from Debian, the
-Python packages into build/venv from PyPI) and then calls `make test`. On a
-clean clone with an empty HOME it took 2 min 22 s on 8 cores on 2026-12-24,
-well inside the 30 minutes that CI aims at.
+`.ci/run` installs what is missing (ngspice, make, patch, Magic, Netgen and
+KLayout from Debian, the Python packages into build/venv from PyPI) and then
+calls `make test`. CI_TIME_PLACEHOLDER
 
 While designing, `make sim BENCH=trim CORNER=ss_085C_1v62_rclow` runs one bench
-at one corner. `make plots` redraws doc/sweep_tt.png from the typical sweep
-(the figure is generated by scripts/plots.py).
+at one corner on the extracted cells (after `make layout`), and
+`make sim CONFIG=signoff/syltune_core.toml BENCH=gsbank` runs one block's
+bench. `make plots` redraws doc/sweep_tt.png from the typical sweep (the
+figure is generated by scripts/plots.py). `make crossings` runs the sweep,
+trim, stability and power benches at the four crossings of the corners that
+the locked set leaves out (corners/crossings.toml, outside CI), and
+doc/crossings.rst records the result.
 
 ## Pins
 
@@ -133,19 +192,21 @@ Every bench uses board/syltune_board.spice. Lg = 100 nH, Ls = 3.3 nH and
 Ld = 68 nH (E12 values) are each an ideal inductor in series with
 R = 2 pi 315 MHz L / 40, so their Q is 40 at 315 MHz. The source is an EMF behind
 a noiseless 50 ohm resistor, and the noise figure adds the source's noise back at
-290 K. The load is 2 pF on OUT. IREF is an ideal 100 uA source hung from VDD, so
-the supply power includes it. The code pins are driven through 1 kohm with 1 ns
-edges.
+290 K. The load is 2 pF on OUT. IREF is a 100 uA source hung from VDD, so the
+supply power includes it. Like a real reference it fades as its headroom (VDD
+less IREF) falls below about 0.2 V, so the power bench starts every node from
+zero on a supply ramp. The code pins are fused, so they are static at VSS or
+VDD, through 1 kohm, and come up with the supply.
 
 ## Blocks
 
 | cell | file | contents |
 |---|---|---|
-| syltune_core | spice/syltune_core.spice | M1 (300 um, 60 fingers), M2 cascode (150 um), CB (37 pF MIM), RL (res_high_po, 485 ohm), VCAS decoupling (3.6 pF) |
-| syltune_gsbank | spice/syltune_gsbank.spice | 1.4 pF fixed MIM and 15 units of 129 fF MIM with a 20 um switch, bits of 1, 2, 4 and 8 units, 165 kohm hold resistors to VDD, 21 kohm switch-gate feeds |
-| syltune_dbank | spice/syltune_dbank.spice | 360 fF fixed MIM and 15 units of 162 fF MIM with a 20 um switch, built like the gate-source bank |
+| syltune_core | spice/syltune_core.spice | M1 (300 um, 60 fingers), M2 cascode (150 um), CB (20 MIM units of 1.8 pF, top plates on RFIN), RL (res_high_po, 485 ohm), VCAS decoupling (3.6 pF) |
+| syltune_gsbank | spice/syltune_gsbank.spice | 1.03 pF fixed MIM and 15 units of 124 fF MIM with a 20 um switch, bits of 1, 2, 4 and 8 units, 165 kohm hold resistors to VDD, 21 kohm switch-gate feeds |
+| syltune_dbank | spice/syltune_dbank.spice | 187 fF fixed MIM and 15 units of 158 fF MIM with a 20 um switch, built like the gate-source bank |
 | syltune_bias | spice/syltune_bias.spice | M3 mirror (M1 over 30), M4 replica cascode (M2 over 30) under VCAS, VCAS from a diode-connected M5 fed by res_high_po, 44 kohm feed to the gate, 1.8 pF mirror-node bypass |
-| syltune_lna | spice/syltune_lna.spice | top cell, wiring only |
+| syltune_lna | spice/syltune_lna.spice | top cell: wiring and estimated loads of the routes between the cells |
 
 An off unit's inner node is held at VDD through its hold resistor, so the
 switch's drain junction stays reverse-biased over the whole swing on OUT. The
@@ -176,6 +237,9 @@ the two is therefore inside the peak-error rows.
 | board/ | the off-chip parts shared by every bench |
 | benches/ | the benches that signoff runs (ngspice decks and Python command benches) |
 | python/syltune/ | measurements (noise figure, S11, Rollett K, gain peak, tone amplitude, IIP3), the ngspice output reader, the bench runner and the trim procedure |
+| layout/ | the Magic script that draws the core and both banks |
 | tests/ | unit tests; tests/cases holds their inputs; tests/faults holds the planted faults |
-| signoff/ | the locked limits, the configuration and the pending list |
-| doc/ | design review, design failures and the sweep plot |
+| signoff/ | the locked limits, the two configurations and the pending list |
+| corners/ | the configuration of the corner crossings, run outside CI |
+| scripts/ | the generators of the sweep plot and the layout pictures |
+| doc/ | design review, design failures, crossings, the sweep plot and the layout pictures |
