@@ -10,7 +10,7 @@ PYTHON_EXE ?= /opt/eda/bin/python3
 CONFIG := signoff/syltune.toml
 CORNER ?= tt_027C_1v80
 
-.PHONY: setup test pytest layout layout-png signoff sim noise-devices crossings plots clean
+.PHONY: setup test pytest layout layout-png model signoff sim noise-devices crossings plots clean
 
 setup: $(VENV)/.installed
 
@@ -37,9 +37,14 @@ layout:
 layout-png: layout
 	$(PYTHON_EXE) scripts/layout_png.py
 
+# the Verilog-A model, compiled for ngspice
+model:
+	mkdir -p build/model
+	openvaf model/syltune_lna.va -o build/model/syltune_lna.osdi
+
 # every configuration in signoff/, the limits files aside
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-signoff: setup layout
+signoff: setup layout model
 	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
 # one bench at one corner while designing: make sim BENCH=trim CORNER=ss_085C_1v62_rclow

@@ -59,34 +59,68 @@ class Point:
         return text
 
 
-def testbench(code, stimulus="VEMF emf 0 dc 0 ac 1", board=""):
-    """The amplifier on its board, fed from an EMF behind 50 ohm, at one code."""
+PINS = "rfin src out iref code3 code2 code1 code0 vdd 0"
+MODEL = ROOT / "build" / "model" / "syltune_lna.osdi"
+
+
+def testbench(code, stimulus="VEMF emf 0 dc 0 ac 1", board="", model=None):
+    """The amplifier on its board, fed from an EMF behind 50 ohm, at one code.
+
+    With model (a dict of instance parameters) the Verilog-A model stands in for the transistors.
+    """
+    if model is None:
+        dut = f".include {ROOT}/spice/syltune_lna.spice\nXDUT {PINS} syltune_lna"
+    else:
+        values = "\n".join(f"+ {name}={value:.8e}" for name, value in model.items())
+        dut = f".model syltune_model syltune_lna_model\nNDUT {PINS} syltune_model\n{values}"
     return f"""
-.include {ROOT}/spice/syltune_lna.spice
 .include {ROOT}/board/syltune_board.spice
 VDD vdd 0 {{vdd}}
 {stimulus}
 XSRC emf in syltune_source
 XBRD in rfin src out iref code3 code2 code1 code0 vdd syltune_board code={code} {board}
-XDUT rfin src out iref code3 code2 code1 code0 vdd 0 syltune_lna
+{dut}
 """
 
 
-def deck(point, title, body, control, tester=False):
+def deck(point, title, body, control, tester=False, osdi=False):
     """A whole deck: the corner's header, the cells signoff hands over, the circuit and its control block."""
     header = point.folder / ("tester_header.spice" if tester else "corner_header.spice")
     header.write_text(point.header_text(tester))
+    load = ""
+    if osdi:
+        if not MODEL.is_file():
+            raise SimulationError(f"{MODEL} is missing: run make model")
+        load = f"pre_osdi {MODEL}\n"
     return f"""* {title}
 .include {header}
 .include {point.netlist}
 {body}
 .control
-set wr_singlescale
+{load}set wr_singlescale
 set wr_vecnames
 {control}
 .endc
 .end
 """
+
+
+def printed(log, names, times=None):
+    """Values that ngspice's print wrote as 'name = number'; a missing one raises.
+
+    With times, each name must be printed that many times, and comes back as a list in order.
+    """
+    values = {}
+    for name in names:
+        found = re.findall(rf"(?im)^\s*{re.escape(name)}\s*=\s*(\S+)\s*$", log)
+        if len(found) != (times or 1):
+            raise SimulationError(f"ngspice printed {name} {len(found)} times, expected {times or 1}")
+        try:
+            numbers = [float(value) for value in found]
+        except ValueError:
+            raise SimulationError(f"ngspice printed {name} = {found!r}, not a number") from None
+        values[name] = numbers if times else numbers[0]
+    return values
 
 
 def run(point, name, text):

@@ -6,7 +6,7 @@ from collections import Counter
 import numpy as np
 
 # Scale names and whether repeated points are allowed
-SCALES = {"frequency": False, "time": True}
+SCALES = {"frequency": False, "time": True, "v-sweep": False}
 
 NAME_WIDTH = 15
 
