@@ -10,7 +10,7 @@ PYTHON_EXE ?= /opt/eda/bin/python3
 CONFIG := signoff/syltune.toml
 CORNER ?= tt_027C_1v80
 
-.PHONY: setup test pytest layout layout-png model signoff sim noise-devices crossings plots clean
+.PHONY: setup test pytest layout layout-png model signoff sim noise-devices crossings plots curves clean
 
 setup: $(VENV)/.installed
 
@@ -66,6 +66,17 @@ crossings: setup
 	    > build/crossings/$${bench}_$$corner.log 2>&1 || status=1; \
 	  grep '^row ' build/crossings/$${bench}_$$corner.log | tee -a build/crossings/rows.txt; \
 	done; done; exit $$status
+
+# datasheet curves at typical and the gain peaks at the locked corners, drawn into doc/
+CURVE_CORNERS := tt_027C_1v80 ss_085C_1v62_rclow ss_n40C_1v62_rchigh ff_n40C_1v98_rchigh
+curves: setup layout model
+	$(PYTHON) -m pip install -q matplotlib
+	rm -rf build/curves && mkdir -p build/curves
+	signoff sim corners/records.toml curves --corner tt_027C_1v80 --samples 0 --out build/curves/curves_tt
+	for corner in $(CURVE_CORNERS); do \
+	  signoff sim $(CONFIG) sweep --corner $$corner --samples 0 --out build/curves/sweep_$$corner || exit 1; \
+	done
+	$(PYTHON) scripts/datasheet_plots.py
 
 plots: setup
 	$(PYTHON) -m pip install -q matplotlib

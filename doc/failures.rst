@@ -113,3 +113,46 @@ With the code pins coming up with the supply, the IIP3 bench first started
 its record 2 us in. The fundamental still moved 0.26% per us, against 0.2%
 allowed, because the tones' own start had not died away. The record now
 starts at 4 us, where it moves 0.0004% per us at tt_027C_1v80.
+
+Model input resistance 11% high
+-------------------------------
+
+The first model bench characterised the gate-source bank as a one-port from
+GATE to SRC with SRC grounded. SRC swings with about a fifth of the input
+through Ls, and the bank holds about 0.47 pF and 0.12 mS from SRC to VSS
+(switch junctions and the fixed MIM's bottom plate), which the one-port had
+folded into the GATE-to-SRC branch. The model's input resistance came out
+39 ohm against 35 ohm on the transistors at code 7. The bench now takes the
+gate-source bank as a two-port, with GATE-to-SRC, GATE-to-VSS and SRC-to-VSS
+branches, and the peak gain error fell from 0.28 dB to 0.13 dB at
+tt_027C_1v80.
+
+Model peaks 1.9 MHz high with VCAS held ideal
+---------------------------------------------
+
+With VCAS at AC ground in the core's characterisation, every model peak sat
+0.3 to 1.9 MHz above the transistors'. In the amplifier VCAS is held only by
+the bias block and the 3.6 pF decoupling, about 140 ohm at 315 MHz, so M2's
+gate moves with OUT through Cgd. VCAS is now a fifth port of the core, and the
+bias block's admittance at VCAS holds it in the model. The largest peak
+frequency difference fell to 0.89 MHz at tt_027C_1v80.
+
+OpenVAF dropped one capacitance
+-------------------------------
+
+Once the core became a five-port, the drain bank's code-0 capacitance
+(written as `I(OUT, VSS) <+ d_g0 * vo + ddt(d_c0 * vo);`) no longer acted:
+doubling d_c0 left every admittance unchanged, OUT lost 0.52 pF, and the
+peaks moved 14 MHz. The same statement with the two terms reordered, or split
+in two, worked. Every contribution in the model now gives its conductive and
+its reactive part as separate statements, and tests/test_model.py compares the
+compiled model's admittance at its pins with the equations, term by term, at
+a code whose bits differ.
+
+A bench run by hand read the kit differently
+--------------------------------------------
+
+A deck copied out of a run folder and run by hand gave a mirror voltage 12 mV
+lower (0.7765 V against 0.7889 V) and 15% less drain current, because ngspice
+started without the run's .spiceinit and so without `set ngbehavior=hsa`.
+Decks run by hand must point SPICE_USERINIT_DIR at the run's spice/ folder.

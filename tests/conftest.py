@@ -13,6 +13,7 @@ DECKS = {
     "rc_noise": ["rc_noise.txt", "rc_noise_gain.txt", "rc_noise_all.txt"],
     "rc_sp": ["rc_sp.txt"],
     "rc_tran": ["rc_tran.txt"],
+    "rc_admittance": ["rc_admittance.txt", "rc_admittance_noise.txt"],
 }
 
 

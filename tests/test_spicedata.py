@@ -68,6 +68,12 @@ def test_repeated_time_is_accepted(cases):
     assert list(data["time"]) == [0.0, 1e-9, 1e-9, 2e-9]
 
 
+def test_voltage_sweep_is_read(cases):
+    data = read_wrdata(cases / "wrdata_sweep_scale.txt")
+    assert list(data) == ["v-sweep", "v(out)"]
+    assert list(data["v-sweep"]) == [0.0, 0.1] and list(data["v(out)"]) == [0.0, 0.05]
+
+
 # Faulty records
 
 @pytest.mark.parametrize(
@@ -83,7 +89,8 @@ def test_repeated_time_is_accepted(cases):
         ("wrdata_time_back.txt", "time is not non-decreasing at line 4"),
         ("wrdata_time_complex.txt", "written twice in a transient"),
         ("wrdata_no_singlescale.txt", "set wr_singlescale"),
-        ("wrdata_sweep_scale.txt", "scale 'v-sweep' is not one of"),
+        ("wrdata_current_sweep.txt", "scale 'i-sweep' is not one of"),
+        ("wrdata_sweep_repeat.txt", "v-sweep is not strictly increasing at line 4"),
     ],
 )
 def test_faulty_record_is_refused(cases, name, fault):

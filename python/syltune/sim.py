@@ -1,5 +1,6 @@
 """Running ngspice for the command benches."""
 
+import math
 import os
 import re
 import subprocess
@@ -119,6 +120,8 @@ def printed(log, names, times=None):
             numbers = [float(value) for value in found]
         except ValueError:
             raise SimulationError(f"ngspice printed {name} = {found!r}, not a number") from None
+        if not all(math.isfinite(number) for number in numbers):
+            raise SimulationError(f"ngspice printed {name} = {found!r}, not a finite number")
         values[name] = numbers if times else numbers[0]
     return values
 
