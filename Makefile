@@ -10,7 +10,7 @@ PYTHON_EXE ?= /opt/eda/bin/python3
 CONFIG := signoff/syltune.toml
 CORNER ?= tt_027C_1v80
 
-.PHONY: setup test pytest layout layout-png model signoff sim noise-devices crossings plots curves clean
+.PHONY: setup test pytest layout layout-png model signoff sim noise-devices crossings plots curves devices records-models records-trim records-spread records-linearity clean
 
 setup: $(VENV)/.installed
 
@@ -77,6 +77,40 @@ curves: setup layout model
 	  signoff sim $(CONFIG) sweep --corner $$corner --samples 0 --out build/curves/sweep_$$corner || exit 1; \
 	done
 	$(PYTHON) scripts/datasheet_plots.py
+
+# device voltages against input level at ff, -40 C and 1.98 V, into doc/records/device_voltages.txt
+devices: setup layout model
+	rm -rf build/devices/ff
+	signoff sim corners/records.toml devices --corner ff_n40C_1v98_rchigh --samples 0 --out build/devices/ff
+	mkdir -p doc/records
+	cp build/devices/ff/spec/devices/ff_n40C_1v98_rchigh/device_voltages.txt doc/records/device_voltages.txt
+
+# long records on the Verilog-A model, outside CI, into doc/records
+RECORD_CORNERS := tt_027C_1v80 ss_085C_1v62_rclow ss_n40C_1v62_rchigh ff_n40C_1v98_rchigh \
+  ss_027C_1v80_rclow ss_027C_1v80_rchigh ff_027C_1v80_rchigh
+
+records-models: setup layout model
+	mkdir -p build/records
+	for corner in $(RECORD_CORNERS); do \
+	  rm -rf build/records/model_$$corner; \
+	  signoff sim corners/records.toml model --corner $$corner --samples 0 --out build/records/model_$$corner || exit 1; \
+	  git rev-parse --short HEAD > build/records/model_$$corner/commit.txt; \
+	done
+
+records-trim: records-models
+	$(PYTHON) scripts/records.py trim --jobs 2
+
+records-spread: records-models
+	$(PYTHON) scripts/records.py spread --jobs 2
+
+records-linearity: setup layout model
+	mkdir -p build/records
+	rm -rf build/records/model_tt_027C_1v80 build/records/iip3_tt
+	signoff sim corners/records.toml model --corner tt_027C_1v80 --samples 0 --out build/records/model_tt_027C_1v80
+	git rev-parse --short HEAD > build/records/model_tt_027C_1v80/commit.txt
+	signoff sim $(CONFIG) iip3 --corner tt_027C_1v80 --samples 0 --out build/records/iip3_tt
+	git rev-parse --short HEAD > build/records/iip3_tt/commit.txt
+	$(PYTHON) scripts/records.py linearity --jobs 2
 
 plots: setup
 	$(PYTHON) -m pip install -q matplotlib

@@ -302,7 +302,9 @@ def main():
     model.update(bias)
     model.update(characterise_banks(point, vgate))
     model.update(route_loads())
-    (point.folder / "model_parameters.txt").write_text("".join(f"{name} = {value:.8e}\n" for name, value in model.items()))
+    header = f"* model parameters written by benches/model.py at {point.corner}\n"
+    (point.folder / "model_parameters.txt").write_text(header + "".join(f"{name} = {value:.8e}\n"
+                                                                         for name, value in model.items()))
     compare(point, model)
 
 

@@ -184,9 +184,13 @@ what changed, and the bench or test that now covers it.
      - An off drain-bank switch sees VDD plus the output swing from drain to
        gate.
      - minor
-     - The datasheet gives an absolute maximum input level from a transient
-       at ff and 1.98 V that prints each switch's and M2's largest voltages.
-     - open: that bench comes with the datasheet.
+     - The datasheet gives the largest device voltage against input level from
+       a transient at ff and 1.98 V that prints each switch's, M1's and M2's
+       largest voltages.
+     - benches/device_voltages.py (``make devices``) and
+       doc/records/device_voltages.txt. The kit here states no rating for
+       nfet_01v8, and held to 1.98 V no input level qualifies, so the
+       datasheet gives the table and no absolute maximum input level.
    * - H1
      - Once the banks are drawn, a bank fault patched into a schematic alone
        no longer reaches the simulated netlist.
@@ -208,7 +212,11 @@ what changed, and the bench or test that now covers it.
      - serious
      - The model carries the characterised supply current, and a project row
        holds its supply power to 8 mW at typical.
-     - open: comes with the model.
+     - The model_power row and the fault tests/faults/bias_mirror_one_finger.patch,
+       which raised the model's supply power to 10.87 mW while its peak gain
+       stayed within 0.07 dB of the transistors, in a run of
+       ``signoff run signoff/syltune.toml --only faults`` on 2026-12-24, and
+       which the release run at commit 1b866e9 caught again.
    * - H4
      - Extracted devices are renumbered, so the noise groups by device name
        would put every share under "other".

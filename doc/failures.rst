@@ -156,3 +156,13 @@ A deck copied out of a run folder and run by hand gave a mirror voltage 12 mV
 lower (0.7765 V against 0.7889 V) and 15% less drain current, because ngspice
 started without the run's .spiceinit and so without `set ngbehavior=hsa`.
 Decks run by hand must point SPICE_USERINIT_DIR at the run's spice/ folder.
+
+Model IIP3 not resolved
+-----------------------
+
+The linearity record on the model (doc/records/linearity.rst) found IM3
+products 78 to 91 dB under the tones at -40 dBm a tone, against 66 dB on the
+transistors (IIP3 -6.9 dBm at code 5). The model's only nonlinearity is the
+drain current fitted to DC sweeps of the gate and drain, and what makes the
+rest of the transistors' third-order distortion was not found. No fix: the
+model is not used for linearity, and the record and the README say so.

@@ -87,6 +87,7 @@ XBRD in rfin src out iref code3 code2 code1 code0 vdd syltune_board code={code} 
 def deck(point, title, body, control, tester=False, osdi=False):
     """A whole deck: the corner's header, the cells signoff hands over, the circuit and its control block."""
     header = point.folder / ("tester_header.spice" if tester else "corner_header.spice")
+    point.folder.mkdir(parents=True, exist_ok=True)
     header.write_text(point.header_text(tester))
     load = ""
     if osdi:

@@ -32,12 +32,13 @@ Higher code means more capacitance and a lower frequency; code 0 tunes highest.
 The core and both banks are drawn (layout/syltune.tcl), and every row below
 simulates their extraction (capacitance only), with the bias block and the
 estimated loads of the routes between the cells from the schematic. The
-figures were made by one run of `signoff run signoff/syltune.toml` at commit
-d643201 on 2026-12-24, at the four locked corners tt_027C_1v80,
-ss_085C_1v62_rclow, ss_n40C_1v62_rchigh and ff_n40C_1v98_rchigh, with 20
-fixed-seed mismatch samples of both banks at typical. Trimmed rows are taken
-at the code that the trim procedure picks for 285, 315 and 345 MHz. The run's
-verdict was SIGNOFF OPEN, with the model row pending (signoff/pending).
+figures were made by one run of `signoff run signoff/syltune.toml --release`
+at commit 1b866e9 on 2026-12-24 (10 min 42 s on 8 cores), at the four locked
+corners tt_027C_1v80, ss_085C_1v62_rclow, ss_n40C_1v62_rchigh and
+ff_n40C_1v98_rchigh, with 20 fixed-seed mismatch samples of both banks at
+typical. Trimmed rows are taken at the code that the trim procedure picks for
+285, 315 and 345 MHz. The run's verdict was SIGNOFF PASS, with all 32 rows met
+and the three planted faults caught.
 
 | row | limit | typical | worst | worst at |
 |---|---|---|---|---|
@@ -57,7 +58,7 @@ verdict was SIGNOFF OPEN, with the model row pending (signoff/pending).
 | monotonic_mismatch | 1 in every sample | 1 | 1 | 20 samples |
 | stability (least K, 10 MHz to 3 GHz, all codes) | above 1 | 8.99 | 8.99 | tt_027C_1v80 |
 | power | at most 8 mW at typical | 5.92 mW | | |
-| model | within 1 dB | not measured | not measured | model not built |
+| model | within 1 dB | 0.075 dB | 0.120 dB | ss_n40C_1v62_rchigh |
 | function (315 MHz tone, transient) | at least 20 dB | 29.8 dB | 28.6 dB | ss_085C_1v62_rclow |
 | function_ringdown (typical) | at least 20 dB | 29.8 dB | | |
 | nf_315_stretch (typical) | at most 3.0 dB | 0.96 dB | | |
@@ -72,10 +73,13 @@ verdict was SIGNOFF OPEN, with the model row pending (signoff/pending).
 | peak_285_mismatch | at most 8 MHz | 0.06 MHz | 0.15 MHz | 20 samples |
 | peak_315_mismatch | at most 8 MHz | 1.11 MHz | 1.34 MHz | 20 samples |
 | peak_345_mismatch | at most 8 MHz | 0.42 MHz | 0.56 MHz | 20 samples |
+| model_power (typical) | at most 8 mW | 5.90 mW | | |
+| model_peak_freq | at most 2 MHz | 0.89 MHz | 1.00 MHz | ss_085C_1v62_rclow |
+| model_nf | at most 0.2 dB | 0.045 dB | 0.074 dB | ss_085C_1v62_rclow |
 
 The rows from input_step down are the project's own (signoff/syltune.toml).
-The model row stays unmeasured until the Verilog-A model is built. The
-thinnest margins are code 0's reach (0.8 MHz) and peak_345 at
+The model rows compare the Verilog-A model with the extracted transistors on
+the same board (see Model below). The thinnest margins are code 0's reach (0.8 MHz) and peak_345 at
 ff_n40C_1v98_rchigh (1.6 MHz), because the input tank is tuned about 2% under
 the drain tank to keep the picker's line within 1 MHz of the tester's peaks
 (doc/failures.rst).
@@ -132,26 +136,72 @@ metal3 as extra capacitance, about 5% of a unit, which the retune absorbs.
 The pictures are generated from the built GDS by scripts/layout_png.py
 (`make layout-png`).
 
+## Model
+
+model/syltune_lna.va is a Verilog-A model of the whole amplifier between its
+pins, compiled by OpenVAF (`make model` writes build/model/syltune_lna.osdi).
+The core is one stage: a five-port admittance matrix (RFIN, GATE, SRC, OUT
+and VCAS, each entry a conductance and a capacitance) less the small-signal
+part of a drain current from GATE-SRC and OUT-SRC, which is a smooth square
+law with a current limit and a knee at low drain voltage. Three white noise
+currents (drain to source, drain alone, source alone) carry the core's output
+noise. The gate-source bank is three branches (GATE to SRC, GATE to VSS and SRC
+to VSS) and the drain bank one (OUT to VSS), each as its value at code 0 plus
+what each bit adds when its code pin is above half the supply. Only that
+difference is seen at the pins, so a bit's off state is part of the code-0
+figures. The bias is the mirror's input at IREF, the feed resistor to the
+gate, the admittance that holds VCAS and the supply current, and the hold
+resistors' current follows the code.
+
+benches/model.py characterises every block at its pins at the corner, through
+the netlist that signoff hands over (the drawn cells extracted). It then runs
+the model and the transistors on the same board at all 16 codes and prints the
+largest peak-gain difference, the largest peak-frequency difference, the
+noise-figure difference at the codes nearest 285, 315 and 345 MHz, and the
+supply power that the model draws at code 7. The figures are in the Results
+table. The model's only nonlinearity is the drain current, so it takes no
+distortion from the junctions of the bank switches or of M2.
+
+Records too long for CI run on the model, each from a make target, and are
+kept in doc/records/:
+
+| record | target | result |
+|---|---|---|
+| doc/records/trim.rst | `make records-trim`: the trim procedure for every MHz from 285 to 345 MHz at every locked corner | no miss; largest peak error 5.49 MHz (ff_n40C_1v98_rchigh, 345 MHz), median 1.29 to 1.81 MHz |
+| doc/records/spread.rst | `make records-spread`: the procedure on 200 process points (seed 20261224, sigmas from the kit's statistics), every 5 MHz, at every locked corner | no sample misses; largest 5.96 MHz (ff_n40C_1v98_rchigh) |
+| doc/records/linearity.rst | `make records-linearity`: input 1 dB point and IIP3 against code at typical | 1 dB point -20.7 dBm (code 0) to -19.3 dBm (code 15); the model's IIP3 could not be resolved at any code |
+| doc/records/device_voltages.txt | `make devices`: device voltages against input level at ff_n40C_1v98_rchigh, on the transistors | see the datasheet's absolute maximum ratings |
+
+The trim records carry the model's own peak-frequency offset from the
+transistors (0.85 to 1.00 MHz). The model's third-order distortion is too weak
+to measure. At -40 dBm a tone its IM3 products lie 78 to 91 dB under the
+tones, where the transistors give 66.2 dB and an IIP3 of -6.9 dBm at code 5,
+and at no code do they meet the record's rule for an IIP3 (40 dB over the
+fit's own floor, slopes from 2.5 to 3.5, and two tolerance settings within
+1 dB). Take linearity from the transistors' iip3 bench. The model's 1 dB
+points come from its drain-current limit and knee and were not compared with
+the transistors.
+
 ## Status
 
-Every locked row except the model's is met on the extracted cells at the four
-locked corners and under mismatch, and the drawn cells pass DRC and LVS. Not
-built yet, and listed in signoff/pending: the Verilog-A model, its row and the
-model fault. The bank faults and the layout fault are planted (tests/faults)
-and each fails its row or LVS. The crossings of the corners are recorded in
-doc/crossings.rst.
+Every locked row is met on the extracted cells at the four locked corners and
+under mismatch, the drawn cells pass DRC and LVS, and the release run ended in
+SIGNOFF PASS. signoff/pending is empty. The bank faults, the layout fault and
+the model fault are planted (tests/faults), and each fails its row or LVS. The
+crossings of the corners are recorded in doc/crossings.rst and the datasheet
+is doc/datasheet.rst.
 
 ![Gain and S11 of all 16 codes at typical, extracted core and banks](doc/sweep_tt.png)
 
 ## Using it
 
 The project needs `signoff`, the project's sign-off tool, installed on the
-machine together with ngspice, Magic, Netgen, KLayout and the sky130A kit under
-`$PDK_ROOT`. Only a run
+machine together with ngspice, OpenVAF, Magic, Netgen, KLayout and the sky130A
+kit under `$PDK_ROOT`. Only a run
 whose last line is `SIGNOFF PASS` is signed off. A run that ends in
 `SIGNOFF OPEN` has failures that are all listed in signoff/pending.
 
-To set up and run the main job (the layout, then both configurations in
+To set up and run the main job (the layout and the model, then both configurations in
 signoff/: DRC, LVS and extraction of the drawn cells, every bench at every
 corner, the mismatch run and the planted faults):
 
@@ -163,7 +213,8 @@ To run the tests (the Python unit tests, then the whole sign-off), as CI does:
 
 `.ci/run` installs what is missing (ngspice, make, patch, Magic, Netgen and
 KLayout from Debian, the Python packages into build/venv from PyPI) and then
-calls `make test`. On a clean clone with an empty HOME it took 10 min 36 s on
+calls `make test`. No Debian package serves OpenVAF, so CI stops with a message
+where it is missing. On a clean clone with an empty HOME it took 10 min 36 s on
 8 cores on 2026-12-24 (commit e219583), inside the 30 minutes that CI aims at.
 
 While designing, `make sim BENCH=trim CORNER=ss_085C_1v62_rclow` runs one bench
@@ -173,7 +224,9 @@ bench. `make plots` redraws doc/sweep_tt.png from the typical sweep (the
 figure is generated by scripts/plots.py). `make crossings` runs the sweep,
 trim, stability and power benches at the four crossings of the corners that
 the locked set leaves out (corners/crossings.toml, outside CI), and
-doc/crossings.rst records the result.
+doc/crossings.rst records the result. `make curves` draws the datasheet's
+curves (doc/curves.txt names their runs), and `make devices` writes
+doc/records/device_voltages.txt.
 
 ## Pins
 
@@ -210,7 +263,10 @@ VDD, through 1 kohm, and come up with the supply.
 | syltune_lna | spice/syltune_lna.spice | top cell: wiring and estimated loads of the routes between the cells |
 
 An off unit's inner node is held at VDD through its hold resistor, so the
-switch's drain junction stays reverse-biased over the whole swing on OUT. The
+switch's drain junction stays reverse-biased over the swing of small inputs.
+Large inputs are outside that range: at code 0 and ff_n40C_1v98_rchigh an
+off drain-bank switch sees 3.7 V from drain to source at an available input
+of -20 dBm (doc/records/device_voltages.txt). The
 mirror's drain sits under a replica of the cascode, so M3 and M1 see the same
 drain voltage and the 30:1 ratio holds.
 
@@ -237,10 +293,11 @@ the two is therefore inside the peak-error rows.
 | spice/ | the hand-written subcircuits |
 | board/ | the off-chip parts shared by every bench |
 | benches/ | the benches that signoff runs (ngspice decks and Python command benches) |
-| python/syltune/ | measurements (noise figure, S11, Rollett K, gain peak, tone amplitude, IIP3), the ngspice output reader, the bench runner and the trim procedure |
+| python/syltune/ | measurements (noise figure, S11, Rollett K, gain peak, tone amplitude, IIP3), the model's parameter extraction, the ngspice output reader, the bench runner and the trim procedure |
+| model/ | the Verilog-A model |
 | layout/ | the Magic script that draws the core and both banks |
 | tests/ | unit tests; tests/cases holds their inputs; tests/faults holds the planted faults |
 | signoff/ | the locked limits, the two configurations and the pending list |
-| corners/ | the configuration of the corner crossings, run outside CI |
-| scripts/ | the generators of the sweep plot and the layout pictures |
-| doc/ | design review, design failures, crossings, the sweep plot and the layout pictures |
+| corners/ | the configurations of the corner crossings and of the long records, run outside CI |
+| scripts/ | the generators of the plots, the layout pictures and the long records on the model |
+| doc/ | datasheet, design review, design failures, crossings, the long records (doc/records/), the curves and the layout pictures |
