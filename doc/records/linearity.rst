@@ -12,8 +12,7 @@ vntol=1e-10 abstol=1e-15. An IIP3 is given only where both runs hold the IM3 pro
 floor (what it finds in the source, as iip3.py checks), put every slope between 2.5 and 3.5, and agree within
 1 dB.
 
-Made by ``python3 scripts/records.py linearity --jobs 2`` at commit 1b866e9 on 2026-12-24. The working tree
-differed from that commit in python/syltune/sim.py, scripts/records.py.
+Made by ``python3 scripts/records.py linearity --jobs 2`` at commit d234933 on 2026-12-24.
 
 ====  ==========  =================  ====================  ================  ===================  ===================  =============================  =================  =================  ===========================  ============
 code  peak (MHz)  tones about (MHz)  gain at -40 dBm (dB)  1 dB point (dBm)  IIP3, default (dBm)  IM3 slopes, default  IM3 at -40 dBm, default (dBc)  IIP3, tight (dBm)  IM3 slopes, tight  IM3 at -40 dBm, tight (dBc)  IIP3 (dBm)
@@ -45,7 +44,7 @@ Transistors
 -----------
 
 One run of ``signoff sim signoff/syltune.toml iip3 --corner tt_027C_1v80 --samples 0 --out
-build/records/iip3_tt`` (extracted core and banks, commit 9a7ebfb, log written 2026-12-24 06:50 UTC) picked
+build/records/iip3_tt`` (extracted core and banks, commit d234933, log written 2026-12-24 07:52 UTC) picked
 code 5 for 315 MHz and gave IIP3 -6.89 dBm at 314 and 316 MHz and -40 dBm a tone, with IM3 at -66.2 dBc (-6.99
 dBm at -35 dBm, IM3 slope 3.041). The model at the same code and tones gave 4.88 dBm with IM3 at -89.8 dBc and
 slopes -0.92 and -0.64 (default), and 4.06 dBm with IM3 at -88.1 dBc and slopes 2.63 and 2.46 (tight), which
@@ -59,5 +58,5 @@ difference of peak gain and of peak frequency).
 ============  ====================================  ====================  =======  ===============  ================
 corner        run folder                            parameters written    commit   gain error (dB)  peak error (MHz)
 ============  ====================================  ====================  =======  ===============  ================
-tt_027C_1v80  ``build/records/model_tt_027C_1v80``  2026-12-24 06:42 UTC  9a7ebfb  0.075            0.889
+tt_027C_1v80  ``build/records/model_tt_027C_1v80``  2026-12-24 07:41 UTC  d234933  0.075            0.889
 ============  ====================================  ====================  =======  ===============  ================

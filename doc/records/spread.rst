@@ -7,8 +7,7 @@ tester point, the production procedure picked a code for every 5 MHz from 285 to
 code's gain peak was found at the corner as in the trim record. A sample misses when any of its targets lies
 more than 8 MHz from its peak or is refused by the procedure.
 
-Made by ``python3 scripts/records.py spread --jobs 2`` at commit 1b866e9 on 2026-12-24. The working tree
-differed from that commit in python/syltune/sim.py, scripts/records.py.
+Made by ``python3 scripts/records.py spread --jobs 2`` at commit d234933 on 2026-12-24.
 
 ===================  =============  ======  ============  ====  ============  ===============  =======================
 corner               largest (MHz)  sample  target (MHz)  code  median (MHz)  samples missing  drain current sigma (%)
@@ -81,11 +80,11 @@ difference of peak gain and of peak frequency).
 ===================  ===========================================  ====================  =======  ===============  ================
 corner               run folder                                   parameters written    commit   gain error (dB)  peak error (MHz)
 ===================  ===========================================  ====================  =======  ===============  ================
-ff_027C_1v80_rchigh  ``build/records/model_ff_027C_1v80_rchigh``  2026-12-24 06:45 UTC  9a7ebfb  0.103            0.862
-ff_n40C_1v98_rchigh  ``build/records/model_ff_n40C_1v98_rchigh``  2026-12-24 06:43 UTC  9a7ebfb  0.065            0.901
-ss_027C_1v80_rchigh  ``build/records/model_ss_027C_1v80_rchigh``  2026-12-24 06:44 UTC  9a7ebfb  0.136            0.878
-ss_027C_1v80_rclow   ``build/records/model_ss_027C_1v80_rclow``   2026-12-24 06:44 UTC  9a7ebfb  0.048            0.941
-ss_085C_1v62_rclow   ``build/records/model_ss_085C_1v62_rclow``   2026-12-24 06:43 UTC  9a7ebfb  0.067            1.000
-ss_n40C_1v62_rchigh  ``build/records/model_ss_n40C_1v62_rchigh``  2026-12-24 06:43 UTC  9a7ebfb  0.120            0.853
-tt_027C_1v80         ``build/records/model_tt_027C_1v80``         2026-12-24 06:42 UTC  9a7ebfb  0.075            0.889
+ff_027C_1v80_rchigh  ``build/records/model_ff_027C_1v80_rchigh``  2026-12-24 07:43 UTC  d234933  0.103            0.862
+ff_n40C_1v98_rchigh  ``build/records/model_ff_n40C_1v98_rchigh``  2026-12-24 07:42 UTC  d234933  0.065            0.901
+ss_027C_1v80_rchigh  ``build/records/model_ss_027C_1v80_rchigh``  2026-12-24 07:43 UTC  d234933  0.136            0.878
+ss_027C_1v80_rclow   ``build/records/model_ss_027C_1v80_rclow``   2026-12-24 07:43 UTC  d234933  0.048            0.941
+ss_085C_1v62_rclow   ``build/records/model_ss_085C_1v62_rclow``   2026-12-24 07:41 UTC  d234933  0.067            1.000
+ss_n40C_1v62_rchigh  ``build/records/model_ss_n40C_1v62_rchigh``  2026-12-24 07:41 UTC  d234933  0.120            0.853
+tt_027C_1v80         ``build/records/model_tt_027C_1v80``         2026-12-24 07:41 UTC  d234933  0.075            0.889
 ===================  ===========================================  ====================  =======  ===============  ================
