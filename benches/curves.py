@@ -8,7 +8,7 @@ import numpy as np
 BENCHES = Path(__file__).resolve().parent
 sys.path[:0] = [str(BENCHES.parent / "python"), str(BENCHES)]
 
-from stability import BAND_HZ as K_BAND_HZ, PORTS  # noqa: E402
+from stability import BAND_HZ as K_BAND_HZ, sparameter_runs  # noqa: E402
 from syltune import measure, sim, tester  # noqa: E402
 from syltune.measure import MeasurementError  # noqa: E402
 from syltune.spicedata import read_wrdata  # noqa: E402
@@ -116,13 +116,7 @@ def main():
     sim.run(point, "curves", sim.deck(point, "curves of gain and noise", body, "\n".join(control)))
 
     # run S-parameters at every code
-    control = []
-    for code in CODES:
-        control += [f"alterparam code={code}", "reset", "sp dec 40 5e6 4e9",
-                    f"wrdata code{code}_sp.txt S_1_1 S_1_2 S_2_1 S_2_2", "destroy all"]
-    body = ".param code=0\n" + PORTS.format(root=sim.ROOT)
-    sim.progress(f"S-parameters of 16 codes at {point.corner}")
-    sim.run(point, "stability", sim.deck(point, "stability curves", body, "\n".join(control)))
+    sparameters = sparameter_runs(point)
 
     # print picks, noise and match
     band_hz = (BAND_MHZ[0] * 1e6, BAND_MHZ[1] * 1e6)
@@ -152,7 +146,7 @@ def main():
     # print the least K
     summaries = {}
     for code in CODES:
-        data = read_wrdata(point.folder / f"code{code}_sp.txt")
+        data = sparameters[code]
         summaries[code] = measure.stability_summary(data["frequency"].real, measure.sparams_from_vectors(data),
                                                     *K_BAND_HZ)
         print(f"k_min_code{code} = {summaries[code].k_min:.4f}")

@@ -25,8 +25,8 @@ XDUT rfin src out iref code3 code2 code1 code0 vdd 0 syltune_lna
 """
 
 
-def main():
-    point = sim.Point.from_environment()
+def sparameter_runs(point):
+    """S-parameters of every code from 5 MHz to 4 GHz, one deck; returns code -> vectors."""
     control = []
     for code in CODES:
         control += [f"alterparam code={code}", "reset", "sp dec 40 5e6 4e9",
@@ -34,10 +34,16 @@ def main():
     body = ".param code=0\n" + PORTS.format(root=sim.ROOT)
     sim.progress(f"S-parameters of 16 codes at {point.corner}")
     sim.run(point, "stability", sim.deck(point, "stability of all codes", body, "\n".join(control)))
+    return {code: read_wrdata(point.folder / f"code{code}_sp.txt") for code in CODES}
+
+
+def main():
+    point = sim.Point.from_environment()
+    runs = sparameter_runs(point)
 
     worst = None
     for code in CODES:
-        data = read_wrdata(point.folder / f"code{code}_sp.txt")
+        data = runs[code]
         summary = measure.stability_summary(data["frequency"].real, measure.sparams_from_vectors(data), *BAND_HZ)
         print(f"k_min_code{code} = {summary.k_min:.4f}")
         if worst is None or summary.k_min < worst[1].k_min:
