@@ -214,8 +214,9 @@ To run the tests (the Python unit tests, then the whole sign-off), as CI does:
 `.ci/run` installs what is missing (ngspice, make, patch, Magic, Netgen and
 KLayout from Debian, the Python packages into build/venv from PyPI) and then
 calls `make test`. No Debian package serves OpenVAF, so CI stops with a message
-where it is missing. On a clean clone with an empty HOME it took 10 min 36 s on
-8 cores on 2026-12-24 (commit e219583), inside the 30 minutes that CI aims at.
+where it is missing. On a clean clone with an empty HOME it took 8 min 40 s on
+8 cores on 2026-12-24 (commit 29bff81, both configurations SIGNOFF PASS),
+inside the 30 minutes that CI aims at.
 
 While designing, `make sim BENCH=trim CORNER=ss_085C_1v62_rclow` runs one bench
 at one corner on the extracted cells (after `make layout`), and
