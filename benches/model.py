@@ -35,7 +35,7 @@ VC0 c0 0 {b0*vdd}
 
 def grid(start, stop, step):
     points = int(round((stop - start) / step)) + 1
-    return points, f"ac lin {points} {start}e6 {stop}e6"
+    return f"ac lin {points} {start}e6 {stop}e6"
 
 
 def centre_index(freq_hz):
@@ -67,7 +67,7 @@ def route_loads():
 # Bias block
 
 def characterise_bias(point):
-    _, fit = grid(*FIT_MHZ)
+    fit = grid(*FIT_MHZ)
     body = f"""
 VDD vdd 0 {{vdd}}
 VBV vdd vddb 0
@@ -114,7 +114,7 @@ HZ nz 0 VPG 1
 # Core
 
 def characterise_core(point, vgate, vcas):
-    _, fit = grid(*FIT_MHZ)
+    fit = grid(*FIT_MHZ)
     vdd = point.vdd
     body = f"""
 VDD vdd 0 {{vdd}}
@@ -184,7 +184,7 @@ def characterise_banks(point, vgate):
     SRC swings with about a quarter of the gate-source voltage through Ls, so the
     gate-source bank's parasitics to VSS are kept apart from its GATE-to-SRC branch.
     """
-    _, fit = grid(*FIT_MHZ)
+    fit = grid(*FIT_MHZ)
     body = f"""
 .param code=0
 VDD vdd 0 {{vdd}}
@@ -242,7 +242,7 @@ VO out 0 dc {point.vdd:.6f} ac 1
 # Model against transistors
 
 def compare(point, model):
-    points, sweep = grid(*SWEEP_MHZ)
+    sweep = grid(*SWEEP_MHZ)
     runs = {}
     for kind, parameters in (("transistors", None), ("model", model)):
         # supply at code 7, as on the power bench

@@ -2,7 +2,6 @@
 
 import argparse
 import math
-import os
 import re
 import shutil
 import statistics
@@ -241,20 +240,7 @@ set wr_vecnames
 
 def run_deck(folder, name, text):
     """Run one deck in its folder with the project's .spiceinit; any ngspice fault raises."""
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / ".spiceinit").write_text(sim.SPICEINIT)
-    path = folder / f"{name}.sp"
-    path.write_text(text)
-    environment = dict(os.environ, SPICE_USERINIT_DIR=str(folder))
-    done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, env=environment, capture_output=True, text=True,
-                          timeout=1800)
-    log = done.stdout + done.stderr
-    (folder / f"{name}.log").write_text(log)
-    faults = sim.FAULTS.findall(log)
-    if done.returncode != 0 or faults:
-        reason = faults[0].strip() if faults else f"exit code {done.returncode}"
-        raise sim.SimulationError(f"ngspice failed on {path}: {reason}")
-    return log
+    return sim.run_in(folder, name, text, own_init=True)
 
 
 def ac_line(start_mhz, stop_mhz, step_mhz):

@@ -5,6 +5,8 @@ import math
 import numpy as np
 from scipy.optimize import least_squares
 
+from syltune.measure import MeasurementError, _values
+
 PORTS = ("r", "g", "s", "o", "c")
 BITS = 4
 
@@ -14,17 +16,10 @@ class CharacterisationError(ValueError):
 
 
 def _array(name, value, complex_ok=True):
-    if value is None:
-        raise CharacterisationError(f"{name} is missing")
     try:
-        array = np.asarray(value, dtype=complex if complex_ok else float)
-    except (TypeError, ValueError) as error:
-        raise CharacterisationError(f"{name} is not numeric ({error})") from None
-    if array.size == 0:
-        raise CharacterisationError(f"{name} is empty")
-    if not np.all(np.isfinite(array)):
-        raise CharacterisationError(f"{name} holds non-finite values")
-    return array
+        return _values(name, value, complex_ok)
+    except MeasurementError as error:
+        raise CharacterisationError(str(error)) from None
 
 
 def _frequencies(freq_hz, length):

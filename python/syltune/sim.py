@@ -129,12 +129,16 @@ def printed(log, names, times=None):
 
 def run(point, name, text):
     """Run one deck in the point's folder; any ngspice error or a non-zero exit raises."""
-    folder = point.folder
+    return run_in(point.folder, name, text)
+
+
+def run_in(folder, name, text, own_init=False):
+    """Run one deck in a folder. The .spiceinit that signoff set stays, unless own_init asks for the project's."""
     folder.mkdir(parents=True, exist_ok=True)
     path = folder / f"{name}.sp"
     path.write_text(text)
     environment = dict(os.environ)
-    if not environment.get("SPICE_USERINIT_DIR"):
+    if own_init or not environment.get("SPICE_USERINIT_DIR"):
         (folder / ".spiceinit").write_text(SPICEINIT)
         environment["SPICE_USERINIT_DIR"] = str(folder)
     done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, env=environment, capture_output=True, text=True,
