@@ -1,4 +1,4 @@
-"""Stability bench: Rollett K from 10 MHz to 3 GHz at every code, 50 ohm ports."""
+"""Stability bench: Rollett K and |Delta| from 10 MHz to 3 GHz at every code, 50 ohm ports."""
 
 import sys
 from pathlib import Path
@@ -12,6 +12,7 @@ from syltune.spicedata import read_wrdata  # noqa: E402
 
 CODES = range(16)
 BAND_HZ = (10e6, 3e9)
+POINTS_PER_DECADE = 40
 
 # port 1 replaces the source at the board input; port 2 sits on OUT at VDD, so it draws no DC through Ld
 PORTS = """
@@ -20,18 +21,24 @@ PORTS = """
 VDD vdd 0 {{vdd}}
 VP1 in 0 dc 0 ac 1 portnum 1 z0 50
 VP2 out 0 dc {{vdd}} ac 0 portnum 2 z0 50
-XBRD in rfin src out iref code3 code2 code1 code0 vdd syltune_board code={{code}}
+XBRD in rfin src out iref code3 code2 code1 code0 vdd syltune_board code={{code}} {tolerances}
 XDUT rfin src out iref code3 code2 code1 code0 vdd 0 syltune_lna
 """
 
 
 def sparameter_runs(point):
-    """S-parameters of every code from 5 MHz to 4 GHz, one deck; returns code -> vectors."""
+    """S-parameters of every code from 10 MHz to 3 GHz, one deck; returns code -> vectors."""
+    low, high = BAND_HZ
     control = []
     for code in CODES:
-        control += [f"alterparam code={code}", "reset", "sp dec 40 5e6 4e9",
+        control += [f"alterparam code={code}", "reset", "unset appendwrite", "set wr_vecnames",
+                    f"sp dec {POINTS_PER_DECADE} {low:g} {high:g}",
+                    f"wrdata code{code}_sp.txt S_1_1 S_1_2 S_2_1 S_2_2"]
+
+        # Append the upper edge, because a dec sweep stops at its last point below fstop
+        control += ["unset wr_vecnames", "set appendwrite", f"sp lin 1 {high:g} {high:g}",
                     f"wrdata code{code}_sp.txt S_1_1 S_1_2 S_2_1 S_2_2", "destroy all"]
-    body = ".param code=0\n" + PORTS.format(root=sim.ROOT)
+    body = ".param code=0\n" + PORTS.format(root=sim.ROOT, tolerances=sim.board_tolerances())
     sim.progress(f"S-parameters of 16 codes at {point.corner}")
     sim.run(point, "stability", sim.deck(point, "stability of all codes", body, "\n".join(control)))
     return {code: read_wrdata(point.folder / f"code{code}_sp.txt") for code in CODES}
@@ -41,18 +48,22 @@ def main():
     point = sim.Point.from_environment()
     runs = sparameter_runs(point)
 
-    worst = None
+    # summarise every code
+    summaries = {}
     for code in CODES:
         data = runs[code]
-        summary = measure.stability_summary(data["frequency"].real, measure.sparams_from_vectors(data), *BAND_HZ)
-        print(f"k_min_code{code} = {summary.k_min:.4f}")
-        if worst is None or summary.k_min < worst[1].k_min:
-            worst = (code, summary)
-    code, summary = worst
-    print(f"k_min = {summary.k_min:.4f}")
-    print(f"k_min_code = {code}")
-    print(f"k_min_freq_mhz = {summary.k_min_freq / 1e6:.2f}")
-    print(f"delta_max = {summary.delta_max:.4f}")
+        summaries[code] = measure.stability_summary(data["frequency"].real, measure.sparams_from_vectors(data),
+                                                    *BAND_HZ)
+        print(f"k_min_code{code} = {summaries[code].k_min:.4f}")
+
+    # print the worst codes
+    worst = measure.stability_worst(summaries)
+    print(f"k_min = {worst.k_min:.4f}")
+    print(f"k_min_code = {worst.k_min_code}")
+    print(f"k_min_freq_mhz = {worst.k_min_freq / 1e6:.2f}")
+    print(f"delta_max = {worst.delta_max:.4f}")
+    print(f"delta_max_code = {worst.delta_max_code}")
+    print(f"delta_max_freq_mhz = {worst.delta_max_freq / 1e6:.2f}")
 
 
 if __name__ == "__main__":

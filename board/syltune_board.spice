@@ -6,17 +6,20 @@ RS EMF IN 50 noisy=0
 .ends syltune_source
 
 * off-chip inductors, 2 pF mixer load, reference current and code drivers
+* Ls is 4.7 nH so that the input's real part stays near 50 ohm at the slow,
+* high-capacitance corners, where the input tank sits furthest under the
+* drain tank that the code follows.
 .subckt syltune_board IN RFIN SRC OUT IREF CODE3 CODE2 CODE1 CODE0 VDD
-+ params: code=0 lg=100n ls=3.3n ld=68n
++ params: code=0 lg=100n ls=4.7n ld=68n iref=100u lg_tol=1 ld_tol=1 iref_tol=1
 
 * inductors at Q = 40 and 315 MHz
 .param wq = {2*3.14159265*315e6/40}
-LG IN LGX {lg}
-RLG LGX RFIN {wq*lg}
+LG IN LGX {lg*lg_tol}
+RLG LGX RFIN {wq*lg*lg_tol}
 LS SRC LSX {ls}
 RLS LSX 0 {wq*ls}
-LD VDD LDX {ld}
-RLD LDX OUT {wq*ld}
+LD VDD LDX {ld*ld_tol}
+RLD LDX OUT {wq*ld*ld_tol}
 
 * mixer input, AC-coupled
 CLOAD OUT 0 2p
@@ -25,7 +28,7 @@ CLOAD OUT 0 2p
 * The source fades as its headroom (VDD less IREF) falls below about 0.2 V, as
 * a real reference's output device leaves saturation, so a supply ramp can
 * start every node from zero.
-BIREF VDD IREF i = 100u*tanh(max(v(VDD,IREF),0)/0.07)
+BIREF VDD IREF i = {iref*iref_tol}*tanh(max(v(VDD,IREF),0)/0.07)
 
 * fused code pins, static at VSS or VDD, through 1 kohm
 .param b3 = {floor(code/8)}

@@ -7,7 +7,6 @@ import shutil
 import statistics
 import subprocess
 import sys
-import textwrap
 import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
@@ -21,6 +20,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "python"))
 
 from syltune import characterise, measure, sim, tester, trim  # noqa: E402
+from syltune.report import prose, stamp, stamp_sentence, table  # noqa: E402
 from syltune.spicedata import SpiceDataError, read_wrdata  # noqa: E402
 
 MODEL_SOURCE = ROOT / "model" / "syltune_lna.va"
@@ -635,38 +635,6 @@ def two_tone_settings(folder, name, corner, params, code, centre_mhz):
 
 # Result files
 
-def provenance(command):
-    """Commit, date and the command of this run, and whether the tree differs from the commit."""
-    def git(*arguments):
-        done = subprocess.run(["git", "-C", str(ROOT), *arguments], capture_output=True, text=True)
-        if done.returncode != 0:
-            raise RecordError(f"git {' '.join(arguments)} failed: {done.stderr.strip()}")
-        return done.stdout
-    commit = git("rev-parse", "--short", "HEAD").strip()
-    changed = git("status", "--porcelain", "--", "scripts/records.py", "model", "benches/model.py", "python",
-                  "board", "spice", "corners", "signoff").splitlines()
-    date = datetime.now(timezone.utc).strftime("%Y-%m-%d")
-    tree = ""
-    if changed:
-        paths = sorted({line[3:].strip() for line in changed})
-        tree = f" The working tree differed from that commit in {', '.join(paths)}."
-    return f"Made by ``{command}`` at commit {commit} on {date}.{tree}"
-
-
-def prose(text):
-    """One paragraph, refilled."""
-    return textwrap.fill(" ".join(text.split()), width=110, break_on_hyphens=False, break_long_words=False)
-
-
-def table(header, rows):
-    """An RST simple table."""
-    cells = [[str(cell) for cell in header]] + [[str(cell) for cell in row] for row in rows]
-    widths = [max(len(row[column]) for row in cells) for column in range(len(header))]
-    rule = "  ".join("=" * width for width in widths)
-    line = lambda row: "  ".join(cell.ljust(width) for cell, width in zip(row, widths)).rstrip()
-    return "\n".join([rule, line(cells[0]), rule, *(line(row) for row in cells[1:]), rule])
-
-
 def runs_table(runs):
     rows = [(run.corner.name, f"``{run.folder.relative_to(ROOT)}``", run.date, run.commit,
              f"{run.gain_error_db:.3f}", f"{run.freq_error_mhz:.3f}") for run in runs]
@@ -742,7 +710,7 @@ code was then simulated on the model at the corner's own temperature and supply,
 {COARSE_STEP_MHZ:g} MHz sweep and then on a {FINE_STEP_MHZ:g} MHz sweep within {FINE_SPAN_MHZ:g} MHz of it. The
 peak error is the peak less the target, and the specification allows {LIMIT_MHZ:g} MHz either way. Targets
 that pick the same code share one simulation of it."""),
-        prose(provenance(arguments.command)),
+        prose(stamp_sentence(stamp(arguments.command))),
         table(("corner", "largest (MHz)", "at target (MHz)", "code", "median (MHz)", "misses", "codes picked"), rows),
         "No target missed the limit." if not miss_rows else
         "Misses:\n\n" + table(("corner", "target (MHz)", "code", "error (MHz)", "reason"), miss_rows),
@@ -841,7 +809,7 @@ was run at the tester point, the production procedure picked a code for every 5 
 {SPREAD_TARGETS_MHZ[0]} to {SPREAD_TARGETS_MHZ[-1]} MHz, and the picked code's gain peak was found at the corner as
 in the trim record. A sample misses when any of its targets lies more than {LIMIT_MHZ:g} MHz from its peak or is
 refused by the procedure."""),
-        prose(provenance(arguments.command)),
+        prose(stamp_sentence(stamp(arguments.command))),
         table(("corner", "largest (MHz)", "sample", "target (MHz)", "code", "median (MHz)", "samples missing",
                "drain current sigma (%)"), rows),
         "Largest and median error (MHz) by target:\n\n" + table(("target (MHz)", *(arguments.corner or LOCKED)),
@@ -956,7 +924,7 @@ tones {TONE_SPACING_MHZ:g} MHz apart at {TWO_TONE_DBM[0]:g} dBm a tone and the I
 {tight}. An IIP3 is given only where both runs hold the IM3 products {FLOOR_MARGIN_DB:g} dB over the fit's own
 floor (what it finds in the source, as iip3.py checks), put every slope between {SLOPE_RANGE[0]:g} and
 {SLOPE_RANGE[1]:g}, and agree within {AGREEMENT_DB:g} dB."""),
-        prose(provenance(arguments.command)),
+        prose(stamp_sentence(stamp(arguments.command))),
         table(header, rows),
         prose(f"""The 1 dB point runs from {points[low_point]:.2f} dBm (code {low_point}) to {points[high_point]:.2f}
 dBm (code {high_point}). {len(undecided)} of {len(codes)} codes give no IIP3 under the rule above. At

@@ -145,6 +145,7 @@ def test_stability_summary_picks_least_k_in_band():
     assert summary.k_min == pytest.approx(k[2], rel=1e-12)
     assert summary.k_min_freq == 1e8
     assert summary.delta_max == pytest.approx(delta[1:5].max(), rel=1e-12)
+    assert summary.delta_max_freq == freq[1 + np.argmax(delta[1:5])]
 
     # Swap the two points of least K
     s_swapped = s.copy()
@@ -175,13 +176,47 @@ def test_sparams_from_ngspice(spice_runs):
     assert s.shape == (len(data["frequency"]), 2, 2)
     assert np.allclose(s, expected, atol=1e-6)
 
-    # Cross-check the summary against the textbook formula
-    summary = measure.stability_summary(data["frequency"], s, 10e6, 3e9)
-    band = (data["frequency"] >= 10e6 * (1 - 1e-7)) & (data["frequency"] <= 3e9 * (1 + 1e-7))
+    # Cross-check the summary against the textbook formula on edges that are grid points
+    summary = measure.stability_summary(data["frequency"], s, 10e6, 1e9)
+    band = (data["frequency"] >= 10e6 * (1 - 1e-7)) & (data["frequency"] <= 1e9 * (1 + 1e-7))
     k, delta = textbook_k(s[band])
     assert summary.k_min == pytest.approx(k.min(), rel=1e-9)
     assert summary.k_min_freq == data["frequency"][band][np.argmin(k)]
     assert summary.delta_max == pytest.approx(delta.max(), rel=1e-9)
+    assert summary.delta_max_freq == data["frequency"][band][np.argmax(delta)]
+
+    # Refuse 3 GHz, which a dec grid from 1 MHz steps over
+    with pytest.raises(MeasurementError, match="not the upper edge"):
+        measure.stability_summary(data["frequency"], s, 10e6, 3e9)
+
+
+def edge_record(freq):
+    s = np.stack([two_port(0.5, 0.1, 2.0, 0.5)[0]] * len(freq))
+    return np.asarray(freq, dtype=float), s
+
+
+def test_stability_summary_takes_edges_within_wrdata_digits():
+    freq, s = edge_record([1e7 * (1 + 5e-8), 1e8, 1e9, 3e9 * (1 - 5e-8)])
+    summary = measure.stability_summary(freq, s, 1e7, 3e9)
+    print("summary on edges written to nine digits:", summary)
+    assert summary.k_min == pytest.approx(1.25625, abs=1e-9)
+    assert summary.delta_max == pytest.approx(0.05, abs=1e-12)
+
+
+@pytest.mark.parametrize(
+    "freq, fault",
+    [
+        # Edges of the old grid, which ran from 10.57 MHz to 2.978 GHz in the band
+        ([5e6, 1.0568e7, 1e9, 2.978e9, 3.155e9], "first point in the band is 10568000 Hz, not the lower edge"),
+        ([5e6, 1e7, 1e9, 2.978e9, 3.155e9], r"last point in the band is 2.978e\+09 Hz, not the upper edge"),
+        ([1e7 * (1 + 3e-7), 1e9, 3e9], "not covered"),
+        ([1e7, 1e9, 3e9 * (1 + 3e-7)], "not the upper edge"),
+    ],
+)
+def test_stability_summary_refuses_missing_edge(freq, fault):
+    freq, s = edge_record(freq)
+    with pytest.raises(MeasurementError, match=fault):
+        measure.stability_summary(freq, s, 1e7, 3e9)
 
 
 @pytest.mark.parametrize(
@@ -220,6 +255,85 @@ def test_sparams_from_ngspice(spice_runs):
 def test_stability_refuses(call, fault):
     with pytest.raises(MeasurementError, match=fault):
         call()
+
+
+# Worst code for stability
+
+def summaries_of(records, freq=(1e7, 1e8, 1e9, 3e9)):
+    return {code: measure.stability_summary(freq, np.stack(s), 1e7, 3e9) for code, s in records.items()}
+
+
+def test_stability_worst_known_two_ports():
+    plain = two_port(0.5, 0.1, 2.0, 0.5)[0]
+    # K = (1 - 0.25 - 0.25 + 0.25^2) / (2 * 0.5) with Delta = 0.25 - 0.5
+    high_gain = two_port(0.5, 0.1, 5.0, 0.5)[0]
+    # K = (1 - 0.64 - 0.64 + 0.665^2) / (2 * 0.025) with Delta = -0.64 - 0.025
+    mismatched = two_port(0.8, 0.05, 0.5, -0.8)[0]
+    summaries = summaries_of({3: [plain, plain, high_gain, plain], 7: [plain, mismatched, plain, plain]})
+    worst = measure.stability_worst(summaries)
+    print("worst of two known codes:", worst)
+    assert worst.k_min_code == 3
+    assert worst.k_min == pytest.approx(0.5625, abs=1e-9)
+    assert worst.k_min_freq == 1e9
+    assert worst.delta_max_code == 7
+    assert worst.delta_max == pytest.approx(0.665, abs=1e-9)
+    assert worst.delta_max_freq == 1e8
+    assert summaries[7].k_min == pytest.approx(1.25625, abs=1e-9)
+    assert summaries[3].delta_max == pytest.approx(0.25, abs=1e-9)
+
+
+def summary(k_min, delta_max, k_min_freq=1e9, delta_max_freq=2e9):
+    return measure.StabilitySummary(k_min, k_min_freq, delta_max, delta_max_freq)
+
+
+@pytest.mark.parametrize("order", ["rising", "falling"])
+@pytest.mark.parametrize("swap", [False, True])
+def test_stability_worst_both_orders(order, swap):
+    # The least K is in the middle and the largest |Delta| at another code
+    figures = {2: (1.9, 0.30), 5: (1.2, 0.41), 9: (1.6, 0.52), 11: (2.4, 0.12)}
+    if swap:
+        figures = dict(zip(figures, reversed(list(figures.values()))))
+    codes = sorted(figures, reverse=order == "falling")
+    summaries = {
+        code: summary(*figures[code], k_min_freq=code * 1e8, delta_max_freq=code * 2e8) for code in codes
+    }
+    worst = measure.stability_worst(summaries)
+    print(f"{order}, swapped {swap}: {worst}")
+    k_code, delta_code = (9, 5) if swap else (5, 9)
+    assert (worst.k_min_code, worst.k_min, worst.k_min_freq) == (k_code, 1.2, k_code * 1e8)
+    assert worst.delta_max_code == delta_code
+    assert (worst.delta_max, worst.delta_max_freq) == (0.52, delta_code * 2e8)
+
+
+@pytest.mark.parametrize("order", ["rising", "falling"])
+def test_stability_worst_ties_go_to_the_lower_code(order):
+    codes = [4, 6, 12, 13] if order == "rising" else [13, 12, 6, 4]
+    figures = {4: (1.5, 0.2), 6: (1.1, 0.7), 12: (1.1, 0.4), 13: (1.8, 0.7)}
+    worst = measure.stability_worst({code: summary(*figures[code]) for code in codes})
+    assert worst.k_min_code == 6
+    assert worst.delta_max_code == 6
+
+
+@pytest.mark.parametrize(
+    "summaries, fault",
+    [
+        (None, "summaries are missing"),
+        ({}, "no codes"),
+        ([summary(1.2, 0.3)], "must map each code"),
+        ({3: summary(np.nan, 0.3)}, "k_min is nan"),
+        ({3: summary(1.2, 0.3), 4: summary(1.1, np.inf)}, "code 4: delta_max is inf"),
+        ({3: summary(1.2, -0.3)}, "delta_max is negative"),
+        ({3: summary(1.2, 0.3, k_min_freq=0.0)}, "frequencies must be positive"),
+        ({"3": summary(1.2, 0.3)}, "code '3' is not an integer"),
+        ({2.5: summary(1.2, 0.3)}, "code 2.5 is not an integer"),
+        ({True: summary(1.2, 0.3)}, "code True is not an integer"),
+        ({3: (1.2, 1e9, 0.3)}, "code 3: summary has no k_min"),
+        ({3: summary(1.2, 0.3)._replace(delta_max="high")}, "delta_max = 'high' is not a number"),
+    ],
+)
+def test_stability_worst_refuses(summaries, fault):
+    with pytest.raises(MeasurementError, match=fault):
+        measure.stability_worst(summaries)
 
 
 # Gain peak

@@ -21,6 +21,16 @@ class StabilitySummary(NamedTuple):
     k_min: float
     k_min_freq: float
     delta_max: float
+    delta_max_freq: float
+
+
+class StabilityWorst(NamedTuple):
+    k_min_code: int
+    k_min: float
+    k_min_freq: float
+    delta_max_code: int
+    delta_max: float
+    delta_max_freq: float
 
 
 class TwoTone(NamedTuple):
@@ -157,7 +167,7 @@ def rollett_k(s):
 
 
 def stability_summary(freq, s, fmin, fmax):
-    """Least K over fmin..fmax, its frequency, and the largest |Delta|."""
+    """Least K and largest |Delta| over fmin..fmax, each with its frequency; both edges must be points."""
     freq = _trace("freq", freq, minimum=1)
     s = _sparams(s)
     if len(freq) != len(s):
@@ -180,12 +190,76 @@ def stability_summary(freq, s, fmin, fmax):
     if np.count_nonzero(inside) == 0:
         raise MeasurementError(f"no points between {fmin:g} and {fmax:g} Hz")
 
-    network = _network(freq[inside], s[inside])
+    # Refuse a grid that misses an edge, so no figure stops short of the band
+    band_freq = freq[inside]
+    for place, name, edge in (("first", "lower", fmin), ("last", "upper", fmax)):
+        point = band_freq[0] if place == "first" else band_freq[-1]
+        if abs(point - edge) > slack * edge:
+            raise MeasurementError(
+                f"{place} point in the band is {point:.9g} Hz, not the {name} edge {edge:g} Hz, "
+                f"so the band cannot be judged to its edge"
+            )
+
+    network = _network(band_freq, s[inside])
     k = network.stability
     band = network.s
     delta = np.abs(band[:, 0, 0] * band[:, 1, 1] - band[:, 0, 1] * band[:, 1, 0])
-    index = int(np.argmin(k))
-    return StabilitySummary(float(k[index]), float(freq[inside][index]), float(np.max(delta)))
+    least = int(np.argmin(k))
+    largest = int(np.argmax(delta))
+    return StabilitySummary(
+        float(k[least]), float(band_freq[least]), float(delta[largest]), float(band_freq[largest])
+    )
+
+
+def _code(code):
+    if isinstance(code, (bool, np.bool_)) or not isinstance(code, (int, np.integer)):
+        raise MeasurementError(f"code {code!r} is not an integer")
+    return int(code)
+
+
+def _summary_figure(code, summary, name):
+    try:
+        value = getattr(summary, name)
+    except AttributeError:
+        raise MeasurementError(f"code {code}: summary has no {name}") from None
+    try:
+        value = float(value)
+    except (TypeError, ValueError):
+        raise MeasurementError(f"code {code}: {name} = {value!r} is not a number") from None
+    if not math.isfinite(value):
+        raise MeasurementError(f"code {code}: {name} is {value}, not a finite number")
+    return value
+
+
+def stability_worst(summaries):
+    """Codes of least K and of largest |Delta| from code -> StabilitySummary; a tie goes to the lower code."""
+    if summaries is None:
+        raise MeasurementError("stability summaries are missing")
+    if not isinstance(summaries, Mapping):
+        raise MeasurementError("summaries must map each code to its StabilitySummary")
+    if not summaries:
+        raise MeasurementError("no codes to compare")
+
+    # Check every code before any is picked
+    rows = []
+    for code, summary in summaries.items():
+        code = _code(code)
+        figures = [_summary_figure(code, summary, name) for name in StabilitySummary._fields]
+        k_min, k_min_freq, delta_max, delta_max_freq = figures
+        if k_min_freq <= 0 or delta_max_freq <= 0:
+            raise MeasurementError(f"code {code}: frequencies must be positive")
+        if delta_max < 0:
+            raise MeasurementError(f"code {code}: delta_max is negative ({delta_max:g})")
+        rows.append((code, StabilitySummary(*figures)))
+
+    # Sort on the code so that ties do not depend on the order given
+    rows.sort(key=lambda row: row[0])
+    k_code, k_summary = min(rows, key=lambda row: row[1].k_min)
+    delta_code, delta_summary = max(rows, key=lambda row: row[1].delta_max)
+    return StabilityWorst(
+        k_code, k_summary.k_min, k_summary.k_min_freq,
+        delta_code, delta_summary.delta_max, delta_summary.delta_max_freq,
+    )
 
 
 def sparams_from_vectors(data):

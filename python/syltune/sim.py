@@ -61,6 +61,28 @@ class Point:
 
 
 PINS = "rfin src out iref code3 code2 code1 code0 vdd 0"
+
+# board part tolerances that a corner of the tolerance records may set, as
+# factors on the nominal value in board/syltune_board.spice
+TOLERANCES = ("lg_tol", "ld_tol", "iref_tol")
+
+
+def board_tolerances(environment=None):
+    """Board parameters for the corner's part tolerances, as 'name=factor' words for the XBRD line."""
+    environment = os.environ if environment is None else environment
+    words = []
+    for name in TOLERANCES:
+        text = environment.get(f"SIGNOFF_{name.upper()}")
+        if text is None:
+            continue
+        try:
+            factor = float(text)
+        except ValueError:
+            raise SimulationError(f"SIGNOFF_{name.upper()} = {text!r} is not a number") from None
+        if not 0.5 < factor < 1.5:
+            raise SimulationError(f"SIGNOFF_{name.upper()} = {factor:g} is not a part tolerance")
+        words.append(f"{name}={factor:g}")
+    return " ".join(words)
 MODEL = ROOT / "build" / "model" / "syltune_lna.osdi"
 
 
@@ -79,7 +101,7 @@ def testbench(code, stimulus="VEMF emf 0 dc 0 ac 1", board="", model=None):
 VDD vdd 0 {{vdd}}
 {stimulus}
 XSRC emf in syltune_source
-XBRD in rfin src out iref code3 code2 code1 code0 vdd syltune_board code={code} {board}
+XBRD in rfin src out iref code3 code2 code1 code0 vdd syltune_board code={code} {board_tolerances()} {board}
 {dut}
 """
 
