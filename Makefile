@@ -56,16 +56,13 @@ sim: setup
 noise-devices: setup
 	SYLTUNE_NOISE_DEVICES=1 signoff sim $(CONFIG) trim --corner $(CORNER) --schematic --samples 0 --out build/sim/noise_devices_$(CORNER)
 
-# the corners that the locked ones leave out, outside CI; each row's verdict
-# goes to build/crossings/rows.txt
-CROSSINGS := ff_085C_1v62_rclow ss_n40C_1v98_rchigh ff_n40C_1v62_rclow ss_085C_1v98_rchigh
-crossings: setup
-	rm -rf build/crossings && mkdir -p build/crossings
-	status=0; for corner in $(CROSSINGS); do for bench in sweep trim stability power; do \
-	  signoff sim corners/crossings.toml $$bench --corner $$corner --samples 0 --out build/crossings/$${bench}_$$corner \
-	    > build/crossings/$${bench}_$$corner.log 2>&1 || status=1; \
-	  grep '^row ' build/crossings/$${bench}_$$corner.log | tee -a build/crossings/rows.txt; \
-	done; done; exit $$status
+# the extremes that the locked corners leave out, and the board tolerances, outside CI;
+# the runs go to build/crossings and their figures into doc/crossings.rst, failures too
+JOBS ?= 6
+crossings: setup layout model
+	rm -rf build/crossings
+	status=0; $(PYTHON) scripts/crossings_run.py --jobs $(JOBS) || status=1; \
+	  $(PYTHON) scripts/crossings_table.py || status=1; exit $$status
 
 # datasheet curves at typical and the gain peaks at the locked corners, drawn into doc/
 CURVE_CORNERS := tt_027C_1v80 ss_085C_1v62_rclow ss_n40C_1v62_rchigh ff_n40C_1v98_rchigh

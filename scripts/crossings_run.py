@@ -15,14 +15,33 @@ from syltune import report  # noqa: E402
 
 OUT = ROOT / "build" / "crossings"
 CROSSINGS = "corners/crossings.toml"
-TOLERANCES = "corners/tolerances.toml"
+LOCKED = "signoff/syltune.toml"
 CROSSING_BENCHES = ("sweep", "trim", "stability", "power")
 TOLERANCE_BENCHES = ("trim", "sweep", "stability")
-TOLERANCE_BASES = ("ss_085C_1v62_rchigh", "ff_n40C_1v98_rchigh")
 
-# single parts at 2% and 5%, the reference at 90% and 110%
-SINGLES = ("lg_tol=0.95,0.98,1.02,1.05", "ld_tol=0.95,0.98,1.02,1.05", "iref_tol=0.9,1.1")
-PAIR_REFERENCE = "iref_tol=0.9,1.1"
+# The code follows the drain tank, so the match is worst where the input tank
+# sits furthest under it (slow, hot, capacitance high), the input's real part
+# is highest (fast, cold), and code 15's reach is thinnest (slow, hot,
+# capacitance low).
+TOLERANCE_BASES = ("ss_085C_1v62_rchigh", "ff_n40C_1v98_rchigh", "ss_085C_1v62_rclow")
+PARTS = (0.95, 0.98, 0.99, 1.01, 1.02, 1.05)
+REFERENCES = (0.9, 1.1)
+PAIR_STEPS = (0.01, 0.02, 0.05)
+
+
+def tolerance_settings():
+    """Each tolerance case as the --at words of one run."""
+    settings = [()]
+    settings += [(f"{part}={factor}",) for part in ("lg_tol", "ld_tol") for factor in PARTS]
+    settings += [(f"iref_tol={factor}",) for factor in REFERENCES]
+
+    # pairs that detune the two tanks the same way, with the reference at both ends
+    for step in PAIR_STEPS:
+        for sign in (1, -1):
+            for reference in REFERENCES:
+                settings.append((f"lg_tol={1 + sign * step:g}", f"ld_tol={1 - sign * step:g}",
+                                 f"iref_tol={reference}"))
+    return settings
 
 
 def own_corners(config):
@@ -34,33 +53,29 @@ def own_corners(config):
 
 
 def jobs():
-    """(config, bench, corner, at) of every run of the records."""
-    listed = [(CROSSINGS, bench, corner, None) for corner in own_corners(CROSSINGS) for bench in CROSSING_BENCHES]
-    for corner in TOLERANCE_BASES:
-        for bench in TOLERANCE_BENCHES:
-            listed.append((TOLERANCES, bench, corner, None))
-            listed += [(TOLERANCES, bench, corner, at) for at in SINGLES]
-    listed += [(TOLERANCES, bench, corner, PAIR_REFERENCE)
-               for corner in own_corners(TOLERANCES) for bench in TOLERANCE_BENCHES]
+    """(config, bench, corner, settings) of every run of the records."""
+    listed = [(CROSSINGS, bench, corner, ()) for corner in own_corners(CROSSINGS) for bench in CROSSING_BENCHES]
+    listed += [(LOCKED, bench, corner, setting) for corner in TOLERANCE_BASES
+               for setting in tolerance_settings() for bench in TOLERANCE_BENCHES]
     return listed
 
 
-def folder_name(bench, corner, at):
-    return f"{bench}_{corner}" + (f"_{at.split('=')[0]}" if at else "")
+def folder_name(bench, corner, setting):
+    return "_".join([bench, corner] + [word.replace("=", "") for word in setting])
 
 
 def run(job):
-    config, bench, corner, at = job
-    name = folder_name(bench, corner, at)
+    config, bench, corner, setting = job
+    name = folder_name(bench, corner, setting)
     command = ["signoff", "sim", config, bench, "--corner", corner, "--samples", "0", "-j", "1",
                "--out", str(OUT / name)]
-    if at:
-        command += ["--at", at]
+    for word in setting:
+        command += ["--at", word]
     log = OUT / f"{name}.log"
     with log.open("w") as stream:
         code = subprocess.run(command, cwd=ROOT, stdout=stream, stderr=subprocess.STDOUT).returncode
     print(f"{'done' if code == 0 else 'FAILED'} {name}", flush=True)
-    return {"config": config, "bench": bench, "corner": corner, "at": at, "folder": name, "exit": code}
+    return {"config": config, "bench": bench, "corner": corner, "at": list(setting), "folder": name, "exit": code}
 
 
 def main():
