@@ -2,6 +2,7 @@
 
 import math
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "python"))
@@ -16,8 +17,8 @@ TONES_MHZ = (314.0, 316.0)
 # keep the IM3 products more than 30 dB above it.
 LEVELS_DBM = (-40.0, -35.0)
 
-SETTLE_US = 4.0
-RECORD_US = 2.0
+SETTLE_US = 1.5
+RECORD_US = 1.0
 SETTLED_PCT_PER_US = 0.2
 SLOPE_RANGE = (2.5, 3.5)
 
@@ -30,29 +31,33 @@ def main():
     point = sim.Point.from_environment()
     code = tester.picked_codes(point, [TARGET_MHZ])[TARGET_MHZ].code
 
-    # Run both levels in one deck. The record starts 4 us in, once the tones'
-    # own start has died away, and the 2 us before it serve the settling
-    # check. Its 2 us hold whole periods of the 2 MHz spacing, so the four
-    # fitted frequencies are orthogonal.
+    # Run each level as its own deck, both at once from the operating point.
+    # The tones' start dies away within 0.25 us, so the record starts at 1.5 us
+    # and the 1 us before it serves the settling check. A record of whole
+    # periods of the 2 MHz spacing keeps the four fitted tones orthogonal.
     low, high = (freq * 1e6 for freq in TONES_MHZ)
     step = 1.0 / (64 * (2 * high - low))
     start = SETTLE_US * 1e-6
     stop = start + RECORD_US * 1e-6
     stimulus = f"VEMF1 emf emf_mid dc 0 sin(0 {{amp}} {low:.6e})\nVEMF2 emf_mid 0 dc 0 sin(0 {{amp}} {high:.6e})"
-    body = f".param amp={measure.emf_peak_for_dbm(LEVELS_DBM[0]):.6e}\n" + sim.testbench(code, stimulus=stimulus)
-    control = []
+    decks = {}
     for index, level in enumerate(LEVELS_DBM):
-        control += [f"alterparam amp={measure.emf_peak_for_dbm(level):.6e}", "reset", "save v(emf) v(out)",
-                    f"tran {step:.4e} {stop:.4e} 0 {step:.4e}", f"wrdata level{index}.txt v(emf) v(out)", "destroy all"]
+        body = f".param amp={measure.emf_peak_for_dbm(level):.6e}\n" + sim.testbench(code, stimulus=stimulus)
+        control = ["save v(emf) v(out)", f"tran {step:.4e} {stop:.4e} 0 {step:.4e}", f"wrdata level{index}.txt v(emf) v(out)"]
+        decks[f"iip3_level{index}"] = sim.deck(point, f"two tones at 314 and 316 MHz, {level:g} dBm a tone", body,
+                                               "\n".join(control))
     sim.progress(f"two tones at {point.corner}, code {code}, {' and '.join(f'{level:g}' for level in LEVELS_DBM)} dBm a tone")
-    sim.run(point, "iip3", sim.deck(point, "two tones at 314 and 316 MHz", body, "\n".join(control)))
+    with ThreadPoolExecutor(max_workers=len(decks)) as pool:
+        runs = [pool.submit(sim.run, point, name, text) for name, text in decks.items()]
+        for run in runs:
+            run.result()
 
     results = []
     for index, level in enumerate(LEVELS_DBM):
         record = read_wrdata(point.folder / f"level{index}.txt")
         time, out = record["time"], record["v(out)"]
 
-        # fit the record, and the 2 us before it
+        # fit the record, and an equal window just before it
         tones = measure.two_tone(time, out, low, high, start, stop)
         earlier = measure.two_tone(time, out, low, high, start - (stop - start), start)
         source = measure.two_tone(time, record["v(emf)"], low, high, start, stop)

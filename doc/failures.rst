@@ -80,6 +80,41 @@ typical. A shorter or longer Ls (2.7 and 3.9 nH) moved it by less than
 drain tank sets more of the peak, brought the worst to 0.94 MHz, with the
 units 1% larger to keep the reach.
 
+Input match thin at the slow corner with capacitance high
+---------------------------------------------------------
+
+At ss_085C_1v62_rchigh the trim bench on the extraction gave S11 of -10.42 dB
+at 285 MHz and -10.82 dB at 345 MHz, against the -11 dB that leaves 1 dB of
+margin. The input impedance at the target showed two causes. The real part was
+32 to 39 ohm, because gm is low there. The input tank sat about 4% under the
+drain tank that the code follows, which left 15 to 24 ohm of inductive
+reactance. The MIM makes up most of the input loop's capacitance but only a
+third of the drain tank's (the 2 pF load is off chip), so the capacitance
+corner moves the input tank about 4% against the drain tank between passives
+low and high. Ls was raised from 3.3 nH to 4.7 nH, two E12 steps, which lifts
+the real part by about a third, toward the best value for that reactance
+(sqrt(50^2 + X^2), about 54 ohm). 3.9 nH was tried first and left S11 at
+-11.95 dB worst. With 4.7 nH the worst locked corner reads -13.6 dB, the gain
+falls about 1.2 dB and the noise figure rises by 0.02 to 0.03 dB.
+
+Centring the input tank on the drain tank would remove most of the reactance,
+but the trim's straight line of 1/f^2 in code then bends by more than the
+procedure's 1 MHz line check (see "Trim refused at the slow corner's tester
+point"). The offset stays, and the board tolerance that it allows is given in
+the datasheet.
+
+Trim refused at the fast, passives-low tester point
+---------------------------------------------------
+
+With Ls at 4.7 nH, make crossings found the tester sweep at fast process with
+passives low (27 C, 1.80 V) putting code 0's peak 1.01 MHz off the trim's
+straight line of 1/f^2 in code, and the procedure refused the part at the four
+crossings that use that tester point. With 3.9 nH the same point read 0.999
+MHz, so it sits at the 1 MHz line check whatever Ls is chosen. The bend comes
+from the two tanks, as at the slow corner, and is largest where the
+capacitance corner brings the input tank closest to the drain tank. It is not
+mended yet, and stands in signoff/pending with its figure.
+
 CB's flipped plates left one column open
 ----------------------------------------
 
@@ -111,8 +146,15 @@ Two-tone record not settled after 2 us
 
 With the code pins coming up with the supply, the IIP3 bench first started
 its record 2 us in. The fundamental still moved 0.26% per us, against 0.2%
-allowed, because the tones' own start had not died away. The record now
-starts at 4 us, where it moves 0.0004% per us at tt_027C_1v80.
+allowed, because the tones' own start had not died away. The record was moved
+to 4 us, which cost 480 s of CPU a run. A later fit of windows over that run
+showed the start over within 0.25 us and the fundamental creeping about 0.02%
+over several microseconds after it. A record from 1 us with the check window
+from 0 to 1 us still failed (1.01% per us), because that window held the
+start. The record now runs from 1.5 to 2.5 us, the check window clears the
+start (0.007 to 0.010% per us at tt_027C_1v80), the two levels run as two
+decks at once, and the bench takes about 85 s. On the same design the
+shortened bench gave an IIP3 0.04 dB above the 4 us one.
 
 Model input resistance 11% high
 -------------------------------
