@@ -121,11 +121,11 @@ Operating conditions
      - -40 to 85 C
      -
    * - Reference current into IREF
-     - 100 uA
+     - 100 uA, within 10%
      - from a source with at least 0.2 V of headroom below VDD
    * - Lg, Ls, Ld
-     - 100 nH, 3.3 nH, 68 nH
-     - Q of 40 at 315 MHz
+     - 100 nH, 4.7 nH, 68 nH
+     - Q of 40 at 315 MHz, Lg and Ld within 1%
    * - Load on OUT
      - 2 pF, AC-coupled
      - the following mixer's input
@@ -135,6 +135,25 @@ Operating conditions
    * - Code pins
      - static at VSS or VDD
      - fused, through about 1 kohm
+
+The reference current and the board's inductors were varied at three locked
+corners (ss_085C_1v62_rchigh, ff_n40C_1v98_rchigh and ss_085C_1v62_rclow) in
+the tolerance records of doc/crossings.rst, on the trim, sweep and stability
+benches. One code tunes both tanks and follows the drain tank, so an error in
+Ld moves the whole tuning range while an error in Lg leaves the input tank off
+tune. With the reference within 10% and Lg and Ld within 1%, alone or in the
+pairs that detune the tanks the same way, every row that those benches feed
+held.
+
+With 2% inductors every row of the specification still held, at worst S11 of
+-11.78 dB, a noise figure of 1.53 dB and a peak error of 4.35 MHz, but two of
+the project's tuning margins did not. The largest in-band step reached
+9.83 MHz at ff_n40C_1v98_rchigh with Lg 2% low and Ld 2% high (9.7 MHz at
+most), and code 15 peaked at 281.48 MHz at ss_085C_1v62_rclow with Ld 2% low
+(281 MHz at most). With 5% inductors S11 reached -9.29 dB at 285 MHz
+(ss_085C_1v62_rchigh, Lg 5% high, Ld 5% low, reference 10% low), and the trim
+refused the part at ss_085C_1v62_rclow with Lg 5% low. Ls stayed at its value
+in every record.
 
 Electrical characteristics
 --------------------------

@@ -6,8 +6,12 @@ the requirements and the plan. They worked concrete cases through it by hand and
 reported the faults that they could show. A second reading of the plan added
 cases A1 and A2. The first cut was then reviewed in the same way, on its cells,
 board, benches and sign-off configuration (G1 to G7), and so was the plan for
-the drawn core and the model (H1 to H4). The table below gives each failing case, how serious it was,
-what changed, and the bench or test that now covers it.
+the drawn core and the model (H1 to H4). The drawn core, the model and the
+datasheet were then reviewed and run (K1 to K9), and so were the plan for the
+modes and the whole macro (L1 to L8), the macro's ground (N1 to N4) and the
+revised plan (P1 to P5). The table below gives each failing case, how serious
+it was, what changed, and the bench or test that covers it. A case marked open
+names the cover that the work still to come must provide.
 
 .. list-table::
    :header-rows: 1
@@ -30,10 +34,10 @@ what changed, and the bench or test that now covers it.
      - A configuration of kind models runs no DRC or LVS, so the layout fault
        would have nothing to trip.
      - serious
-     - The drawn core gets its own configuration of kind analog,
-       signoff/syltune_core.toml, when the layout script lands.
-     - Not built yet: the layout, its configuration and the layout fault are
-       listed in signoff/pending.
+     - The drawn cells have their own configuration of kind analog,
+       signoff/syltune_core.toml.
+     - DRC and LVS in signoff/syltune_core.toml, and its planted layout fault
+       tests/faults/dbank_strap_open.patch.
    * - R3
      - Tuning targets were set as tank resonances, while the rows judge the
        gain peak, which sits 1 to 3% lower.
@@ -70,7 +74,7 @@ what changed, and the bench or test that now covers it.
      - serious
      - The corners pair each process extreme with the passives that make it
        worst.
-     - Every trimmed row and ``stability`` at the four locked corners.
+     - Every trimmed row and ``stability`` at every locked corner.
    * - R8
      - The noise budget was taken at 290 K, while its worst point is at 85 C.
      - serious
@@ -225,3 +229,241 @@ what changed, and the bench or test that now covers it.
        block that must make noise reads zero; ``make noise-devices`` gives
        the schematic's device groups.
      - trim bench on the extracted cells.
+   * - K1
+     - The model had no drain-side or mixed distortion terms. At code 5 and
+       -40 dBm a tone its IM3 lay 78 to 91 dB under the tones, against 66 dB
+       on the transistors.
+     - serious
+     - The model's drain current is a function of both the gate and the drain
+       voltage, with its mixed terms fitted from a two-dimensional DC sweep.
+     - Open. A project row holds the model's IIP3 within 1.5 dB of the
+       transistors' at typical, and the linearity record is rerun with both
+       side by side.
+   * - K2
+     - The model biased itself with no reference and no supply. Without the
+       reference it drew 2.08 mA against the transistors' 0.085 mA, and at
+       zero supply it still drew 0.22 mA.
+     - serious
+     - The mirror input becomes a diode law and the hold resistors become
+       conductances to their supply.
+     - Open. A project row on the model's supply current over a supply sweep
+       from 0 to 1.98 V, and a recorded start-up on the model.
+   * - K3
+     - No largest safe input was stated. At ff_n40C_1v98_rchigh an off
+       drain-bank switch held 1.98 V with no signal, 2.19 V at -40 dBm and
+       2.65 V at -30 dBm, while a reader's burst reaches -30 to 0 dBm.
+     - serious
+     - The datasheet states the largest input at which every device keeps the
+       rating. The receive-enable mode, with a lower hold voltage, then
+       carries the burst.
+     - Open. The device-voltage bench's ladder down to -60 dBm at 1.80 and
+       1.98 V, then the rating rows of the receive-enable design (L1).
+   * - K4
+     - The worst input match sat at ss_085C_1v62_rchigh, which no corner or
+       crossing ran. There the trim bench gave S11 of -10.42 dB at 285 MHz
+       and NF 1.42 dB on the extraction.
+     - serious
+     - ss_085C_1v62_rchigh is the fifth locked corner, and Ls was raised to
+       4.7 nH (S11 -13.6 dB worst there). ``make crossings`` runs the 12
+       extremes of the ranges (ss and ff, -40 and 85 C, 1.62 and 1.98 V,
+       passives low and high) that no locked corner holds.
+     - Every locked and project row at ss_085C_1v62_rchigh, and
+       doc/crossings.rst. At the four fast, passives-low crossings the trim
+       refuses (code 0 1.01 MHz off the line), listed in signoff/pending.
+   * - K5
+     - Magic adds a metal4 to metal3 term across each MIM's plate (1.61 pF
+       from GATE to RFIN beside CB's 36 pF) that silicon will not have.
+       Without it code 15 peaked at 282.67 MHz at ss_085C_1v62_rclow.
+     - serious
+     - A pending row whose reason starts with 'tool:', the sweep on a netlist
+       without the through-plate term as the project's own check, and a
+       retune so that the reach rows hold on both.
+     - Open. ``reach_code0``, ``reach_code15`` and ``inband_step`` on the
+       sign-off's extraction and on the own check's netlist.
+   * - K6
+     - Wiring resistance halves the banks' Q. Source tracks fed from one end
+       add about 27 ohm to a unit of about 56 ohm, and Magic's RC extraction
+       gave ``gsbank_q`` 25.1 and ``dbank_q`` 21.7 at ss_085C_1v62_rclow.
+     - serious
+     - Source tracks strapped on metal2 and metal3 and fed from both ends,
+       and the top-plate spine centre-fed.
+     - Open. One RC extraction of both banks outside CI, recorded with both
+       banks' Q, beside the bank Q rows, and each unit's wiring resistance
+       stated from its geometry in the schematic's comments.
+   * - K7
+     - D1 and OUT carry 3 mA on 2.2 um of metal2, 1.36 mA/um against about
+       0.65 mA/um from the open-PDK estimate.
+     - minor
+     - Via-stitched metal3 over the D1 and OUT straps.
+     - Open. The layout script, and the current density stated in the
+       datasheet.
+   * - K8
+     - Stability was judged on K alone. At ff_n40C_1v98_rchigh K is 9.23
+       while \|Delta\| reaches 0.973 at 2.98 GHz, and the grid ran from
+       10.57 MHz to 2.978 GHz.
+     - minor
+     - Project row ``stability_delta`` holds the largest \|Delta\| under 1
+       from exactly 10 MHz to 3 GHz over all 16 codes. A tested helper in
+       python/syltune/measure.py picks the worst code.
+     - Rows ``stability`` and ``stability_delta``, and tests/test_measure.py.
+   * - K9
+     - The README's 34-row results table and most of its sections were typed
+       again by hand in the datasheet, so every sign-off means editing two
+       tables.
+     - minor
+     - The results tables are generated from the sign-off's report.
+     - Open. ``make results``, which writes the tables from the report.
+   * - L1
+     - A bound equal to the supply fails every design. OUT swings about VDD
+       (2.69 V peak at -30 dBm at ff_n40C_1v98_rchigh), and an on switch's
+       gate already holds 1.98 V with no signal.
+     - serious
+     - One rating from the SkyWater SKY130 PDK documentation (Device details,
+       1.8V NMOS FET) and the supply: MOS pairs at most 2.0 V peak, junctions
+       forward-biased by at most 0.3 V.
+     - Open. The rating rows in receive and in blank.
+   * - L2
+     - Pulling VCAS low in blank also turns off the replica cascode M4. In a
+       trial GATE moved from 0.78 to 1.44 V in 2 us of blank, and the current
+       was still 23% high 7 us after release.
+     - serious
+     - M2's gate gets its own net, switched from VCAS in syltune_blank, and
+       M4 keeps VCAS.
+     - Open. M2's own gate net, with the recovery and blank power rows.
+   * - L3
+     - A 5 pF blank unit leaves 1.16 V from gate to source at +10 dBm and
+       285 MHz. Its 90 fF to ground on GATE takes S11 at 285 MHz at
+       ss_085C_1v62_rchigh from -10.4 to about -9.8 dB.
+     - serious
+     - The blank target is 0 dBm, with a unit of about 8 pF sized at 285 MHz
+       and its ground capacitance placed on SRC's side.
+     - Open. The blank rating row, and ``s11_285`` at ss_085C_1v62_rchigh.
+   * - L4
+     - The draft top layout placed four cells and routed RXEN to both banks,
+       and a CODE2/CODE3 swap on the top cell's schematic line alone stops
+       acting once the top is drawn.
+     - serious
+     - Five leaves with RXEN to syltune_blank only, and the swap planted in
+       the top cell and the layout script together.
+     - Open. LVS of the whole macro, and the faults check (``monotonic``).
+   * - L5
+     - The model's cascode-gate terms are linear about VCAS = 1.185 V, so
+       VCAS at 0 pushes -2.96 mA into OUT with no supply, and blank would
+       recover at once.
+     - serious
+     - M2's gate voltage becomes a large-signal input of the drain current,
+       and VCAS is fed from VDD.
+     - Open. As K2, the model's supply-current row over 0 to 1.98 V and its
+       recorded start-up, and a model recovery row beside the transistors'.
+   * - L6
+     - The CPU estimate of 2 to 6 minutes was about five times low. The
+       models configuration took 608 s, 480 s of it in the iip3 bench, and
+       the planned transients would take CI to 26 to 28 minutes.
+     - minor
+     - A shorter two-tone, device transients of about 100 ns from the
+       operating point, and each fault aimed at a short bench.
+     - In part. The iip3 bench's two-tone now runs about two minutes, and the
+       README gives CI's time and its longest bench. Open: the 100 ns device
+       transients and the mirror fault's own short bench.
+   * - L7
+     - A mid-supply hold adds 17.5 fF to the drain bank at code 0, about
+       1 MHz against code 0's 0.8 MHz margin at ss_n40C_1v62_rchigh.
+     - minor
+     - About 18 fF is trimmed from the drain bank's fixed MIM, and code 15
+       and the in-band step are checked again.
+     - Open. ``reach_code0``, ``reach_code15`` and ``inband_step`` with the
+       lower hold voltage.
+   * - L8
+     - At the -20.7 dBm 1 dB point OUT swings about 1.6 V, three times the
+       drain swing that the model is fitted over.
+     - minor
+     - The fit covers the 1 dB point's swing, or compression is taken from the
+       transistors and the record says so.
+     - Open. The compression record.
+   * - N1
+     - With 1 nH on a VSS shared by the core and the drain bank, K fell to
+       -0.23 at 2.2 GHz at ff_n40C_1v98_rchigh. With the drain bank on its own
+       ground, also behind 1 nH, K stayed at 1.82 or above.
+     - serious
+     - The drain bank sits in a deep n-well and returns to its own ground pin,
+       VSSD.
+     - Open. A project row holds K above 1 and \|Delta\| under 1 with 1 nH and
+       0.1 ohm in every supply and ground pin, and a ground-slip fault.
+   * - N2
+     - The match leans on an exact reference. At 85 uA instead of 100 uA, S11
+       at ss_085C_1v62_rchigh was -10.02 dB at 345 MHz, while a reader's
+       reference spreads 10 to 20%.
+     - minor
+     - A retune for S11 margin, described in doc/failures.rst, and records
+       with the reference at 90% and 110% at ss_085C_1v62_rchigh,
+       ff_n40C_1v98_rchigh and ss_085C_1v62_rclow on the trim, sweep and
+       stability benches. Every row held (S11 -13.07 dB worst at 90%).
+     - doc/crossings.rst (tolerance records), and the reference tolerance
+       stated in doc/datasheet.rst.
+   * - N3
+     - The trim refuses most parts once the tester's gain is noisy. With
+       0.05 dB RMS it refused 516 of 600 picks at typical, because a parabola
+       through three samples moves the peak by megahertz.
+     - serious
+     - A peak fit over the peak region with the tank's own shape, and a line
+       check whose tolerance follows from the stated 0.05 dB.
+     - Open. 200 seeded noise draws in the trim bench, rows judged at the
+       worst pick, a row on the share of refusals, a noise record, and unit
+       tests with a seeded noisy sweep whose answer is known.
+   * - N4
+     - One code follows the drain tank, so a board inductor off by 5% detunes
+       the input. At ss_085C_1v62_rchigh, Ld at -5% gave S11 of -9.23 dB at
+       285 MHz and Lg at +5% -10.07 dB.
+     - serious
+     - The same retune for S11 margin, and records with Lg and Ld each at
+       plus and minus 1%, 2% and 5% at the corners of N2. Every row held at
+       1%, every specification row at 2%, and S11 reached -10.61 dB with one
+       part 5% off.
+     - doc/crossings.rst (tolerance records), and the inductor tolerances
+       stated in doc/datasheet.rst.
+   * - P1
+     - N1's split was measured with the drain bank's whole ground on VSSD,
+       while the plan moved only the switch sources. At code 0 the bank's
+       545 fF would still return through VSS.
+     - serious
+     - The drain bank's p-well, taps, switch sources and fixed MIM are all on
+       VSSD inside a deep n-well.
+     - Open. As N1, with the package row run on the split as drawn and the
+       ground-slip fault planted once that row passes without it.
+   * - P2
+     - A single seeded noise draw would decide the trimmed rows. A 3-sigma
+       line check over four codes refuses about 1% of good sweeps, so about
+       one CI run in five would fail on noise alone.
+     - serious
+     - The tester's sweep is simulated once and 200 seeded draws are applied
+       to it, with the line check's tolerance set from the stated 0.05 dB.
+     - Open. As N3, the trimmed rows at the worst pick, the row on the
+       share of refusals, and the unit tests.
+   * - P3
+     - Lg high and Ld low both pull the input tank below the drain tank, so
+       their detunings add, to about -8.4 dB at 285 MHz at
+       ss_085C_1v62_rchigh by a reactance-only fit.
+     - serious
+     - Records of Lg high with Ld low and the reverse, with the reference at
+       both ends. The stated tolerance, 1%, is the one whose worst pair kept
+       every row. The 5% pair gave S11 of -9.29 dB.
+     - doc/crossings.rst (tolerance records), and the tolerances stated in
+       doc/datasheet.rst.
+   * - P4
+     - The extraction in signoff is flat and a listed parent hides its children,
+       while the model bench characterises each leaf at its own pins, so one
+       whole-macro extraction cannot serve both.
+     - serious
+     - The leaves keep their layouts in the models configuration, and a
+       committed generator writes the top cell's route capacitance from its
+       extraction.
+     - Open. The whole macro's own analog configuration, with DRC, LVS,
+       extraction and one row on its flat netlist.
+   * - P5
+     - The model bench's two-tone (480 s), the recovery run and the mirror
+       fault rerunning the whole model bench at every corner would put 11 to
+       14 minutes twice on CI's critical path.
+     - serious
+     - A two-tone of about two minutes, and the mirror fault aimed at a short
+       bench of the bias and the model's supply current alone.
+     - In part, as L6. Open: the mirror fault's own short bench.

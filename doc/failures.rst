@@ -39,7 +39,7 @@ The sweep bench first took the drain tank's Q from the -3 dB width of the
 output impedance. With a loaded Q near 3 that width is about 110 MHz and runs
 past the 235 to 400 MHz window, so the bench failed at every code. The Q is now
 taken from the slope of the impedance's phase where it crosses zero
-(Q = f0/2 |dphase/df|), which needs only the window around the resonance.
+(``Q = f0/2 |dphase/df|``), which needs only the window around the resonance.
 
 Input-step row too close to the natural spread
 ----------------------------------------------

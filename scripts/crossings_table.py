@@ -123,11 +123,24 @@ def tolerance_section(records, manifest, base):
 
 
 def misses(records):
+    """One line a run and reason, naming the rows that missed or gave no figure."""
     lines = []
     for label, rows in records.items():
+        reasons = {}
         for name, (_, met, printed) in rows.items():
             if not met:
-                lines.append(f"- {label}, {name}: {printed}")
+                status, _, detail = printed.partition(": ")
+                if status.startswith("not measured"):
+                    detail = detail.split("exited with 1: ")[-1].split("; see ")[0]
+                else:
+                    detail = f"{detail.split(' at ')[0]}"
+                reasons.setdefault(status, []).append((name, detail))
+        for status, entries in reasons.items():
+            if status.startswith("not measured"):
+                names = ", ".join(name for name, _ in entries)
+                lines.append(f"- {label}: {names} {status}, because {entries[0][1]}")
+            else:
+                lines += [f"- {label}: {name} {status}, {detail}" for name, detail in entries]
     return lines
 
 
@@ -176,8 +189,10 @@ def main():
     for base in bases:
         text += [base, "~" * len(base), "", tolerance_section(records, manifest, base), ""]
     text += ["Misses", "------", ""]
-    listed = misses(records)
-    text += listed if listed else ["Every row that these benches feed was met in every run."]
+    clean = sum(all(met for _, met, _ in rows.values()) for rows in records.values())
+    text += [prose(f"{clean} of {len(records)} cases met every row that their benches feed. The others are "
+                   "listed below with what signoff printed."), ""]
+    text += misses(records)
     OUT.write_text("\n".join(text) + "\n")
     print(f"wrote {OUT.relative_to(ROOT)}")
 
