@@ -65,7 +65,7 @@ crossings: setup layout model
 	  $(PYTHON) scripts/crossings_table.py || status=1; exit $$status
 
 # datasheet curves at typical and the gain peaks at the locked corners, drawn into doc/
-CURVE_CORNERS := tt_027C_1v80 ss_085C_1v62_rclow ss_n40C_1v62_rchigh ff_n40C_1v98_rchigh
+CURVE_CORNERS := tt_027C_1v80 ss_085C_1v62_rclow ss_n40C_1v62_rchigh ss_085C_1v62_rchigh ff_n40C_1v98_rchigh
 curves: setup layout model
 	$(PYTHON) -m pip install -q matplotlib
 	rm -rf build/curves && mkdir -p build/curves

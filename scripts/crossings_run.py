@@ -94,7 +94,7 @@ def main():
 
     (OUT / "manifest.json").write_text(json.dumps({"stamp": stamp, "runs": results}, indent=1))
     failed = [result["folder"] for result in results if result["exit"] != 0]
-    print(f"{len(results) - len(failed)} of {len(results)} runs finished, manifest in {OUT / 'manifest.json'}")
+    print(f"{len(results) - len(failed)} of {len(results)} runs met every row, manifest in {OUT / 'manifest.json'}")
     if failed:
         print("failed: " + ", ".join(failed))
         sys.exit(1)

@@ -7,6 +7,7 @@ import re
 import subprocess
 import sys
 import textwrap
+import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -21,7 +22,8 @@ from syltune.measure import MeasurementError  # noqa: E402
 from syltune.spicedata import SpiceDataError, read_wrdata  # noqa: E402
 
 TYPICAL = "tt_027C_1v80"
-LOCKED_CORNERS = ("tt_027C_1v80", "ss_085C_1v62_rclow", "ss_n40C_1v62_rchigh", "ff_n40C_1v98_rchigh")
+LOCKED_CORNERS = tuple(corner["name"] for corner in
+                       tomllib.loads((ROOT / "signoff" / "syltune.limits.toml").read_text())["corner"])
 CONFIGS = {"curves": "corners/records.toml", "sweep": "signoff/syltune.toml"}
 DRAWN_CELLS = ("syltune_core", "syltune_gsbank", "syltune_dbank")
 RUNS = ROOT / "build" / "curves"

@@ -62,8 +62,8 @@ class Point:
 
 PINS = "rfin src out iref code3 code2 code1 code0 vdd 0"
 
-# board part tolerances that a corner of the tolerance records may set, as
-# factors on the nominal value in board/syltune_board.spice
+# board part tolerances that a run may set (signoff sim --at ld_tol=0.98), as
+# factors on the values in board/syltune_board.spice
 TOLERANCES = ("lg_tol", "ld_tol", "iref_tol")
 
 
@@ -83,6 +83,8 @@ def board_tolerances(environment=None):
             raise SimulationError(f"SIGNOFF_{name.upper()} = {factor:g} is not a part tolerance")
         words.append(f"{name}={factor:g}")
     return " ".join(words)
+
+
 MODEL = ROOT / "build" / "model" / "syltune_lna.osdi"
 
 

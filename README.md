@@ -32,60 +32,63 @@ Higher code means more capacitance and a lower frequency; code 0 tunes highest.
 The core and both banks are drawn (layout/syltune.tcl), and every row below
 simulates their extraction (capacitance only), with the bias block and the
 estimated loads of the routes between the cells from the schematic. The
-figures were made by one run of `signoff run signoff/syltune.toml --release`
-at commit 1b866e9 on 2026-12-24 (10 min 42 s on 8 cores), at the four locked
-corners tt_027C_1v80, ss_085C_1v62_rclow, ss_n40C_1v62_rchigh and
-ff_n40C_1v98_rchigh, with 20 fixed-seed mismatch samples of both banks at
-typical. Trimmed rows are taken at the code that the trim procedure picks for
-285, 315 and 345 MHz. The run's verdict was SIGNOFF PASS, with all 32 rows met
-and the three planted faults caught.
+figures were made by one run of `.ci/run` (`make test`, so `signoff run` on
+both configurations) on a clean clone of commit 750032b on 2026-12-24, at the
+five locked corners tt_027C_1v80, ss_085C_1v62_rclow, ss_n40C_1v62_rchigh,
+ss_085C_1v62_rchigh and ff_n40C_1v98_rchigh, with 20 fixed-seed mismatch
+samples of both banks at typical. Trimmed rows are taken at the code that the
+trim procedure picks for 285, 315 and 345 MHz. Both configurations ended in
+SIGNOFF PASS, with all 33 rows met and the three planted faults caught in
+signoff/syltune.toml.
 
 | row | limit | typical | worst | worst at |
 |---|---|---|---|---|
-| nf_285 | at most 4.0 dB | 1.04 dB | 1.26 dB | ss_085C_1v62_rclow |
-| nf_315 | at most 4.0 dB | 0.96 dB | 1.18 dB | ss_085C_1v62_rclow |
-| nf_345 | at most 4.0 dB | 0.92 dB | 1.14 dB | ss_085C_1v62_rclow |
-| s11_285 | at most -10 dB | -14.5 dB | -12.0 dB | ss_n40C_1v62_rchigh |
-| s11_315 | at most -10 dB | -17.0 dB | -14.9 dB | ss_n40C_1v62_rchigh |
-| s11_345 | at most -10 dB | -17.5 dB | -12.1 dB | ss_n40C_1v62_rchigh |
-| gain_285 | at least 20 dB | 29.2 dB | 28.0 dB | ss_085C_1v62_rclow |
-| gain_315 | at least 20 dB | 29.8 dB | 28.6 dB | ss_085C_1v62_rclow |
-| gain_345 | at least 20 dB | 30.3 dB | 29.1 dB | ss_085C_1v62_rclow |
-| peak_285 | at most 8 MHz | 0.06 MHz | 3.45 MHz | ss_n40C_1v62_rchigh |
-| peak_315 | at most 8 MHz | 1.11 MHz | 2.81 MHz | ff_n40C_1v98_rchigh |
-| peak_345 | at most 8 MHz | 0.42 MHz | 6.39 MHz | ff_n40C_1v98_rchigh |
+| nf_285 | at most 4.0 dB | 1.05 dB | 1.44 dB | ss_085C_1v62_rchigh |
+| nf_315 | at most 4.0 dB | 1.02 dB | 1.33 dB | ss_085C_1v62_rchigh |
+| nf_345 | at most 4.0 dB | 0.93 dB | 1.21 dB | ss_085C_1v62_rchigh |
+| s11_285 | at most -10 dB | -23.6 dB | -14.1 dB | ss_085C_1v62_rchigh |
+| s11_315 | at most -10 dB | -18.1 dB | -13.6 dB | ss_085C_1v62_rchigh |
+| s11_345 | at most -10 dB | -20.8 dB | -14.0 dB | ss_085C_1v62_rchigh |
+| gain_285 | at least 20 dB | 28.0 dB | 26.8 dB | ss_085C_1v62_rclow |
+| gain_315 | at least 20 dB | 28.4 dB | 27.3 dB | ss_085C_1v62_rclow |
+| gain_345 | at least 20 dB | 29.0 dB | 27.8 dB | ss_085C_1v62_rclow |
+| peak_285 | at most 8 MHz | 0.95 MHz | 2.23 MHz | ss_n40C_1v62_rchigh |
+| peak_315 | at most 8 MHz | 2.97 MHz | 2.97 MHz | tt_027C_1v80 |
+| peak_345 | at most 8 MHz | 2.46 MHz | 2.46 MHz | tt_027C_1v80 |
 | monotonic | 1 | 1 | 1 | every corner |
 | monotonic_mismatch | 1 in every sample | 1 | 1 | 20 samples |
-| stability (least K, 10 MHz to 3 GHz, all codes) | above 1 | 8.99 | 8.99 | tt_027C_1v80 |
-| power | at most 8 mW at typical | 5.92 mW | | |
-| model | within 1 dB | 0.075 dB | 0.120 dB | ss_n40C_1v62_rchigh |
-| function (315 MHz tone, transient) | at least 20 dB | 29.8 dB | 28.6 dB | ss_085C_1v62_rclow |
-| function_ringdown (typical) | at least 20 dB | 29.8 dB | | |
-| nf_315_stretch (typical) | at most 3.0 dB | 0.96 dB | | |
-| iip3_stretch (typical) | at least -15 dBm | -6.9 dBm | | |
+| stability (least K, 10 MHz to 3 GHz, all codes) | above 1 | 11.28 | 11.13 | ff_n40C_1v98_rchigh |
+| power | at most 8 mW at typical | 5.90 mW | | |
+| model | within 1 dB | 0.065 dB | 0.170 dB | ss_085C_1v62_rchigh |
+| function (315 MHz tone, transient) | at least 20 dB | 28.4 dB | 27.3 dB | ss_085C_1v62_rclow |
+| function_ringdown (typical) | at least 20 dB | 28.4 dB | | |
+| nf_315_stretch (typical) | at most 3.0 dB | 1.02 dB | | |
+| iip3_stretch (typical) | at least -15 dBm | -5.1 dBm | | |
 | input_step | at least 0.5 | 0.86 | 0.85 | ss_085C_1v62_rclow |
-| input_step_mismatch | at least 0.5 | 0.86 | 0.85 | 20 samples |
-| reach_code0 | at least 349 MHz | 352.9 MHz | 349.8 MHz | ss_n40C_1v62_rchigh |
-| reach_code15 | at most 281 MHz | 269.4 MHz | 279.0 MHz | ss_085C_1v62_rclow |
-| inband_step | at most 9.7 MHz | 8.28 MHz | 9.19 MHz | ff_n40C_1v98_rchigh |
+| input_step_mismatch | at least 0.5 | | 0.86 | 20 samples |
+| reach_code0 | at least 349 MHz | 356.1 MHz | 353.8 MHz | ss_n40C_1v62_rchigh |
+| reach_code15 | at most 281 MHz | 270.1 MHz | 279.3 MHz | ss_085C_1v62_rclow |
+| inband_step | at most 9.7 MHz | 8.58 MHz | 9.52 MHz | ff_n40C_1v98_rchigh |
 | power_settled | at most 1% | 0.002% | 0.035% | ff_n40C_1v98_rchigh |
 | power_startup | at most 1% | 0.021% | 0.20% | ff_n40C_1v98_rchigh |
-| peak_285_mismatch | at most 8 MHz | 0.06 MHz | 0.15 MHz | 20 samples |
-| peak_315_mismatch | at most 8 MHz | 1.11 MHz | 1.34 MHz | 20 samples |
-| peak_345_mismatch | at most 8 MHz | 0.42 MHz | 0.56 MHz | 20 samples |
-| model_power (typical) | at most 8 mW | 5.90 mW | | |
-| model_peak_freq | at most 2 MHz | 0.89 MHz | 1.00 MHz | ss_085C_1v62_rclow |
-| model_nf | at most 0.2 dB | 0.045 dB | 0.074 dB | ss_085C_1v62_rclow |
+| stability_delta (largest abs(Delta), 10 MHz to 3 GHz, all codes) | at most 1 | 0.970 | 0.975 | ss_085C_1v62_rchigh |
+| peak_285_mismatch | at most 8 MHz | | 1.12 MHz | 20 samples |
+| peak_315_mismatch | at most 8 MHz | | 3.09 MHz | 20 samples |
+| peak_345_mismatch | at most 8 MHz | | 2.78 MHz | 20 samples |
+| model_power (typical) | at most 8 mW | 5.88 mW | | |
+| model_peak_freq | at most 2 MHz | 0.91 MHz | 1.03 MHz | ss_085C_1v62_rclow |
+| model_nf | at most 0.2 dB | 0.040 dB | 0.071 dB | ss_085C_1v62_rclow |
 
 The rows from input_step down are the project's own (signoff/syltune.toml).
 The model rows compare the Verilog-A model with the extracted transistors on
-the same board (see Model below). The thinnest margins are code 0's reach (0.8 MHz) and peak_345 at
-ff_n40C_1v98_rchigh (1.6 MHz), because the input tank is tuned about 2% under
-the drain tank to keep the picker's line within 1 MHz of the tester's peaks
-(doc/failures.rst).
+the same board (see Model below). S11 keeps at least 3.6 dB of margin at every
+locked corner, since Ls was raised to 4.7 nH (doc/failures.rst). The thinnest
+margins are code 15's reach at ss_085C_1v62_rclow (1.65 MHz) and the in-band
+step at ff_n40C_1v98_rchigh (0.18 MHz). The largest abs(Delta) lies at the
+3 GHz edge at every locked corner.
 
 At ss_085C_1v62_rclow the trim bench's noise breakdown (F-1 at 285 MHz with
-code 15, by block) is 0.19 from the core, 0.12 from the loss of Lg, 0.021 from
+code 15, by block) is 0.19 from the core, 0.12 from the loss of Lg, 0.022 from
 the gate-source bank and 0.020 from the bias. At 345 MHz with code 0 the
 gate-source bank's off units add 0.032. `make noise-devices` prints the same
 breakdown by device group on the schematic.
@@ -176,8 +179,8 @@ made at commit d234933, before Ls was raised from 3.3 nH to 4.7 nH:
 The trim records carry the model's own peak-frequency offset from the
 transistors (0.85 to 1.00 MHz). The model's third-order distortion is too weak
 to measure. At -40 dBm a tone its IM3 products lie 78 to 91 dB under the
-tones, where the transistors give 66.2 dB and an IIP3 of -6.9 dBm at code 5,
-and at no code do they meet the record's rule for an IIP3 (40 dB over the
+tones, where the transistors gave 66.2 dB and an IIP3 of -6.9 dBm at code 5
+with Ls at 3.3 nH (the iip3 bench now gives -5.1 dBm at code 6), and at no code do they meet the record's rule for an IIP3 (40 dB over the
 fit's own floor, slopes from 2.5 to 3.5, and two tolerance settings within
 1 dB). Take linearity from the transistors' iip3 bench. The model's 1 dB
 points come from its drain-current limit and knee and were not compared with
@@ -185,12 +188,15 @@ the transistors.
 
 ## Status
 
-Every locked row is met on the extracted cells at the four locked corners and
-under mismatch, the drawn cells pass DRC and LVS, and the release run ended in
-SIGNOFF PASS. signoff/pending is empty. The bank faults, the layout fault and
-the model fault are planted (tests/faults), and each fails its row or LVS. The
-crossings of the corners are recorded in doc/crossings.rst and the datasheet
-is doc/datasheet.rst.
+Every locked and project row is met on the extracted cells at the five locked
+corners and under mismatch, and the drawn cells pass DRC and LVS. The bank
+faults, the layout fault and the model fault are planted (tests/faults), and
+each fails its row or LVS. The extremes of the ranges and the board
+tolerances are recorded in doc/crossings.rst. One item stands in
+signoff/pending: at the tester point of fast process with passives low, the
+trim procedure refuses the part, because code 0's peak lies 1.01 MHz off its
+straight line of 1/f^2 in code (1 MHz allowed). The datasheet is
+doc/datasheet.rst.
 
 ![Gain and S11 of all 16 codes at typical, extracted core and banks](doc/sweep_tt.png)
 
