@@ -71,7 +71,7 @@ absolute maximum input level is given here. The table gives the largest
 voltage between any two terminals of a bank switch, M1 or M2 against the power
 available from the 50 ohm source, from a transient at ff_n40C_1v98_rchigh with
 the tone at each code's own gain peak (doc/records/device_voltages.txt, made by
-``make devices``). Hold it against the foundry's rating for the 1.8 V nfet to
+``make devices`` at commit d234933 with Ls at 3.3 nH). Hold it against the foundry's rating for the 1.8 V nfet to
 find the largest input that you may apply. Held to 1.98 V, the highest supply,
 no input qualifies, because at VDD = 1.98 V the off switches already hold the
 supply from gate to drain without a signal (finding G7 of doc/design_review.rst).
@@ -158,10 +158,11 @@ in every record.
 Electrical characteristics
 --------------------------
 
-Every figure below comes from one run of ``signoff run signoff/syltune.toml
---release`` at commit 1b866e9 on 2026-12-24, whose verdict was SIGNOFF PASS.
-Typical is tt_027C_1v80. Least and most are taken over the four locked corners
-(tt_027C_1v80, ss_085C_1v62_rclow, ss_n40C_1v62_rchigh and
+Every figure below comes from one run of ``.ci/run`` (``signoff run`` on
+both configurations) on a clean clone of commit 750032b on 2026-12-24, whose
+configurations both ended in SIGNOFF PASS. Typical is tt_027C_1v80. Least and
+most are taken over the five locked corners (tt_027C_1v80,
+ss_085C_1v62_rclow, ss_n40C_1v62_rchigh, ss_085C_1v62_rchigh and
 ff_n40C_1v98_rchigh) and, where a row names it, over 20 fixed-seed mismatch
 samples of both banks at typical. The source column says what was simulated:
 extracted means the core and both banks from their layout (capacitance only)
@@ -180,51 +181,51 @@ procedure picks for it at that corner.
      - Limit
      - Source
    * - Noise figure at 285, 315, 345 MHz (dB)
-     - 0.72
-     - 1.04, 0.96, 0.92
-     - 1.26
+     - 0.76
+     - 1.05, 1.02, 0.93
+     - 1.44
      - at most 4.0
      - extracted, .noise
    * - S11 at 285, 315, 345 MHz (dB)
-     - -19.96
-     - -14.5, -17.0, -17.5
-     - -12.02
+     - -32.0
+     - -23.6, -18.1, -20.8
+     - -13.6
      - at most -10
      - extracted
    * - Voltage gain, source EMF to loaded OUT, at 285, 315, 345 MHz (dB)
-     - 28.0
-     - 29.2, 29.8, 30.3
-     - 31.2
+     - 26.8
+     - 28.0, 28.4, 29.0
+     - 29.9
      - at least 20
      - extracted
    * - Gain-peak error after trim at 285, 315, 345 MHz (MHz)
-     - 0.06
-     - 0.06, 1.11, 0.42
-     - 6.39
+     - 0.60
+     - 0.95, 2.97, 2.46
+     - 2.97
      - at most 8
      - extracted
    * - Gain-peak error after trim, 20 mismatch samples (MHz)
-     - 0.007
+     - 0.86
      -
-     - 1.34
+     - 3.09
      - at most 8
      - extracted
    * - Gain peak of code 0 (MHz)
-     - 349.8
-     - 352.9
-     - 357.4
+     - 353.8
+     - 356.1
+     - 359.5
      - at least 349
      - extracted
    * - Gain peak of code 15 (MHz)
-     - 260.9
-     - 269.4
-     - 279.0
+     - 261.6
+     - 270.1
+     - 279.3
      - at most 281
      - extracted
    * - Largest in-band step between codes (MHz)
-     - 7.73
-     - 8.28
-     - 9.19
+     - 7.94
+     - 8.58
+     - 9.52
      - at most 9.7
      - extracted
    * - Peak frequency monotonic in code (corners and mismatch)
@@ -234,14 +235,20 @@ procedure picks for it at that corner.
      - 1
      - extracted
    * - Least Rollett K, 10 MHz to 3 GHz, all codes
-     - 8.99
-     - 8.99
-     - 11.56
+     - 11.13
+     - 11.28
+     - 14.44
      - above 1
+     - extracted
+   * - Largest abs(Delta), 10 MHz to 3 GHz, all codes
+     - 0.966
+     - 0.970
+     - 0.975
+     - at most 1
      - extracted
    * - Supply power at typical, reference included (mW)
      -
-     - 5.92
+     - 5.90
      -
      - at most 8
      - extracted
@@ -252,38 +259,38 @@ procedure picks for it at that corner.
      - at most 1
      - extracted
    * - Transient gain of a 315 MHz tone (dB)
-     - 28.6
-     - 29.8
-     - 30.8
+     - 27.3
+     - 28.4
+     - 29.5
      - at least 20
      - extracted
    * - IIP3 at 315 MHz, typical (dBm)
      -
-     - -6.9
+     - -5.1
      -
      - at least -15 (stretch)
      - extracted
    * - Model peak gain against the transistors, all codes (dB)
+     - 0.056
      - 0.065
-     - 0.075
-     - 0.120
+     - 0.170
      - at most 1
      - model and extracted
    * - Model peak frequency against the transistors (MHz)
-     - 0.85
-     - 0.89
-     - 1.00
+     - 0.90
+     - 0.91
+     - 1.03
      - at most 2
      - model and extracted
    * - Model noise figure against the transistors (dB)
-     - 0.037
-     - 0.045
-     - 0.074
+     - 0.035
+     - 0.040
+     - 0.071
      - at most 0.2
      - model and extracted
    * - Model supply power at typical (mW)
      -
-     - 5.90
+     - 5.88
      -
      - at most 8
      - model
@@ -291,8 +298,9 @@ procedure picks for it at that corner.
 The noise figures leave out M1's gate resistance, because nfet_01v8 is modelled
 without it and the extraction is capacitance only. The drawn M1 has about
 5.2 ohm, which adds 0.044 to F-1 at 285 MHz with code 15 at
-ss_085C_1v62_rclow (NF 1.32 to 1.46 dB there). At typical the noise figure at
-315 MHz is 0.96 dB, against a stretch goal of at most 3.0 dB.
+ss_085C_1v62_rclow (NF 1.32 to 1.46 dB there, in a run with Ls at 3.3 nH).
+At typical the noise figure at 315 MHz is 1.02 dB, against a stretch goal of
+at most 3.0 dB.
 
 Trim procedure
 --------------
@@ -316,13 +324,19 @@ peaks that do not fall with code, a peak more than 1 MHz from the fitted line,
 and a target beyond the reach of the codes. A refused part is not trimmed.
 
 The procedure was run on the Verilog-A model for every MHz from 285 to
-345 MHz at every locked corner (doc/records/trim.rst, ``make records-trim``):
+345 MHz at the four corners then locked, with Ls at 3.3 nH
+(doc/records/trim.rst, ``make records-trim``, commit d234933):
 no target missed 8 MHz, the largest peak error was 5.49 MHz at
 ff_n40C_1v98_rchigh and the median 1.29 to 1.81 MHz. On 200 process points
 drawn from the kit's statistics (doc/records/spread.rst,
 ``make records-spread``) no sample missed, and the largest error was
 5.96 MHz. These figures include the model's own offset of about 1 MHz from the
 transistors.
+
+At the tester point of fast process with passives low (27 C, 1.80 V), the
+procedure refuses the part: code 0's peak lies 1.01 MHz off the fitted line,
+against the 1 MHz that it allows (doc/crossings.rst). The two tanks bend the
+line most where the capacitance corner brings them closest together.
 
 Layout
 ------

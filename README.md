@@ -221,9 +221,12 @@ To run the tests (the Python unit tests, then the whole sign-off), as CI does:
 `.ci/run` installs what is missing (ngspice, make, patch, Magic, Netgen and
 KLayout from Debian, the Python packages into build/venv from PyPI) and then
 calls `make test`. No Debian package serves OpenVAF, so CI stops with a message
-where it is missing. On a clean clone with an empty HOME it took 8 min 40 s on
-8 cores on 2026-12-24 (commit 29bff81, both configurations SIGNOFF PASS),
-inside the 30 minutes that CI aims at.
+where it is missing. On a clean clone with an empty HOME and the packages
+already installed it took 3 min 50 s on 8 cores on 2026-12-24 (commit 750032b,
+both configurations SIGNOFF PASS), inside the 30 minutes that CI aims at. The
+benches of signoff/syltune.toml took 153 s and its planted faults 33 s. The
+longest bench is iip3, about 90 s for its two-tone transient at typical, which
+runs its two levels as two ngspice runs at once.
 
 While designing, `make sim BENCH=trim CORNER=ss_085C_1v62_rclow` runs one bench
 at one corner on the extracted cells (after `make layout`), and
@@ -307,11 +310,11 @@ the two is therefore inside the peak-error rows.
 | spice/ | the hand-written subcircuits |
 | board/ | the off-chip parts shared by every bench |
 | benches/ | the benches that signoff runs (ngspice decks and Python command benches) |
-| python/syltune/ | measurements (noise figure, S11, Rollett K, gain peak, tone amplitude, IIP3), the model's parameter extraction, the ngspice output reader, the bench runner and the trim procedure |
+| python/syltune/ | measurements (noise figure, S11, Rollett K and abs(Delta), gain peak, tone amplitude, IIP3), the model's parameter extraction, the ngspice output reader, the bench runner, the records' stamps and tables, and the trim procedure |
 | model/ | the Verilog-A model |
 | layout/ | the Magic script that draws the core and both banks |
 | tests/ | unit tests; tests/cases holds their inputs; tests/faults holds the planted faults |
 | signoff/ | the locked limits, the two configurations and the pending list |
 | corners/ | the configurations of the corner crossings and of the long records, run outside CI |
-| scripts/ | the generators of the plots, the layout pictures and the long records on the model |
+| scripts/ | the generators of the plots, the layout pictures, the long records on the model, and the crossings and tolerance records with their table |
 | doc/ | datasheet, design review, design failures, crossings, the long records (doc/records/), the curves and the layout pictures |
