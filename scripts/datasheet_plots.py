@@ -4,7 +4,6 @@ import argparse
 import datetime
 import io
 import re
-import subprocess
 import sys
 import textwrap
 import tomllib
@@ -17,7 +16,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path[:0] = [str(ROOT / "python"), str(ROOT / "benches")]
 
 import curves  # noqa: E402
-from syltune import measure  # noqa: E402
+from syltune import measure, report  # noqa: E402
 from syltune.measure import MeasurementError  # noqa: E402
 from syltune.spicedata import SpiceDataError, read_wrdata  # noqa: E402
 
@@ -169,13 +168,6 @@ def load_peaks(sweeps):
     return peaks
 
 
-def git(*arguments):
-    done = subprocess.run(["git", "-C", str(ROOT), *arguments], capture_output=True, text=True)
-    if done.returncode != 0:
-        raise PlotError(f"git {' '.join(arguments)} failed: {done.stderr.strip()}")
-    return done.stdout.rstrip("\n")
-
-
 def draw(data, peaks):
     # import matplotlib here, so the readers work without it
     try:
@@ -319,15 +311,14 @@ def main(argv=None):
         curves_run, sweeps = sort_runs(outs)
         data = load_curves(curves_run)
         peaks = load_peaks(sweeps)
-        commit = git("rev-parse", "--short", "HEAD")
-        changed = sorted({line[3:] for line in git("status", "--porcelain", "--", *SOURCES).splitlines()})
+        made = report.stamp("make curves", SOURCES)
         draw(data, peaks)
-    except (PlotError, SpiceDataError) as error:
+    except (PlotError, SpiceDataError, report.StampError) as error:
         print(f"datasheet_plots: {error}", file=sys.stderr)
         return 1
 
     path = DOC / "curves.txt"
-    path.write_text(note(curves_run, sweeps, commit, changed))
+    path.write_text(note(curves_run, sweeps, made["commit"], made["changed"]))
     print(f"wrote {shown(path)}")
     return 0
 

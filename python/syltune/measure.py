@@ -192,8 +192,7 @@ def stability_summary(freq, s, fmin, fmax):
 
     # Refuse a grid that misses an edge, so no figure stops short of the band
     band_freq = freq[inside]
-    for place, name, edge in (("first", "lower", fmin), ("last", "upper", fmax)):
-        point = band_freq[0] if place == "first" else band_freq[-1]
+    for place, name, edge, point in (("first", "lower", fmin, band_freq[0]), ("last", "upper", fmax, band_freq[-1])):
         if abs(point - edge) > slack * edge:
             raise MeasurementError(
                 f"{place} point in the band is {point:.9g} Hz, not the {name} edge {edge:g} Hz, "
