@@ -10,7 +10,7 @@ PYTHON_EXE ?= /opt/eda/bin/python3
 CONFIG := signoff/syltune.toml
 CORNER ?= tt_027C_1v80
 
-.PHONY: setup test pytest layout layout-png model signoff sim noise-devices crossings plots curves devices records-models records-trim records-spread records-linearity clean
+.PHONY: setup test pytest layout layout-png model signoff sim noise-devices crossings plots curves devices records-models records-trim records-spread records-linearity records-noise mim-check bank-rc results clean
 
 setup: $(VENV)/.installed
 
@@ -65,12 +65,12 @@ crossings: setup layout model
 	  $(PYTHON) scripts/crossings_table.py || status=1; exit $$status
 
 # datasheet curves at typical and the gain peaks at the locked corners, drawn into doc/
-CURVE_CORNERS := tt_027C_1v80 ss_085C_1v62_rclow ss_n40C_1v62_rchigh ss_085C_1v62_rchigh ff_n40C_1v98_rchigh
 curves: setup layout model
 	$(PYTHON) -m pip install -q matplotlib
 	rm -rf build/curves && mkdir -p build/curves
 	signoff sim corners/records.toml curves --corner tt_027C_1v80 --samples 0 --out build/curves/curves_tt
-	for corner in $(CURVE_CORNERS); do \
+	corners=$$($(PYTHON) -m syltune.corners) || exit 1; \
+	for corner in $$corners; do \
 	  signoff sim $(CONFIG) sweep --corner $$corner --samples 0 --out build/curves/sweep_$$corner || exit 1; \
 	done
 	$(PYTHON) scripts/datasheet_plots.py
@@ -95,10 +95,10 @@ records-models: setup layout model
 	done
 
 records-trim: records-models
-	$(PYTHON) scripts/records.py trim --jobs 2
+	$(PYTHON) scripts/records_trim.py --jobs 2
 
 records-spread: records-models
-	$(PYTHON) scripts/records.py spread --jobs 2
+	$(PYTHON) scripts/records_spread.py --jobs 2
 
 records-linearity: setup layout model
 	mkdir -p build/records
@@ -107,7 +107,36 @@ records-linearity: setup layout model
 	git rev-parse --short HEAD > build/records/model_tt_027C_1v80/commit.txt
 	signoff sim $(CONFIG) iip3 --corner tt_027C_1v80 --samples 0 --out build/records/iip3_tt
 	git rev-parse --short HEAD > build/records/iip3_tt/commit.txt
-	$(PYTHON) scripts/records.py linearity --jobs 2
+	$(PYTHON) scripts/records_linearity.py --jobs 2
+
+# trim refusals and moved picks against tester noise at every locked corner, outside CI,
+# into doc/records/trim_noise.rst; the runs go to build/trim_noise
+records-noise: setup layout model
+	rm -rf build/trim_noise
+	$(PYTHON) scripts/trim_noise.py --jobs 2
+
+# the sweep at every locked corner on the extracted netlist and on the area-only
+# MIM netlist, into doc/records/mim_area.rst; a failed run or a missing figure fails
+mim-check: setup layout model
+	rm -rf build/mim_check
+	$(PYTHON) scripts/mim_area.py run --jobs 3
+	$(PYTHON) scripts/mim_area.py record
+
+# both banks on Magic's RC extraction at the core configuration's corners, outside CI,
+# into doc/records/bank_rc.rst; the runs go to build/bank_rc
+BANK_CELLS := syltune_gsbank syltune_dbank
+bank-rc: setup layout
+	rm -rf build/bank_rc
+	for cell in $(BANK_CELLS); do \
+	  magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/extract_rc.tcl $$cell || exit 1; \
+	done
+	$(PYTHON) scripts/bank_rc.py --jobs 2
+
+# the results tables of README.md and doc/datasheet.rst, from the reports in build/signoff.
+# Set RUN_TREE to the git tree that ran the sign-off when its reports were copied from elsewhere.
+RUN_TREE ?= .
+results: setup
+	$(PYTHON) scripts/results.py --tree $(RUN_TREE)
 
 plots: setup
 	$(PYTHON) -m pip install -q matplotlib

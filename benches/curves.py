@@ -23,10 +23,6 @@ BAND_MHZ = (285.0, 345.0)
 SLACK = 1e-7
 
 
-def grid_points(start, stop, step):
-    return int(round((stop - start) / step)) + 1
-
-
 def _vector(data, name, label):
     if name not in data:
         raise MeasurementError(f"{label} holds no {name} vector")
@@ -99,12 +95,11 @@ def main():
     picked = sorted({picks[target].code for target in TARGETS_MHZ})
 
     # run AC at every code and noise at the picked ones
-    points = grid_points(START_MHZ, STOP_MHZ, STEP_MHZ)
-    noise_points = grid_points(START_MHZ, STOP_MHZ, NOISE_STEP_MHZ)
+    noise_points = sim.grid_points(START_MHZ, STOP_MHZ, NOISE_STEP_MHZ)
     control = []
     for code in CODES:
         control += [f"alterparam code={code}", "reset",
-                    f"ac lin {points} {START_MHZ}e6 {STOP_MHZ}e6",
+                    sim.ac_line(START_MHZ, STOP_MHZ, STEP_MHZ),
                     f"wrdata code{code}_ac.txt v(out) v(in)"]
         if code in picked:
             control += [f"noise v(out) vemf lin {noise_points} {START_MHZ}e6 {STOP_MHZ}e6",

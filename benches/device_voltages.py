@@ -1,7 +1,5 @@
 """Device voltage bench: the switches, M1 and M2 under a strong tone."""
 
-import datetime
-import subprocess
 import sys
 import textwrap
 from pathlib import Path
@@ -11,7 +9,8 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "python"))
 
-from syltune import measure, sim  # noqa: E402
+from syltune import measure, netlist, sim  # noqa: E402
+from syltune.report import stamp  # noqa: E402
 from syltune.spicedata import SpiceDataError, read_wrdata  # noqa: E402
 
 # Take 10 dB steps below -20 dBm, where the amplifier is near linear, to keep
@@ -60,86 +59,12 @@ class Device(NamedTuple):
     first: str
 
 
-# Netlists
-
-def _statements(text):
-    lines = []
-    for raw in text.splitlines():
-        line = raw.strip()
-        if not line or line.startswith("*"):
-            continue
-        if line.startswith("+") and lines:
-            lines[-1] += " " + line[1:]
-        else:
-            lines.append(line)
-    return [line.split() for line in lines]
-
-
-def subcircuits(text):
-    """Ports and statements of every subcircuit in a netlist, by lower-case name."""
-    cells, current = {}, None
-    for fields in _statements(text):
-        keyword = fields[0].lower()
-        if keyword == ".subckt":
-            if current is not None:
-                raise sim.SimulationError(f"subcircuit {fields[1]} opens inside {current}")
-            current = fields[1].lower()
-            ports = [field.lower() for field in fields[2:] if "=" not in field and field.lower() != "params:"]
-            cells[current] = (ports, [])
-        elif keyword == ".ends":
-            if current is None:
-                raise sim.SimulationError(".ends outside a subcircuit")
-            current = None
-        elif current is not None:
-            cells[current][1].append([field.lower() for field in fields])
-    if current is not None:
-        raise sim.SimulationError(f"subcircuit {current} is not closed")
-    return cells
-
-
-class Wiring(NamedTuple):
-    path: str
-    pins: dict
-
-    def net(self, name):
-        """The testbench's name of one of the cell's nets."""
-        name = name.lower()
-        return self.pins.get(name, f"{self.path}.{name}")
-
-
-def bench_nets(cells_text, top_text, top="syltune_lna", dut="xdut", pins=sim.PINS):
-    """Where each cell under the top sits in the testbench, and what its pins reach there."""
-    cells = subcircuits(cells_text)
-    tops = subcircuits(top_text)
-    if top not in tops:
-        raise sim.SimulationError(f"the top netlist defines no {top}")
-    top_ports, top_lines = tops[top]
-    bench_pins = pins.split()
-    if len(top_ports) != len(bench_pins):
-        raise sim.SimulationError(f"{top} has {len(top_ports)} pins, the testbench wires {len(bench_pins)}")
-    outside = dict(zip(top_ports, bench_pins))
-
-    def at_top(net):
-        return outside.get(net, f"{dut}.{net}")
-
-    maps = {}
-    for fields in top_lines:
-        if not fields[0].startswith("x"):
-            continue
-        instance, nets, cell = fields[0], fields[1:-1], fields[-1]
-        if cell not in cells:
-            raise sim.SimulationError(f"{instance} is a {cell}, which the cells' netlist does not define")
-        ports = cells[cell][0]
-        if len(ports) != len(nets):
-            raise sim.SimulationError(f"{instance} wires {len(nets)} nets to {cell}, which has {len(ports)} pins")
-        maps[cell] = Wiring(f"{dut}.{instance}", {port: at_top(net) for port, net in zip(ports, nets)})
-    return maps
-
+# Devices
 
 def expected_devices():
     """Each switch bit of both banks, M1 and M2, as (group, label, cell, drain, gate, source) in cell nets."""
     expected = []
-    for group, cell, source in (("gsbank", "syltune_gsbank", "src"), ("dbank", "syltune_dbank", "vss")):
+    for group, cell, source in (("gsbank", "syltune_gsbank", "src"), ("dbank", "syltune_dbank", "vssd")):
         expected += [(group, f"bit {bit}", cell, f"n{bit}", f"g{bit}", source) for bit in range(4)]
     expected += [("m1", "M1", "syltune_core", "d1", "gate", "src"), ("m2", "M2", "syltune_core", "out", "vcas", "d1")]
     return expected
@@ -147,8 +72,8 @@ def expected_devices():
 
 def devices(cells_text, top_text):
     """The switches, M1 and M2 of the extracted cells, with their nets named as in the testbench."""
-    cells = subcircuits(cells_text)
-    maps = bench_nets(cells_text, top_text)
+    cells = netlist.subcircuits(cells_text)
+    maps = netlist.bench_nets(cells_text, top_text)
     expected = expected_devices()
     found = {entry: [] for entry in expected}
     for cell in sorted({entry[2] for entry in expected}):
@@ -272,11 +197,10 @@ def nets_of(parts):
 def gain_peaks(point, parts):
     """Gain peak of each code at the corner, and the operating point's node voltages."""
     nets = nets_of(parts)
-    points = int(round((STOP_MHZ - START_MHZ) / STEP_MHZ)) + 1
     control = []
     for code in CODES:
         control += [f"alterparam code={code}", "reset", "op", "print " + " ".join(f"v({net})" for net in nets),
-                    f"ac lin {points} {START_MHZ}e6 {STOP_MHZ}e6", f"wrdata peak_code{code}.txt v(out)", "destroy all"]
+                    sim.ac_line(START_MHZ, STOP_MHZ, STEP_MHZ), f"wrdata peak_code{code}.txt v(out)", "destroy all"]
     body = ".param code=0\n" + sim.testbench("{code}")
     sim.progress(f"gain peaks and operating points of codes {' and '.join(map(str, CODES))} at {point.corner}")
     log = sim.run(point, "peaks", sim.deck(point, "gain peaks and operating points", body, "\n".join(control)))
@@ -350,17 +274,6 @@ def net_names(device, kind):
     return " and ".join(shown(net) for net in pair)
 
 
-def commit():
-    def git(*arguments):
-        done = subprocess.run(["git", "-C", str(sim.ROOT), *arguments], capture_output=True, text=True)
-        if done.returncode != 0:
-            raise sim.SimulationError(f"git {' '.join(arguments)} failed: {done.stderr.strip()}")
-        return done.stdout.strip()
-
-    head = git("rev-parse", "--short", "HEAD")
-    return head + (" (working tree with uncommitted changes)" if git("status", "--porcelain") else "")
-
-
 def top(figures):
     """Largest figure of any kind over every device, with its device and kind."""
     return max(((value[kind], device, kind) for device, value in figures.items() for kind in KINDS),
@@ -376,13 +289,15 @@ def record_text(point, peaks, parts, table, results, allowed, drift):
     def paragraph(text):
         return textwrap.wrap(text, 88)
 
+    command = RUN.format(corner=point.corner, out=out)
+    made = stamp(command)
     lines = [
         f"Syltune device voltages at {point.corner}",
         "",
-        f"Run:     {RUN.format(corner=point.corner, out=out)}",
+        f"Run:     {command}",
         f"Corner:  {point.corner} ({point.process}, {point.temp:g} C, {point.vdd:g} V)",
-        f"Commit:  {commit()}",
-        f"Date:    {datetime.date.today().isoformat()}",
+        f"Commit:  {made['commit']}" + (" (working tree with uncommitted changes)" if made["changed"] else ""),
+        f"Date:    {made['date']}",
         "Netlist: the core and both banks extracted from build/layout (capacitance only),",
         "         the bias block and the routes between the cells from the schematic",
         "",

@@ -33,11 +33,6 @@ VC0 c0 0 {b0*vdd}
 """
 
 
-def grid(start, stop, step):
-    points = int(round((stop - start) / step)) + 1
-    return f"ac lin {points} {start}e6 {stop}e6"
-
-
 def centre_index(freq_hz):
     index = int(np.argmin(np.abs(freq_hz - CENTRE_MHZ * 1e6)))
     if abs(freq_hz[index] - CENTRE_MHZ * 1e6) > 1.0:
@@ -67,7 +62,7 @@ def route_loads():
 # Bias block
 
 def characterise_bias(point):
-    fit = grid(*FIT_MHZ)
+    fit = sim.ac_line(*FIT_MHZ)
     body = f"""
 VDD vdd 0 {{vdd}}
 VBV vdd vddb 0
@@ -114,7 +109,7 @@ HZ nz 0 VPG 1
 # Core
 
 def characterise_core(point, vgate, vcas):
-    fit = grid(*FIT_MHZ)
+    fit = sim.ac_line(*FIT_MHZ)
     vdd = point.vdd
     body = f"""
 VDD vdd 0 {{vdd}}
@@ -184,7 +179,7 @@ def characterise_banks(point, vgate):
     SRC swings with about a quarter of the gate-source voltage through Ls, so the
     gate-source bank's parasitics to VSS are kept apart from its GATE-to-SRC branch.
     """
-    fit = grid(*FIT_MHZ)
+    fit = sim.ac_line(*FIT_MHZ)
     body = f"""
 .param code=0
 VDD vdd 0 {{vdd}}
@@ -194,7 +189,7 @@ XGS gate src c3 c2 c1 c0 vdd_gs 0 syltune_gsbank
 VG gate 0 dc {vgate:.6f} ac 1
 VS src 0 dc 0 ac 0
 VDV vdd vdd_d 0
-XD out c3 c2 c1 c0 vdd_d 0 syltune_dbank
+XD out c3 c2 c1 c0 vdd_d 0 0 syltune_dbank
 VO out 0 dc {point.vdd:.6f} ac 1
 """
     control = []
@@ -242,7 +237,7 @@ VO out 0 dc {point.vdd:.6f} ac 1
 # Model against transistors
 
 def compare(point, model):
-    sweep = grid(*SWEEP_MHZ)
+    sweep = sim.ac_line(*SWEEP_MHZ)
     runs = {}
     for kind, parameters in (("transistors", None), ("model", model)):
         # supply at code 7, as on the power bench

@@ -1,4 +1,7 @@
-"""Stability bench: Rollett K and |Delta| from 10 MHz to 3 GHz at every code, 50 ohm ports."""
+"""Stability bench: Rollett K and |Delta| from 10 MHz to 3 GHz at every code, 50 ohm ports.
+
+With the argument "package", every supply and ground pin sits behind its bond wire.
+"""
 
 import sys
 from pathlib import Path
@@ -22,11 +25,16 @@ VDD vdd 0 {{vdd}}
 VP1 in 0 dc 0 ac 1 portnum 1 z0 50
 VP2 out 0 dc {{vdd}} ac 0 portnum 2 z0 50
 XBRD in rfin src out iref code3 code2 code1 code0 vdd syltune_board code={{code}} {tolerances}
-XDUT rfin src out iref code3 code2 code1 code0 vdd 0 syltune_lna
+{dut}
 """
 
+# the die's pins straight on the board, or behind the package's bond wires
+DIRECT = "XDUT rfin src out iref code3 code2 code1 code0 vdd 0 0 syltune_lna"
+PACKAGED = """XPKG vdd vdd_die vss_die vssd_die syltune_package
+XDUT rfin src out iref code3 code2 code1 code0 vdd_die vss_die vssd_die syltune_lna"""
 
-def sparameter_runs(point):
+
+def sparameter_runs(point, dut):
     """S-parameters of every code from 10 MHz to 3 GHz, one deck; returns code -> vectors."""
     low, high = BAND_HZ
     control = []
@@ -38,15 +46,18 @@ def sparameter_runs(point):
         # Append the upper edge, because a dec sweep stops at its last point below fstop
         control += ["unset wr_vecnames", "set appendwrite", f"sp lin 1 {high:g} {high:g}",
                     f"wrdata code{code}_sp.txt S_1_1 S_1_2 S_2_1 S_2_2", "destroy all"]
-    body = ".param code=0\n" + PORTS.format(root=sim.ROOT, tolerances=sim.board_tolerances())
+    body = ".param code=0\n" + PORTS.format(root=sim.ROOT, tolerances=sim.board_tolerances(), dut=dut)
     sim.progress(f"S-parameters of 16 codes at {point.corner}")
     sim.run(point, "stability", sim.deck(point, "stability of all codes", body, "\n".join(control)))
     return {code: read_wrdata(point.folder / f"code{code}_sp.txt") for code in CODES}
 
 
 def main():
+    mode = sys.argv[1:]
+    if mode not in ([], ["package"]):
+        raise SystemExit(f"usage: stability.py [package], not {' '.join(mode)}")
     point = sim.Point.from_environment()
-    runs = sparameter_runs(point)
+    runs = sparameter_runs(point, PACKAGED if mode else DIRECT)
 
     # summarise every code
     summaries = {}

@@ -1,5 +1,7 @@
 """Sweep bench: gain peak, input resonance and drain-tank Q of all 16 codes."""
 
+import dataclasses
+import re
 import sys
 from pathlib import Path
 
@@ -7,7 +9,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "python"))
 
-from syltune import measure, sim  # noqa: E402
+from syltune import extraction, measure, sim  # noqa: E402
 from syltune.spicedata import read_wrdata  # noqa: E402
 
 CODES = range(16)
@@ -27,16 +29,38 @@ def drain_q(freq, impedance):
     return centre / 2.0 * abs(slope)
 
 
+def mim_point(point):
+    """The point as the run's MIM setting asks: the netlist as handed over, or without Magic's term across the MIMs."""
+    if extraction.mim_setting() is None:
+        return point
+
+    # drop the setting's header line, which ngspice would take for an undefined parameter
+    text, found = re.subn(rf"(?m)^\.param\s+mim\s*=\s*{extraction.SETTING}[ \t]*(?:\n|\Z)", "", point.header.read_text())
+    if found != 1:
+        raise sim.SimulationError(f"{point.header}: expected one .param mim line, found {found}")
+    header = point.folder / f"header_mim_{extraction.SETTING}.spice"
+    header.write_text(text)
+
+    # correct the cells that Magic extracted
+    original = point.netlist.read_text()
+    cells = extraction.magic_cells(original)
+    if not cells:
+        raise sim.SimulationError(f"{point.netlist} holds no cell extracted by Magic, so it has no term to remove")
+    netlist = point.folder / f"cells_mim_{extraction.SETTING}.spice"
+    netlist.write_text(extraction.remove_mim_overlap(original, cells))
+    sim.progress(f"MIM term removed in {', '.join(cells)}, into {netlist.name}")
+    return dataclasses.replace(point, header=header, netlist=netlist)
+
+
 def main():
-    point = sim.Point.from_environment()
-    points = int(round((STOP_MHZ - START_MHZ) / STEP_MHZ)) + 1
+    point = mim_point(sim.Point.from_environment())
     control = []
     for code in CODES:
         control += [f"alterparam code={code}", "reset",
-                    f"ac lin {points} {START_MHZ}e6 {STOP_MHZ}e6",
+                    sim.ac_line(START_MHZ, STOP_MHZ, STEP_MHZ),
                     f"wrdata code{code}_gain.txt v(out) v(in)",
                     "alter vemf acmag=0", "alter iout acmag=1",
-                    f"ac lin {points} {START_MHZ}e6 {STOP_MHZ}e6",
+                    sim.ac_line(START_MHZ, STOP_MHZ, STEP_MHZ),
                     f"wrdata code{code}_zout.txt v(out)",
                     "alter vemf acmag=1", "alter iout acmag=0",
                     "destroy all"]

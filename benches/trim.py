@@ -1,4 +1,4 @@
-"""Trim bench: tester sweep, code pick, then noise figure, match, gain and peak at each target."""
+"""Trim bench: tester sweep with seeded tester noise, code picks, then each row at its worst over the picks."""
 
 import os
 import sys
@@ -8,7 +8,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "python"))
 
-from syltune import measure, sim, tester  # noqa: E402
+from syltune import measure, sim, tester, trim  # noqa: E402
 from syltune.spicedata import read_wrdata  # noqa: E402
 
 TARGETS_MHZ = (285, 315, 345)
@@ -69,48 +69,98 @@ def breakdown(vectors, gain, label, groups=GROUPS):
 
 def main():
     point = sim.Point.from_environment()
-    picks = tester.picked_codes(point, TARGETS_MHZ)
 
-    # one deck at the corner: AC and noise at each picked code and at the breakdown points
-    runs = [(f"t{target}", picks[target].code, target) for target in TARGETS_MHZ]
-    runs += [(f"b{frequency}", code, frequency) for frequency, code in BREAKDOWN]
-    points = int(round((tester.WINDOW_MHZ[1] - tester.WINDOW_MHZ[0]) / STEP_MHZ)) + 1
+    # Pick from the tester's sweep as measured
+    sweep = tester.tester_sweep(point)
+    noiseless = trim.pick_codes(sweep, TARGETS_MHZ, log=sim.progress)
+    for target, outcome in noiseless.items():
+        if isinstance(outcome, trim.TrimError):
+            raise sim.SimulationError(f"{target} MHz: the noiseless sweep is refused: {outcome}")
+        sim.progress(f"{target} MHz: code {outcome.code}, predicted peak {outcome.predicted_peak_mhz:.2f} MHz")
+
+    # Pick from seeded noisy copies
+    study = tester.noise_study(sweep, TARGETS_MHZ)
+    for reason, count in sorted(study.reasons.items(), key=lambda item: -item[1]):
+        sim.progress(f"refused {count} times: {reason}")
+    codes = {target: sorted(set(study.codes(target)) | {noiseless[target].code}) for target in TARGETS_MHZ}
+    for target in TARGETS_MHZ:
+        sim.progress(f"{target} MHz over {study.draws} draws of {study.noise_db:g} dB: codes {codes[target]}, "
+                     f"{study.refused(target)} refused, {study.moved(target, noiseless[target].code)} moved")
+    distinct = sorted(set().union(*codes.values()))
+
+    # One deck at the corner: AC and noise at each distinct code, then the breakdown points
+    ac = sim.ac_line(*tester.WINDOW_MHZ, STEP_MHZ)
+    low, high = TARGETS_MHZ[0], TARGETS_MHZ[-1]
     control = []
-    for tag, code, frequency in runs:
-        control += [f"alterparam code={code}", "reset",
-                    f"ac lin {points} {tester.WINDOW_MHZ[0]}e6 {tester.WINDOW_MHZ[1]}e6",
-                    f"wrdata {tag}_ac.txt v(out) v(in)",
-                    f"noise v(out) vemf lin 2 {frequency}e6 {frequency + 1e-4}e6 1",
-                    "setplot noise1",
-                    f"wrdata {tag}_noise.txt all",
-                    "destroy all"]
+    for code in distinct:
+        control += [f"alterparam code={code}", "reset", ac, f"wrdata c{code}_ac.txt v(out) v(in)",
+                    f"noise v(out) vemf lin {len(TARGETS_MHZ)} {low}e6 {high}e6 1", "setplot noise1",
+                    f"wrdata c{code}_noise.txt onoise_spectrum", "destroy all"]
+    for frequency, code in BREAKDOWN:
+        control += [f"alterparam code={code}", "reset", ac, f"wrdata b{frequency}_ac.txt v(out) v(in)",
+                    f"noise v(out) vemf lin 2 {frequency}e6 {frequency + 1e-4}e6 1", "setplot noise1",
+                    f"wrdata b{frequency}_noise.txt all", "destroy all"]
+    analyses = len(tester.TESTER_CODES) + 2 * len(distinct) + 2 * len(BREAKDOWN)
     body = ".param code=0\n" + sim.testbench("{code}")
-    sim.progress(f"AC and noise at {point.corner}, {point.temp:g} C, {point.vdd:g} V")
+    sim.progress(f"AC and noise at {point.corner}, {point.temp:g} C, {point.vdd:g} V, codes {distinct}; "
+                 f"{analyses} analyses in 2 ngspice runs at this point")
     sim.run(point, "corner", sim.deck(point, "trim at the corner", body, "\n".join(control)))
 
-    for tag, code, frequency in runs:
-        ac = read_wrdata(point.folder / f"{tag}_ac.txt")
-        noise = read_wrdata(point.folder / f"{tag}_noise.txt")
-        freq = ac["frequency"] / 1e6
-        index = int(np.argmin(np.abs(freq - frequency)))
-        if abs(freq[index] - frequency) > 1e-6:
-            raise sim.SimulationError(f"{frequency} MHz is not on the AC grid")
-        gain = abs(ac["v(out)"][index])
-        nf = float(measure.noise_figure_db(noise["onoise_spectrum"][0], gain))
-        if tag.startswith("t"):
-            peak, _ = measure.gain_peak(freq, 20 * np.log10(np.abs(ac["v(out)"])))
-            s11 = float(measure.s11_db(measure.reflection_from_divider(ac["v(in)"][index])))
-            print(f"code_{frequency} = {code}")
-            print(f"nf_{frequency}_db = {nf:.4f}")
-            print(f"s11_{frequency}_db = {s11:.4f}")
-            print(f"gain_{frequency}_db = {20 * np.log10(gain):.4f}")
-            print(f"peak_{frequency}_mhz = {peak:.3f}")
-            print(f"peak_error_{frequency}_mhz = {abs(peak - frequency):.3f}")
-        else:
-            print(f"nf_{frequency}_code{code}_db = {nf:.4f}")
-            breakdown(noise, gain, f"{frequency}_code{code}")
-            if os.environ.get("SYLTUNE_NOISE_DEVICES") == "1":
-                breakdown(noise, gain, f"{frequency}_code{code}_device", DEVICE_GROUPS)
+    # Figures of each distinct code at each target
+    figures = {}
+    for code in distinct:
+        response = read_wrdata(point.folder / f"c{code}_ac.txt")
+        noise = read_wrdata(point.folder / f"c{code}_noise.txt")
+        freq = response["frequency"] / 1e6
+        peak, _ = measure.gain_peak(freq, 20 * np.log10(np.abs(response["v(out)"])))
+        if not np.allclose(noise["frequency"] / 1e6, TARGETS_MHZ, atol=1e-6):
+            raise sim.SimulationError(f"code {code}: noise ran at {noise['frequency'] / 1e6} MHz, not at the targets")
+        for index, target in enumerate(TARGETS_MHZ):
+            at = grid_index(freq, target)
+            gain = abs(response["v(out)"][at])
+            figures[code, target] = {
+                "nf": float(measure.noise_figure_db(noise["onoise_spectrum"][index], gain)),
+                "s11": float(measure.s11_db(measure.reflection_from_divider(response["v(in)"][at]))),
+                "gain": float(20 * np.log10(gain)),
+                "peak": peak,
+                "peak_error": abs(peak - target),
+            }
+
+    # Worst over the picks
+    for target in TARGETS_MHZ:
+        pick = noiseless[target].code
+        judged = {name: tester.worst({code: figures[code, target][name] for code in codes[target]}, sense)
+                  for name, sense in (("nf", "max"), ("s11", "max"), ("gain", "min"), ("peak_error", "max"))}
+        for name, (code, value) in judged.items():
+            sim.progress(f"{target} MHz: worst {name} {value:.4f} at code {code}")
+        print(f"code_{target} = {pick}")
+        print(f"picks_{target} = {len(codes[target])}")
+        print(f"nf_{target}_db = {judged['nf'][1]:.4f}")
+        print(f"s11_{target}_db = {judged['s11'][1]:.4f}")
+        print(f"gain_{target}_db = {judged['gain'][1]:.4f}")
+        print(f"peak_{target}_mhz = {figures[pick, target]['peak']:.3f}")
+        print(f"peak_error_{target}_mhz = {judged['peak_error'][1]:.3f}")
+    print(f"refused_pct = {study.refused_pct():.3f}")
+    print(f"distinct_picks = {len(distinct)}")
+    print(f"analyses = {analyses}")
+
+    # Noise breakdown at the band's ends
+    for frequency, code in BREAKDOWN:
+        response = read_wrdata(point.folder / f"b{frequency}_ac.txt")
+        noise = read_wrdata(point.folder / f"b{frequency}_noise.txt")
+        gain = abs(response["v(out)"][grid_index(response["frequency"] / 1e6, frequency)])
+        label = f"{frequency}_code{code}"
+        print(f"nf_{label}_db = {float(measure.noise_figure_db(noise['onoise_spectrum'][0], gain)):.4f}")
+        breakdown(noise, gain, label)
+        if os.environ.get("SYLTUNE_NOISE_DEVICES") == "1":
+            breakdown(noise, gain, f"{label}_device", DEVICE_GROUPS)
+
+
+def grid_index(freq, frequency):
+    index = int(np.argmin(np.abs(freq - frequency)))
+    if abs(freq[index] - frequency) > 1e-6:
+        raise sim.SimulationError(f"{frequency} MHz is not on the AC grid")
+    return index
 
 
 if __name__ == "__main__":

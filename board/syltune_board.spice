@@ -44,3 +44,15 @@ RC2 C2X CODE2 1k
 RC1 C1X CODE1 1k
 RC0 C0X CODE0 1k
 .ends syltune_board
+
+* bond wires of the supply and ground pins, 1 nH and 0.1 ohm each
+* VSS and VSSD each have their own wire to the board's ground, so the drain
+* tank's current does not flow through the core's ground inductance.
+.subckt syltune_package VDD VDDPIN VSSPIN VSSDPIN params: l=1n r=0.1
+LVDD VDD VDDX {l}
+RVDD VDDX VDDPIN {r}
+LVSS 0 VSSX {l}
+RVSS VSSX VSSPIN {r}
+LVSSD 0 VSSDX {l}
+RVSSD VSSDX VSSDPIN {r}
+.ends syltune_package

@@ -23,11 +23,14 @@ Block diagram
                       |       gsbank (GATE to SRC)   M1 drain - M2 - OUT -+- Ld - VDD
                       |          |                                  |     |
    gnd ------ Ls ---- SRC -------+------ M1 source               dbank    +- 2 pF load
-                      |                                      (OUT to VSS) |
+                      |                                     (OUT to VSSD) |
    VDD - Iref ------> IREF - bias: M3 mirror, feed resistor -> GATE       |
                       |            VCAS (decoupled) -> M2 gate            |
                       |  RL: OUT to VDD (core)                            |
                       |  CODE[3:0] -> gsbank and dbank                    |
+                      |  VDD decoupled to VSSD (11 pF)                    |
+   gnd -- bond wire - VSS (core, bias, gsbank, substrate)                 |
+   gnd -- bond wire - VSSD (dbank: switch sources, p-wells, fixed MIM)    |
 
 Pins
 ----
@@ -58,10 +61,23 @@ Pins
        tunes lower
    * - VDD
      - supply
-     - 1.62 to 1.98 V
+     - 1.62 to 1.98 V, decoupled to VSSD on chip by 11 pF
    * - VSS
      - ground
-     - substrate
+     - ground of the core, the bias block and the gate-source bank, and the
+       substrate. Bond it on a wire of its own to the board's ground.
+   * - VSSD
+     - ground
+     - ground of the drain bank (its switch sources, isolated p-wells, fixed
+       MIM and the VDD decoupling), which returns the drain tank's current.
+       Bond it on a wire of its own to the board's ground, apart from VSS.
+
+The two grounds meet only on the board. With 1 nH and 0.1 ohm of bond wire in
+series with each of VDD, VSS and VSSD, the amplifier stays unconditionally
+stable from 10 MHz to 3 GHz at every code (the package rows under Electrical
+characteristics). Do not join VSS and VSSD on one wire or on chip. With the
+drain bank's ground on VSS behind 1 nH, K fell to -0.23 at 2.2 GHz at
+ff_n40C_1v98_rchigh (finding N1 of doc/design_review.rst).
 
 Absolute maximum ratings
 ------------------------
@@ -141,166 +157,491 @@ corners (ss_085C_1v62_rchigh, ff_n40C_1v98_rchigh and ss_085C_1v62_rclow) in
 the tolerance records of doc/crossings.rst, on the trim, sweep and stability
 benches. One code tunes both tanks and follows the drain tank, so an error in
 Ld moves the whole tuning range while an error in Lg leaves the input tank off
-tune. With the reference within 10% and Lg and Ld within 1%, alone or in the
-pairs that detune the tanks the same way, every row that those benches feed
-held.
+tune. In the record made at commit ce277b7, with the reference within 10% and
+Lg and Ld each within 1% alone, every row that those benches feed held. One
+pair that detunes the tanks the same way did not: with Lg 1% low, Ld 1% high
+and the reference 10% high, the in-band step reached 9.72 MHz at
+ff_n40C_1v98_rchigh (9.7 MHz at most).
 
 With 2% inductors every row of the specification still held, at worst S11 of
--11.78 dB, a noise figure of 1.53 dB and a peak error of 4.35 MHz, but two of
+-10.23 dB, a noise figure of 1.59 dB and a peak error of 7.17 MHz, but two of
 the project's tuning margins did not. The largest in-band step reached
-9.83 MHz at ff_n40C_1v98_rchigh with Lg 2% low and Ld 2% high (9.7 MHz at
-most), and code 15 peaked at 281.48 MHz at ss_085C_1v62_rclow with Ld 2% low
-(281 MHz at most). With 5% inductors S11 reached -9.29 dB at 285 MHz
-(ss_085C_1v62_rchigh, Lg 5% high, Ld 5% low, reference 10% low), and the trim
-refused the part at ss_085C_1v62_rclow with Lg 5% low. Ls stayed at its value
-in every record.
+9.79 MHz at ff_n40C_1v98_rchigh with Lg 2% low and Ld 2% high, and code 0
+peaked at 348.49 MHz at ss_085C_1v62_rchigh with Ld 2% high (349 MHz at
+least). With 5% inductors S11 reached -8.94 dB at 315 MHz
+(ss_085C_1v62_rchigh, Lg 5% high, Ld 5% low, reference 10% low), and with Ld
+5% high the trim refused 12% and 26% of the noisy draws at
+ss_085C_1v62_rchigh and ff_n40C_1v98_rchigh. Among the extremes that no
+locked corner holds, code 0 peaked at 348.38 MHz at ff_085C_1v62_rchigh. Ls
+stayed at its value in every record.
+
+Board network
+-------------
+
+Every bench uses board/syltune_board.spice. The inductors are the E12 values
+of the operating conditions, each an ideal inductor in series with
+R = 2 pi 315 MHz L / 40, so their Q is 40 at 315 MHz. The source is an EMF
+behind a noiseless 50 ohm resistor, and the noise figure adds the source's
+noise back at 290 K. The load is 2 pF on OUT. IREF is a 100 uA source hung
+from VDD, so the supply power includes it. Like a real reference it fades as
+its headroom (VDD less IREF) falls below about 0.2 V, so the power bench starts
+every node from zero on a supply ramp. The code pins are fused, so they are
+static at VSS or VDD, through 1 kohm, and come up with the supply. The benches
+take Lg, Ld and the reference current at their values unless a run sets the
+factors lg_tol, ld_tol or iref_tol (``signoff sim ... --at ld_tol=0.98``), as
+the tolerance records do.
 
 Electrical characteristics
 --------------------------
 
-Every figure below comes from one run of ``.ci/run`` (``signoff run`` on
-both configurations) on a clean clone of commit 750032b on 2026-12-24, whose
-configurations both ended in SIGNOFF PASS. Typical is tt_027C_1v80. Least and
-most are taken over the five locked corners (tt_027C_1v80,
-ss_085C_1v62_rclow, ss_n40C_1v62_rchigh, ss_085C_1v62_rchigh and
-ff_n40C_1v98_rchigh) and, where a row names it, over 20 fixed-seed mismatch
-samples of both banks at typical. The source column says what was simulated:
-extracted means the core and both banks from their layout (capacitance only)
-with the bias block and the routes between the cells from the schematic.
-Trimmed figures are taken at the target frequency with the code that the trim
-procedure picks for it at that corner.
+Every row simulates the core and both banks extracted from their layout
+(capacitance only), with the bias block and the estimated loads of the routes
+between the cells from the schematic. Least and most are taken over the five
+locked corners (tt_027C_1v80, ss_085C_1v62_rclow, ss_n40C_1v62_rchigh,
+ss_085C_1v62_rchigh and ff_n40C_1v98_rchigh) and, where a row names it, over 20
+fixed-seed mismatch samples of both banks at typical. Trimmed figures are taken
+at the target frequency with the code that the trim procedure picks for it at
+that corner. The model rows compare the Verilog-A model with the extracted
+transistors on the same board (see Model). The package rows run the stability
+bench with a bond wire of 1 nH and 0.1 ohm in series with each of VDD, VSS and
+VSSD, and the board's own stability rows run without them. The rows from
+input_step down are the project's own (signoff/syltune.toml), and the others
+are the locked rows of signoff/syltune.limits.toml.
+
+.. begin electrical
+
+.. Generated by make results (scripts/results.py) from build/signoff; do not edit.
+
+The figures come from the sign-off reports in build/signoff of commit a6d27ee (the HEAD of the tree
+that ran, since the reports name no commit). Typical is tt_027C_1v80. The configuration syltune
+ended in SIGNOFF PASS on 2026-12-24 (the report's file time). It met 36 of 36 rows and 2 of 2
+stretch rows, and caught 4 of 4 planted faults. The configuration syltune_core ended in SIGNOFF PASS
+on 2026-12-24 (the report's file time). It met 5 of 5 rows, and caught 1 of 1 planted faults.
 
 .. list-table::
    :header-rows: 1
-   :widths: 34 11 11 11 14 19
+   :widths: 14 34 6 10 8 8 8 14 8
 
-   * - Parameter
+   * - Row
+     - Parameter
+     - Unit
+     - Limit
      - Least
      - Typical
      - Most
-     - Limit
-     - Source
-   * - Noise figure at 285, 315, 345 MHz (dB)
-     - 0.76
-     - 1.05, 1.02, 0.93
-     - 1.44
-     - at most 4.0
-     - extracted, .noise
-   * - S11 at 285, 315, 345 MHz (dB)
-     - -32.0
-     - -23.6, -18.1, -20.8
-     - -13.6
+     - Worst at
+     - Status
+   * - nf_285
+     - noise figure at 285 MHz, from .noise, at the code picked for 285 MHz
+     - dB
+     - at most 4
+     - 0.8667
+     - 1.083
+     - 1.392
+     - ss_085C_1v62_rchigh
+     - met
+   * - nf_315
+     - noise figure at 315 MHz, from .noise, at the code picked for 315 MHz
+     - dB
+     - at most 4
+     - 0.7984
+     - 0.9878
+     - 1.284
+     - ss_085C_1v62_rchigh
+     - met
+   * - nf_345
+     - noise figure at 345 MHz, from .noise, at the code picked for 345 MHz
+     - dB
+     - at most 4
+     - 0.7833
+     - 0.9423
+     - 1.252
+     - ss_085C_1v62_rchigh
+     - met
+   * - s11_285
+     - input reflection at 285 MHz, 50 ohm, at the code picked for 285 MHz
+     - dB
      - at most -10
-     - extracted
-   * - Voltage gain, source EMF to loaded OUT, at 285, 315, 345 MHz (dB)
-     - 26.8
-     - 28.0, 28.4, 29.0
-     - 29.9
+     - -24.5
+     - -18.26
+     - -14.68
+     - ss_085C_1v62_rchigh
+     - met
+   * - s11_315
+     - input reflection at 315 MHz, 50 ohm, at the code picked for 315 MHz
+     - dB
+     - at most -10
+     - -31.35
+     - -19.72
+     - -14.94
+     - ss_085C_1v62_rchigh
+     - met
+   * - s11_345
+     - input reflection at 345 MHz, 50 ohm, at the code picked for 345 MHz
+     - dB
+     - at most -10
+     - -20.67
+     - -18.42
+     - -12.19
+     - ss_085C_1v62_rchigh
+     - met
+   * - gain_285
+     - voltage gain from source EMF to the loaded output at 285 MHz, at the code picked for 285 MHz
+     - dB
      - at least 20
-     - extracted
-   * - Gain-peak error after trim at 285, 315, 345 MHz (MHz)
-     - 0.60
-     - 0.95, 2.97, 2.46
-     - 2.97
-     - at most 8
-     - extracted
-   * - Gain-peak error after trim, 20 mismatch samples (MHz)
-     - 0.86
-     -
-     - 3.09
-     - at most 8
-     - extracted
-   * - Gain peak of code 0 (MHz)
-     - 353.8
-     - 356.1
-     - 359.5
-     - at least 349
-     - extracted
-   * - Gain peak of code 15 (MHz)
-     - 261.6
-     - 270.1
-     - 279.3
-     - at most 281
-     - extracted
-   * - Largest in-band step between codes (MHz)
-     - 7.94
-     - 8.58
-     - 9.52
-     - at most 9.7
-     - extracted
-   * - Peak frequency monotonic in code (corners and mismatch)
-     - 1
-     - 1
-     - 1
-     - 1
-     - extracted
-   * - Least Rollett K, 10 MHz to 3 GHz, all codes
-     - 11.13
-     - 11.28
-     - 14.44
-     - above 1
-     - extracted
-   * - Largest abs(Delta), 10 MHz to 3 GHz, all codes
-     - 0.966
-     - 0.970
-     - 0.975
-     - at most 1
-     - extracted
-   * - Supply power at typical, reference included (mW)
-     -
-     - 5.90
-     -
-     - at most 8
-     - extracted
-   * - Supply current settled 20 us after a supply ramp (error, %)
-     - 0.0008
-     - 0.021
-     - 0.20
-     - at most 1
-     - extracted
-   * - Transient gain of a 315 MHz tone (dB)
-     - 27.3
-     - 28.4
-     - 29.5
+     - 26.73
+     - 27.94
+     - 29.04
+     - ss_085C_1v62_rclow
+     - met
+   * - gain_315
+     - voltage gain from source EMF to the loaded output at 315 MHz, at the code picked for 315 MHz
+     - dB
      - at least 20
-     - extracted
-   * - IIP3 at 315 MHz, typical (dBm)
+     - 27.32
+     - 28.44
+     - 29.43
+     - ss_085C_1v62_rclow
+     - met
+   * - gain_345
+     - voltage gain from source EMF to the loaded output at 345 MHz, at the code picked for 345 MHz
+     - dB
+     - at least 20
+     - 27.75
+     - 28.92
+     - 29.81
+     - ss_085C_1v62_rclow
+     - met
+   * - peak_285
+     - distance of the gain peak from 285 MHz at the picked code
+     - MHz
+     - at most 8
+     - 0.896
+     - 1.32
+     - 1.812
+     - ff_n40C_1v98_rchigh
+     - met
+   * - peak_315
+     - distance of the gain peak from 315 MHz at the picked code
+     - MHz
+     - at most 8
+     - 0.345
+     - 0.345
+     - 3.149
+     - ff_n40C_1v98_rchigh
+     - met
+   * - peak_345
+     - distance of the gain peak from 345 MHz at the picked code
+     - MHz
+     - at most 8
+     - 0.598
+     - 0.598
+     - 4.812
+     - ss_085C_1v62_rclow
+     - met
+   * - monotonic
+     - 1 when the gain-peak frequency falls at every step of the code from 0 to 15
      -
-     - -5.1
+     - at least 1
+     - 1
+     - 1
+     - 1
+     - tt_027C_1v80
+     - met
+   * - monotonic_mismatch
+     - the same, in every sample of a fixed-seed mismatch run of both banks
      -
+     - at least 1
+     - 1
+     -
+     - 1
+     - 20 samples
+     - met
+   * - stability
+     - least Rollett K from 10 MHz to 3 GHz over all 16 codes, 50 ohm ports
+     -
+     - at least 1
+     - 10.89
+     - 10.93
+     - 14.01
+     - ff_n40C_1v98_rchigh
+     - met
+   * - power
+     - supply power with the reference current drawn from the same supply, from a transient
+     - mW
+     - at most 8
+     -
+     - 5.899
+     -
+     - tt_027C_1v80 only
+     - met
+   * - model
+     - largest difference of peak gain between the Verilog-A model and the transistors over all 16 codes
+     - dB
+     - at most 1
+     - 0.0358
+     - 0.044
+     - 0.1215
+     - ss_085C_1v62_rchigh
+     - met
+   * - function
+     - transient gain of a 315 MHz tone from a 50 ohm source, with the code picked for 315 MHz
+     - dB
+     - at least 20
+     - 27.32
+     - 28.44
+     - 29.43
+     - ss_085C_1v62_rclow
+     - met
+   * - function_ringdown
+     - transient gain on a SAW sensor's 315 MHz ring-down, with the code picked for 315 MHz
+     - dB
+     - at least 20
+     -
+     - 28.46
+     -
+     - tt_027C_1v80 only
+     - met
+   * - nf_315_stretch
+     - noise figure at 315 MHz at typical
+     - dB
+     - at most 3 (stretch)
+     -
+     - 0.9878
+     -
+     - tt_027C_1v80 only
+     - met
+   * - iip3_stretch
+     - two-tone input third-order intercept at 315 MHz
+     - dBm
      - at least -15 (stretch)
-     - extracted
-   * - Model peak gain against the transistors, all codes (dB)
-     - 0.056
-     - 0.065
-     - 0.170
+     -
+     - -5.361
+     -
+     - tt_027C_1v80 only
+     - met
+   * - input_step
+     - least step of the input resonance (S11 minimum) between adjacent codes, over the step that a straight line of 1/f^2 in code gives there
+     -
+     - at least 0.5
+     - 0.8558
+     - 0.8652
+     - 0.8768
+     - ss_085C_1v62_rclow
+     - met
+   * - input_step_mismatch
+     - the same, in every sample of the fixed-seed mismatch run of both banks
+     -
+     - at least 0.5
+     - 0.8642
+     -
+     - 0.8658
+     - 20 samples
+     - met
+   * - reach_code0
+     - gain peak of code 0, which leaves half a step beyond 345 MHz for the trim
+     - MHz
+     - at least 349
+     - 350.9
+     - 352.9
+     - 355.6
+     - ss_n40C_1v62_rchigh
+     - met
+   * - reach_code15
+     - gain peak of code 15, which leaves half a step beyond 285 MHz for the trim
+     - MHz
+     - at most 281
+     - 259.7
+     - 268
+     - 277.1
+     - ss_085C_1v62_rclow
+     - met
+   * - inband_step
+     - largest gain-peak step between adjacent codes inside 285 to 345 MHz; half of it, the picker's fit and the peak search stay under 8 MHz
+     - MHz
+     - at most 9.7
+     - 7.747
+     - 8.489
+     - 9.625
+     - ff_n40C_1v98_rchigh
+     - met
+   * - power_settled
+     - change of the supply current between the power bench's last two readings, 5 us apart; the first is ten time constants of the feed resistor into CB and the gate after the supply ramp
+     - %
      - at most 1
-     - model and extracted
-   * - Model peak frequency against the transistors (MHz)
-     - 0.90
-     - 0.91
-     - 1.03
-     - at most 2
-     - model and extracted
-   * - Model noise figure against the transistors (dB)
-     - 0.035
-     - 0.040
-     - 0.071
-     - at most 0.2
-     - model and extracted
-   * - Model supply power at typical (mW)
+     - 0.00005199
+     - 0.002565
+     - 0.03553
+     - ff_n40C_1v98_rchigh
+     - met
+   * - power_startup
+     - supply current 20 us after the supply ramp starts, from all nodes at zero without uic, against its settled value
+     - %
+     - at most 1
+     - 0.0008089
+     - 0.02201
+     - 0.2051
+     - ff_n40C_1v98_rchigh
+     - met
+   * - stability_delta
+     - largest \|Delta\| = \|S11 S22 - S12 S21\| from 10 MHz to 3 GHz over all 16 codes, 50 ohm ports; with K above 1 it makes the amplifier unconditionally stable
      -
-     - 5.88
+     - at most 1
+     - 0.9673
+     - 0.9724
+     - 0.9793
+     - ff_n40C_1v98_rchigh
+     - met
+   * - package_k
+     - least Rollett K from 10 MHz to 3 GHz over all 16 codes, with 1 nH and 0.1 ohm of bond wire in series with VDD, VSS and VSSD
      -
+     - at least 1
+     - 1.409
+     - 1.886
+     - 2.623
+     - ff_n40C_1v98_rchigh
+     - met
+   * - package_delta
+     - largest \|Delta\| from 10 MHz to 3 GHz over all 16 codes, with the same bond wires
+     -
+     - at most 1
+     - 0.9572
+     - 0.9619
+     - 0.9674
+     - ss_085C_1v62_rchigh
+     - met
+   * - trim_refused
+     - share of the trim procedure's refusals over 200 fixed-seed draws of 0.05 dB RMS tester noise on the gain sweep, for 285, 315 and 345 MHz together
+     - %
+     - at most 1
+     - 0
+     - 0
+     - 0
+     - tt_027C_1v80
+     - met
+   * - peak_285_mismatch
+     - distance of the gain peak from 285 MHz at the picked code, in every sample of the fixed-seed mismatch run
+     - MHz
      - at most 8
-     - model
+     - 1.105
+     -
+     - 1.456
+     - 20 samples
+     - met
+   * - peak_315_mismatch
+     - the same at 315 MHz
+     - MHz
+     - at most 8
+     - 0.14
+     -
+     - 0.632
+     - 20 samples
+     - met
+   * - peak_345_mismatch
+     - the same at 345 MHz
+     - MHz
+     - at most 8
+     - 0.245
+     -
+     - 0.891
+     - 20 samples
+     - met
+   * - model_power
+     - supply power that the Verilog-A model draws on the board, from the bias and drain current that it was characterised with
+     - mW
+     - at most 8
+     -
+     - 5.882
+     -
+     - tt_027C_1v80 only
+     - met
+   * - model_peak_freq
+     - largest difference of gain-peak frequency between the Verilog-A model and the transistors over all 16 codes, which the trim records on the model carry as an offset
+     - MHz
+     - at most 2
+     - 0.8584
+     - 0.8584
+     - 0.951
+     - ff_n40C_1v98_rchigh
+     - met
+   * - model_nf
+     - largest difference of noise figure between the model and the transistors at the codes nearest 285, 315 and 345 MHz
+     - dB
+     - at most 0.2
+     - 0.0246
+     - 0.0272
+     - 0.0597
+     - ss_085C_1v62_rclow
+     - met
+
+signoff/pending also lists dbank_q_rc, gsbank_q_rc, mim_overcount and trim_line_ff_rclow, which are
+not rows of these reports.
+
+.. end electrical
+
+S11 keeps at least 2.2 dB of margin at every locked corner. The thinnest
+margins are the in-band step at ff_n40C_1v98_rchigh (0.08 MHz) and code 15's
+reach at ss_085C_1v62_rclow, 3.94 MHz here and 0.37 MHz on the netlist without
+Magic's MIM over-count (``make mim-check``, see Layout). The largest abs(Delta)
+lies at the 3 GHz edge at every locked corner.
+
+At ss_085C_1v62_rclow the trim bench's noise breakdown (F-1 at 285 MHz with
+code 15, by block) is 0.19 from the core, 0.12 from the loss of Lg, 0.022 from
+the gate-source bank and 0.020 from the bias. At 345 MHz with code 0 the
+gate-source bank's off units add 0.032. ``make noise-devices`` prints the same
+breakdown by device group on the schematic.
 
 The noise figures leave out M1's gate resistance, because nfet_01v8 is modelled
-without it and the extraction is capacitance only. The drawn M1 has about
-5.2 ohm, which adds 0.044 to F-1 at 285 MHz with code 15 at
-ss_085C_1v62_rclow (NF 1.32 to 1.46 dB there, in a run with Ls at 3.3 nH).
-At typical the noise figure at 315 MHz is 1.02 dB, against a stretch goal of
-at most 3.0 dB.
+without it and the extraction is capacitance only. Drawn with a poly bar at
+both ends, each of the 60 fingers has 34.8 squares of poly (1.68 kohm, or
+140 ohm as a distributed line contacted at both ends) and one 0.17 um contact
+(161 ohm with its mcon), which gives about 5.0 ohm in all (5.2 ohm counting
+the bars between fingers). With 5.2 ohm placed in series with M1's gate in the
+extracted core, a copy of the trim bench's deck at ss_085C_1v62_rclow (commit
+d643201, with Ls at 3.3 nH) gave F-1 0.044 higher at 285 MHz with code 15 (NF
+1.32 to 1.46 dB) and 0.033 higher at 345 MHz with code 0.
+
+Blocks
+------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 26 56
+
+   * - Cell
+     - File
+     - Contents
+   * - syltune_core
+     - spice/syltune_core.spice
+     - M1 (300 um, 60 fingers), M2 cascode (150 um), CB (20 MIM units of
+       1.8 pF, top plates on RFIN), RL (res_high_po, 485 ohm), VCAS decoupling
+       (3.6 pF)
+   * - syltune_gsbank
+     - spice/syltune_gsbank.spice
+     - 0.98 pF fixed MIM and 15 units of 133 fF MIM with a 30 um switch, bits
+       of 1, 2, 4 and 8 units, 165 kohm hold resistors to VDD, 21 kohm
+       switch-gate feeds
+   * - syltune_dbank
+     - spice/syltune_dbank.spice
+     - 117 fF fixed MIM and 15 units of 164 fF MIM with a 30 um switch, built
+       like the gate-source bank on VSSD, with 6 x 1.8 pF of VDD to VSSD
+       decoupling
+   * - syltune_bias
+     - spice/syltune_bias.spice
+     - M3 mirror (M1 over 30), M4 replica cascode (M2 over 30) under VCAS,
+       VCAS from a diode-connected M5 fed by res_high_po, 44 kohm feed to the
+       gate, 1.8 pF mirror-node bypass
+   * - syltune_lna
+     - spice/syltune_lna.spice
+     - top cell: wiring and estimated loads of the routes between the cells
+
+An off unit's inner node is held at VDD through its hold resistor, so the
+switch's drain junction stays reverse-biased over the swing of small inputs.
+Large inputs are outside that range. At code 0 and ff_n40C_1v98_rchigh an off
+drain-bank switch sees 3.7 V from drain to source at an available input of
+-20 dBm (doc/records/device_voltages.txt). The mirror's drain sits under a
+replica of the cascode, so M3 and M1 see the same drain voltage and the 30:1
+ratio holds.
 
 Trim procedure
 --------------
@@ -312,16 +653,36 @@ The code is fused once per sensor, from a gain sweep on the tester at 27 C and
    380 MHz in steps of 0.5 MHz or finer.
 2. Write the sweep as a CSV file with the columns ``code``, ``freq_mhz`` and
    ``gain_db``, one row a point.
-3. Run ``syltune-trim SWEEP.csv --target F``, where F is the sensor's resonance
-   in MHz. It finds each code's gain peak, fits 1/f^2 of the peak as a
-   straight line in code, and prints the code whose predicted peak lies
-   nearest F.
+3. Run ``syltune-trim SWEEP.csv --target F`` (python/syltune/trim.py), where
+   F is the sensor's resonance in MHz. It sorts the sweep by code, places each
+   code's gain peak by a least-squares fit of one loaded tank's response (with
+   a tilt and a curvature in log f) over the top 3 dB of that code's curve,
+   fits 1/f^2 of the peaks as a straight line in code to check the sweep,
+   predicts every code's peak by interpolating 1/f^2 between the nearest
+   measured codes, and prints the code whose predicted peak lies nearest F.
 4. Fuse that code onto CODE3..CODE0.
 
 The procedure refuses, with a message that names the fault, a sweep with fewer
 than three codes or without codes 0 and 15, a peak at the edge of the window,
-peaks that do not fall with code, a peak more than 1 MHz from the fitted line,
-and a target beyond the reach of the codes. A refused part is not trimmed.
+peaks that do not fall with code, a peak whose fit spreads more than 0.5 MHz
+RMS under the stated tester noise, a peak off the fitted line by more than
+1 MHz plus three of its standard deviations at that noise, and a target beyond
+the reach of the codes. A refused part is not trimmed.
+
+The tester's gain must repeat to 0.05 dB RMS or better. The procedure takes
+that figure as given (``TESTER_NOISE_DB``) and never widens its line check from
+the sweep's own residuals, so a garbled sweep is still refused. At 0.05 dB it
+refused none of 600 picks at any locked corner, and at 0.1 dB it refused 1.5 to
+6% of them (doc/records/trim_noise.rst, ``make records-noise``, commit
+150d565). The trim bench applies 200 fixed-seed draws of 0.05 dB RMS to the
+simulated tester sweep at every corner and mismatch sample, simulates each
+distinct code that the draws pick, and judges every trimmed row at its worst
+pick. The share of refused draws is the row trim_refused (1% at most).
+
+The trim bench judges the part as it is shipped. The sweep and the pick run at
+27 C and 1.80 V with the corner's process and passives, and the picked code is
+then simulated at the corner's own temperature and supply. The drift between
+the two is therefore inside the peak-error rows.
 
 The procedure was run on the Verilog-A model for every MHz from 285 to
 345 MHz at the four corners then locked, with Ls at 3.3 nH
@@ -333,40 +694,265 @@ drawn from the kit's statistics (doc/records/spread.rst,
 5.96 MHz. These figures include the model's own offset of about 1 MHz from the
 transistors.
 
-At the tester point of fast process with passives low (27 C, 1.80 V), the
-procedure refuses the part: code 0's peak lies 1.01 MHz off the fitted line,
-against the 1 MHz that it allows (doc/crossings.rst). The two tanks bend the
-line most where the capacitance corner brings them closest together.
+The two tanks bend the measured peaks off a straight line of 1/f^2 by up to
+about 0.9 MHz, most where the capacitance corner brings the tanks closest
+together. The line check allows for that, and the prediction follows the
+measured codes, so the parts at the fast, passives-low crossings are trimmed
+(doc/crossings.rst).
+
+Model
+-----
+
+model/syltune_lna.va is a Verilog-A model of the whole amplifier between its
+pins, compiled by OpenVAF (``make model`` writes build/model/syltune_lna.osdi).
+The core is one stage: a five-port admittance matrix (RFIN, GATE, SRC, OUT
+and VCAS, each entry a conductance and a capacitance) less the small-signal
+part of a drain current from GATE-SRC and OUT-SRC, which is a smooth square
+law with a current limit and a knee at low drain voltage. Three white noise
+currents (drain to source, drain alone, source alone) carry the core's output
+noise. The gate-source bank is three branches (GATE to SRC, GATE to VSS and SRC
+to VSS) and the drain bank one (OUT to VSS, since the model has no VSSD pin
+yet), each as its value at code 0 plus what each bit adds when its code pin is
+above half the supply. Only that difference is seen at the pins, so a bit's off
+state is part of the code-0 figures. The bias is the mirror's input at IREF,
+the feed resistor to the gate, the admittance that holds VCAS and the supply
+current, and the hold resistors' current follows the code.
+
+benches/model.py characterises every block at its pins at the corner, through
+the netlist that signoff hands over (the drawn cells extracted). It then runs
+the model and the transistors on the same board at all 16 codes and prints the
+largest peak-gain difference, the largest peak-frequency difference, the
+noise-figure difference at the codes nearest 285, 315 and 345 MHz, and the
+supply power that the model draws at code 7. These are the model rows under
+Electrical characteristics. The model's only nonlinearity is the drain current,
+so it takes no distortion from the junctions of the bank switches or of M2.
+
+The trim records carry the model's own peak-frequency offset from the
+transistors (0.85 to 1.00 MHz). The model's third-order distortion is too weak
+to measure. At -40 dBm a tone its IM3 products lie 78 to 91 dB under the
+tones, where the transistors gave 66.2 dB and an IIP3 of -6.9 dBm at code 5
+with Ls at 3.3 nH (the iip3 bench gave -5.4 dBm in the clean-clone run at
+d135a02), and at no code do they meet the record's rule for an IIP3 (40 dB
+over the fit's own floor, slopes from 2.5 to 3.5, and two tolerance settings
+within 1 dB). Take linearity from the transistors' iip3 bench. The model's
+1 dB points come from its drain-current limit and knee and were not compared
+with the transistors.
+
+Records
+-------
+
+Records too long for CI run on the model, each from a make target, and are
+kept in doc/records/. Each names its run and commit, and the ones below were
+made at commit d234933, before Ls was raised from 3.3 nH to 4.7 nH.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 26 44 30
+
+   * - Record
+     - Target
+     - Result
+   * - doc/records/trim.rst
+     - ``make records-trim``: the trim procedure for every MHz from 285 to
+       345 MHz at every corner then locked
+     - see Trim procedure (largest peak error at ff_n40C_1v98_rchigh,
+       345 MHz)
+   * - doc/records/spread.rst
+     - ``make records-spread``: the procedure on 200 process points (seed
+       20261224, sigmas from the kit's statistics), every 5 MHz, at every
+       corner then locked
+     - see Trim procedure (largest error at ff_n40C_1v98_rchigh)
+   * - doc/records/linearity.rst
+     - ``make records-linearity``: input 1 dB point and IIP3 against code at
+       typical
+     - 1 dB point -20.7 dBm (code 0) to -19.3 dBm (code 15), the model's IIP3
+       could not be resolved at any code
+   * - doc/records/device_voltages.txt
+     - ``make devices``: device voltages against input level at
+       ff_n40C_1v98_rchigh, on the transistors
+     - see Absolute maximum ratings
+
+The RC extraction of the banks (``make bank-rc``) and the sweep without
+Magic's MIM over-count (``make mim-check``) are described under Layout.
 
 Layout
 ------
 
 The core and both banks are drawn by layout/syltune.tcl from the kit's Magic
-device generators. The bias block and the routes between the cells are not
-drawn.
+device generators, and ``make layout`` writes build/layout/CELL.gds. The bias
+block and the routes between the cells are not drawn yet and stay a schematic.
 
 .. list-table::
    :header-rows: 1
-   :widths: 22 22 18 38
+   :widths: 18 18 64
 
    * - Cell
      - Size
-     - Area
-     - Contents
+     - Contents as drawn
    * - syltune_core
      - 131.0 x 200.4 um
-     - 26,260 um2
-     - M1 and M2 with dummy fingers and gates contacted at both ends, CB as 20
-       MIM units, RL, VCAS decoupling
+     - M1 (60 fingers) and M2 (30 fingers), each with a dummy finger at both
+       ends and a poly gate bar at both ends, CB as 20 MIM units of 30 um with
+       the bottom plates on GATE, RL, two 30 um VCAS decoupling units, D1 and
+       OUT on metal2 with metal3 stitched on top
    * - syltune_gsbank
-     - 184.4 x 68.0 um
-     - 12,536 um2
-     - 15 switched units in a ring of dummy units, each bit spread about the
-       centre, fixed MIM, hold and gate-feed resistors
+     - 170.9 x 105.9 um
+     - 15 units (MIM and 30 um switch) in a 5 x 3 array inside a ring of 20
+       dummy units, each bit spread about the centre, source tracks on metal2
+       and metal3 fed from both ends into a 10 um strap, a 10 um metal5 spine,
+       the fixed MIM under the strap at the ports, snaked hold and gate-feed
+       resistors
    * - syltune_dbank
-     - 178.4 x 73.0 um
-     - 13,020 um2
-     - built like the gate-source bank
+     - 203.4 x 135.5 um
+     - built like the gate-source bank on its own ground VSSD, with a deep
+       n-well stripe under each switch column, a VSS tap ring around the cell
+       and 11 pF of VDD to VSSD decoupling above the array
+
+In the bank arrays the bits sit as follows (rows of the 5 x 3 active part):
+3 3 2 3 3, 2 1 0 1 2 and 3 3 2 3 3. In each bank the switch sources run on
+metal2 and metal3 tracks fed from trunks at both ends of the array, which meet
+on a 10 um strap of metal3 and metal4 under it. The top plates join on metal5
+rows and a 10 um spine at the middle column. The ports (GATE and SRC, or OUT
+and VSSD) sit together at the bottom edge, beside the fixed MIM. The drain
+bank's p-wells sit in deep n-well stripes tied to VDD, so LVS sees VSS (the
+substrate) and VSSD (the p-wells) as two nets.
+
+The core's drain straps carry the whole drain current, about 3 mA at their
+ends. D1 (M1 drain to M2 source) and OUT each run on 2.1 um of metal2 with
+metal3 of the same width stitched on top through a via2 array, so the metal3
+carries 73% of the current by sheet resistance: 1.04 mA/um on metal3 and
+0.39 mA/um on metal2. The kit's technology LEF allows an average of 6.8 mA/um
+on metal3 and 2.8 mA/um on metal2 at 90 C, and the open-PDK estimate for
+metal2 is about 0.65 mA/um.
+
+The analog configuration (signoff/syltune_core.toml) checks the three cells for
+DRC (the kit's KLayout deck and Magic's full rules), LVS and extraction, at
+tt_027C_1v80, ss_085C_1v62_rclow and ff_n40C_1v98_rchigh, with one row on each
+cell alone. The areas and wiring capacitance below are the report's figures.
+
+.. begin cells
+
+.. Generated by make results (scripts/results.py) from build/signoff; do not edit.
+
+The figures come from the sign-off reports in build/signoff of commit a6d27ee (the HEAD of the tree
+that ran, since the reports name no commit). Typical is tt_027C_1v80. The configuration syltune_core
+ended in SIGNOFF PASS on 2026-12-24 (the report's file time). It met 5 of 5 rows, and caught 1 of 1
+planted faults.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 12 12 24 34
+
+   * - Cell
+     - Area (um2)
+     - Wiring (fF)
+     - DRC
+     - LVS
+   * - syltune_core
+     - 26,260
+     - 2,300
+     - pass, no violation
+     - pass, 25 devices and 7 ports match
+   * - syltune_dbank
+     - 27,640
+     - 2,402
+     - pass, no violation
+     - pass, 45 devices and 8 ports match
+   * - syltune_gsbank
+     - 18,143
+     - 751
+     - pass, no violation
+     - pass, 39 devices and 8 ports match
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 10 30 6 10 8 8 8 14 8
+
+   * - Row
+     - Cell
+     - Parameter
+     - Unit
+     - Limit
+     - Least
+     - Typical
+     - Most
+     - Worst at
+     - Status
+   * - core_gm
+     - syltune_core
+     - transconductance of M1 at the 3 mA that the mirror sets, cascode gate at 1.15 V; the gain and input-resistance budgets allow 25% below typical
+     - mS
+     - at least 30
+     - 36
+     - 38.96
+     - 42.17
+     - ss_085C_1v62_rclow
+     - met
+   * - gsbank_q
+     - syltune_gsbank
+     - Q of the switched capacitance at code 15 and 345 MHz, its susceptance over the whole bank's conductance
+     -
+     - at least 50
+     - 86.21
+     - 109.2
+     - 156.8
+     - ss_085C_1v62_rclow
+     - met
+   * - gsbank_weights
+     - syltune_gsbank
+     - largest difference of a bit's capacitance step from its binary weight of bit 0's step
+     - %
+     - at most 6
+     - 3.01
+     - 3.225
+     - 3.472
+     - ss_085C_1v62_rclow
+     - met
+   * - dbank_q
+     - syltune_dbank
+     - Q of the switched capacitance at code 15 and 345 MHz, as for the gate-source bank
+     -
+     - at least 50
+     - 71.99
+     - 90.95
+     - 130.4
+     - ss_085C_1v62_rclow
+     - met
+   * - dbank_weights
+     - syltune_dbank
+     - largest difference of a bit's capacitance step from its binary weight of bit 0's step
+     - %
+     - at most 6
+     - 2.705
+     - 2.909
+     - 3.144
+     - ss_085C_1v62_rclow
+     - met
+
+.. end cells
+
+Magic counts the metal4 over each MIM's metal3 as extra capacitance (84.03
+aF/um2 across every plate), which silicon does not have, and the sign-off
+cannot take it off. ``make mim-check`` (outside CI) runs the sweep bench at the
+five locked corners on the sign-off's netlist and on one without that term,
+and writes doc/records/mim_area.rst. At commit 1316b28 reach_code0,
+reach_code15 and inband_step held on both netlists at every corner, code 15
+reaching 280.63 MHz at ss_085C_1v62_rclow without the term. The over-count
+stays listed in signoff/pending as mim_overcount.
+
+``make bank-rc`` writes doc/records/bank_rc.rst, also outside CI. It runs both
+banks' block testbenches on Magic's resistance and capacitance extraction
+(layout/extract_rc.tcl) at the three corners of signoff/syltune_core.toml, next
+to the capacitance-only extraction that the sign-off judges. At commit 1316b28
+the wiring brings gsbank_q down to 49.53 and dbank_q to 41.56 at
+ss_085C_1v62_rclow (86.2 and 72.0 on the capacitance-only extraction), with
+2.64 and 2.46 ohm in series with the switched capacitance, most of it on the
+source net. Both stay under 50 after three recorded attempts
+(doc/failures.rst) and are listed in signoff/pending. The target takes about
+8 minutes on two cores.
+
+The pictures are generated from the built GDS by scripts/layout_png.py
+(``make layout-png``).
 
 .. image:: layout_syltune_core.png
 .. image:: layout_syltune_gsbank.png

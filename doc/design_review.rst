@@ -278,25 +278,31 @@ names the cover that the work still to come must provide.
      - A pending row whose reason starts with 'tool:', the sweep on a netlist
        without the through-plate term as the project's own check, and a
        retune so that the reach rows hold on both.
-     - Open. ``reach_code0``, ``reach_code15`` and ``inband_step`` on the
-       sign-off's extraction and on the own check's netlist.
+     - ``reach_code0``, ``reach_code15`` and ``inband_step`` at every locked
+       corner on the sign-off's extraction, and ``make mim-check`` on the
+       netlist without the term (doc/records/mim_area.rst), after a retune of
+       both banks' units and fixed MIMs. The over-count stands in
+       signoff/pending as ``mim_overcount`` with a 'tool:' reason.
    * - K6
      - Wiring resistance halves the banks' Q. Source tracks fed from one end
        add about 27 ohm to a unit of about 56 ohm, and Magic's RC extraction
        gave ``gsbank_q`` 25.1 and ``dbank_q`` 21.7 at ss_085C_1v62_rclow.
      - serious
-     - Source tracks strapped on metal2 and metal3 and fed from both ends,
-       and the top-plate spine centre-fed.
-     - Open. One RC extraction of both banks outside CI, recorded with both
-       banks' Q, beside the bank Q rows, and each unit's wiring resistance
-       stated from its geometry in the schematic's comments.
+     - Source tracks strapped on metal2 and metal3 and fed from both ends, a
+       10 um source strap, a 10 um top-plate spine at the middle column, the
+       fixed MIM at the ports, 30 um switches and a wider drain via2.
+     - ``make bank-rc`` (doc/records/bank_rc.rst): 49.53 and 41.56 at
+       ss_085C_1v62_rclow after three attempts (doc/failures.rst), listed in
+       signoff/pending as ``gsbank_q_rc`` and ``dbank_q_rc``. Each unit's
+       wiring resistance is in the bank schematics' comments.
    * - K7
      - D1 and OUT carry 3 mA on 2.2 um of metal2, 1.36 mA/um against about
        0.65 mA/um from the open-PDK estimate.
      - minor
      - Via-stitched metal3 over the D1 and OUT straps.
-     - Open. The layout script, and the current density stated in the
-       datasheet.
+     - layout/syltune.tcl, DRC and LVS of syltune_core, and the current
+       density (1.04 mA/um on metal3, 0.39 mA/um on metal2) in
+       doc/datasheet.rst.
    * - K8
      - Stability was judged on K alone. At ff_n40C_1v98_rchigh K is 9.23
        while \|Delta\| reaches 0.973 at 2.98 GHz, and the grid ran from
@@ -312,7 +318,9 @@ names the cover that the work still to come must provide.
        tables.
      - minor
      - The results tables are generated from the sign-off's report.
-     - Open. ``make results``, which writes the tables from the report.
+     - ``make results`` (scripts/results.py, tests/test_results.py) writes the
+       README's and the datasheet's results tables from the sign-off's
+       reports, and the long README sections moved to the datasheet.
    * - L1
      - A bound equal to the supply fails every design. OUT swings about VDD
        (2.69 V peak at -30 dBm at ff_n40C_1v98_rchigh), and an on switch's
@@ -387,8 +395,10 @@ names the cover that the work still to come must provide.
      - serious
      - The drain bank sits in a deep n-well and returns to its own ground pin,
        VSSD.
-     - Open. A project row holds K above 1 and \|Delta\| under 1 with 1 nH and
-       0.1 ohm in every supply and ground pin, and a ground-slip fault.
+     - ``package_k`` and ``package_delta`` at every locked corner (package
+       bench, 1 nH and 0.1 ohm on VDD, VSS and VSSD), and the planted fault
+       tests/faults/dbank_ground_slip.patch, caught by ``package_k``. The
+       bonding is in the datasheet's pin table.
    * - N2
      - The match leans on an exact reference. At 85 uA instead of 100 uA, S11
        at ss_085C_1v62_rchigh was -10.02 dB at 345 MHz, while a reader's
@@ -407,9 +417,11 @@ names the cover that the work still to come must provide.
      - serious
      - A peak fit over the peak region with the tank's own shape, and a line
        check whose tolerance follows from the stated 0.05 dB.
-     - Open. 200 seeded noise draws in the trim bench, rows judged at the
-       worst pick, a row on the share of refusals, a noise record, and unit
-       tests with a seeded noisy sweep whose answer is known.
+     - The tank fit over each code's top 3 dB in python/syltune/trim.py, with
+       the line check at 1 MHz plus three standard deviations at 0.05 dB.
+       ``trim_refused`` (none refused at any locked corner),
+       doc/records/trim_noise.rst (``make records-noise``) and
+       tests/test_trim_noise.py.
    * - N4
      - One code follows the drain tank, so a board inductor off by 5% detunes
        the input. At ss_085C_1v62_rchigh, Ld at -5% gave S11 of -9.23 dB at
@@ -418,7 +430,8 @@ names the cover that the work still to come must provide.
      - The same retune for S11 margin, and records with Lg and Ld each at
        plus and minus 1%, 2% and 5% at the corners of N2. Every row held at
        1%, every specification row at 2%, and S11 reached -10.61 dB with one
-       part 5% off.
+       part 5% off, before the retune for the banks' wiring. At ce277b7 one
+       1% pair took the in-band step to 9.72 MHz, listed in signoff/pending.
      - doc/crossings.rst (tolerance records), and the inductor tolerances
        stated in doc/datasheet.rst.
    * - P1
@@ -428,8 +441,9 @@ names the cover that the work still to come must provide.
      - serious
      - The drain bank's p-well, taps, switch sources and fixed MIM are all on
        VSSD inside a deep n-well.
-     - Open. As N1, with the package row run on the split as drawn and the
-       ground-slip fault planted once that row passes without it.
+     - As N1, on the split as drawn: deep n-well stripes under the switch
+       columns, p-wells, taps, switch sources, fixed MIM and VDD decoupling on
+       VSSD, and the schematic's comment on how LVS sees the two grounds.
    * - P2
      - A single seeded noise draw would decide the trimmed rows. A 3-sigma
        line check over four codes refuses about 1% of good sweeps, so about
@@ -437,8 +451,12 @@ names the cover that the work still to come must provide.
      - serious
      - The tester's sweep is simulated once and 200 seeded draws are applied
        to it, with the line check's tolerance set from the stated 0.05 dB.
-     - Open. As N3, the trimmed rows at the worst pick, the row on the
-       share of refusals, and the unit tests.
+     - The trim bench judges every trimmed row at its worst pick over 200
+       draws, with the trimmed rows and ``trim_refused`` at every locked
+       corner and the mismatch rows on 20 samples. The straight line first
+       left a near tie at 345 MHz at ff_n40C_1v98_rchigh (``peak_345``
+       8.098 MHz at 2 draws), which interpolation between the measured codes
+       removed (doc/failures.rst).
    * - P3
      - Lg high and Ld low both pull the input tank below the drain tank, so
        their detunings add, to about -8.4 dB at 285 MHz at

@@ -208,3 +208,118 @@ transistors (IIP3 -6.9 dBm at code 5). The model's only nonlinearity is the
 drain current fitted to DC sweeps of the gate and drain, and what makes the
 rest of the transistors' third-order distortion was not found. No fix: the
 model is not used for linearity, and the record and the README say so.
+
+Package stability lost on one ground
+------------------------------------
+
+With 1 nH and 0.1 ohm of bond wire on the macro's one VSS, the package bench
+gave K of -0.23 at 2.2 GHz at ff_n40C_1v98_rchigh, because the drain tank's
+current returned through the same wire as M1's source. The drain bank was
+moved onto a ground pin of its own, VSSD, first inside one deep n-well under
+the whole cell. K then read -0.46: the well's junction capacitance from VDD
+to the substrate coupled OUT into VSS through the VDD wire. The deep n-well
+was cut into one stripe under each switch column, which leaves about 0.6 pF,
+and 11 pF of MIM decoupling from VDD to VSSD returns the tank current that
+reaches VDD through RL on VSSD. The package row now holds at every corner.
+
+Wider bank switches took code 0's reach
+---------------------------------------
+
+To lift the banks' Q on the RC extraction, the switches were first doubled
+to 40 um (8 fingers). Their off capacitance raised code 0's capacitance by
+about 150 fF in the gate-source bank, and code 0 peaked at 342.84 MHz at
+ss_n40C_1v62_rchigh (349 MHz at least). The switches went back to 30 um
+(6 fingers), and once the wiring was redrawn (below), the unit MIMs grew
+from 7.7 to 8.0 um and from 8.7 to 8.9 um, and the fixed MIMs shrank from
+22.5 to 22.0 um and from 9.5 to 7.5 um.
+
+In-band step over 9.7 MHz after the retune
+------------------------------------------
+
+With units of 8.0 and 9.1 um the sweep met both reach rows, but the in-band
+step was 10.15 MHz at ff_n40C_1v98_rchigh. Bit 0 was also light, because
+the inner-node track beside the source track was bit 0's, the longest track
+for the one unit that it serves. The tracks were reordered so that bit 3's
+runs beside the source, 0.8 um off, and the drain bank's unit went to
+8.9 um. The step fell to 9.63 MHz, with code 15 at 280.63 MHz on the
+area-only netlist at ss_085C_1v62_rclow.
+
+Layout script wrote into a missing folder
+-----------------------------------------
+
+The metal3 stitch over the OUT strap was first held in a variable named out,
+which the script also uses for its output folder, so gds write failed after
+the core was drawn. The strap variable is now ostrap.
+
+Planted fault no longer applied
+-------------------------------
+
+When VSSD was added to the top cell, tests/faults/dbank_bits_swapped.patch
+still held the old XDBANK line, so it no longer applied to the project. It was
+rewritten against the new line, and so were the two bank faults after the
+banks were redrawn.
+
+Bank Q short of 50 on the RC extraction
+---------------------------------------
+
+Magic's RC extraction (make bank-rc) gave gsbank_q 25.40 and dbank_q 21.76 at
+ss_085C_1v62_rclow on the first drawn banks (52e3688), because each unit's
+source ran on a 1.2 um metal2 track fed from one end. Three attempts followed,
+each recorded at ss_085C_1v62_rclow:
+
+1. Source tracks doubled on metal3 and fed from trunks at both ends, a 6 um
+   top-plate spine at the middle column, and 40 um switches: 43.76 and 49.72.
+   Most of what was left lay in the path shared by the whole bank, a 4 um
+   strap under the array with the port at its middle and the fixed MIM at
+   the far end of the left trunk, so its 1 pF current crossed the same
+   wiring.
+2. A 10 um source strap, the fixed MIM under it at the ports, a 10 um spine
+   down to the MIM, and 30 um switches with the retune above: 49.11 and
+   41.62 (49.11 and 41.22 with the drain bank's VSSD named at its strap).
+3. A via2 three cuts wide from each switch drain to its MIM: 49.53 and 41.56.
+
+Of the 2.64 ohm and 2.46 ohm now in series with the switched capacitance, the
+source net holds 1.61 and 1.58 ohm, and most of each unit's source and inner
+node resistance lies in Magic's resistors from the finger contacts to the one
+point where it joins each device (85% of bit 0's source path on resistors of
+2 ohm or more, against well under 1 ohm for any metal segment). A switch wide
+enough to carry that margin takes code 0's reach, so the shortfall stands in
+signoff/pending with these figures.
+
+Planted strap fault stopped failing LVS
+---------------------------------------
+
+Once the via2 from each switch drain was widened, its outer cuts landed on the
+MIM's bottom plate directly, so leaving out the metal3 strap at one unit no
+longer opened anything, and the fault run found LVS still passing. The planted
+fault now leaves out that unit's via2 as well, which opens the connection as a
+missing strap did before.
+
+Trimmed row missed at the worst noisy pick
+------------------------------------------
+
+Once the trim bench judged each trimmed row at its worst pick over 200 draws
+of 0.05 dB tester noise, peak_345 read 8.098 MHz at ff_n40C_1v98_rchigh. At
+that corner's tester point 345 MHz lies about 0.5 MHz below the predicted
+midpoint of codes 0 and 1, so 2 draws pick code 0. At -40 C and 1.98 V code 0
+peaks 2.3 MHz above its tester value, at 353.10 MHz. The noiseless pick,
+code 1, is 1.53 MHz off. The near tie came from the straight line of 1/f^2,
+which put code 0 at 350.10 MHz against the 350.77 MHz measured and code 1
+about 0.3 MHz low. The procedure now predicts each code's peak by
+interpolating 1/f^2 between the nearest measured codes, and keeps the line
+only to check the sweep. The true midpoint then lies 1.0 MHz above 345 MHz,
+no draw picks code 0, and peak_345 reads 1.53 MHz there.
+
+Board tolerance lost with the retune
+------------------------------------
+
+The retune for the banks' wiring left the in-band step at 9.62 MHz and code
+0's reach 1.95 MHz above its limit at the high-capacitance corners. make
+crossings at ce277b7 then found the in-band step at 9.72 MHz at
+ff_n40C_1v98_rchigh with Lg 1% low, Ld 1% high and the reference 10% high,
+where the earlier design had held every row with 1% inductors, and code 0 at
+348.38 MHz at the ff_085C_1v62_rchigh crossing. Both stand in
+signoff/pending, and the datasheet states the tolerance that now holds. The
+same record found the fast, passives-low crossings trimmed, since the line
+check allows for the tanks' bend and the prediction follows the measured
+codes.

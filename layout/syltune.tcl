@@ -54,27 +54,62 @@ proc device {generator name x y args} {
 }
 
 # Strap the switch fingers, gate and ring taps
+# The geometry is that of four fingers, and shift widens it by 0.24 um a side
+# for every finger more.
 proc switch_wires {} {
-    at m1 -0.385 2.66 1.6 2.89
-    at m1 -0.865 -2.89 1.6 -2.66
-    at via1 1.32 2.645 1.58 2.905
-    at via1 1.32 -2.905 1.58 -2.645
-    at m1 1.29 2.615 1.61 2.935
-    at m1 1.29 -2.935 1.61 -2.615
-    at m2 1.3 -2.935 1.6 2.935
-    foreach x {-0.48 0.48} { at via1 [expr {$x - 0.13}] 0.6 [expr {$x + 0.13}] 2.1 }
-    at m2 -2.7 0.5 0.65 2.2
-    at via2 -2.65 0.6 -2.15 2.1
-    foreach x {-0.96 0 0.96} { at via1 [expr {$x - 0.13}] -2.1 [expr {$x + 0.13}] -0.6 }
-    at m2 -1.15 -2.2 1.15 -0.5
+    global shift
+    set s $shift
+    at m1 [- -0.385 $s] 2.66 [+ 1.6 $s] 2.89
+    at m1 [- -0.865 $s] -2.89 [+ 1.6 $s] -2.66
+    at via1 [+ 1.32 $s] 2.645 [+ 1.58 $s] 2.905
+    at via1 [+ 1.32 $s] -2.905 [+ 1.58 $s] -2.645
+    at m1 [+ 1.29 $s] 2.615 [+ 1.61 $s] 2.935
+    at m1 [+ 1.29 $s] -2.935 [+ 1.61 $s] -2.615
+    at m2 [+ 1.3 $s] -2.935 [+ 1.6 $s] 2.935
+    for {set x [expr {0.48 - 0.96 - $s}]} {$x < 1 + $s} {set x [expr {$x + 0.96}]} {
+        at via1 [expr {$x - 0.13}] 0.6 [expr {$x + 0.13}] 2.1
+    }
+    at m2 [- -3.5 $s] 0.5 [+ 0.65 $s] 2.2
+    at via2 [- -3.4 $s] 0.6 [- -2.2 $s] 2.1
+    for {set x [expr {-0.96 - $s}]} {$x < 1.5 + $s} {set x [expr {$x + 0.96}]} {
+        at via1 [expr {$x - 0.13}] -2.1 [expr {$x + 0.13}] -0.6
+    }
+    at m2 [- -1.15 $s] -2.2 [+ 1.15 $s] -0.5
     foreach side {1 -1} {
-        at m1 -1.615 [expr {$side * 3.13}] 1.615 [expr {$side * 3.44}]
-        at mcon -1.0 [expr {$side * 3.2}] 1.0 [expr {$side * 3.37}]
+        at m1 [- -1.615 $s] [expr {$side * 3.13}] [+ 1.615 $s] [expr {$side * 3.44}]
+        at mcon [- -1.0 $s] [expr {$side * 3.2}] [+ 1.0 $s] [expr {$side * 3.37}]
     }
 }
 
-proc bank {cell size top source fixed} {
-    global plan out ox oy spent
+# Draw a deep n-well stripe with its n-well ring, tapped on metal1 along the top
+proc well_stripe {x1 y1 x2 y2} {
+    rect dnwell $x1 $y1 $x2 $y2
+    foreach {a b c d} [list $x1 $y1 $x2 [+ $y1 1] $x1 [- $y2 1] $x2 $y2 $x1 $y1 [+ $x1 1] $y2 [- $x2 1] $y1 $x2 $y2] {
+        rect nwell [- $a 0.5] [- $b 0.5] [+ $c 0.5] [+ $d 0.5]
+    }
+    foreach {a b c d} [list $x1 $y1 $x2 [+ $y1 1.2] $x1 [- $y2 1.2] $x2 $y2 $x1 $y1 [+ $x1 1.2] $y2 [- $x2 1.2] $y1 $x2 $y2] {
+        rect nsd [+ $a 0.2] [+ $b 0.2] [- $c 0.2] [- $d 0.2]
+        rect li [+ $a 0.2] [+ $b 0.2] [- $c 0.2] [- $d 0.2]
+    }
+    rect nsc [+ $x1 0.43] [- $y2 0.97] [- $x2 0.43] [- $y2 0.43]
+    rect mcon [+ $x1 0.43] [- $y2 0.97] [- $x2 0.43] [- $y2 0.43]
+    rect m1 [+ $x1 0.2] [- $y2 1.0] [- $x2 0.2] [- $y2 0.2]
+}
+
+# Draw a substrate tap ring around a box and name it
+proc substrate_ring {x1 y1 x2 y2 name} {
+    foreach {a b c d} [list $x1 $y1 $x2 [+ $y1 0.8] $x1 [- $y2 0.8] $x2 $y2 $x1 $y1 [+ $x1 0.8] $y2 [- $x2 0.8] $y1 $x2 $y2] {
+        rect psd $a $b $c $d
+        rect li $a $b $c $d
+        rect m1 $a $b $c $d
+        rect psc [+ $a 0.23] [+ $b 0.23] [- $c 0.23] [- $d 0.23]
+        rect mcon [+ $a 0.23] [+ $b 0.23] [- $c 0.23] [- $d 0.23]
+    }
+    tag $name m1 $x1 $y1 $x2 [+ $y1 0.8]
+}
+
+proc bank {cell size top source fixed ground fingers} {
+    global plan out ox oy spent shift
     puts "Drawing $cell"
     load $cell
 
@@ -82,70 +117,78 @@ proc bank {cell size top source fixed} {
     # resistor implant (rpm) when it writes a cell a second time.
     foreach old $spent { cellname delete $old }
 
+    set shift [expr {($fingers - 4) * 0.24}]
     set wm [expr {$size + 1.86}]
     set hm [expr {$size + 0.4}]
     set wf [expr {$fixed + 1.86}]
-    set px [expr {$wm + 6.2}]
-    set py [expr {$hm + 5.5}]
+    set px [expr {$wm + 6.2 + 2 * $shift}]
+    set py [expr {$hm + 6.0}]
     set ya [expr {4 * $py + $hm}]
-    set tx(S) [expr {$wf + 1}]
-    set tw(S) 1.5
-    set xa [expr {$wf + 5.5}]
+    set xa 5.5
     set xr [expr {$xa + 7 * $px}]
+
+    # Feed the source tracks from trunks at both ends of the array
+    set tx(SL) 1
+    set tx(SR) [expr {$xr + 0.5}]
+    set tw(SL) 3
+    set tw(SR) 3
     set nets {N0 N1 N2 N3 G0 G1 G2 G3}
     foreach net $nets {
-        set tx($net) [expr {$xr + 0.5 + [lsearch $nets $net]}]
+        set tx($net) [expr {$xr + 4 + [lsearch $nets $net]}]
         set tw($net) 0.6
     }
 
     # Place units, straps and local wiring
     set stubs {}
-    set spine [expr {$xa + $wm + 3.2}]
+    set spine [expr {$xa + 3 * $px - 0.65}]
+    set strap -12.5
     for {set r 0} {$r < 5} {incr r} {
+        set first {}
         set last {}
         for {set c 0} {$c < 7} {incr c} {
             set bit [lindex $plan($cell) [expr {4 - $r}] $c]
             set x [expr {$xa + $c * $px}]
             set y [expr {$r * $py}]
-            set ox [expr {$x + $wm + 3.2}]
+            set ox [expr {$x + $wm + 3.2 + $shift}]
             set oy [expr {$y + $hm / 2.0}]
             device sky130_fd_pr__cap_mim_m3_1 C${r}_$c $x $y w $size l $size
-            device sky130_fd_pr__nfet_01v8 M${r}_$c [expr {$ox - 1.795}] [expr {$oy - 3.55}] \
-                w 5 l 0.15 nf 4 guard 1
+            device sky130_fd_pr__nfet_01v8 M${r}_$c [expr {$ox - 1.795 - $shift}] [expr {$oy - 3.55}] \
+                w 5 l 0.15 nf $fingers guard 1
             switch_wires
 
             # Strap the switch drain to the bottom plate
-            at m3 -3.5 0.55 -2.1 2.15
+            at m3 [- -3.5 $shift] 0.55 [- -2.1 $shift] 2.15
 
             if {$bit eq "d"} {
                 # Tie every dummy terminal to the ring tap
-                at m2 -0.7 -2.2 1.6 2.2
-                at m2 1.3 2.9 1.6 3.45
-                at via1 1.32 3.16 1.58 3.42
+                at m2 [- -0.7 $shift] -2.2 [+ 1.6 $shift] 2.2
+                at m2 [+ 1.3 $shift] 2.9 [+ 1.6 $shift] 3.45
+                at via1 [+ 1.32 $shift] 3.16 [+ 1.58 $shift] 3.42
                 rect m4 [expr {$x + $size}] [expr {$oy - 1}] [expr {$x + $wm - 0.3}] [expr {$oy + 1}]
                 continue
             }
-            lappend stubs [list $r N$bit [expr {$ox - 2.7}] [expr {$ox - 2.1}] [expr {$oy + 0.55}]]
+            lappend stubs [list $r N$bit [expr {$ox - 2.7 - $shift}] [expr {$ox - 2.1 - $shift}] [expr {$oy + 0.55}]]
             lappend stubs [list [expr {$r - 1}] S [expr {$ox - 0.9}] [expr {$ox + 0.9}] [expr {$oy - 0.55}]]
-            lappend stubs [list [expr {$r - 1}] G$bit [expr {$ox + 1.25}] [expr {$ox + 1.65}] [expr {$oy - 1.27}]]
+            lappend stubs [list [expr {$r - 1}] G$bit [expr {$ox + 1.25 + $shift}] [expr {$ox + 1.65 + $shift}] [expr {$oy - 1.27}]]
             at via2 -0.85 -2.1 0.85 -0.6
-            at via2 1.31 -1.6 1.59 -1.32
+            at via2 [+ 1.31 $shift] -1.6 [+ 1.59 $shift] -1.32
 
             # Keep via4 off the plate, where Magic cannot stack it on the MIM contact
             rect m4 [expr {$x - 1.3}] [expr {$oy - 1.5}] [expr {$x + 1}] [expr {$oy + 1.5}]
             rect via4 [expr {$x - 1.25}] [expr {$oy - 1.3}] [expr {$x - 0.05}] [expr {$oy + 1.3}]
+            if {$first eq ""} { set first [expr {$x - 1.6}] }
             set last [expr {$x + 0.5}]
         }
 
         # Join the top plates of the row on metal5
         if {$last ne ""} {
-            rect m5 [expr {$spine - 1}] [expr {$oy - 1.5}] $last [expr {$oy + 1.5}]
-            if {![info exists low]} { set low [expr {$oy - 1.5}] }
+            rect m5 $first [expr {$oy - 1.5}] $last [expr {$oy + 1.5}]
+            set high [expr {$oy + 1.5}]
         }
 
-        # Tie the ring taps of each column to VSS
+        # Tie the ring taps of each column to the ground rails
         for {set c 0} {$c < 7} {incr c} {
-            set xc [expr {$xa + $c * $px + $wm + 3.2}]
+            set xc [expr {$xa + $c * $px + $wm + 3.2 + $shift}]
             set ylow [expr {$r == 0 ? -0.5 : $oy - $py + 3.44}]
             rect m1 [expr {$xc - 0.3}] $ylow [expr {$xc + 0.3}] [expr {$oy - 3.13}]
             if {$r == 4} { rect m1 [expr {$xc - 0.3}] [expr {$oy + 3.44}] [expr {$xc + 0.3}] [expr {$ya + 0.5}] }
@@ -153,21 +196,35 @@ proc bank {cell size top source fixed} {
     }
 
     # Run channel tracks on metal2 with metal3 stubs
-    # The gate tracks are placed between the inner-node tracks and the source
-    # track, so that no Nk track runs beside SRC.
+    # The source track sits below the gate tracks, so no gate stub crosses it
+    # and it can be doubled on metal3. The inner-node track beside it, 0.8 um
+    # off, is that of the bit with the most units, whose track is shortest for
+    # each unit it serves, so that the coupling adds about the same off
+    # capacitance to every unit and the bits keep their binary weights.
     for {set k 0} {$k < 4} {incr k} {
         set cursor [expr {$k * $py + $hm + 0.1}]
-        foreach net {N3 N2 N1 N0 G3 G2 G1 G0 S} {
+        foreach net {N0 N1 N2 N3 S G3 G2 G1 G0} {
             set mine [lmap s $stubs { expr {[lindex $s 0] == $k && [lindex $s 1] eq $net ? $s : [continue]} }]
             if {$mine eq ""} continue
             set t1 $cursor
+
+            # Keep the source track's metal3 1.2 um off the MIM bottom plates below
+            if {$net eq "S"} { set t1 [expr {max($t1 + 0.4, $k * $py + $hm + 1.5)}] }
             set t2 [expr {$t1 + ($net eq "S" ? 1.2 : 0.4)}]
             set cursor [expr {$t2 + 0.4}]
-            set left [tcl::mathfunc::min $tx($net) {*}[lmap s $mine {lindex $s 2}]]
-            set right [tcl::mathfunc::max [expr {$tx($net) + $tw($net)}] {*}[lmap s $mine {lindex $s 3}]]
-            rect m2 $left $t1 $right $t2
-            rect via2 [expr {$tx($net) + 0.06}] [expr {$t1 + 0.06}] [expr {$tx($net) + $tw($net) - 0.06}] [expr {$t2 - 0.06}]
-            lappend span($net) $t1 $t2
+            if {$net eq "S"} {
+                rect m2 $tx(SL) $t1 [expr {$tx(SR) + $tw(SR)}] $t2
+                rect m3 $tx(SL) $t1 [expr {$tx(SR) + $tw(SR)}] $t2
+                rect via2 [expr {$tx(SL) + 0.06}] [expr {$t1 + 0.06}] [expr {$tx(SR) + $tw(SR) - 0.06}] [expr {$t2 - 0.06}]
+                lappend span(SL) $t1 $t2
+                lappend span(SR) $t1 $t2
+            } else {
+                set left [tcl::mathfunc::min $tx($net) {*}[lmap s $mine {lindex $s 2}]]
+                set right [tcl::mathfunc::max [expr {$tx($net) + $tw($net)}] {*}[lmap s $mine {lindex $s 3}]]
+                rect m2 $left $t1 $right $t2
+                rect via2 [expr {$tx($net) + 0.06}] [expr {$t1 + 0.06}] [expr {$tx($net) + $tw($net) - 0.06}] [expr {$t2 - 0.06}]
+                lappend span($net) $t1 $t2
+            }
             foreach s $mine {
                 lassign $s - - x1 x2 yend
                 rect m3 $x1 [expr {min($yend, $t1)}] $x2 [expr {max($yend, $t2)}]
@@ -204,6 +261,7 @@ proc bank {cell size top source fixed} {
 
         if {$i == 0} { set vdd $xt }
         if {$i == 3} {
+            set vddy [expr {$yt + 0.5}]
             rect m1 $vdd [expr {$yt + 0.5}] [expr {$xt + 0.35}] [expr {$yt + 0.9}]
             tag VDD m1 $vdd [expr {$yt + 0.5}] [expr {$xt + 0.35}] [expr {$yt + 0.9}]
         }
@@ -211,39 +269,93 @@ proc bank {cell size top source fixed} {
         set rx [expr {$rx + $width + 1.5}]
     }
 
-    # Place the fixed MIM left of the array and tie its bottom plate to the source trunk
-    set yf [expr {$ya - 1.4 - $fixed}]
-    set ym [expr {$yf + $fixed / 2.0 + 0.2}]
-    device sky130_fd_pr__cap_mim_m3_1 CF 0 $yf w $fixed l $fixed
-    rect m4 [expr {$wf - 0.5}] [expr {$ym - 1}] [expr {$tx(S) + 1.5}] [expr {$ym + 1}]
-    rect via3 [expr {$tx(S) + 0.2}] [expr {$ym - 0.8}] [expr {$tx(S) + 1.3}] [expr {$ym + 0.8}]
-    lappend span(S) [expr {$ym - 1}] [expr {$ym + 1}]
+    # Place the fixed MIM under the source strap, at the middle of the array,
+    # where both of its plates reach the bank's ports in a few squares: the
+    # bottom plate joins the strap on metal3 across its whole width, and the top
+    # plate joins the spine on metal5 through via4 below it.
+    set xf [expr {$spine - $wf / 2.0}]
+    set yf [expr {$strap - 1.0 - ($fixed + 0.4)}]
+    device sky130_fd_pr__cap_mim_m3_1 CF $xf $yf w $fixed l $fixed
+    rect m3 [+ $xf 0.2] [expr {$yf + $fixed}] [expr {$xf + $wf - 0.2}] [+ $strap 0.5]
+    rect m4 [+ $xf 1] [- $yf 2.5] [expr {$xf + $fixed - 1}] [+ $yf 1]
+    rect via4 [+ $xf 1.2] [- $yf 2.3] [expr {$xf + $fixed - 1.2}] [- $yf 1.1]
+    rect m5 [+ $xf 1] [- $yf 2.5] [expr {$xf + $fixed - 1}] [- $yf 0.5]
 
-    # Join the rows and the fixed MIM on metal5
-    rect m4 1 [expr {$ya - 2}] [expr {$fixed - 1}] [expr {$ya + 0.5}]
-    rect via4 1.2 [expr {$ya - 0.85}] [expr {$fixed - 1.2}] [expr {$ya + 0.35}]
-    rect m5 1 [expr {$ya - 1}] [expr {$fixed - 1}] [expr {$ya + 4}]
-    rect m5 [expr {$spine - 1}] $low [expr {$spine + 1}] [expr {$ya + 4}]
-    rect m5 1 [expr {$ya + 2}] [expr {$spine + 1}] [expr {$ya + 4}]
-    tag $top m5 [expr {$spine - 1}] [expr {$ya + 2}] [expr {$spine + 1}] [expr {$ya + 4}]
+    # Join the rows on metal5 through a 10 um spine at the middle column, which
+    # runs down over the strap to the fixed MIM, and name the top plates there
+    rect m5 [- $spine 5] [- $yf 2.5] [+ $spine 5] $high
+    tag $top m5 [- $spine 5] [- $yf 2.5] [+ $spine 5] [- $yf 0.5]
 
-    # Run the VSS rails and land a VSS source trunk on the lower one
-    rect m1 $tx(S) -1.5 $xr -0.5
+    # Run the ground rails and land a grounded source trunk on the lower one
+    # A bank whose switch sources are its ground is named at the strap alone,
+    # where its current leaves the cell.
+    rect m1 $tx(SL) -1.5 $xr -0.5
     rect m1 [expr {$xa - 0.5}] [expr {$ya + 0.5}] $xr [expr {$ya + 1.5}]
-    tag VSS m1 [expr {$xa - 0.5}] -1.5 $xr -0.5
-    if {$source eq "VSS"} {
-        rect m2 [expr {$tx(S) + 0.1}] -1.45 [expr {$tx(S) + 1.4}] -0.55
-        foreach via {via1 via2} { rect $via [expr {$tx(S) + 0.2}] -1.4 [expr {$tx(S) + 1.3}] -0.6 }
-        lappend span(S) -1.5
+    if {$source ne $ground} { tag $ground m1 [expr {$xa - 0.5}] -1.5 $xr -0.5 }
+    if {$source eq $ground} {
+        rect m2 $tx(SL) -1.5 [expr {$tx(SL) + $tw(SL)}] -0.5
+        foreach via {via1 via2} { rect $via [expr {$tx(SL) + 0.2}] -1.4 [expr {$tx(SL) + $tw(SL) - 0.2}] -0.6 }
     }
 
-    # Draw the trunks on metal3 and name them
-    foreach net [concat $nets S] {
+    # Join both source trunks under the array on a 10 um strap of metal3 and
+    # metal4, and name the source at its middle
+    set xs2 [expr {$tx(SR) + $tw(SR)}]
+    rect m3 $tx(SL) $strap $xs2 -2.5
+    rect m4 $tx(SL) $strap $xs2 -2.5
+    rect via3 [expr {$tx(SL) + 0.1}] [+ $strap 0.1] [expr {$xs2 - 0.1}] -2.6
+    lappend span(SL) $strap
+    lappend span(SR) $strap
+    tag $source m3 [- $spine 1] $strap [+ $spine 1] -2.5
+
+    # Draw the trunks on metal3, the left one doubled on metal2
+    foreach net [concat $nets SL SR] {
         set y1 [tcl::mathfunc::min {*}$span($net)]
         set y2 [tcl::mathfunc::max {*}$span($net)]
         rect m3 $tx($net) $y1 [expr {$tx($net) + $tw($net)}] $y2
-        set name [expr {$net eq "S" ? $source : $net}]
-        tag $name m3 $tx($net) $y1 [expr {$tx($net) + $tw($net)}] [expr {$y1 + 1}] [expr {$name eq "SRC"}]
+        if {$net ni {SL SR}} { tag $net m3 $tx($net) $y1 [expr {$tx($net) + $tw($net)}] [expr {$y1 + 1}] 0 }
+    }
+    rect m2 $tx(SL) [expr {-1.5 + 1.0}] [expr {$tx(SL) + $tw(SL)}] [tcl::mathfunc::max {*}$span(SL)]
+    rect via2 [expr {$tx(SL) + 0.1}] [expr {-1.5 + 1.1}] [expr {$tx(SL) + $tw(SL) - 0.1}] [expr {[tcl::mathfunc::max {*}$span(SL)] - 0.1}]
+
+    # Isolate the switches of a bank on its own ground
+    # Each switch column sits in a deep n-well stripe tied to VDD, so that the
+    # stripes' junction capacitance to the substrate stays small.
+    if {$ground ne "VSS"} {
+        set y1 -1.0
+        set y2 [expr {$ya + 2.7}]
+        set edge [expr {3.8 + $shift}]
+        for {set c 0} {$c < 7} {incr c} {
+            set xc [expr {$xa + $c * $px + $wm + 3.2 + $shift}]
+            well_stripe [- $xc $edge] $y1 [+ $xc $edge] $y2
+        }
+        set xw [expr {$xa + $wm - 0.6}]
+        rect m1 [+ $xw 0.2] [- $y2 1.0] [expr {$vdd + 0.35}] [- $y2 0.2]
+        rect m1 $vdd $vddy [expr {$vdd + 0.35}] [- $y2 0.2]
+
+        # Decouple VDD to the bank's ground above the array
+        # The drain tank's current that reaches VDD through RL then returns on
+        # VSSD rather than through VSS.
+        set yd [expr {$y2 + 4.0}]
+        for {set k 0} {$k < 6} {incr k} {
+            set xd [expr {$k * 33.5}]
+            device sky130_fd_pr__cap_mim_m3_1 CD$k $xd $yd w 30 l 30
+            rect m4 [+ $xd 10] [- $yd 2.0] [+ $xd 20] [+ $yd 1]
+            if {$k > 0} { rect m3 [- $xd 2] [+ $yd 5] [+ $xd 0.5] [+ $yd 25] }
+        }
+        rect m4 10 [- $yd 3.0] [expr {5 * 33.5 + 20}] [- $yd 1.5]
+        rect m3 [+ $xw 0.2] [- $y2 1.0] [+ $xw 1.4] [- $yd 1.5]
+        rect via1 [+ $xw 0.35] [- $y2 0.9] [+ $xw 1.25] [- $y2 0.3]
+        rect m2 [+ $xw 0.2] [- $y2 1.0] [+ $xw 1.4] [- $y2 0.2]
+        rect via2 [+ $xw 0.35] [- $y2 0.9] [+ $xw 1.25] [- $y2 0.3]
+        rect via3 [+ $xw 0.35] [- $yd 2.85] [+ $xw 1.25] [- $yd 1.65]
+        rect m3 $tx(SL) [tcl::mathfunc::max {*}$span(SL)] [expr {$tx(SL) + $tw(SL)}] [+ $yd 3]
+    }
+
+    # Tap the substrate around a bank with its own ground
+    if {$ground ne "VSS"} {
+        select top cell
+        lassign [lmap v [box values] {expr {$v / 200.0}}] x1 y1 x2 y2
+        substrate_ring [- $x1 2] [- $y1 2] [+ $x2 2] [+ $y2 2] VSS
     }
 
     select top cell
@@ -254,8 +366,8 @@ proc bank {cell size top source fixed} {
 }
 
 # Draw both banks
-bank syltune_gsbank 7.7 GATE SRC 22.5
-bank syltune_dbank 8.7 OUT VSS 9.5
+bank syltune_gsbank 8.0 GATE SRC 22.0 VSS 6
+bank syltune_dbank 8.9 OUT VSSD 7.5 VSSD 6
 foreach old $spent { cellname delete $old }
 
 # Paint a rectangle and label it
@@ -349,7 +461,13 @@ foreach y [list [+ $cy 2.66] [- $cy 3.7]] {
 }
 rect metal3 $gl [+ $cy 2.66] $gr [+ $cy 3.7]
 rect metal3 $gl [- $cy 3.7] [+ $gl 0.9] [+ $cy 3.7]
-rect metal3 [- $gr 0.9] [- $cy 3.7] $gr [+ $cy 3.7]
+
+# Join the right ends on metal4, which leaves metal3 free for D1 between M1 and M2
+rect metal3 [- $gr 0.9] [- $cy 3.7] $gr [- $cy 2.66]
+foreach y [list [- $cy 3.7] [+ $cy 2.66]] {
+    rect via3 [- $gr 0.8] [+ $y 0.2] [- $gr 0.1] [+ $y 0.84]
+}
+rect metal4 [- $gr 0.9] [- $cy 3.7] $gr [+ $cy 3.7]
 rect via2 [+ $gl 1.2] [+ $cy 2.75] [- $gr 1.2] [+ $cy 3.61]
 rect via3 [+ $gl 1.2] [+ $cy 2.75] [- $gr 1.2] [+ $cy 3.61]
 
@@ -394,9 +512,19 @@ pin VSS metal3 -8.0 -117.4 -5.0 -90.0
 rect via1 [- $rlx 1.2] [- $rly 3.3] [+ $rlx 1.2] [- $rly 1.7]
 pin VDD metal2 [- $rlx 1.4] -117.4 [+ $rlx 1.4] [- $rly 1.5]
 
+# Stitch metal3 over the D1 and OUT straps, which carry the whole drain current
+# OUT's metal3 stops short of VCAS, so the pin sits on it there.
+set d1 [list [- [col $m1x 60 2] 0.16] [+ $cy 0.2] [+ [col $m2x 30 31] 0.16] [+ $cy 2.3]]
+set ostrap [list [- [col $m2x 30 2] 0.16] [- $cy 2.3] -18.2 [- $cy 0.2]]
+foreach strap [list $d1 $ostrap] {
+    lassign $strap x1 y1 x2 y2
+    rect metal3 $x1 $y1 $x2 $y2
+    rect via2 [+ $x1 0.1] [+ $y1 0.1] [- $x2 0.1] [- $y2 0.1]
+}
+
 # Label the inner node and the output
 pin D1 metal2 -30.0 [+ $cy 0.2] -28.0 [+ $cy 2.4]
-pin OUT metal2 -16.4 [- $cy 2.4] -15.4 [- $cy 0.2]
+pin OUT metal3 -20.2 [- $cy 2.3] -18.2 [- $cy 0.2]
 
 # Write the core
 select top cell

@@ -6,7 +6,6 @@ import io
 import re
 import sys
 import textwrap
-import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -17,12 +16,12 @@ sys.path[:0] = [str(ROOT / "python"), str(ROOT / "benches")]
 
 import curves  # noqa: E402
 from syltune import measure, report  # noqa: E402
+from syltune.corners import locked_corners  # noqa: E402
 from syltune.measure import MeasurementError  # noqa: E402
 from syltune.spicedata import SpiceDataError, read_wrdata  # noqa: E402
 
 TYPICAL = "tt_027C_1v80"
-LOCKED_CORNERS = tuple(corner["name"] for corner in
-                       tomllib.loads((ROOT / "signoff" / "syltune.limits.toml").read_text())["corner"])
+LOCKED_CORNERS = tuple(locked_corners())
 CONFIGS = {"curves": "corners/records.toml", "sweep": "signoff/syltune.toml"}
 DRAWN_CELLS = ("syltune_core", "syltune_gsbank", "syltune_dbank")
 RUNS = ROOT / "build" / "curves"
@@ -64,19 +63,7 @@ def shown(path):
 
 
 def figures(log, names, label):
-    """Values that a bench printed as 'name = number', each exactly once."""
-    values = {}
-    for name in names:
-        found = re.findall(rf"(?m)^{re.escape(name)} = (.*)$", log)
-        if len(found) != 1:
-            raise PlotError(f"{label}: {name} is printed {len(found)} times, expected once")
-        try:
-            values[name] = float(found[0])
-        except ValueError:
-            raise PlotError(f"{label}: {name} = {found[0].strip()!r} is not a number") from None
-        if not np.isfinite(values[name]):
-            raise PlotError(f"{label}: {name} = {found[0].strip()} is not finite")
-    return values
+    return report.bench_figures(log, names, label, PlotError)
 
 
 def check_extracted(cells):
@@ -268,13 +255,12 @@ def describe(run):
     return ", ".join(f"code {int(picks[f'code_{target}'])} for {target} MHz" for target in curves.TARGETS_MHZ)
 
 
-def note(curves_run, sweeps, commit, changed):
+def note(curves_run, sweeps, made):
     """Plain-text record of the runs behind each picture."""
-    today = datetime.date.today().isoformat()
-    source = f"commit {commit}"
-    if changed:
-        source += f", with uncommitted changes to {', '.join(changed)}"
-    opening = (f"The pictures were drawn by scripts/datasheet_plots.py on {today} at {source}. Every run "
+    source = f"commit {made['commit']}"
+    if made["changed"]:
+        source += f", with uncommitted changes to {', '.join(made['changed'])}"
+    opening = (f"The pictures were drawn by scripts/datasheet_plots.py on {made['date']} at {source}. Every run "
                "simulates the extracted core and banks with the bias block as a schematic, on "
                "board/syltune_board.spice and without mismatch samples.")
     lines = ["Datasheet curves", "", textwrap.fill(opening, 100), ""]
@@ -318,7 +304,7 @@ def main(argv=None):
         return 1
 
     path = DOC / "curves.txt"
-    path.write_text(note(curves_run, sweeps, made["commit"], made["changed"]))
+    path.write_text(note(curves_run, sweeps, made))
     print(f"wrote {shown(path)}")
     return 0
 

@@ -1,47 +1,65 @@
 * Syltune drain bank
 
-.subckt syltune_dbank OUT CODE3 CODE2 CODE1 CODE0 VDD VSS
+* The bank returns the drain tank's current on its own ground, VSSD, bonded
+* apart from VSS. Each switch column sits in a deep n-well stripe tied to VDD,
+* whose p-well, ring taps and switch sources are VSSD, and the fixed MIM and the
+* decoupling return there too. The resistors sit on the substrate, which a tap
+* ring around the cell ties to VSS. So LVS sees VSS (substrate) and VSSD (the
+* isolated p-wells) as two nets, and the one substrate only through the
+* junction capacitance of the stripes (about 0.6 pF to VDD), which the
+* extraction carries.
 
-* fixed part, 187 fF: sets code 0 with the load, Ld and the extracted wiring
-XCF OUT VSS sky130_fd_pr__cap_mim_m3_1 w=9.5 l=9.5
+.subckt syltune_dbank OUT CODE3 CODE2 CODE1 CODE0 VDD VSS VSSD
 
-* bit 0, one unit: 158 fF MIM, 20 um switch for branch Q over 50 at ss and 85 C
-XC0A OUT N0 sky130_fd_pr__cap_mim_m3_1 w=8.7 l=8.7
-XS0A N0 G0 VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=4 ad=2.9 as=2.9 pd=21.16 ps=21.16
+* fixed part, 117 fF: sets code 0 with the load, Ld and the extracted wiring
+XCF OUT VSSD sky130_fd_pr__cap_mim_m3_1 w=7.5 l=7.5
+
+* bit 0, one unit: 164 fF MIM, 30 um switch, for a bank Q of 72 at ss
+* and 85 C on the capacitance-only extraction. A wider one's off capacitance
+* would take code 0's reach.
+* Each unit's wiring, from Magic's RC extraction of the drawn cell with the unit
+* alone: 0.6 to 1.0 ohm from the top plate to OUT, 4.1 to 6.4 ohm from the bottom
+* plate to the switch drain, and 10.6 ohm (bit 0) to 13.9 ohm (a bit-3 unit's
+* share of its bit) from the switch sources to VSSD. Most of the last two lie
+* in Magic's resistors from the finger contacts to the one point where it
+* joins each device, which overstates them, since the contacts run along the
+* whole finger.
+XC0A OUT N0 sky130_fd_pr__cap_mim_m3_1 w=8.9 l=8.9
+XS0A N0 G0 VSSD VSSD sky130_fd_pr__nfet_01v8 w=30 l=0.15 nf=6 ad=4.35 as=4.35 pd=31.74 ps=31.74
 
 * bit 1, two units
-XC1A OUT N1 sky130_fd_pr__cap_mim_m3_1 w=8.7 l=8.7
-XS1A N1 G1 VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=4 ad=2.9 as=2.9 pd=21.16 ps=21.16
-XC1B OUT N1 sky130_fd_pr__cap_mim_m3_1 w=8.7 l=8.7
-XS1B N1 G1 VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=4 ad=2.9 as=2.9 pd=21.16 ps=21.16
+XC1A OUT N1 sky130_fd_pr__cap_mim_m3_1 w=8.9 l=8.9
+XS1A N1 G1 VSSD VSSD sky130_fd_pr__nfet_01v8 w=30 l=0.15 nf=6 ad=4.35 as=4.35 pd=31.74 ps=31.74
+XC1B OUT N1 sky130_fd_pr__cap_mim_m3_1 w=8.9 l=8.9
+XS1B N1 G1 VSSD VSSD sky130_fd_pr__nfet_01v8 w=30 l=0.15 nf=6 ad=4.35 as=4.35 pd=31.74 ps=31.74
 
 * bit 2, four units
-XC2A OUT N2 sky130_fd_pr__cap_mim_m3_1 w=8.7 l=8.7
-XS2A N2 G2 VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=4 ad=2.9 as=2.9 pd=21.16 ps=21.16
-XC2B OUT N2 sky130_fd_pr__cap_mim_m3_1 w=8.7 l=8.7
-XS2B N2 G2 VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=4 ad=2.9 as=2.9 pd=21.16 ps=21.16
-XC2C OUT N2 sky130_fd_pr__cap_mim_m3_1 w=8.7 l=8.7
-XS2C N2 G2 VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=4 ad=2.9 as=2.9 pd=21.16 ps=21.16
-XC2D OUT N2 sky130_fd_pr__cap_mim_m3_1 w=8.7 l=8.7
-XS2D N2 G2 VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=4 ad=2.9 as=2.9 pd=21.16 ps=21.16
+XC2A OUT N2 sky130_fd_pr__cap_mim_m3_1 w=8.9 l=8.9
+XS2A N2 G2 VSSD VSSD sky130_fd_pr__nfet_01v8 w=30 l=0.15 nf=6 ad=4.35 as=4.35 pd=31.74 ps=31.74
+XC2B OUT N2 sky130_fd_pr__cap_mim_m3_1 w=8.9 l=8.9
+XS2B N2 G2 VSSD VSSD sky130_fd_pr__nfet_01v8 w=30 l=0.15 nf=6 ad=4.35 as=4.35 pd=31.74 ps=31.74
+XC2C OUT N2 sky130_fd_pr__cap_mim_m3_1 w=8.9 l=8.9
+XS2C N2 G2 VSSD VSSD sky130_fd_pr__nfet_01v8 w=30 l=0.15 nf=6 ad=4.35 as=4.35 pd=31.74 ps=31.74
+XC2D OUT N2 sky130_fd_pr__cap_mim_m3_1 w=8.9 l=8.9
+XS2D N2 G2 VSSD VSSD sky130_fd_pr__nfet_01v8 w=30 l=0.15 nf=6 ad=4.35 as=4.35 pd=31.74 ps=31.74
 
 * bit 3, eight units
-XC3A OUT N3 sky130_fd_pr__cap_mim_m3_1 w=8.7 l=8.7
-XS3A N3 G3 VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=4 ad=2.9 as=2.9 pd=21.16 ps=21.16
-XC3B OUT N3 sky130_fd_pr__cap_mim_m3_1 w=8.7 l=8.7
-XS3B N3 G3 VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=4 ad=2.9 as=2.9 pd=21.16 ps=21.16
-XC3C OUT N3 sky130_fd_pr__cap_mim_m3_1 w=8.7 l=8.7
-XS3C N3 G3 VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=4 ad=2.9 as=2.9 pd=21.16 ps=21.16
-XC3D OUT N3 sky130_fd_pr__cap_mim_m3_1 w=8.7 l=8.7
-XS3D N3 G3 VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=4 ad=2.9 as=2.9 pd=21.16 ps=21.16
-XC3E OUT N3 sky130_fd_pr__cap_mim_m3_1 w=8.7 l=8.7
-XS3E N3 G3 VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=4 ad=2.9 as=2.9 pd=21.16 ps=21.16
-XC3F OUT N3 sky130_fd_pr__cap_mim_m3_1 w=8.7 l=8.7
-XS3F N3 G3 VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=4 ad=2.9 as=2.9 pd=21.16 ps=21.16
-XC3G OUT N3 sky130_fd_pr__cap_mim_m3_1 w=8.7 l=8.7
-XS3G N3 G3 VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=4 ad=2.9 as=2.9 pd=21.16 ps=21.16
-XC3H OUT N3 sky130_fd_pr__cap_mim_m3_1 w=8.7 l=8.7
-XS3H N3 G3 VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=4 ad=2.9 as=2.9 pd=21.16 ps=21.16
+XC3A OUT N3 sky130_fd_pr__cap_mim_m3_1 w=8.9 l=8.9
+XS3A N3 G3 VSSD VSSD sky130_fd_pr__nfet_01v8 w=30 l=0.15 nf=6 ad=4.35 as=4.35 pd=31.74 ps=31.74
+XC3B OUT N3 sky130_fd_pr__cap_mim_m3_1 w=8.9 l=8.9
+XS3B N3 G3 VSSD VSSD sky130_fd_pr__nfet_01v8 w=30 l=0.15 nf=6 ad=4.35 as=4.35 pd=31.74 ps=31.74
+XC3C OUT N3 sky130_fd_pr__cap_mim_m3_1 w=8.9 l=8.9
+XS3C N3 G3 VSSD VSSD sky130_fd_pr__nfet_01v8 w=30 l=0.15 nf=6 ad=4.35 as=4.35 pd=31.74 ps=31.74
+XC3D OUT N3 sky130_fd_pr__cap_mim_m3_1 w=8.9 l=8.9
+XS3D N3 G3 VSSD VSSD sky130_fd_pr__nfet_01v8 w=30 l=0.15 nf=6 ad=4.35 as=4.35 pd=31.74 ps=31.74
+XC3E OUT N3 sky130_fd_pr__cap_mim_m3_1 w=8.9 l=8.9
+XS3E N3 G3 VSSD VSSD sky130_fd_pr__nfet_01v8 w=30 l=0.15 nf=6 ad=4.35 as=4.35 pd=31.74 ps=31.74
+XC3F OUT N3 sky130_fd_pr__cap_mim_m3_1 w=8.9 l=8.9
+XS3F N3 G3 VSSD VSSD sky130_fd_pr__nfet_01v8 w=30 l=0.15 nf=6 ad=4.35 as=4.35 pd=31.74 ps=31.74
+XC3G OUT N3 sky130_fd_pr__cap_mim_m3_1 w=8.9 l=8.9
+XS3G N3 G3 VSSD VSSD sky130_fd_pr__nfet_01v8 w=30 l=0.15 nf=6 ad=4.35 as=4.35 pd=31.74 ps=31.74
+XC3H OUT N3 sky130_fd_pr__cap_mim_m3_1 w=8.9 l=8.9
+XS3H N3 G3 VSSD VSSD sky130_fd_pr__nfet_01v8 w=30 l=0.15 nf=6 ad=4.35 as=4.35 pd=31.74 ps=31.74
 
 * off-unit hold, 165 kohm to VDD
 * OUT swings several hundred millivolts about VDD. An off unit's inner node
@@ -57,5 +75,16 @@ XRG0 CODE0 G0 VSS sky130_fd_pr__res_high_po_0p35 l=21
 XRG1 CODE1 G1 VSS sky130_fd_pr__res_high_po_0p35 l=21
 XRG2 CODE2 G2 VSS sky130_fd_pr__res_high_po_0p35 l=21
 XRG3 CODE3 G3 VSS sky130_fd_pr__res_high_po_0p35 l=21
+
+* supply decoupling, 6 x 1.8 pF
+* RL returns part of the tank current to VDD on chip. The decoupling sends it
+* back on VSSD, because behind 1 nH bond wires the stripes' capacitance from VDD
+* to VSS alone coupled the output into the core's ground (K near 1 at 3 GHz).
+XCD0 VDD VSSD sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCD1 VDD VSSD sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCD2 VDD VSSD sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCD3 VDD VSSD sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCD4 VDD VSSD sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCD5 VDD VSSD sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 
 .ends syltune_dbank

@@ -2,47 +2,56 @@
 
 .subckt syltune_gsbank GATE SRC CODE3 CODE2 CODE1 CODE0 VDD VSS
 
-* fixed part, 1.03 pF: tunes the input just under the drain tank, as the extraction
+* fixed part, 0.98 pF: tunes the input just under the drain tank, as the extraction
 * gives it, which keeps the picker's line within 1 MHz of the peaks
-XCF GATE SRC sky130_fd_pr__cap_mim_m3_1 w=22.5 l=22.5
+XCF GATE SRC sky130_fd_pr__cap_mim_m3_1 w=22.0 l=22.0
 
-* bit 0, one unit: 124 fF MIM, 20 um switch for branch Q over 50 at ss and 85 C
-XC0A GATE N0 sky130_fd_pr__cap_mim_m3_1 w=7.7 l=7.7
-XS0A N0 G0 SRC VSS sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=4 ad=2.9 as=2.9 pd=21.16 ps=21.16
+* bit 0, one unit: 133 fF MIM, 30 um switch, for a bank Q of 86 at ss
+* and 85 C on the capacitance-only extraction. A wider one's off capacitance
+* would take code 0's reach.
+* Each unit's wiring, from Magic's RC extraction of the drawn cell with the unit
+* alone: 0.6 to 1.0 ohm from the top plate to GATE, 4.1 to 6.4 ohm from the bottom
+* plate to the switch drain, and 10.5 ohm (bit 0) to 13.6 ohm (a bit-3 unit's
+* share of its bit) from the switch sources to SRC. Most of the last two lie
+* in Magic's resistors from the finger contacts to the one point where it
+* joins each device, which overstates them, since the contacts run along the
+* whole finger.
+XC0A GATE N0 sky130_fd_pr__cap_mim_m3_1 w=8.0 l=8.0
+XS0A N0 G0 SRC VSS sky130_fd_pr__nfet_01v8 w=30 l=0.15 nf=6 ad=4.35 as=4.35 pd=31.74 ps=31.74
 
 * bit 1, two units
-XC1A GATE N1 sky130_fd_pr__cap_mim_m3_1 w=7.7 l=7.7
-XS1A N1 G1 SRC VSS sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=4 ad=2.9 as=2.9 pd=21.16 ps=21.16
-XC1B GATE N1 sky130_fd_pr__cap_mim_m3_1 w=7.7 l=7.7
-XS1B N1 G1 SRC VSS sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=4 ad=2.9 as=2.9 pd=21.16 ps=21.16
+XC1A GATE N1 sky130_fd_pr__cap_mim_m3_1 w=8.0 l=8.0
+XS1A N1 G1 SRC VSS sky130_fd_pr__nfet_01v8 w=30 l=0.15 nf=6 ad=4.35 as=4.35 pd=31.74 ps=31.74
+XC1B GATE N1 sky130_fd_pr__cap_mim_m3_1 w=8.0 l=8.0
+XS1B N1 G1 SRC VSS sky130_fd_pr__nfet_01v8 w=30 l=0.15 nf=6 ad=4.35 as=4.35 pd=31.74 ps=31.74
 
 * bit 2, four units
-XC2A GATE N2 sky130_fd_pr__cap_mim_m3_1 w=7.7 l=7.7
-XS2A N2 G2 SRC VSS sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=4 ad=2.9 as=2.9 pd=21.16 ps=21.16
-XC2B GATE N2 sky130_fd_pr__cap_mim_m3_1 w=7.7 l=7.7
-XS2B N2 G2 SRC VSS sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=4 ad=2.9 as=2.9 pd=21.16 ps=21.16
-XC2C GATE N2 sky130_fd_pr__cap_mim_m3_1 w=7.7 l=7.7
-XS2C N2 G2 SRC VSS sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=4 ad=2.9 as=2.9 pd=21.16 ps=21.16
-XC2D GATE N2 sky130_fd_pr__cap_mim_m3_1 w=7.7 l=7.7
-XS2D N2 G2 SRC VSS sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=4 ad=2.9 as=2.9 pd=21.16 ps=21.16
+XC2A GATE N2 sky130_fd_pr__cap_mim_m3_1 w=8.0 l=8.0
+XS2A N2 G2 SRC VSS sky130_fd_pr__nfet_01v8 w=30 l=0.15 nf=6 ad=4.35 as=4.35 pd=31.74 ps=31.74
+XC2B GATE N2 sky130_fd_pr__cap_mim_m3_1 w=8.0 l=8.0
+XS2B N2 G2 SRC VSS sky130_fd_pr__nfet_01v8 w=30 l=0.15 nf=6 ad=4.35 as=4.35 pd=31.74 ps=31.74
+XC2C GATE N2 sky130_fd_pr__cap_mim_m3_1 w=8.0 l=8.0
+XS2C N2 G2 SRC VSS sky130_fd_pr__nfet_01v8 w=30 l=0.15 nf=6 ad=4.35 as=4.35 pd=31.74 ps=31.74
+XC2D GATE N2 sky130_fd_pr__cap_mim_m3_1 w=8.0 l=8.0
+XS2D N2 G2 SRC VSS sky130_fd_pr__nfet_01v8 w=30 l=0.15 nf=6 ad=4.35 as=4.35 pd=31.74 ps=31.74
 
 * bit 3, eight units
-XC3A GATE N3 sky130_fd_pr__cap_mim_m3_1 w=7.7 l=7.7
-XS3A N3 G3 SRC VSS sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=4 ad=2.9 as=2.9 pd=21.16 ps=21.16
-XC3B GATE N3 sky130_fd_pr__cap_mim_m3_1 w=7.7 l=7.7
-XS3B N3 G3 SRC VSS sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=4 ad=2.9 as=2.9 pd=21.16 ps=21.16
-XC3C GATE N3 sky130_fd_pr__cap_mim_m3_1 w=7.7 l=7.7
-XS3C N3 G3 SRC VSS sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=4 ad=2.9 as=2.9 pd=21.16 ps=21.16
-XC3D GATE N3 sky130_fd_pr__cap_mim_m3_1 w=7.7 l=7.7
-XS3D N3 G3 SRC VSS sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=4 ad=2.9 as=2.9 pd=21.16 ps=21.16
-XC3E GATE N3 sky130_fd_pr__cap_mim_m3_1 w=7.7 l=7.7
-XS3E N3 G3 SRC VSS sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=4 ad=2.9 as=2.9 pd=21.16 ps=21.16
-XC3F GATE N3 sky130_fd_pr__cap_mim_m3_1 w=7.7 l=7.7
-XS3F N3 G3 SRC VSS sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=4 ad=2.9 as=2.9 pd=21.16 ps=21.16
-XC3G GATE N3 sky130_fd_pr__cap_mim_m3_1 w=7.7 l=7.7
-XS3G N3 G3 SRC VSS sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=4 ad=2.9 as=2.9 pd=21.16 ps=21.16
-XC3H GATE N3 sky130_fd_pr__cap_mim_m3_1 w=7.7 l=7.7
-XS3H N3 G3 SRC VSS sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=4 ad=2.9 as=2.9 pd=21.16 ps=21.16
+XC3A GATE N3 sky130_fd_pr__cap_mim_m3_1 w=8.0 l=8.0
+XS3A N3 G3 SRC VSS sky130_fd_pr__nfet_01v8 w=30 l=0.15 nf=6 ad=4.35 as=4.35 pd=31.74 ps=31.74
+XC3B GATE N3 sky130_fd_pr__cap_mim_m3_1 w=8.0 l=8.0
+XS3B N3 G3 SRC VSS sky130_fd_pr__nfet_01v8 w=30 l=0.15 nf=6 ad=4.35 as=4.35 pd=31.74 ps=31.74
+XC3C GATE N3 sky130_fd_pr__cap_mim_m3_1 w=8.0 l=8.0
+XS3C N3 G3 SRC VSS sky130_fd_pr__nfet_01v8 w=30 l=0.15 nf=6 ad=4.35 as=4.35 pd=31.74 ps=31.74
+XC3D GATE N3 sky130_fd_pr__cap_mim_m3_1 w=8.0 l=8.0
+XS3D N3 G3 SRC VSS sky130_fd_pr__nfet_01v8 w=30 l=0.15 nf=6 ad=4.35 as=4.35 pd=31.74 ps=31.74
+XC3E GATE N3 sky130_fd_pr__cap_mim_m3_1 w=8.0 l=8.0
+XS3E N3 G3 SRC VSS sky130_fd_pr__nfet_01v8 w=30 l=0.15 nf=6 ad=4.35 as=4.35 pd=31.74 ps=31.74
+XC3F GATE N3 sky130_fd_pr__cap_mim_m3_1 w=8.0 l=8.0
+XS3F N3 G3 SRC VSS sky130_fd_pr__nfet_01v8 w=30 l=0.15 nf=6 ad=4.35 as=4.35 pd=31.74 ps=31.74
+XC3G GATE N3 sky130_fd_pr__cap_mim_m3_1 w=8.0 l=8.0
+XS3G N3 G3 SRC VSS sky130_fd_pr__nfet_01v8 w=30 l=0.15 nf=6 ad=4.35 as=4.35 pd=31.74 ps=31.74
+XC3H GATE N3 sky130_fd_pr__cap_mim_m3_1 w=8.0 l=8.0
+XS3H N3 G3 SRC VSS sky130_fd_pr__nfet_01v8 w=30 l=0.15 nf=6 ad=4.35 as=4.35 pd=31.74 ps=31.74
 
 * off-unit hold, 165 kohm to VDD
 * An off unit's inner node is pulled to VDD so that the switch junction stays

@@ -1,9 +1,9 @@
 * Syltune LNA top
 
-.subckt syltune_lna RFIN SRC OUT IREF CODE3 CODE2 CODE1 CODE0 VDD VSS
+.subckt syltune_lna RFIN SRC OUT IREF CODE3 CODE2 CODE1 CODE0 VDD VSS VSSD
 XCORE RFIN GATE SRC OUT VCAS VDD VSS syltune_core
 XGSBANK GATE SRC CODE3 CODE2 CODE1 CODE0 VDD VSS syltune_gsbank
-XDBANK OUT CODE3 CODE2 CODE1 CODE0 VDD VSS syltune_dbank
+XDBANK OUT CODE3 CODE2 CODE1 CODE0 VDD VSS VSSD syltune_dbank
 XBIAS IREF GATE VCAS VDD VSS syltune_bias
 
 * estimated loads of the routes between the cells, which are not drawn

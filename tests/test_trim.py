@@ -110,8 +110,8 @@ def test_small_peak_error_is_accepted():
         (line_peaks(code10=325.0), ["code 10", "does not fall below", "code 5"]),
         (line_peaks(code10=300.0), ["peak of code 10 (300.00 MHz)", "from the fitted line"]),
         (
-            line_peaks(code10=LINE.peak_mhz(10) + 1.5),
-            ["code 10", "1.05 MHz from the fitted line", "more than 1 MHz"],
+            line_peaks(code10=LINE.peak_mhz(10) + 2.5),
+            ["code 10", "1.76 MHz from the fitted line", "more than 1.46 MHz"],
         ),
         (line_peaks(codes=(0, 15)), ["2 codes (0, 15)", "at least 3"]),
         (line_peaks(codes=(5, 10, 15)), ["no code 0"]),
@@ -220,3 +220,18 @@ def test_command_line_exit_status(tmp_path):
     print(run.stderr)
     assert run.returncode == 1
     assert "at least 3" in run.stderr
+
+
+@pytest.mark.parametrize("order", ORDERS)
+def test_pick_follows_the_measured_curve_between_codes(order):
+    # Peaks of the fast corner's tester sweep, which bend away from one
+    # straight line of 1/f^2: the line puts codes 0 and 1 at 350.10 and
+    # 340.82 MHz, so 345.7 MHz would go to code 0, while interpolation between
+    # the measured codes puts code 1 at 341.25 MHz and the midpoint at 346.01.
+    peaks = {0: 350.771, 5: 309.705, 10: 280.290, 15: 259.324}
+    result = pick_code(make_sweep(peaks, order), 345.7, log=print)
+    assert result.code == 1
+    assert result.predicted_peaks_mhz[0] == pytest.approx(350.771, abs=0.05)
+    assert result.predicted_peaks_mhz[1] == pytest.approx(341.25, abs=0.05)
+    assert result.line.peak_mhz(1) == pytest.approx(340.82, abs=0.1)
+    assert pick_code(make_sweep(peaks, order), 346.2).code == 0

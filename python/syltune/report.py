@@ -1,5 +1,7 @@
 # Syltune record stamps and tables
 
+import math
+import re
 import subprocess
 import textwrap
 from datetime import datetime, timezone
@@ -22,6 +24,22 @@ def _git(*arguments):
     return done.stdout
 
 
+def bench_figures(log, names, label, error=ValueError):
+    """Values that a bench printed as 'name = number', each exactly once; anything else raises error."""
+    values = {}
+    for name in names:
+        found = re.findall(rf"(?m)^{re.escape(name)} = (.*)$", log)
+        if len(found) != 1:
+            raise error(f"{label}: {name} is printed {len(found)} times, expected once")
+        try:
+            values[name] = float(found[0])
+        except ValueError:
+            raise error(f"{label}: {name} = {found[0].strip()!r} is not a number") from None
+        if not math.isfinite(values[name]):
+            raise error(f"{label}: {name} = {found[0].strip()} is not finite")
+    return values
+
+
 def stamp(command, sources=SOURCES):
     """Commit, date and command of a run, with the sources that differ from the commit."""
     changed = _git("status", "--porcelain", "--", *sources).splitlines()
@@ -37,6 +55,10 @@ def stamp_sentence(made):
     if made["changed"]:
         tree = f" The working tree differed from that commit in {', '.join(made['changed'])}."
     return f"Made by ``{made['command']}`` at commit {made['commit']} on {made['date']}.{tree}"
+
+
+def progress(message):
+    print(f"-- {message}", flush=True)
 
 
 def prose(text):

@@ -60,7 +60,11 @@ class Point:
         return text
 
 
-PINS = "rfin src out iref code3 code2 code1 code0 vdd 0"
+# the macro's pins as a testbench wires them, both grounds on the board's ground
+PINS = "rfin src out iref code3 code2 code1 code0 vdd 0 0"
+
+# the Verilog-A model has one ground pin
+MODEL_PINS = "rfin src out iref code3 code2 code1 code0 vdd 0"
 
 # board part tolerances that a run may set (signoff sim --at ld_tol=0.98), as
 # factors on the values in board/syltune_board.spice
@@ -97,7 +101,7 @@ def testbench(code, stimulus="VEMF emf 0 dc 0 ac 1", board="", model=None):
         dut = f".include {ROOT}/spice/syltune_lna.spice\nXDUT {PINS} syltune_lna"
     else:
         values = "\n".join(f"+ {name}={value:.8e}" for name, value in model.items())
-        dut = f".model syltune_model syltune_lna_model\nNDUT {PINS} syltune_model\n{values}"
+        dut = f".model syltune_model syltune_lna_model\nNDUT {MODEL_PINS} syltune_model\n{values}"
     return f"""
 .include {ROOT}/board/syltune_board.spice
 VDD vdd 0 {{vdd}}
@@ -129,6 +133,21 @@ set wr_vecnames
 .endc
 .end
 """
+
+
+def grid_points(start_mhz, stop_mhz, step_mhz):
+    """Points of a linear grid from start to stop; the span must be a whole number of steps."""
+    if not (math.isfinite(start_mhz) and math.isfinite(stop_mhz) and step_mhz > 0 and stop_mhz > start_mhz):
+        raise SimulationError(f"no grid from {start_mhz} to {stop_mhz} MHz in steps of {step_mhz} MHz")
+    steps = (stop_mhz - start_mhz) / step_mhz
+    if abs(steps - round(steps)) > 1e-6:
+        raise SimulationError(f"{start_mhz:g} to {stop_mhz:g} MHz is not a whole number of {step_mhz:g} MHz steps")
+    return int(round(steps)) + 1
+
+
+def ac_line(start_mhz, stop_mhz, step_mhz):
+    """An ngspice linear AC sweep over a grid in MHz."""
+    return f"ac lin {grid_points(start_mhz, stop_mhz, step_mhz)} {start_mhz:.6f}e6 {stop_mhz:.6f}e6"
 
 
 def printed(log, names, times=None):
