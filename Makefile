@@ -10,7 +10,7 @@ PYTHON_EXE ?= /opt/eda/bin/python3
 CONFIG := signoff/syltune.toml
 CORNER ?= tt_027C_1v80
 
-.PHONY: setup test pytest layout layout-png model signoff sim noise-devices crossings plots curves devices records-models records-trim records-spread records-linearity records-noise mim-check bank-rc results clean
+.PHONY: setup test pytest layout layout-png model signoff sim noise-devices crossings plots curves devices records-models records-trim records-spread records-linearity records-noise model-records mim-check bank-rc results clean
 
 setup: $(VENV)/.installed
 
@@ -102,18 +102,26 @@ records-spread: records-models
 
 records-linearity: setup layout model
 	mkdir -p build/records
-	rm -rf build/records/model_tt_027C_1v80 build/records/iip3_tt
-	signoff sim corners/records.toml model --corner tt_027C_1v80 --samples 0 --out build/records/model_tt_027C_1v80
-	git rev-parse --short HEAD > build/records/model_tt_027C_1v80/commit.txt
-	signoff sim $(CONFIG) iip3 --corner tt_027C_1v80 --samples 0 --out build/records/iip3_tt
-	git rev-parse --short HEAD > build/records/iip3_tt/commit.txt
-	$(PYTHON) scripts/records_linearity.py --jobs 2
+	rm -rf build/records/linearity_tt
+	signoff sim corners/records.toml linearity --corner tt_027C_1v80 --samples 0 --out build/records/linearity_tt
+	$(PYTHON) scripts/records_linearity.py
 
 # trim refusals and moved picks against tester noise at every locked corner, outside CI,
 # into doc/records/trim_noise.rst; the runs go to build/trim_noise
 records-noise: setup layout model
 	rm -rf build/trim_noise
 	$(PYTHON) scripts/trim_noise.py --jobs 2
+
+# the package bench and the power bench's start-up on the model at two corners,
+# into doc/records/model_checks.rst; the runs go to build/model_checks
+MODEL_CHECK_CORNERS := tt_027C_1v80 ff_n40C_1v98_rchigh
+model-records: setup layout model
+	rm -rf build/model_checks
+	for corner in $(MODEL_CHECK_CORNERS); do \
+	  signoff sim corners/records.toml model_checks --corner $$corner --samples 0 --out build/model_checks/model_$$corner || exit 1; \
+	  signoff sim $(CONFIG) package --corner $$corner --samples 0 --out build/model_checks/package_$$corner || exit 1; \
+	done
+	$(PYTHON) scripts/records_model.py $(MODEL_CHECK_CORNERS)
 
 # the sweep at every locked corner on the extracted netlist and on the area-only
 # MIM netlist, into doc/records/mim_area.rst; a failed run or a missing figure fails

@@ -2,23 +2,33 @@
 
 import re
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "python"))
 
-from syltune import characterise, measure, sim  # noqa: E402
+from syltune import characterise, linearity, measure, sim, tester, twotone  # noqa: E402
 from syltune.characterise import PORTS  # noqa: E402
 from syltune.spicedata import read_wrdata  # noqa: E402
 
 FIT_MHZ = (235.0, 400.0, 5.0)
 CENTRE_MHZ = 315.0
 SWEEP_MHZ = (235.0, 400.0, 0.25)
-NOISE_TARGETS_MHZ = (285, 315, 345)
+IIP3_TARGET_MHZ = 315
 CODES = range(16)
 POWER_CODE = 7
 SOURCES = {"r": "VR", "g": "VG", "s": "VS", "o": "VO", "c": "VC"}
+
+# supply sweep of the supply rows, and the grid of the drain current's mixed terms
+SUPPLY_TOP_V = 1.98
+SUPPLY_STEP_V = 0.02
+GRID_GATE_V = (0.05, 0.01)
+GRID_DRAIN_V = (0.5, 0.05)
+
+# code pin sweep for where the switches turn on
+CODE_STEP_V = 0.05
 
 # the board's reference, as in board/syltune_board.spice
 REFERENCE = "BIREF vdd irefs i = 100u*tanh(max(v(vdd,irefs),0)/0.07)"
@@ -31,6 +41,11 @@ VC2 c2 0 {b2*vdd}
 VC1 c1 0 {b1*vdd}
 VC0 c0 0 {b0*vdd}
 """
+
+# supply ramp and reading windows of the power bench (benches/power.sp)
+RAMP = "VDD vdd 0 pwl(0 0 1u {vdd})"
+RAMP_STOP_US = 30.0
+WINDOWS_US = {"start": (20.0, 20.0), "a": (18.0, 20.0), "b": (23.0, 25.0), "c": (28.0, 30.0)}
 
 
 def centre_index(freq_hz):
@@ -59,6 +74,15 @@ def route_loads():
     return {names[net]: loads[net] for net in names}
 
 
+def dc_sweep(path, names):
+    """A DC sweep record, with every named vector present."""
+    record = read_wrdata(path)
+    for name in names:
+        if name not in record:
+            raise sim.SimulationError(f"{path.name} holds no {name}")
+    return record
+
+
 # Bias block
 
 def characterise_bias(point):
@@ -77,12 +101,15 @@ VPC pc 0 dc 0 ac 0
 CPC pc vcas 1
 HZ nz 0 VPG 1
 """
+    steps = int(round(SUPPLY_TOP_V / SUPPLY_STEP_V))
     control = ["op", "print v(iref) v(gate) v(vcas) i(vir) i(vbv)",
                "alter VPI acmag=1", fit, "wrdata bias_i.txt i(vpi) i(vpg)",
                "alter VPI acmag=0", "alter VPG acmag=1", fit, "wrdata bias_g.txt i(vpi) i(vpg)",
-               "alter VPG acmag=0", "alter VPC acmag=1", fit, "wrdata bias_c.txt i(vpc)", "alter VPC acmag=0", "destroy all", f"noise v(nz) VPG lin 2 {CENTRE_MHZ}e6 {CENTRE_MHZ + 1e-4}e6 1",
-               "setplot noise1", "wrdata bias_noise.txt onoise_spectrum"]
-    sim.progress("bias block: operating point, admittance at IREF and GATE, gate noise")
+               "alter VPG acmag=0", "alter VPC acmag=1", fit, "wrdata bias_c.txt i(vpc)", "alter VPC acmag=0",
+               "destroy all", f"noise v(nz) VPG lin 2 {CENTRE_MHZ}e6 {CENTRE_MHZ + 1e-4}e6 1",
+               "setplot noise1", "wrdata bias_noise.txt onoise_spectrum", "destroy all",
+               f"dc VDD 0 {steps * SUPPLY_STEP_V:.4f} {SUPPLY_STEP_V}", "wrdata bias_supply.txt v(vcas) i(vbv)"]
+    sim.progress("bias block: operating point, admittance at IREF and GATE, gate noise, supply sweep")
     log = sim.run(point, "bias", sim.deck(point, "bias block at its pins", body, "\n".join(control)))
     op = sim.printed(log, ["v(iref)", "v(gate)", "v(vcas)", "i(vir)", "i(vbv)"])
     drive_i = read_wrdata(point.folder / "bias_i.txt")
@@ -94,16 +121,36 @@ HZ nz 0 VPG 1
     g_iref, c_iref = characterise.admittance_fit(freq, y_ii + y_ig)
     g_gbias, c_gbias = characterise.admittance_fit(freq, y_gg + y_gi)
     g_vcas, c_vcas = characterise.admittance_fit(freq, -read_wrdata(point.folder / "bias_c.txt")["i(vpc)"])
-    params = {"iref0": op["i(vir)"], "viref0": op["v(iref)"], "g_iref": g_iref, "c_iref": c_iref,
+
+    # cascode gate: resistor from VDD over the supply sweep, and the diode it feeds
+    supply = dc_sweep(point.folder / "bias_supply.txt", ["v-sweep", "v(vcas)", "i(vbv)"])
+    vdd, vcas, current = supply["v-sweep"], supply["v(vcas)"], supply["i(vbv)"]
+    headroom = vdd - vcas > 0.2
+    if np.count_nonzero(headroom) < 8:
+        raise sim.SimulationError("the supply sweep leaves the cascode resistor under 0.2 V at nearly every point")
+    g_rv = float(np.median(current[headroom] / (vdd - vcas)[headroom]))
+    conducting = current > 0.02 * op["i(vbv)"]
+    diode, diode_error = characterise.fit_square_law(vcas[conducting], current[conducting], limited=False)
+    params = {"viref0": op["v(iref)"], "g_iref": g_iref, "c_iref": c_iref,
               "g_feed": g_feed, "c_feed": c_feed, "g_gbias": g_gbias, "c_gbias": c_gbias,
-              "n_gate": noise_density(point.folder / "bias_noise.txt"), "ivdd": op["i(vbv)"],
-              "vcas0": op["v(vcas)"], "g_vcas": g_vcas, "c_vcas": c_vcas}
+              "n_gate": noise_density(point.folder / "bias_noise.txt"),
+              "vcas0": op["v(vcas)"], "g_vcas": g_vcas, "c_vcas": c_vcas, "g_rv": g_rv,
+              "beta5": diode["beta"], "vth5": diode["vth"], "nvt5": diode["nvt"], "theta5": diode["theta"]}
     print(f"bias_gate_v = {op['v(gate)']:.5f}")
     print(f"bias_vcas_v = {op['v(vcas)']:.5f}")
     print(f"bias_iref_ua = {1e6 * op['i(vir)']:.4f}")
     print(f"bias_supply_ua = {1e6 * op['i(vbv)']:.4f}")
     print(f"bias_feed_kohm = {1e-3 / g_feed:.4f}")
-    return params, op["v(gate)"], op["v(vcas)"]
+    print(f"bias_cascode_kohm = {1e-3 / g_rv:.4f}")
+    print(f"bias_diode_error_pct = {100 * diode_error:.3f}")
+    return params, op["v(gate)"], op["v(vcas)"], op["i(vir)"]
+
+
+def diode_slope(params, volts, step=1e-5):
+    law = {"beta": params["beta5"], "vth": params["vth5"], "nvt": params["nvt5"], "theta": params["theta5"],
+           "imax": 1e9, "kmax": 1.0, "vknee": 1.0, "sharp": 1.0, "vds0": 100.0}
+    return float((characterise.drain_current(law, volts + step, 100.0)
+                  - characterise.drain_current(law, volts - step, 100.0)) / (2 * step))
 
 
 # Core
@@ -131,24 +178,63 @@ HB nb 0 VS 1
     for tag, node in (("out", "no"), ("src", "ns"), ("both", "na")):
         control += ["destroy all", f"noise v({node}) VG lin 2 {CENTRE_MHZ}e6 {CENTRE_MHZ + 1e-4}e6 1",
                     "setplot noise1", f"wrdata core_noise_{tag}.txt onoise_spectrum"]
-    control += [f"dc VG {vgate - 0.3:.4f} {vgate + 0.4:.4f} 0.005", "wrdata core_gate_sweep.txt i(vo)",
-                f"dc VO 0 {vdd + 0.2:.4f} 0.01", "wrdata core_drain_sweep.txt i(vo)"]
-    sim.progress(f"core at {vgate:.4f} V gate, {vcas:.4f} V cascode: admittance, noise, gate and drain sweeps")
+    control += ["destroy all",
+                f"dc VG {vgate - 0.3:.4f} {vgate + 0.4:.4f} 0.005", "wrdata core_gate_sweep.txt i(vo)",
+                f"dc VO 0 {vdd + 0.2:.4f} 0.01", "wrdata core_drain_sweep.txt i(vo)",
+                f"dc VC 0 {vdd:.4f} 0.01", "wrdata core_cascode_sweep.txt i(vo)",
+                "dc VS -0.02 0.02 0.001", "wrdata core_source_sweep.txt i(vo)"]
+
+    # the grid: a drain sweep at each gate voltage
+    span, step = GRID_GATE_V
+    gates = vgate + np.arange(-span, span + step / 2, step)
+    for index, gate in enumerate(gates):
+        control += [f"alter VG = {gate:.6f}", f"dc VO {vdd - GRID_DRAIN_V[0]:.4f} {vdd + GRID_DRAIN_V[0]:.4f} "
+                    f"{GRID_DRAIN_V[1]}", f"wrdata core_grid{index}.txt i(vo)"]
+    control += [f"alter VG = {vgate:.6f}"]
+    sim.progress(f"core at {vgate:.4f} V gate, {vcas:.4f} V cascode: admittance, noise, DC sweeps and grid")
     log = sim.run(point, "core", sim.deck(point, "core at its pins", body, "\n".join(control)))
     id0 = -sim.printed(log, ["i(vo)"])["i(vo)"]
 
     # drain current: square law over the gate sweep, knee over the drain sweep
-    gate = read_wrdata(point.folder / "core_gate_sweep.txt")
+    gate = dc_sweep(point.folder / "core_gate_sweep.txt", ["v-sweep", "i(vo)"])
     law, law_error = characterise.fit_square_law(gate["v-sweep"], -gate["i(vo)"])
-    drain = read_wrdata(point.folder / "core_drain_sweep.txt")
+    drain = dc_sweep(point.folder / "core_drain_sweep.txt", ["v-sweep", "i(vo)"])
     knee, knee_error = characterise.fit_knee(drain["v-sweep"], -drain["i(vo)"], vdd)
-    params = dict(law, **knee, vds0=vdd)
-    gm, gd = characterise.drain_jacobian(params, vgate, vdd)
+    params = dict(law, **knee, vds0=vdd, vgs0=vgate, vcs0=vcas)
+
+    # cascode gate's pull and cut-off, then the body effect from the source's slope
+    cascode = dc_sweep(point.folder / "core_cascode_sweep.txt", ["v-sweep", "i(vo)"])
+    found, cascode_error = characterise.fit_cascode(cascode["v-sweep"], -cascode["i(vo)"], params)
+    params.update(found)
+    source = dc_sweep(point.folder / "core_source_sweep.txt", ["v-sweep", "i(vo)"])
+    slope = float(np.polyfit(source["v-sweep"], -source["i(vo)"], 1)[0])
+    drain_part = characterise.drain_admittance(params, vgate, vdd, vcas)
+    params["eta"] = (drain_part[("o", "s")] - slope) / drain_part[("o", "g")]
+
+    # mixed and single terms from the grid
+    x, y, current = [], [], []
+    for index, gate_v in enumerate(gates):
+        record = dc_sweep(point.folder / f"core_grid{index}.txt", ["v-sweep", "i(vo)"])
+        x.append(np.full(record["v-sweep"].size, gate_v - vgate))
+        y.append(record["v-sweep"] - vdd)
+        current.append(-record["i(vo)"])
+    mixed, measured = characterise.fit_mixed(np.concatenate(x), np.concatenate(y), np.concatenate(current), params)
+    params.update(mixed)
+    model_terms = characterise.polynomial_terms(np.concatenate(x), np.concatenate(y),
+                                                characterise.drain_current(params, vgate + np.concatenate(x),
+                                                                           vdd + np.concatenate(y)))
+
     id_model = float(characterise.drain_current(params, vgate, vdd))
     print(f"core_id_ma = {1e3 * id0:.4f}")
     print(f"core_id_model_ma = {1e3 * id_model:.4f}")
     print(f"core_law_error_pct = {100 * law_error:.3f}")
     print(f"core_knee_error_pct = {100 * knee_error:.3f}")
+    print(f"core_cascode_error_pct = {100 * cascode_error:.3f}")
+    print(f"core_body_factor = {params['eta']:.4f}")
+    for (i, j), value in measured.items():
+        if i + j >= 2:
+            print(f"core_term{i}{j} = {value:.5e}")
+            print(f"core_term{i}{j}_model = {model_terms[(i, j)]:.5e}")
     if abs(id_model / id0 - 1) > 0.02:
         raise sim.SimulationError(f"fitted drain current {1e3 * id_model:.4f} mA is not within 2% of {1e3 * id0:.4f} mA")
 
@@ -159,8 +245,8 @@ HB nb 0 VS 1
     matrix = characterise.matrix_from_drives(currents)
     centre = centre_index(freq)
     print(f"core_gm_ms = {1e3 * matrix[('o', 'g')][centre].real:.4f}")
-    print(f"core_gm_law_ms = {1e3 * gm:.4f}")
-    residual = characterise.core_residual(matrix, gm, gd)
+    print(f"core_gm_law_ms = {1e3 * drain_part[('o', 'g')]:.4f}")
+    residual = characterise.core_residual(matrix, characterise.drain_admittance(params, vgate, vdd, vcas))
     for (row, column), admittance in residual.items():
         params[f"g_{row}{column}"], params[f"c_{row}{column}"] = characterise.admittance_fit(freq, admittance)
 
@@ -174,12 +260,14 @@ HB nb 0 VS 1
 # Banks
 
 def characterise_banks(point, vgate):
-    """The gate-source bank as a two-port (GATE and SRC to VSS) and the drain bank as a one-port, at every code.
+    """The gate-source bank as a two-port (GATE and SRC to VSS), the drain bank as one (OUT and VSSD), at every code.
 
     SRC swings with about a quarter of the gate-source voltage through Ls, so the
     gate-source bank's parasitics to VSS are kept apart from its GATE-to-SRC branch.
+    The drain bank's ground is its own pin, so its parasitics are kept apart the same way.
     """
     fit = sim.ac_line(*FIT_MHZ)
+    vdd = point.vdd
     body = f"""
 .param code=0
 VDD vdd 0 {{vdd}}
@@ -189,29 +277,42 @@ XGS gate src c3 c2 c1 c0 vdd_gs 0 syltune_gsbank
 VG gate 0 dc {vgate:.6f} ac 1
 VS src 0 dc 0 ac 0
 VDV vdd vdd_d 0
-XD out c3 c2 c1 c0 vdd_d 0 0 syltune_dbank
-VO out 0 dc {point.vdd:.6f} ac 1
+XD out c3 c2 c1 c0 vdd_d 0 vssd syltune_dbank
+VO out 0 dc {vdd:.6f} ac 1
+VSD vssd 0 dc 0 ac 0
 """
     control = []
     for code in CODES:
         control += [f"alterparam code={code}", "reset", "op", "print i(vgsv) i(vdv)", "destroy all",
-                    "alter VG acmag=1", "alter VS acmag=0", fit,
-                    f"wrdata bank_code{code}.txt i(vg) i(vs) i(vo)",
-                    "alter VG acmag=0", "alter VS acmag=1", fit, f"wrdata bank_src_code{code}.txt i(vg) i(vs)",
+                    "alter VG acmag=1", "alter VS acmag=0", "alter VO acmag=1", "alter VSD acmag=0", fit,
+                    f"wrdata bank_code{code}.txt i(vg) i(vs) i(vo) i(vsd)",
+                    "alter VG acmag=0", "alter VS acmag=1", "alter VO acmag=0", "alter VSD acmag=1", fit,
+                    f"wrdata bank_src_code{code}.txt i(vg) i(vs) i(vo) i(vsd)",
                     "destroy all"]
-    sim.progress("both banks at all 16 codes")
+
+    # one bit's pin between the levels, the other bits off
+    levels = np.arange(0.0, vdd + CODE_STEP_V / 2, CODE_STEP_V)
+    control += ["alterparam code=0", "reset", "alter VG acmag=1", "alter VS acmag=0", "alter VO acmag=1",
+                "alter VSD acmag=0"]
+    for level in levels:
+        control += [f"alter VC3 = {level:.4f}", f"ac lin 1 {CENTRE_MHZ}e6 {CENTRE_MHZ}e6",
+                    "print imag(i(vs)) imag(i(vsd))", "destroy all"]
+    sim.progress("both banks at all 16 codes, and the MSB's pin between the levels")
     log = sim.run(point, "banks", sim.deck(point, "banks at their pins", body, "\n".join(control)))
     supply = sim.printed(log, ["i(vgsv)", "i(vdv)"], times=len(CODES))
+    switching = sim.printed(log, ["imag(i(vs))", "imag(i(vsd))"], times=len(levels))
     gate = {code: read_wrdata(point.folder / f"bank_code{code}.txt") for code in CODES}
     source = {code: read_wrdata(point.folder / f"bank_src_code{code}.txt") for code in CODES}
     freq = gate[0]["frequency"]
 
-    # branches: GATE to SRC from the mutual admittance, and each pin's own rest to VSS
+    # branches: between the two pins from the mutual admittance, and each pin's own rest
     branches = {
         "gs": {code: 0.5 * (gate[code]["i(vs)"] + source[code]["i(vg)"]) for code in CODES},
         "gv": {code: -gate[code]["i(vg)"] - gate[code]["i(vs)"] for code in CODES},
         "sv": {code: -source[code]["i(vs)"] - source[code]["i(vg)"] for code in CODES},
-        "d": {code: -gate[code]["i(vo)"] for code in CODES},
+        "d": {code: 0.5 * (gate[code]["i(vsd)"] + source[code]["i(vo)"]) for code in CODES},
+        "dv": {code: -gate[code]["i(vo)"] - gate[code]["i(vsd)"] for code in CODES},
+        "dd": {code: -source[code]["i(vsd)"] - source[code]["i(vo)"] for code in CODES},
     }
     params = {}
     for branch, admittances in branches.items():
@@ -223,15 +324,66 @@ VO out 0 dc {point.vdd:.6f} ac 1
         print(f"bank_{branch}_lsb_ff = {1e15 * params[f'{branch}_cbit0']:.3f}")
         print(f"bank_{branch}_superposition_error_pct = {100 * misfit:.4f}")
 
-    # supply current of the hold resistors, into SRC for the gate-source bank
+    # check that each bank's noise matrix stays positive at every code
+    for bank, pair in (("gs", ("gs", "gv", "sv")), ("d", ("d", "dv", "dd"))):
+        worst = np.inf
+        for code in CODES:
+            bits = [(code >> bit) & 1 for bit in range(4)]
+            mutual, first, second = (params[f"{name}_g0"] + sum(on * params[f"{name}_gbit{bit}"]
+                                                                 for bit, on in enumerate(bits)) for name in pair)
+            matrix = np.array([[mutual + first, -mutual], [-mutual, mutual + second]])
+            worst = min(worst, float(np.min(np.linalg.eigvalsh(matrix))))
+        print(f"bank_{bank}_noise_matrix_min_us = {1e6 * worst:.4f}")
+        if worst < 0:
+            raise sim.SimulationError(f"the {bank} bank's conductance matrix has a negative eigenvalue "
+                                      f"({1e6 * worst:.4f} uS), so it cannot carry thermal noise")
+
+    # hold resistors, as conductances from VDD through the on switches
     for bank, current in (("gs", "i(vgsv)"), ("d", "i(vdv)")):
         base, steps, misfit = characterise.bank_bits(dict(zip(CODES, supply[current])), relative=False)
-        params[f"{bank}_ivdd0"] = float(base.real)
+        params[f"{bank}_hold0"] = max(float(base.real), 0.0) / vdd
         for bit, step in enumerate(steps):
-            params[f"{bank}_ivdd{bit + 1}"] = float(step.real)
+            params[f"{bank}_hold{bit + 1}"] = float(step.real) / vdd
         print(f"bank_{bank}_supply_code15_ua = {1e6 * supply[current][-1]:.4f}")
         print(f"bank_{bank}_supply_misfit_ua = {1e6 * misfit:.4f}")
+
+    # where the switches turn on, from the MSB's capacitance step
+    for bank, name in (("gs", "imag(i(vs))"), ("d", "imag(i(vsd))")):
+        values = np.asarray(switching[name])
+        fraction = (values - values[0]) / (values[-1] - values[0])
+        params[f"{bank}_von"], params[f"{bank}_vwidth"], error = characterise.fit_switching(levels, fraction)
+        print(f"bank_{bank}_switch_on_v = {params[f'{bank}_von']:.4f}")
+        print(f"bank_{bank}_switch_width_v = {params[f'{bank}_vwidth']:.4f}")
+        print(f"bank_{bank}_switch_error_pct = {100 * error:.3f}")
     return params
+
+
+def characterise_all(point):
+    """Every block at its pins, as the model's instance parameters."""
+    bias, vgate, vcas, iref = characterise_bias(point)
+    model = dict(characterise_core(point, vgate, vcas))
+    model.update(bias)
+
+    # mirror: the drain law with the replica's drain at IREF, over the ratio, and
+    # what is left of the measured admittances
+    mirror = dict(model)
+    for name in ("id0", "eta"):
+        mirror.pop(name)
+    viref0 = bias["viref0"]
+    model["ratio"] = float(characterise.drain_current(mirror, viref0, viref0, vcas)) / iref
+    step = 1e-5
+    mirror_slope = float((characterise.drain_current(mirror, viref0 + step, viref0 + step, vcas)
+                          - characterise.drain_current(mirror, viref0 - step, viref0 - step, vcas)) / (2 * step))
+    model["g_iref"] = bias["g_iref"] - mirror_slope / model["ratio"]
+    model["g_vcas"] = bias["g_vcas"] - bias["g_rv"] - diode_slope(bias, vcas)
+    print(f"bias_mirror_ratio = {model['ratio']:.4f}")
+
+    model.update(characterise_banks(point, vgate))
+    model.update(route_loads())
+    header = f"* model parameters written by benches/model.py at {point.corner}\n"
+    (point.folder / "model_parameters.txt").write_text(header + "".join(f"{name} = {value:.8e}\n"
+                                                                         for name, value in model.items()))
+    return model
 
 
 # Model against transistors
@@ -240,18 +392,15 @@ def compare(point, model):
     sweep = sim.ac_line(*SWEEP_MHZ)
     runs = {}
     for kind, parameters in (("transistors", None), ("model", model)):
-        # supply at code 7, as on the power bench
-        control = [f"alterparam code={POWER_CODE}", "reset", "op", "print i(vdd)", "destroy all"]
+        control = []
         for code in CODES:
             control += [f"alterparam code={code}", "reset", sweep, f"wrdata {kind}_code{code}.txt v(out) v(in)",
                         "destroy all"]
         body = ".param code=0\n" + sim.testbench("{code}", model=parameters)
         sim.progress(f"{kind}: 16 codes on the board")
-        log = sim.run(point, kind, sim.deck(point, f"{kind} on the board", body, "\n".join(control),
-                                             osdi=parameters is not None))
+        sim.run(point, kind, sim.deck(point, f"{kind} on the board", body, "\n".join(control),
+                                      osdi=parameters is not None))
         runs[kind] = {code: read_wrdata(point.folder / f"{kind}_code{code}.txt") for code in CODES}
-        supply = -point.vdd * sim.printed(log, ["i(vdd)"])["i(vdd)"]
-        print(f"supply{'' if parameters else '_transistors'}_mw = {1e3 * supply:.4f}")
 
     # peak gain and frequency at every code
     peaks = {}
@@ -267,40 +416,194 @@ def compare(point, model):
     print(f"peak_gain_error_worst_code = {worst}")
     print(f"peak_freq_error_mhz = {max(abs(error) for error in freq_error):.4f}")
 
-    # noise figure at the code whose peak lies nearest each target
-    transistor_peaks = np.array([peak[0] for peak in peaks["transistors"]])
-    errors = []
-    for target in NOISE_TARGETS_MHZ:
-        code = int(np.argmin(np.abs(transistor_peaks - target)))
-        figures = {}
+    # noise figure of every code at its own gain peak on the transistors
+    figures = {}
+    for kind, parameters in (("transistors", None), ("model", model)):
+        control = []
+        for code in CODES:
+            freq = peaks["transistors"][code][0]
+            control += [f"alterparam code={code}", "reset",
+                        f"noise v(out) vemf lin 2 {freq:.6f}e6 {freq + 1e-4:.6f}e6 1", "setplot noise1",
+                        f"wrdata {kind}_nf_code{code}_noise.txt onoise_spectrum", "destroy all",
+                        f"ac lin 2 {freq:.6f}e6 {freq + 1e-4:.6f}e6", f"wrdata {kind}_nf_code{code}_gain.txt v(out)",
+                        "destroy all"]
+        body = ".param code=0\n" + sim.testbench("{code}", model=parameters)
+        sim.progress(f"{kind}: noise figure of 16 codes at their peaks")
+        sim.run(point, f"{kind}_nf", sim.deck(point, f"{kind} noise at every code", body, "\n".join(control),
+                                              osdi=parameters is not None))
+        figures[kind] = []
+        for code in CODES:
+            onoise = read_wrdata(point.folder / f"{kind}_nf_code{code}_noise.txt")["onoise_spectrum"][0]
+            gain = abs(read_wrdata(point.folder / f"{kind}_nf_code{code}_gain.txt")["v(out)"][0])
+            figures[kind].append(float(measure.noise_figure_db(onoise, gain)))
+    errors = [model_nf - nf for nf, model_nf in zip(figures["transistors"], figures["model"])]
+    worst = int(np.argmax(np.abs(errors)))
+    for code in CODES:
+        print(f"nf_code{code}_db = {figures['transistors'][code]:.4f}")
+        print(f"nf_code{code}_model_db = {figures['model'][code]:.4f}")
+    print(f"nf_error_db = {abs(errors[worst]):.4f}")
+    print(f"nf_error_worst_code = {worst}")
+
+
+# Supply
+
+def ramp_figures(point, kind, model=None):
+    """Supply current after a ramp from zero, read as the power bench reads it."""
+    body = sim.testbench(POWER_CODE, stimulus="VEMF emf 0 dc 0", model=model, supply=RAMP)
+    control = ["save v(vdd) i(vdd)", f"tran 5n {RAMP_STOP_US:g}u", f"wrdata {kind}_ramp.txt v(vdd) i(vdd)"]
+    sim.progress(f"{kind}: supply ramp and {RAMP_STOP_US:g} us of start-up at code {POWER_CODE}")
+    sim.run(point, f"{kind}_ramp", sim.deck(point, f"{kind} start-up", body, "\n".join(control),
+                                            osdi=model is not None))
+    record = read_wrdata(point.folder / f"{kind}_ramp.txt")
+    time, current, supply = record["time"], -record["i(vdd)"], record["v(vdd)"]
+    readings = {}
+    for name, (start, stop) in WINDOWS_US.items():
+        readings[name] = measure.window_average(time, current, start * 1e-6, stop * 1e-6)
+    power = measure.window_average(time, current * supply, WINDOWS_US["c"][0] * 1e-6, WINDOWS_US["c"][1] * 1e-6)
+    return {"supply_mw": 1e3 * power, "idd_ma": 1e3 * readings["c"],
+            "settle_change_pct": 100 * abs(readings["c"] - readings["b"]) / readings["c"],
+            "startup_error_pct": 100 * abs(readings["start"] - readings["c"]) / readings["c"]}
+
+
+def supply_sweep(point, kind, model=None, board=""):
+    """Supply current against a DC sweep of the supply from zero, at the power bench's code."""
+    steps = int(round(SUPPLY_TOP_V / SUPPLY_STEP_V))
+    body = sim.testbench(POWER_CODE, stimulus="VEMF emf 0 dc 0", model=model, board=board)
+    tag = f"{kind}_supply{'_noref' if board else ''}"
+    control = [f"dc VDD 0 {steps * SUPPLY_STEP_V:.4f} {SUPPLY_STEP_V}", f"wrdata {tag}.txt i(vdd)"]
+    sim.run(point, tag, sim.deck(point, f"{kind} supply sweep", body, "\n".join(control), osdi=model is not None))
+    record = dc_sweep(point.folder / f"{tag}.txt", ["v-sweep", "i(vdd)"])
+    return record["v-sweep"], -record["i(vdd)"]
+
+
+def supply(point, model):
+    for kind, parameters in (("transistors", None), ("model", model)):
+        figures = ramp_figures(point, kind, parameters)
+        suffix = "" if parameters else "_transistors"
+        for name, value in figures.items():
+            print(f"{name}{suffix} = {value:.4f}")
+
+    # supply sweeps with the reference and without it
+    sim.progress("supply sweeps from 0 to 1.98 V, with and without the reference")
+    volts, transistors = supply_sweep(point, "transistors")
+    model_volts, model_current = supply_sweep(point, "model", model)
+    if volts.shape != model_volts.shape or np.max(np.abs(volts - model_volts)) > 1e-6:
+        raise sim.SimulationError("the two supply sweeps do not share their points")
+    typical = float(np.interp(point.vdd, volts, transistors))
+    difference = np.abs(model_current - transistors)
+    worst = int(np.argmax(difference))
+    print(f"supply_sweep_typical_ma = {1e3 * typical:.4f}")
+    print(f"supply_sweep_error_pct = {100 * difference[worst] / typical:.4f}")
+    print(f"supply_sweep_worst_v = {volts[worst]:.3f}")
+    print(f"supply_zero_ua = {1e6 * abs(model_current[0]):.4f}")
+    _, transistors_off = supply_sweep(point, "transistors", board="iref=0")
+    _, model_off = supply_sweep(point, "model", model, board="iref=0")
+    print(f"supply_noref_transistors_ma = {1e3 * float(np.interp(point.vdd, volts, transistors_off)):.4f}")
+    print(f"supply_noref_ma = {1e3 * float(np.interp(point.vdd, volts, model_off)):.4f}")
+
+
+# Two tones
+
+def intercept(point, model):
+    code = tester.picked_codes(point, [IIP3_TARGET_MHZ])[IIP3_TARGET_MHZ].code
+    transistors = twotone.run(point, code, prefix="transistors_level")
+    found = twotone.run(point, code, model=model, prefix="model_level")
+    print(f"code = {code}")
+    print(f"iip3_dbm = {transistors.low.iip3_dbm:.3f}")
+    print(f"model_iip3_dbm = {found.low.iip3_dbm:.3f}")
+    print(f"model_iip3_high_dbm = {found.high.iip3_dbm:.3f}")
+    print(f"model_im3_slope = {found.slope:.3f}")
+    print(f"iip3_error_db = {abs(found.low.iip3_dbm - transistors.low.iip3_dbm):.3f}")
+
+
+# Records of the model outside CI
+
+LINEARITY_CODES = (0, 5, 15)
+LINEARITY_JOBS = 4
+TONE_GRID_MHZ = 0.5
+SINGLE_SETTLE_US = 2.0
+SINGLE_RECORD_US = 1.0
+SAMPLES_PER_CYCLE = 64
+
+
+def single_tone_gains(point, kind, model, code, freq_mhz, levels):
+    """Gain (dB) of one tone at each level, each level a deck of its own, run a few at once."""
+    freq = freq_mhz * 1e6
+    step = 1.0 / (SAMPLES_PER_CYCLE * freq)
+    start = SINGLE_SETTLE_US * 1e-6
+    stop = start + SINGLE_RECORD_US * 1e-6
+
+    def one(level):
+        name = f"{kind}_code{code}_tone_{level:+.2f}dbm".replace("+", "p").replace("-", "m").replace(".", "_")
+        stimulus = f"VEMF emf 0 dc 0 sin(0 {measure.emf_peak_for_dbm(level):.6e} {freq:.6e})"
+        body = sim.testbench(code, stimulus=stimulus, model=model)
+        control = ["save v(emf) v(out)", f"tran {step:.4e} {stop:.4e} {2 * start - stop - 2 * step:.4e} {step:.4e}",
+                   f"wrdata {name}.txt v(emf) v(out)"]
+        sim.run(point, name, sim.deck(point, f"one tone at {freq_mhz:g} MHz, {level:g} dBm, {kind}", body,
+                                      "\n".join(control), osdi=model is not None))
+        record = read_wrdata(point.folder / f"{name}.txt")
+        return linearity.single_tone_gain(record["time"], record["v(emf)"], record["v(out)"], freq,
+                                          start, stop, f"{kind}, code {code}, {level:g} dBm")
+
+    sim.progress(f"{kind}, code {code}: one tone at {freq_mhz:g} MHz, {len(levels)} levels")
+    with ThreadPoolExecutor(max_workers=LINEARITY_JOBS) as pool:
+        return list(pool.map(one, levels))
+
+
+def compression(point, model):
+    """1 dB point and IIP3 of the model and the transistors side by side at a few codes, each at its own peak."""
+    sweep = sim.ac_line(*SWEEP_MHZ)
+    control = []
+    for code in LINEARITY_CODES:
+        control += [f"alterparam code={code}", "reset", sweep, f"wrdata peak_code{code}.txt v(out)", "destroy all"]
+    body = ".param code=0\n" + sim.testbench("{code}")
+    sim.run(point, "peaks", sim.deck(point, "gain peaks of the transistors", body, "\n".join(control)))
+    for code in LINEARITY_CODES:
+        record = read_wrdata(point.folder / f"peak_code{code}.txt")
+        peak, gain = measure.gain_peak(record["frequency"] / 1e6, 20 * np.log10(np.abs(record["v(out)"])))
+        centre = TONE_GRID_MHZ * round(peak / TONE_GRID_MHZ)
+        print(f"code{code}_peak_mhz = {peak:.3f}")
+        print(f"code{code}_tones_mhz = {centre:.1f}")
         for kind, parameters in (("transistors", None), ("model", model)):
-            tag = f"{kind}_nf{target}"
-            control = [f"noise v(out) vemf lin 2 {target}e6 {target + 1e-4}e6 1", "setplot noise1",
-                       f"wrdata {tag}_noise.txt onoise_spectrum", "destroy all",
-                       f"ac lin 2 {target}e6 {target + 1e-4}e6", f"wrdata {tag}_gain.txt v(out)"]
-            body = sim.testbench(code, model=parameters)
-            sim.run(point, tag, sim.deck(point, f"{kind} noise at {target} MHz", body, "\n".join(control),
-                                         osdi=parameters is not None))
-            onoise = read_wrdata(point.folder / f"{tag}_noise.txt")["onoise_spectrum"][0]
-            gain = abs(read_wrdata(point.folder / f"{tag}_gain.txt")["v(out)"][0])
-            figures[kind] = float(measure.noise_figure_db(onoise, gain))
-        print(f"nf_{target}_code{code}_db = {figures['transistors']:.4f}")
-        print(f"nf_{target}_code{code}_model_db = {figures['model']:.4f}")
-        errors.append(figures["model"] - figures["transistors"])
-    print(f"nf_error_db = {max(abs(error) for error in errors):.4f}")
+            gains = lambda levels: single_tone_gains(point, kind, parameters, code, centre, levels)
+            point_dbm, reference = linearity.compression_search(gains)
+            print(f"{kind}_code{code}_gain_db = {reference:.4f}")
+            print(f"{kind}_code{code}_p1db_dbm = {point_dbm:.3f}")
+            found = twotone.run(point, code, model=parameters, prefix=f"{kind}_code{code}_two_tone",
+                                centre_mhz=centre)
+            tones = found.low.tones
+            print(f"{kind}_code{code}_iip3_dbm = {found.low.iip3_dbm:.3f}")
+            print(f"{kind}_code{code}_im3_dbc = "
+                  f"{20 * np.log10(max(tones.im3_lower, tones.im3_upper) / min(tones.tone1, tones.tone2)):.2f}")
+            print(f"{kind}_code{code}_im3_slope = {found.slope:.3f}")
+
+
+def checks(point, model):
+    """The package row's bench and the power bench's start-up on the model, written as a record."""
+    from stability import PACKAGE, PACKAGE_PINS, sparameter_runs, worst_of
+
+    dut = f"{PACKAGE}\n{sim.model_instance(model, PACKAGE_PINS)}"
+    sim.progress("model: S-parameters of 16 codes behind the bond wires")
+    _, package = worst_of(sparameter_runs(point, dut, osdi=True, name="package"))
+    ramps = {kind: ramp_figures(point, kind, parameters) for kind, parameters in (("transistors", None),
+                                                                                   ("model", model))}
+    figures = {"package_k_min": package.k_min, "package_k_min_code": package.k_min_code,
+               "package_k_min_freq_mhz": package.k_min_freq / 1e6, "package_delta_max": package.delta_max}
+    for kind, values in ramps.items():
+        figures.update({f"{name}_{kind}": value for name, value in values.items()})
+    for name, value in figures.items():
+        print(f"{name} = {value:.4f}")
+    (point.folder / "model_checks.txt").write_text("".join(f"{name} = {value:.4f}\n" for name, value in figures.items()))
 
 
 def main():
+    modes = {"compare": compare, "supply": supply, "iip3": intercept, "checks": checks, "linearity": compression}
+    mode = sys.argv[1] if len(sys.argv) > 1 else "compare"
+    if mode not in modes or len(sys.argv) > 2:
+        raise SystemExit(f"usage: model.py [{'|'.join(modes)}]")
     point = sim.Point.from_environment()
-    bias, vgate, vcas = characterise_bias(point)
-    model = dict(characterise_core(point, vgate, vcas))
-    model.update(bias)
-    model.update(characterise_banks(point, vgate))
-    model.update(route_loads())
-    header = f"* model parameters written by benches/model.py at {point.corner}\n"
-    (point.folder / "model_parameters.txt").write_text(header + "".join(f"{name} = {value:.8e}\n"
-                                                                         for name, value in model.items()))
-    compare(point, model)
+    model = characterise_all(point)
+    modes[mode](point, model)
 
 
 if __name__ == "__main__":

@@ -30,26 +30,37 @@ XBRD in rfin src out iref code3 code2 code1 code0 vdd syltune_board code={{code}
 
 # the die's pins straight on the board, or behind the package's bond wires
 DIRECT = "XDUT rfin src out iref code3 code2 code1 code0 vdd 0 0 syltune_lna"
-PACKAGED = """XPKG vdd vdd_die vss_die vssd_die syltune_package
-XDUT rfin src out iref code3 code2 code1 code0 vdd_die vss_die vssd_die syltune_lna"""
+PACKAGE = "XPKG vdd vdd_die vss_die vssd_die syltune_package"
+PACKAGE_PINS = "rfin src out iref code3 code2 code1 code0 vdd_die vss_die vssd_die"
+PACKAGED = f"{PACKAGE}\nXDUT {PACKAGE_PINS} syltune_lna"
 
 
-def sparameter_runs(point, dut):
+def sparameter_runs(point, dut, osdi=False, name="stability"):
     """S-parameters of every code from 10 MHz to 3 GHz, one deck; returns code -> vectors."""
     low, high = BAND_HZ
     control = []
     for code in CODES:
         control += [f"alterparam code={code}", "reset", "unset appendwrite", "set wr_vecnames",
                     f"sp dec {POINTS_PER_DECADE} {low:g} {high:g}",
-                    f"wrdata code{code}_sp.txt S_1_1 S_1_2 S_2_1 S_2_2"]
+                    f"wrdata {name}_code{code}_sp.txt S_1_1 S_1_2 S_2_1 S_2_2"]
 
         # Append the upper edge, because a dec sweep stops at its last point below fstop
         control += ["unset wr_vecnames", "set appendwrite", f"sp lin 1 {high:g} {high:g}",
-                    f"wrdata code{code}_sp.txt S_1_1 S_1_2 S_2_1 S_2_2", "destroy all"]
+                    f"wrdata {name}_code{code}_sp.txt S_1_1 S_1_2 S_2_1 S_2_2", "destroy all"]
     body = ".param code=0\n" + PORTS.format(root=sim.ROOT, tolerances=sim.board_tolerances(), dut=dut)
     sim.progress(f"S-parameters of 16 codes at {point.corner}")
-    sim.run(point, "stability", sim.deck(point, "stability of all codes", body, "\n".join(control)))
-    return {code: read_wrdata(point.folder / f"code{code}_sp.txt") for code in CODES}
+    sim.run(point, name, sim.deck(point, "stability of all codes", body, "\n".join(control), osdi=osdi))
+    return {code: read_wrdata(point.folder / f"{name}_code{code}_sp.txt") for code in CODES}
+
+
+def worst_of(runs):
+    """Rollett K and |Delta| of every code, and the worst of them."""
+    summaries = {}
+    for code in CODES:
+        data = runs[code]
+        summaries[code] = measure.stability_summary(data["frequency"].real, measure.sparams_from_vectors(data),
+                                                    *BAND_HZ)
+    return summaries, measure.stability_worst(summaries)
 
 
 def main():
@@ -59,16 +70,10 @@ def main():
     point = sim.Point.from_environment()
     runs = sparameter_runs(point, PACKAGED if mode else DIRECT)
 
-    # summarise every code
-    summaries = {}
+    # summarise every code, then the worst
+    summaries, worst = worst_of(runs)
     for code in CODES:
-        data = runs[code]
-        summaries[code] = measure.stability_summary(data["frequency"].real, measure.sparams_from_vectors(data),
-                                                    *BAND_HZ)
         print(f"k_min_code{code} = {summaries[code].k_min:.4f}")
-
-    # print the worst codes
-    worst = measure.stability_worst(summaries)
     print(f"k_min = {worst.k_min:.4f}")
     print(f"k_min_code = {worst.k_min_code}")
     print(f"k_min_freq_mhz = {worst.k_min_freq / 1e6:.2f}")

@@ -703,40 +703,62 @@ measured codes, so the parts at the fast, passives-low crossings are trimmed
 Model
 -----
 
-model/syltune_lna.va is a Verilog-A model of the whole amplifier between its
-pins, compiled by OpenVAF (``make model`` writes build/model/syltune_lna.osdi).
-The core is one stage: a five-port admittance matrix (RFIN, GATE, SRC, OUT
-and VCAS, each entry a conductance and a capacitance) less the small-signal
-part of a drain current from GATE-SRC and OUT-SRC, which is a smooth square
-law with a current limit and a knee at low drain voltage. Three white noise
-currents (drain to source, drain alone, source alone) carry the core's output
-noise. The gate-source bank is three branches (GATE to SRC, GATE to VSS and SRC
-to VSS) and the drain bank one (OUT to VSS, since the model has no VSSD pin
-yet), each as its value at code 0 plus what each bit adds when its code pin is
-above half the supply. Only that difference is seen at the pins, so a bit's off
-state is part of the code-0 figures. The bias is the mirror's input at IREF,
-the feed resistor to the gate, the admittance that holds VCAS and the supply
-current, and the hold resistors' current follows the code.
+model/syltune_lna.va is a Verilog-A model of the whole amplifier between the
+macro's pins, VSSD included, compiled by OpenVAF (``make model`` writes
+build/model/syltune_lna.osdi). Its figures against the transistors are the
+model rows under Electrical characteristics.
+
+The core is one stage. Its drain current flows from OUT to SRC and depends on
+the gate-source voltage (with the body effect of SRC above VSS), the
+drain-source voltage and M2's gate voltage against SRC. It is a smooth square
+law, pulled in proportion by the cascode gate and cut where the cascode gate
+runs out, with a knee at low drain voltage. On top of it sit the second- and
+third-order terms in the gate and drain deviations, mixed and single, fitted
+from a DC grid of the extracted core (gate 50 mV and drain 0.5 V either side of
+the bias) so that the law's Taylor terms up to third order are the grid's.
+These terms carry the distortion, most of which comes from the drain side, and
+they are bounded beyond about 0.1 V of gate and 0.6 V of drain. What is left of
+the core's five-port admittance (RFIN, GATE, SRC, OUT and VCAS) after the drain
+current's own small-signal part is a conductance and a capacitance for each
+entry. The conductances act through a high pass at about 3 MHz, so they carry
+no current at DC, except the output's own entry, which is mostly RL and returns
+to VDD. Three white noise currents carry the core's output noise.
+
+The bias needs its reference and its supply. The mirror's input at IREF is the
+drain law of the replica, whose drain is IREF itself, over the mirror ratio.
+VCAS is fed from VDD through the cascode resistor's conductance into a diode
+law, and the feed resistor ties GATE to IREF. With the reference cancelled the
+model draws what the transistors draw, and at zero supply it draws nothing
+(the model_supply bench prints both).
+
+The gate-source bank is three branches (GATE to SRC, GATE to VSS and SRC to
+VSS) and the drain bank three (OUT to VSSD, OUT to VSS and VSSD to VDD, where
+its decoupling and its wells sit). Each branch is its value at code 0 plus what
+each bit adds when it is on. The hold resistors are conductances from VDD
+through the on switches. A bit turns on where the bank's switches do, fitted
+from the MSB's capacitance step against its pin's voltage. Some branches and
+bit steps have a negative conductance, because a unit's switch resistance sits
+between its MIM and its parasitic capacitance, and the pi network of such a
+unit has branches of either sign. Each bank's thermal noise is therefore drawn
+from the real part of its whole two-port admittance at the code, which the
+model bench checks to be positive at every code.
+
+The code pins are static. A pin held between VSS and VDD leaves its bit's
+switches partly on: at typical the unit moves from its off to its on
+capacitance between about 0.55 and 0.75 V, and in between the switch's channel
+resistance in series with the MIM lowers the bank's Q. Drive every code pin to
+VSS or VDD.
 
 benches/model.py characterises every block at its pins at the corner, through
-the netlist that signoff hands over (the drawn cells extracted). It then runs
-the model and the transistors on the same board at all 16 codes and prints the
-largest peak-gain difference, the largest peak-frequency difference, the
-noise-figure difference at the codes nearest 285, 315 and 345 MHz, and the
-supply power that the model draws at code 7. These are the model rows under
-Electrical characteristics. The model's only nonlinearity is the drain current,
-so it takes no distortion from the junctions of the bank switches or of M2.
-
-The trim records carry the model's own peak-frequency offset from the
-transistors (0.85 to 1.00 MHz). The model's third-order distortion is too weak
-to measure. At -40 dBm a tone its IM3 products lie 78 to 91 dB under the
-tones, where the transistors gave 66.2 dB and an IIP3 of -6.9 dBm at code 5
-with Ls at 3.3 nH (the iip3 bench gave -5.4 dBm in the clean-clone run at
-d135a02), and at no code do they meet the record's rule for an IIP3 (40 dB
-over the fit's own floor, slopes from 2.5 to 3.5, and two tolerance settings
-within 1 dB). Take linearity from the transistors' iip3 bench. The model's
-1 dB points come from its drain-current limit and knee and were not compared
-with the transistors.
+the netlist that signoff hands over (the drawn cells extracted), and then runs
+the model and the transistors on the same board. Its modes are separate
+benches: ``model`` compares peak gain, peak frequency and the noise figure of
+all 16 codes, each at its own peak; ``model_supply`` reads the supply power
+after a supply ramp from zero, as the power bench does, and sweeps the supply
+from 0 to 1.98 V on both; ``model_iip3`` runs the iip3 bench's two tones on
+both at the code picked for 315 MHz. The model's 1 dB point is compared with
+the transistors' in doc/records/linearity.rst, and the datasheet takes the
+1 dB point from the transistors.
 
 Records
 -------

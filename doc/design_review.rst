@@ -236,9 +236,10 @@ names the cover that the work still to come must provide.
      - serious
      - The model's drain current is a function of both the gate and the drain
        voltage, with its mixed terms fitted from a two-dimensional DC sweep.
-     - Open. A project row holds the model's IIP3 within 1.5 dB of the
-       transistors' at typical, and the linearity record is rerun with both
-       side by side.
+     - Done. The model_iip3 row holds the model's IIP3 within 1.5 dB of the
+       transistors' at typical, from the iip3 bench's own two tones, and
+       doc/records/linearity.rst gives both side by side at codes 0, 5 and
+       15 (``make records-linearity``).
    * - K2
      - The model biased itself with no reference and no supply. Without the
        reference it drew 2.08 mA against the transistors' 0.085 mA, and at
@@ -246,8 +247,11 @@ names the cover that the work still to come must provide.
      - serious
      - The mirror input becomes a diode law and the hold resistors become
        conductances to their supply.
-     - Open. A project row on the model's supply current over a supply sweep
-       from 0 to 1.98 V, and a recorded start-up on the model.
+     - Done. The model_supply row holds the model's supply current within 10%
+       of the transistors' over a supply sweep from 0 to 1.98 V at every
+       corner, the model_supply bench prints both with the reference
+       cancelled, and doc/records/model_checks.rst records the power bench's
+       start-up on the model (``make model-records``).
    * - K3
      - No largest safe input was stated. At ff_n40C_1v98_rchigh an off
        drain-bank switch held 1.98 V with no signal, 2.19 V at -40 dBm and
@@ -256,8 +260,10 @@ names the cover that the work still to come must provide.
      - The datasheet states the largest input at which every device keeps the
        rating. The receive-enable mode, with a lower hold voltage, then
        carries the burst.
-     - Open. The device-voltage bench's ladder down to -60 dBm at 1.80 and
-       1.98 V, then the rating rows of the receive-enable design (L1).
+     - In part. The datasheet states the largest safe input per corner and
+       code from the device-voltage record (``make devices``, ladder down to
+       -60 dBm at 1.80 and 1.98 V, with the bulk terminals). Open: the rating
+       rows of the receive-enable design (L1).
    * - K4
      - The worst input match sat at ss_085C_1v62_rchigh, which no corner or
        crossing ran. There the trim bench gave S11 of -10.42 dB at 285 MHz
@@ -361,8 +367,9 @@ names the cover that the work still to come must provide.
      - serious
      - M2's gate voltage becomes a large-signal input of the drain current,
        and VCAS is fed from VDD.
-     - Open. As K2, the model's supply-current row over 0 to 1.98 V and its
-       recorded start-up, and a model recovery row beside the transistors'.
+     - In part. M2's gate drives the model's drain current and VCAS is fed
+       from VDD, covered as K2. Open: the model recovery row, which comes with
+       the receive enable.
    * - L6
      - The CPU estimate of 2 to 6 minutes was about five times low. The
        models configuration took 608 s, 480 s of it in the iip3 bench, and
@@ -370,9 +377,10 @@ names the cover that the work still to come must provide.
      - minor
      - A shorter two-tone, device transients of about 100 ns from the
        operating point, and each fault aimed at a short bench.
-     - In part. The iip3 bench's two-tone now runs about two minutes, and the
-       README gives CI's time and its longest bench. Open: the 100 ns device
-       transients and the mirror fault's own short bench.
+     - In part. The iip3 bench's two-tone now runs about two minutes, the
+       mirror fault has its own short bench, and the README gives CI's time
+       and its longest bench. Open: the 100 ns device transients of the
+       receive-enable rows.
    * - L7
      - A mid-supply hold adds 17.5 fF to the drain bank at code 0, about
        1 MHz against code 0's 0.8 MHz margin at ss_n40C_1v62_rchigh.
@@ -387,7 +395,9 @@ names the cover that the work still to come must provide.
      - minor
      - The fit covers the 1 dB point's swing, or compression is taken from the
        transistors and the record says so.
-     - Open. The compression record.
+     - Done. doc/records/linearity.rst gives the 1 dB point of the model and
+       of the transistors side by side, and the datasheet takes compression
+       from the transistors.
    * - N1
      - With 1 nH on a VSS shared by the core and the drain bank, K fell to
        -0.23 at 2.2 GHz at ff_n40C_1v98_rchigh. With the drain bank on its own
@@ -484,4 +494,7 @@ names the cover that the work still to come must provide.
      - serious
      - A two-tone of about two minutes, and the mirror fault aimed at a short
        bench of the bias and the model's supply current alone.
-     - In part, as L6. Open: the mirror fault's own short bench.
+     - Done. The mirror fault fails model_power on the model_supply bench
+       (the bias's characterisation and the model's supply alone), the model
+       bench runs once on CI's critical path, and the README gives CI's time
+       and its longest bench.

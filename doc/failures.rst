@@ -323,3 +323,45 @@ signoff/pending, and the datasheet states the tolerance that now holds. The
 same record found the fast, passives-low crossings trimmed, since the line
 check allows for the tanks' bend and the prediction follows the measured
 codes.
+
+Model supply current off at low supply
+--------------------------------------
+
+Once the model biased itself from its reference and its supply, its supply
+current over a DC sweep of the supply from 0 to 1.98 V at code 7 differed from
+the transistors' by up to 10.05% of the current at 1.80 V at tt_027C_1v80 (at
+0.86 V) and 17.4% at ff_n40C_1v98_rchigh, against the 10% of the model_supply
+row. Below about 1 V the cascode gate sits under the gate, M1 leaves
+saturation, and the stack's current then falls with the drain voltage, which a
+law limited by the cascode gate alone does not follow. Three changes were run
+at tt_027C_1v80: a drain-voltage pull on the cascode's limit fitted from a
+drain sweep at a low cascode gate (16.97%), the same with the mirror's replica
+drain at IREF (11.23%), and the pull weighted by how far the cascode limits
+the current (16.70%). Each moved the bias loop's mirror and core apart more
+than it mended the core. The fix kept the law limited by the cascode gate
+alone and made the cascode gate's pull proportional (one plus a slope, kept
+above zero) instead of exponential, which had run 13% over the transistors'
+current at 1.9 V of cascode gate at ff_n40C_1v98_rchigh. The row then read
+9.50% at tt_027C_1v80 and 7.55% at ff_n40C_1v98_rchigh.
+
+Model start-up slowed by its high pass
+--------------------------------------
+
+The fitted conductances first acted through a high pass at 0.32 MHz. The
+model's supply current then settled about 1.4 times slower than the
+transistors' after a supply ramp (0.48% off its final value at 20 us against
+0.02%), because the bank and core conductances at the gate, about twice the
+feed resistor's, still loaded the gate's microsecond swing. With the pass at
+3.2 MHz the model reads 0.026% against 0.022%. The bias loop's largest output
+conductance, RL's, now acts at DC as well, because the pass's phase at
+315 MHz had moved the peaks by 0.3 MHz.
+
+Model bank branch lost its high pass
+------------------------------------
+
+tests/test_model.py found the model's admittance 5e-6 of its largest entry
+off the equations at SRC, with a conductance between GATE and SRC alone. That
+branch, written as one contribution between the two pins on the high-passed
+voltages, came out of OpenVAF without the high pass at SRC. Every conductance
+between two pins is now written as two contributions to VSS, and the test
+agrees within 1e-9.

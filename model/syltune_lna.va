@@ -3,13 +3,15 @@
 `include "constants.vams"
 `include "disciplines.vams"
 
-module syltune_lna_model(RFIN, SRC, OUT, IREF, CODE3, CODE2, CODE1, CODE0, VDD, VSS);
-    inout RFIN, SRC, OUT, IREF, CODE3, CODE2, CODE1, CODE0, VDD, VSS;
-    electrical RFIN, SRC, OUT, IREF, CODE3, CODE2, CODE1, CODE0, VDD, VSS;
+module syltune_lna_model(RFIN, SRC, OUT, IREF, CODE3, CODE2, CODE1, CODE0, VDD, VSS, VSSD);
+    inout RFIN, SRC, OUT, IREF, CODE3, CODE2, CODE1, CODE0, VDD, VSS, VSSD;
+    electrical RFIN, SRC, OUT, IREF, CODE3, CODE2, CODE1, CODE0, VDD, VSS, VSSD;
     electrical GATE, VCAS;
+    electrical LR, LG, LS, LO, LC, LI, LD;
+    electrical NG, NS, NO, ND;
 
-    // core admittance at the bias (S), indices rfin, gate, src, out and the
-    // cascode gate, which the bias block holds through its own admittance
+    // core admittance at the bias less the drain current's own part (S), indices
+    // rfin, gate, src, out and the cascode gate
     (*type="instance"*) parameter real g_rr = 0.0;
     (*type="instance"*) parameter real g_rg = 0.0;
     (*type="instance"*) parameter real g_rs = 0.0;
@@ -63,7 +65,7 @@ module syltune_lna_model(RFIN, SRC, OUT, IREF, CODE3, CODE2, CODE1, CODE0, VDD, 
     (*type="instance"*) parameter real c_co = 0.0;
     (*type="instance"*) parameter real c_cc = 0.0;
 
-    // core drain current against gate-source and drain-source voltage
+    // drain current: gate law, cascode gate, knee at low drain voltage, body effect
     (*type="instance"*) parameter real beta = 0.05;
     (*type="instance"*) parameter real vth = 0.45;
     (*type="instance"*) parameter real nvt = 0.04 from (0:inf);
@@ -73,16 +75,35 @@ module syltune_lna_model(RFIN, SRC, OUT, IREF, CODE3, CODE2, CODE1, CODE0, VDD, 
     (*type="instance"*) parameter real vknee = 0.2 from (0:inf);
     (*type="instance"*) parameter real sharp = 1.0 from (0:inf);
     (*type="instance"*) parameter real vds0 = 1.8 from (0:inf);
+    (*type="instance"*) parameter real vgs0 = 0.7;
+    (*type="instance"*) parameter real vcs0 = 1.2;
+    (*type="instance"*) parameter real lam = 0.0 from [0:inf);
+    (*type="instance"*) parameter real vt2 = 0.6;
+    (*type="instance"*) parameter real eta = 0.0;
+
+    // second- and third-order terms of the drain current about the bias (A/V^n),
+    // on gate and drain deviations bounded at xw and yw
+    (*type="instance"*) parameter real id0 = 1e-3 from (0:inf);
+    (*type="instance"*) parameter real xw = 0.1 from (0:inf);
+    (*type="instance"*) parameter real yw = 0.6 from (0:inf);
+    (*type="instance"*) parameter real q20 = 0.0;
+    (*type="instance"*) parameter real q11 = 0.0;
+    (*type="instance"*) parameter real q02 = 0.0;
+    (*type="instance"*) parameter real q30 = 0.0;
+    (*type="instance"*) parameter real q21 = 0.0;
+    (*type="instance"*) parameter real q12 = 0.0;
+    (*type="instance"*) parameter real q03 = 0.0;
 
     // core output noise (A^2/Hz): drain to source, drain alone, source alone
     (*type="instance"*) parameter real n_os = 0.0 from [0:inf);
     (*type="instance"*) parameter real n_o = 0.0 from [0:inf);
     (*type="instance"*) parameter real n_s = 0.0 from [0:inf);
 
-    // bias: mirror input at IREF, feed resistor to the gate, supply current
-    (*type="instance"*) parameter real iref0 = 100e-6;
+    // bias: mirror input as the drain law over the ratio, feed to the gate,
+    // cascode gate from VDD through a resistor into a diode
+    (*type="instance"*) parameter real ratio = 30.0 from (0:inf);
     (*type="instance"*) parameter real viref0 = 0.7;
-    (*type="instance"*) parameter real g_iref = 1e-3;
+    (*type="instance"*) parameter real g_iref = 0.0;
     (*type="instance"*) parameter real c_iref = 0.0;
     (*type="instance"*) parameter real g_feed = 2e-5;
     (*type="instance"*) parameter real c_feed = 0.0;
@@ -90,9 +111,19 @@ module syltune_lna_model(RFIN, SRC, OUT, IREF, CODE3, CODE2, CODE1, CODE0, VDD, 
     (*type="instance"*) parameter real c_gbias = 0.0;
     (*type="instance"*) parameter real n_gate = 0.0 from [0:inf);
     (*type="instance"*) parameter real vcas0 = 1.2;
-    (*type="instance"*) parameter real g_vcas = 1e-4;
+    (*type="instance"*) parameter real g_rv = 3e-5 from [0:inf);
+    (*type="instance"*) parameter real beta5 = 1e-4 from [0:inf);
+    (*type="instance"*) parameter real vth5 = 0.8;
+    (*type="instance"*) parameter real nvt5 = 0.04 from (0:inf);
+    (*type="instance"*) parameter real theta5 = 0.0 from [0:inf);
+    (*type="instance"*) parameter real g_vcas = 0.0;
     (*type="instance"*) parameter real c_vcas = 0.0;
-    (*type="instance"*) parameter real ivdd = 20e-6;
+
+    // code pins: where each bank's switches turn on, and over what width (V)
+    (*type="instance"*) parameter real gs_von = 0.6;
+    (*type="instance"*) parameter real gs_vwidth = 0.05 from (0:inf);
+    (*type="instance"*) parameter real d_von = 0.6;
+    (*type="instance"*) parameter real d_vwidth = 0.05 from (0:inf);
 
     // gate-source bank at code 0, and what each bit adds when on, from GATE to
     // SRC (gs), GATE to VSS (gv) and SRC to VSS (sv); only the difference
@@ -130,19 +161,8 @@ module syltune_lna_model(RFIN, SRC, OUT, IREF, CODE3, CODE2, CODE1, CODE0, VDD, 
     (*type="instance"*) parameter real sv_cbit2 = 0.0;
     (*type="instance"*) parameter real sv_cbit3 = 0.0;
 
-    // hold-resistor supply current at code 0 and what each bit adds (A)
-    (*type="instance"*) parameter real gs_ivdd0 = 0.0;
-    (*type="instance"*) parameter real gs_ivdd1 = 0.0;
-    (*type="instance"*) parameter real gs_ivdd2 = 0.0;
-    (*type="instance"*) parameter real gs_ivdd3 = 0.0;
-    (*type="instance"*) parameter real gs_ivdd4 = 0.0;
-    (*type="instance"*) parameter real d_ivdd0 = 0.0;
-    (*type="instance"*) parameter real d_ivdd1 = 0.0;
-    (*type="instance"*) parameter real d_ivdd2 = 0.0;
-    (*type="instance"*) parameter real d_ivdd3 = 0.0;
-    (*type="instance"*) parameter real d_ivdd4 = 0.0;
-
-    // drain bank, the same from OUT to VSS
+    // drain bank, the same from OUT to VSSD (d), OUT to VSS (dv) and VSSD to
+    // VDD (dd), where its decoupling and its wells' junctions sit
     (*type="instance"*) parameter real d_g0 = 0.0;
     (*type="instance"*) parameter real d_c0 = 1e-12;
     (*type="instance"*) parameter real d_gbit0 = 0.0;
@@ -154,121 +174,228 @@ module syltune_lna_model(RFIN, SRC, OUT, IREF, CODE3, CODE2, CODE1, CODE0, VDD, 
     (*type="instance"*) parameter real d_cbit2 = 0.4e-12;
     (*type="instance"*) parameter real d_cbit3 = 0.8e-12;
 
+    (*type="instance"*) parameter real dv_g0 = 0.0;
+    (*type="instance"*) parameter real dv_c0 = 0.0;
+    (*type="instance"*) parameter real dv_gbit0 = 0.0;
+    (*type="instance"*) parameter real dv_gbit1 = 0.0;
+    (*type="instance"*) parameter real dv_gbit2 = 0.0;
+    (*type="instance"*) parameter real dv_gbit3 = 0.0;
+    (*type="instance"*) parameter real dv_cbit0 = 0.0;
+    (*type="instance"*) parameter real dv_cbit1 = 0.0;
+    (*type="instance"*) parameter real dv_cbit2 = 0.0;
+    (*type="instance"*) parameter real dv_cbit3 = 0.0;
+
+    (*type="instance"*) parameter real dd_g0 = 0.0;
+    (*type="instance"*) parameter real dd_c0 = 0.0;
+    (*type="instance"*) parameter real dd_gbit0 = 0.0;
+    (*type="instance"*) parameter real dd_gbit1 = 0.0;
+    (*type="instance"*) parameter real dd_gbit2 = 0.0;
+    (*type="instance"*) parameter real dd_gbit3 = 0.0;
+    (*type="instance"*) parameter real dd_cbit0 = 0.0;
+    (*type="instance"*) parameter real dd_cbit1 = 0.0;
+    (*type="instance"*) parameter real dd_cbit2 = 0.0;
+    (*type="instance"*) parameter real dd_cbit3 = 0.0;
+
+    // hold resistors to VDD at code 0 and what each bit's on switch adds (S)
+    (*type="instance"*) parameter real gs_hold0 = 0.0 from [0:inf);
+    (*type="instance"*) parameter real gs_hold1 = 0.0;
+    (*type="instance"*) parameter real gs_hold2 = 0.0;
+    (*type="instance"*) parameter real gs_hold3 = 0.0;
+    (*type="instance"*) parameter real gs_hold4 = 0.0;
+    (*type="instance"*) parameter real d_hold0 = 0.0 from [0:inf);
+    (*type="instance"*) parameter real d_hold1 = 0.0;
+    (*type="instance"*) parameter real d_hold2 = 0.0;
+    (*type="instance"*) parameter real d_hold3 = 0.0;
+    (*type="instance"*) parameter real d_hold4 = 0.0;
+
     // route loads of the top cell
     (*type="instance"*) parameter real cw_rfin = 0.0;
     (*type="instance"*) parameter real cw_gate = 0.0;
     (*type="instance"*) parameter real cw_src = 0.0;
     (*type="instance"*) parameter real cw_out = 0.0;
 
-    // code pin threshold width (V)
-    parameter real vcode = 0.05 from (0:inf);
+    // corner of the high pass on the small-signal conductances (s)
+    parameter real tau = 50e-9 from (0:inf);
 
-    real vr, vg, vs, vo, vc, vgs, vds, vov, vdsp, knee, knee0, law, id;
-    real vb, bit0, bit1, bit2, bit3;
+    // leak at each bias node (S), a thousandth of its bias current or less
+    parameter real gleak = 1e-9 from [0:inf);
+
+    real vr, vg, vs, vo, vc, vi, vdss, vb, ur, ug, us, uo, uc;
+    real vgs, vds, vcs, vov, pull, law, limit, share, knee, knee0, base, x, y, poly, id;
+    real vovm, lawm, limitm, sharem, kneem, vov5, vcasd;
+    real g0, g1, g2, g3, h0, h1, h2, h3;
+    real ggs, ggv, gsv, gd, gdv, gdd, n11, n21, n22, m11, m21, m22, fourkt;
 
     analog begin
-        // deviations from the characterised bias
-        vr = V(RFIN, VSS);
-        vg = V(GATE, VSS) - viref0;
-        vs = V(SRC, VSS);
-        vo = V(OUT, VDD);
-        vc = V(VCAS, VSS) - vcas0;
+        // small-signal deviations: each node less its own slow average, so the
+        // conductances fitted at the bias carry no current at DC
+        I(LR, VSS) <+ V(LR, VSS) - V(RFIN, VSS);
+        I(LR, VSS) <+ ddt(tau * V(LR, VSS));
+        I(LG, VSS) <+ V(LG, VSS) - V(GATE, VSS);
+        I(LG, VSS) <+ ddt(tau * V(LG, VSS));
+        I(LS, VSS) <+ V(LS, VSS) - V(SRC, VSS);
+        I(LS, VSS) <+ ddt(tau * V(LS, VSS));
+        I(LO, VSS) <+ V(LO, VSS) - V(OUT, VDD);
+        I(LO, VSS) <+ ddt(tau * V(LO, VSS));
+        I(LC, VSS) <+ V(LC, VSS) - V(VCAS, VSS);
+        I(LC, VSS) <+ ddt(tau * V(LC, VSS));
+        I(LI, VSS) <+ V(LI, VSS) - V(IREF, VSS);
+        I(LI, VSS) <+ ddt(tau * V(LI, VSS));
+        I(LD, VSS) <+ V(LD, VSS) - V(VSSD, VDD);
+        I(LD, VSS) <+ ddt(tau * V(LD, VSS));
+        vr = V(RFIN, VSS) - V(LR, VSS);
+        vg = V(GATE, VSS) - V(LG, VSS);
+        vs = V(SRC, VSS) - V(LS, VSS);
+        vo = V(OUT, VDD) - V(LO, VSS);
+        vc = V(VCAS, VSS) - V(LC, VSS);
+        vi = V(IREF, VSS) - V(LI, VSS);
+        vdss = V(VSSD, VDD) - V(LD, VSS);
+        ur = V(RFIN, VSS);
+        ug = V(GATE, VSS);
+        us = V(SRC, VSS);
+        uo = V(OUT, VDD);
+        uc = V(VCAS, VSS);
 
-        // drain current: smooth square law, limited where the cascode runs out of
-        // headroom, and a knee at low drain voltage
-        vgs = V(GATE, SRC);
+        // drain current: smooth square law with body effect, pulled in proportion
+        // by the cascode gate and cut where it runs out, and a knee at low drain
+        // voltage
+        vgs = V(GATE, SRC) - eta * V(SRC, VSS);
         vds = V(OUT, SRC);
+        vcs = V(VCAS, SRC);
         vov = 2.0 * nvt * ln(1.0 + limexp((vgs - vth) / (2.0 * nvt)));
-        law = beta * vov * vov / (1.0 + theta * vov);
-        vdsp = 0.5 * (vds + sqrt(vds * vds + 1e-4));
-        knee = pow(tanh(pow(vdsp / vknee, sharp)), 1.0 / sharp);
+        pull = lam * (vcs - vcs0);
+        law = beta * vov * vov / (1.0 + theta * vov) * (1.0 + pull + sqrt((1.0 + pull) * (1.0 + pull) + 0.01)) / (1.0 + sqrt(1.01));
+        limit = imax * pow(ln(1.0 + limexp((vcs - vt2) / (2.0 * nvt))) / ln(1.0 + exp((vcs0 - vt2) / (2.0 * nvt))), 2.0) + 1e-15;
+        share = 1.0 / pow(1.0 + pow(law / limit, kmax), 1.0 / kmax);
+        knee = pow(tanh(pow(0.5 * (vds + sqrt(vds * vds + 1e-4)) / vknee, sharp)), 1.0 / sharp);
         knee0 = pow(tanh(pow(vds0 / vknee, sharp)), 1.0 / sharp);
-        id = law / pow(1.0 + pow(law / imax, kmax), 1.0 / kmax) * knee / knee0;
+        base = law * share * knee / knee0;
+
+        // mixed and single terms about the bias, riding on the law
+        x = xw * tanh((vgs - vgs0) / xw);
+        y = yw * tanh((vds - vds0) / yw);
+        poly = q20 * x * x + q11 * x * y + q02 * y * y + q30 * x * x * x + q21 * x * x * y + q12 * x * y * y + q03 * y * y * y;
+        id = base * (1.0 + poly / id0);
         I(OUT, SRC) <+ id;
 
-        // core admittance left over from the drain current
+        // core admittance left over from the drain current, the output's to VDD;
+        // the output's own conductance is mostly RL, which conducts at DC too
         I(RFIN, VSS) <+ g_rr * vr + g_rg * vg + g_rs * vs + g_ro * vo + g_rc * vc;
-        I(RFIN, VSS) <+ ddt(c_rr * vr + c_rg * vg + c_rs * vs + c_ro * vo + c_rc * vc);
+        I(RFIN, VSS) <+ ddt(c_rr * ur + c_rg * ug + c_rs * us + c_ro * uo + c_rc * uc);
         I(GATE, VSS) <+ g_gr * vr + g_gg * vg + g_gs * vs + g_go * vo + g_gc * vc;
-        I(GATE, VSS) <+ ddt(c_gr * vr + c_gg * vg + c_gs * vs + c_go * vo + c_gc * vc);
+        I(GATE, VSS) <+ ddt(c_gr * ur + c_gg * ug + c_gs * us + c_go * uo + c_gc * uc);
         I(SRC, VSS) <+ g_sr * vr + g_sg * vg + g_ss * vs + g_so * vo + g_sc * vc;
-        I(SRC, VSS) <+ ddt(c_sr * vr + c_sg * vg + c_ss * vs + c_so * vo + c_sc * vc);
-        I(OUT, VSS) <+ g_or * vr + g_og * vg + g_os * vs + g_oo * vo + g_oc * vc;
-        I(OUT, VSS) <+ ddt(c_or * vr + c_og * vg + c_os * vs + c_oo * vo + c_oc * vc);
+        I(SRC, VSS) <+ ddt(c_sr * ur + c_sg * ug + c_ss * us + c_so * uo + c_sc * uc);
+        I(OUT, VSS) <+ g_or * vr + g_og * vg + g_os * vs + g_oc * vc;
+        I(VDD, VSS) <+ -(g_or * vr + g_og * vg + g_os * vs + g_oc * vc);
+        I(OUT, VDD) <+ g_oo * V(OUT, VDD);
+        I(OUT, VDD) <+ ddt(c_or * ur + c_og * ug + c_os * us + c_oo * uo + c_oc * uc);
         I(VCAS, VSS) <+ g_cr * vr + g_cg * vg + g_cs * vs + g_co * vo + g_cc * vc;
-        I(VCAS, VSS) <+ ddt(c_cr * vr + c_cg * vg + c_cs * vs + c_co * vo + c_cc * vc);
+        I(VCAS, VSS) <+ ddt(c_cr * ur + c_cg * ug + c_cs * us + c_co * uo + c_cc * uc);
 
         // core noise
         I(OUT, SRC) <+ white_noise(n_os, "core_drain_source");
         I(OUT, VSS) <+ white_noise(n_o, "core_drain");
         I(SRC, VSS) <+ white_noise(n_s, "core_source");
 
-        // bias
-        I(IREF, VSS) <+ iref0 + g_iref * (V(IREF, VSS) - viref0);
+        // mirror: the same law at IREF, whose replica cascode's drain is IREF
+        // itself, over the ratio
+        vovm = 2.0 * nvt * ln(1.0 + limexp((V(IREF, VSS) - vth) / (2.0 * nvt)));
+        pull = lam * (V(VCAS, VSS) - vcs0);
+        lawm = beta * vovm * vovm / (1.0 + theta * vovm) * (1.0 + pull + sqrt((1.0 + pull) * (1.0 + pull) + 0.01)) / (1.0 + sqrt(1.01));
+        limitm = imax * pow(ln(1.0 + limexp((V(VCAS, VSS) - vt2) / (2.0 * nvt))) / ln(1.0 + exp((vcs0 - vt2) / (2.0 * nvt))), 2.0) + 1e-15;
+        sharem = 1.0 / pow(1.0 + pow(lawm / limitm, kmax), 1.0 / kmax);
+        kneem = pow(tanh(pow(0.5 * (V(IREF, VSS) + sqrt(V(IREF, VSS) * V(IREF, VSS) + 1e-4)) / vknee, sharp)), 1.0 / sharp);
+        I(IREF, VSS) <+ lawm * sharem * kneem / knee0 / ratio;
+        I(IREF, VSS) <+ g_iref * vi;
         I(IREF, VSS) <+ ddt(c_iref * V(IREF, VSS));
+
+        // leaks, so that the operating point's first step ties every bias node
+        I(GATE, VSS) <+ gleak * V(GATE, VSS);
+        I(IREF, VSS) <+ gleak * V(IREF, VSS);
+        I(VCAS, VSS) <+ gleak * V(VCAS, VSS);
+
+        // feed to the gate
         I(IREF, GATE) <+ g_feed * V(IREF, GATE);
         I(IREF, GATE) <+ ddt(c_feed * V(IREF, GATE));
         I(GATE, VSS) <+ g_gbias * vg;
-        I(GATE, VSS) <+ ddt(c_gbias * vg);
+        I(GATE, VSS) <+ ddt(c_gbias * V(GATE, VSS));
         I(GATE, VSS) <+ white_noise(n_gate, "bias_gate");
-        I(VCAS, VSS) <+ g_vcas * vc;
-        I(VCAS, VSS) <+ ddt(c_vcas * vc);
-        I(VDD, VSS) <+ ivdd;
 
-        // code bits, on above half the supply
-        bit0 = 0.5 * (1.0 + tanh((V(CODE0, VSS) - 0.5 * V(VDD, VSS)) / vcode));
-        bit1 = 0.5 * (1.0 + tanh((V(CODE1, VSS) - 0.5 * V(VDD, VSS)) / vcode));
-        bit2 = 0.5 * (1.0 + tanh((V(CODE2, VSS) - 0.5 * V(VDD, VSS)) / vcode));
-        bit3 = 0.5 * (1.0 + tanh((V(CODE3, VSS) - 0.5 * V(VDD, VSS)) / vcode));
+        // cascode gate: resistor from VDD into a diode-connected device
+        vcasd = V(VCAS, VSS);
+        vov5 = 2.0 * nvt5 * ln(1.0 + limexp((vcasd - vth5) / (2.0 * nvt5)));
+        I(VDD, VCAS) <+ g_rv * V(VDD, VCAS);
+        I(VCAS, VSS) <+ beta5 * vov5 * vov5 / (1.0 + theta5 * vov5);
+        I(VCAS, VSS) <+ g_vcas * vc;
+        I(VCAS, VSS) <+ ddt(c_vcas * V(VCAS, VSS));
+
+        // code bits, on where the switches turn on
+        g0 = 0.5 * (1.0 + tanh((V(CODE0, VSS) - gs_von) / gs_vwidth));
+        g1 = 0.5 * (1.0 + tanh((V(CODE1, VSS) - gs_von) / gs_vwidth));
+        g2 = 0.5 * (1.0 + tanh((V(CODE2, VSS) - gs_von) / gs_vwidth));
+        g3 = 0.5 * (1.0 + tanh((V(CODE3, VSS) - gs_von) / gs_vwidth));
+        h0 = 0.5 * (1.0 + tanh((V(CODE0, VSS) - d_von) / d_vwidth));
+        h1 = 0.5 * (1.0 + tanh((V(CODE1, VSS) - d_von) / d_vwidth));
+        h2 = 0.5 * (1.0 + tanh((V(CODE2, VSS) - d_von) / d_vwidth));
+        h3 = 0.5 * (1.0 + tanh((V(CODE3, VSS) - d_von) / d_vwidth));
 
         // gate-source bank
-        vb = V(GATE, SRC) - viref0;
-        I(GATE, SRC) <+ gs_g0 * vb;
-        I(GATE, SRC) <+ ddt(gs_c0 * vb);
-        I(GATE, SRC) <+ bit0 * gs_gbit0 * vb;
-        I(GATE, SRC) <+ bit0 * ddt(gs_cbit0 * vb);
-        I(GATE, SRC) <+ bit1 * gs_gbit1 * vb;
-        I(GATE, SRC) <+ bit1 * ddt(gs_cbit1 * vb);
-        I(GATE, SRC) <+ bit2 * gs_gbit2 * vb;
-        I(GATE, SRC) <+ bit2 * ddt(gs_cbit2 * vb);
-        I(GATE, SRC) <+ bit3 * gs_gbit3 * vb;
-        I(GATE, SRC) <+ bit3 * ddt(gs_cbit3 * vb);
-        I(GATE, VSS) <+ gv_g0 * vg;
-        I(GATE, VSS) <+ ddt(gv_c0 * vg);
-        I(GATE, VSS) <+ bit0 * gv_gbit0 * vg;
-        I(GATE, VSS) <+ bit0 * ddt(gv_cbit0 * vg);
-        I(GATE, VSS) <+ bit1 * gv_gbit1 * vg;
-        I(GATE, VSS) <+ bit1 * ddt(gv_cbit1 * vg);
-        I(GATE, VSS) <+ bit2 * gv_gbit2 * vg;
-        I(GATE, VSS) <+ bit2 * ddt(gv_cbit2 * vg);
-        I(GATE, VSS) <+ bit3 * gv_gbit3 * vg;
-        I(GATE, VSS) <+ bit3 * ddt(gv_cbit3 * vg);
-        I(SRC, VSS) <+ sv_g0 * vs;
-        I(SRC, VSS) <+ ddt(sv_c0 * vs);
-        I(SRC, VSS) <+ bit0 * sv_gbit0 * vs;
-        I(SRC, VSS) <+ bit0 * ddt(sv_cbit0 * vs);
-        I(SRC, VSS) <+ bit1 * sv_gbit1 * vs;
-        I(SRC, VSS) <+ bit1 * ddt(sv_cbit1 * vs);
-        I(SRC, VSS) <+ bit2 * sv_gbit2 * vs;
-        I(SRC, VSS) <+ bit2 * ddt(sv_cbit2 * vs);
-        I(SRC, VSS) <+ bit3 * sv_gbit3 * vs;
-        I(SRC, VSS) <+ bit3 * ddt(sv_cbit3 * vs);
+        ggs = gs_g0 + g0 * gs_gbit0 + g1 * gs_gbit1 + g2 * gs_gbit2 + g3 * gs_gbit3;
+        ggv = gv_g0 + g0 * gv_gbit0 + g1 * gv_gbit1 + g2 * gv_gbit2 + g3 * gv_gbit3;
+        gsv = sv_g0 + g0 * sv_gbit0 + g1 * sv_gbit1 + g2 * sv_gbit2 + g3 * sv_gbit3;
+        // Each conductance between two pins is written as two contributions to
+        // VSS, because OpenVAF dropped the high pass at SRC from a GATE-SRC
+        // branch on these voltages (tests/test_model.py).
+        vb = vg - vs;
+        I(GATE, VSS) <+ ggs * vb;
+        I(SRC, VSS) <+ -ggs * vb;
+        I(GATE, SRC) <+ ddt((gs_c0 + g0 * gs_cbit0 + g1 * gs_cbit1 + g2 * gs_cbit2 + g3 * gs_cbit3) * V(GATE, SRC));
+        I(GATE, VSS) <+ ggv * vg;
+        I(GATE, VSS) <+ ddt((gv_c0 + g0 * gv_cbit0 + g1 * gv_cbit1 + g2 * gv_cbit2 + g3 * gv_cbit3) * V(GATE, VSS));
+        I(SRC, VSS) <+ gsv * vs;
+        I(SRC, VSS) <+ ddt((sv_c0 + g0 * sv_cbit0 + g1 * sv_cbit1 + g2 * sv_cbit2 + g3 * sv_cbit3) * V(SRC, VSS));
 
         // drain bank
-        I(OUT, VSS) <+ d_g0 * vo;
-        I(OUT, VSS) <+ ddt(d_c0 * vo);
-        I(OUT, VSS) <+ bit0 * d_gbit0 * vo;
-        I(OUT, VSS) <+ bit0 * ddt(d_cbit0 * vo);
-        I(OUT, VSS) <+ bit1 * d_gbit1 * vo;
-        I(OUT, VSS) <+ bit1 * ddt(d_cbit1 * vo);
-        I(OUT, VSS) <+ bit2 * d_gbit2 * vo;
-        I(OUT, VSS) <+ bit2 * ddt(d_cbit2 * vo);
-        I(OUT, VSS) <+ bit3 * d_gbit3 * vo;
-        I(OUT, VSS) <+ bit3 * ddt(d_cbit3 * vo);
+        gd = d_g0 + h0 * d_gbit0 + h1 * d_gbit1 + h2 * d_gbit2 + h3 * d_gbit3;
+        gdv = dv_g0 + h0 * dv_gbit0 + h1 * dv_gbit1 + h2 * dv_gbit2 + h3 * dv_gbit3;
+        gdd = dd_g0 + h0 * dd_gbit0 + h1 * dd_gbit1 + h2 * dd_gbit2 + h3 * dd_gbit3;
+        I(OUT, VSS) <+ gd * (vo - vdss);
+        I(VSSD, VSS) <+ -gd * (vo - vdss);
+        I(OUT, VSSD) <+ ddt((d_c0 + h0 * d_cbit0 + h1 * d_cbit1 + h2 * d_cbit2 + h3 * d_cbit3) * V(OUT, VSSD));
+        I(OUT, VSS) <+ gdv * vo;
+        I(OUT, VSS) <+ ddt((dv_c0 + h0 * dv_cbit0 + h1 * dv_cbit1 + h2 * dv_cbit2 + h3 * dv_cbit3) * V(OUT, VSS));
+        I(VSSD, VSS) <+ gdd * vdss;
+        I(VDD, VSS) <+ -gdd * vdss;
+        I(VSSD, VDD) <+ ddt((dd_c0 + h0 * dd_cbit0 + h1 * dd_cbit1 + h2 * dd_cbit2 + h3 * dd_cbit3) * V(VSSD, VDD));
 
-        // hold currents, through the on switches
-        I(VDD, SRC) <+ gs_ivdd0 + bit0 * gs_ivdd1 + bit1 * gs_ivdd2 + bit2 * gs_ivdd3 + bit3 * gs_ivdd4;
-        I(VDD, VSS) <+ d_ivdd0 + bit0 * d_ivdd1 + bit1 * d_ivdd2 + bit2 * d_ivdd3 + bit3 * d_ivdd4;
+        // bank noise from the real part of each bank's two-port admittance
+        // A branch of the pi network may be negative where a unit's switch
+        // resistance sits between its MIM and its parasitics, so the noise is
+        // drawn from the whole 2x2 matrix (its Cholesky factor), not branch by branch.
+        fourkt = 4.0 * `P_K * $temperature;
+        n11 = sqrt(max(ggs + ggv, 1e-18));
+        n21 = -ggs / max(n11, 1e-12);
+        n22 = sqrt(max(ggs + gsv - n21 * n21, 1e-18));
+        I(NG, VSS) <+ V(NG, VSS);
+        I(NG, VSS) <+ white_noise(fourkt, "gsbank_gate");
+        I(NS, VSS) <+ V(NS, VSS);
+        I(NS, VSS) <+ white_noise(fourkt, "gsbank_source");
+        I(GATE, VSS) <+ n11 * V(NG, VSS);
+        I(SRC, VSS) <+ n21 * V(NG, VSS) + n22 * V(NS, VSS);
+        m11 = sqrt(max(gd + gdv, 1e-18));
+        m21 = -gd / max(m11, 1e-12);
+        m22 = sqrt(max(gd + gdd - m21 * m21, 1e-18));
+        I(NO, VSS) <+ V(NO, VSS);
+        I(NO, VSS) <+ white_noise(fourkt, "dbank_out");
+        I(ND, VSS) <+ V(ND, VSS);
+        I(ND, VSS) <+ white_noise(fourkt, "dbank_ground");
+        I(OUT, VSS) <+ m11 * V(NO, VSS);
+        I(VSSD, VSS) <+ m21 * V(NO, VSS) + m22 * V(ND, VSS);
+
+        // hold currents through the on switches
+        I(VDD, SRC) <+ (gs_hold0 + g0 * gs_hold1 + g1 * gs_hold2 + g2 * gs_hold3 + g3 * gs_hold4) * V(VDD, SRC);
+        I(VDD, VSSD) <+ (d_hold0 + h0 * d_hold1 + h1 * d_hold2 + h2 * d_hold3 + h3 * d_hold4) * V(VDD, VSSD);
 
         // routes
         I(RFIN, VSS) <+ ddt(cw_rfin * V(RFIN, VSS));

@@ -137,7 +137,7 @@ def load_curves(run):
                 freq, nf = curves.noise_figure_curve(ac, noise)
                 s11 = measure.s11_db(measure.reflection_from_divider(ac["v(in)"]))
                 data["match"][code] = (freq / 1e6, nf, ac["frequency"] / 1e6, s11)
-            name = f"code{code}_sp.txt"
+            name = f"stability_code{code}_sp.txt"
             freq, k = curves.rollett_k_curve(run.record(name))
             data["k"][code] = (freq / 1e6, k)
         except KeyError as error:

@@ -215,3 +215,96 @@ def test_printed_in_order():
     assert printed(log, ["i(vdv)"], times=3)["i(vdv)"] == pytest.approx([0, 11e-6, 22e-6])
     with pytest.raises(SimulationError, match="expected 4"):
         printed(log, ["i(vdv)"], times=4)
+
+
+# Cascode gate, body effect and mixed terms
+
+FULL = dict(LAW, vgs0=0.79, vcs0=1.18)
+
+
+def test_cascode_fit_recovers_pull_and_cut():
+    vcs = np.arange(0.0, 1.8, 0.01)
+    truth = dict(FULL, lam=0.7, vt2=0.62)
+    current = characterise.drain_current(truth, 0.79, 1.8, vcs)
+    found, error = characterise.fit_cascode(vcs, current, FULL)
+    print(f"cascode fit {found}, error {100 * error:.3f}%")
+    assert found["lam"] == pytest.approx(0.7, rel=0.02)
+    assert found["vt2"] == pytest.approx(0.62, abs=0.01)
+
+
+@pytest.mark.parametrize("stop, message", [(1.0, "both sides"), (1.8, "does not rise")])
+def test_cascode_fit_refuses(stop, message):
+    vcs = np.arange(0.0, stop, 0.01)
+    current = characterise.drain_current(dict(FULL, lam=0.7, vt2=0.62), 0.79, 1.8, vcs)
+    if stop > 1.18:
+        current = current[::-1]
+    with pytest.raises(CharacterisationError, match=message):
+        characterise.fit_cascode(vcs, current, FULL)
+
+
+def test_body_effect_lowers_the_current_as_the_source_rises():
+    params = dict(FULL, eta=0.2)
+    plain = characterise.drain_current(params, 0.79, 1.8, 1.18, 0.0)
+    raised = characterise.drain_current(params, 0.79, 1.8, 1.18, 0.01)
+    lowered = characterise.drain_current(dict(params, eta=0.0), 0.79 - 0.002, 1.8, 1.18)
+    assert raised < plain
+    assert raised == pytest.approx(lowered, rel=1e-9)
+
+
+def test_drain_admittance_splits_the_source_slope():
+    params = dict(FULL, lam=0.7, vt2=0.62, eta=0.2)
+    drain = characterise.drain_admittance(params, 0.79, 1.8, 1.18)
+    gm, gd, gc = drain[("o", "g")], drain[("o", "o")], drain[("o", "c")]
+    assert gm > 0 and gc > 0
+    assert drain[("o", "s")] == pytest.approx(-gm * 1.2 - gd - gc, rel=1e-4)
+    assert all(drain[("s", port)] == -drain[("o", port)] for port in "gsoc")
+
+
+def test_polynomial_terms_known_answer():
+    x, y = np.meshgrid(np.linspace(-0.05, 0.05, 11), np.linspace(-0.5, 0.5, 21))
+    value = 3e-3 + 0.04 * x + 2e-3 * y + 0.18 * x**2 + 1.2e-3 * x * y - 1.6e-5 * y**2 + 0.038 * x**3 + 6e-3 * x**2 * y
+    terms = characterise.polynomial_terms(x, y, value)
+    assert terms[(2, 0)] == pytest.approx(0.18, rel=1e-6)
+    assert terms[(1, 1)] == pytest.approx(1.2e-3, rel=1e-6)
+    assert terms[(2, 1)] == pytest.approx(6e-3, rel=1e-6)
+    assert terms[(1, 2)] == pytest.approx(0.0, abs=1e-9)
+
+
+def test_polynomial_terms_refuses_a_small_grid():
+    with pytest.raises(CharacterisationError, match="cannot carry"):
+        characterise.polynomial_terms([0.0, 0.1, 0.2], [0.0, 0.1, 0.2], [1.0, 2.0, 3.0])
+
+
+def test_mixed_terms_make_the_law_match_the_grid():
+    x, y = (grid.reshape(-1) for grid in np.meshgrid(np.arange(-0.05, 0.051, 0.01), np.arange(-0.5, 0.51, 0.05)))
+    params = dict(FULL, lam=0.7, vt2=0.62)
+    law = characterise.drain_current(params, 0.79 + x, 1.8 + y)
+    measured = law + 1.2e-3 * x * y + 6e-3 * x**2 * y - 1.5e-4 * x * y**2 + 0.01 * x**3
+    mixed, terms = characterise.fit_mixed(x, y, measured, params)
+    fitted = characterise.polynomial_terms(x, y, characterise.drain_current(dict(params, **mixed), 0.79 + x, 1.8 + y))
+    for term in ((1, 1), (2, 1), (1, 2), (3, 0), (2, 0)):
+        print(term, terms[term], fitted[term])
+        assert fitted[term] == pytest.approx(terms[term], rel=0.03, abs=1e-6)
+
+    # a swapped sign on the mixed term must show
+    wrong = dict(mixed, q11=-mixed["q11"])
+    swapped = characterise.polynomial_terms(x, y, characterise.drain_current(dict(params, **wrong), 0.79 + x, 1.8 + y))
+    assert swapped[(1, 1)] != pytest.approx(terms[(1, 1)], rel=0.5)
+
+
+# Code pins
+
+def test_switching_fit_recovers_the_threshold():
+    volts = np.arange(0.0, 1.8001, 0.05)
+    fraction = 0.5 * (1 + np.tanh((volts - 0.64) / 0.05))
+    fraction = (fraction - fraction[0]) / (fraction[-1] - fraction[0])
+    von, width, error = characterise.fit_switching(volts, fraction)
+    assert von == pytest.approx(0.64, abs=0.002)
+    assert width == pytest.approx(0.05, rel=0.05)
+    assert error < 1e-3
+
+
+def test_switching_fit_refuses_an_unnormalised_step():
+    volts = np.arange(0.0, 1.8001, 0.05)
+    with pytest.raises(CharacterisationError, match="from 0"):
+        characterise.fit_switching(volts, 0.5 * (1 + np.tanh((volts - 0.64) / 0.05)) * 2)

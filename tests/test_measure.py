@@ -571,3 +571,18 @@ def test_worst_refuses(values, kind, fault):
 
 def test_error_is_a_value_error():
     assert issubclass(MeasurementError, ValueError)
+
+
+# Supply readings
+
+def test_window_average_of_a_ramp():
+    time = np.linspace(0.0, 10e-6, 101)
+    current = 1e-3 * time / 10e-6
+    assert measure.window_average(time, current, 2e-6, 4e-6) == pytest.approx(0.3e-3, rel=1e-9)
+    assert measure.window_average(time, current, 5.05e-6, 5.05e-6) == pytest.approx(0.505e-3, rel=1e-9)
+
+
+def test_window_average_refuses_a_window_outside():
+    time = np.linspace(0.0, 10e-6, 101)
+    with pytest.raises(measure.MeasurementError, match="outside"):
+        measure.window_average(time, time, 9e-6, 11e-6)

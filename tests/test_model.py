@@ -19,6 +19,10 @@ CODE = 10
 FREQ = 315e6
 SPICEINIT = "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n"
 
+# the model's high pass and bias-node leak, as its source sets them
+TAU = float(re.search(r"parameter real tau = (\S+)", SOURCE.read_text()).group(1))
+LEAK = float(re.search(r"parameter real gleak = (\S+)", SOURCE.read_text()).group(1))
+
 
 def parameter_names():
     return re.findall(r'\(\*type="instance"\*\) parameter real (\w+)', SOURCE.read_text())
@@ -38,7 +42,7 @@ def osdi(tmp_path_factory):
 
 
 def random_parameters(seed=7):
-    """Distinct values for every admittance term, with the drain current switched off."""
+    """Distinct values for every admittance term, with the drain current and the diode switched off."""
     generator = np.random.default_rng(seed)
     params = {}
     for name in parameter_names():
@@ -46,24 +50,30 @@ def random_parameters(seed=7):
             params[name] = (2e-3 if name[2] == name[3] else 2e-5) * generator.uniform(0.5, 1.5)
         elif re.fullmatch(r"c_[rgsoc]{2}", name):
             params[name] = (1e-12 if name[2] == name[3] else 1e-13) * generator.uniform(0.5, 1.5)
-        elif re.fullmatch(r"(gs|gv|sv|d)_(g0|gbit\d)", name):
+        elif re.fullmatch(r"(gs|gv|sv|d|dv|dd)_(g0|gbit\d)", name):
             params[name] = 1e-5 * generator.uniform(0.5, 1.5)
-        elif re.fullmatch(r"(gs|gv|sv|d)_(c0|cbit\d)", name) or name.startswith("cw_"):
+        elif re.fullmatch(r"(gs|gv|sv|d|dv|dd)_(c0|cbit\d)", name) or name.startswith("cw_"):
             params[name] = 1e-13 * generator.uniform(0.5, 1.5)
-    params.update(vth=10.0, viref0=0.7, vcas0=1.2, iref0=0.0, g_iref=1e-3, c_iref=2e-12, g_feed=2e-5,
-                  c_feed=1e-15, g_gbias=1e-6, c_gbias=3e-15, g_vcas=1e-4, c_vcas=5e-15)
+    params.update(vth=10.0, viref0=0.7, vcas0=1.2, g_iref=1e-3, c_iref=2e-12, g_feed=2e-5,
+                  c_feed=1e-15, g_gbias=1e-6, c_gbias=3e-15, g_vcas=1e-4, c_vcas=5e-15, g_rv=3e-5, beta5=0.0)
     return params
 
 
 def expected_admittance(params):
-    """Nodal admittance at RFIN, SRC, OUT and IREF from the model's equations, GATE and VCAS eliminated."""
+    """Nodal admittance at RFIN, SRC, OUT and IREF from the model's equations, GATE and VCAS eliminated.
+
+    Every fitted conductance acts through the model's high pass; the output's own (RL),
+    the feed, the cascode resistor and the leaks act at every frequency.
+    """
     omega = 2j * np.pi * FREQ
+    high = omega * TAU / (1 + omega * TAU)
     nodes = ["r", "g", "s", "o", "c", "i"]
     index = {node: position for position, node in enumerate(nodes)}
     matrix = np.zeros((6, 6), dtype=complex)
     for row in PORTS:
         for column in PORTS:
-            matrix[index[row], index[column]] += params[f"g_{row}{column}"] + omega * params[f"c_{row}{column}"]
+            through = 1.0 if row == column == "o" else high
+            matrix[index[row], index[column]] += through * params[f"g_{row}{column}"] + omega * params[f"c_{row}{column}"]
 
     def branch(a, b, admittance):
         matrix[index[a], index[a]] += admittance
@@ -73,15 +83,15 @@ def expected_admittance(params):
             matrix[index[b], index[a]] -= admittance
 
     bits = [(CODE >> bit) & 1 for bit in range(4)]
-    for prefix, a, b in (("gs", "g", "s"), ("gv", "g", None), ("sv", "s", None), ("d", "o", None)):
-        total = params[f"{prefix}_g0"] + omega * params[f"{prefix}_c0"]
-        total += sum(on * (params[f"{prefix}_gbit{bit}"] + omega * params[f"{prefix}_cbit{bit}"])
-                     for bit, on in enumerate(bits))
-        branch(a, b, total)
-    branch("i", None, params["g_iref"] + omega * params["c_iref"])
+    for prefix, a, b in (("gs", "g", "s"), ("gv", "g", None), ("sv", "s", None), ("d", "o", None),
+                         ("dv", "o", None)):
+        conductance = params[f"{prefix}_g0"] + sum(on * params[f"{prefix}_gbit{bit}"] for bit, on in enumerate(bits))
+        capacitance = params[f"{prefix}_c0"] + sum(on * params[f"{prefix}_cbit{bit}"] for bit, on in enumerate(bits))
+        branch(a, b, high * conductance + omega * capacitance)
+    branch("i", None, high * params["g_iref"] + omega * params["c_iref"] + LEAK)
     branch("i", "g", params["g_feed"] + omega * params["c_feed"])
-    branch("g", None, params["g_gbias"] + omega * params["c_gbias"])
-    branch("c", None, params["g_vcas"] + omega * params["c_vcas"])
+    branch("g", None, high * params["g_gbias"] + omega * params["c_gbias"] + LEAK)
+    branch("c", None, high * params["g_vcas"] + omega * params["c_vcas"] + params["g_rv"] + LEAK)
     for node, name in (("r", "cw_rfin"), ("g", "cw_gate"), ("s", "cw_src"), ("o", "cw_out")):
         branch(node, None, omega * params[name])
 
@@ -110,7 +120,7 @@ vc2 code2 0 {1.8 * bits[2]}
 vc1 code1 0 {1.8 * bits[1]}
 vc0 code0 0 {1.8 * bits[0]}
 .model syltune_model syltune_lna_model
-ndut rfin src out iref code3 code2 code1 code0 vdd 0 syltune_model
+ndut rfin src out iref code3 code2 code1 code0 vdd 0 0 syltune_model
 {values}
 .control
 pre_osdi {osdi}
@@ -156,22 +166,26 @@ def test_equations_see_a_changed_term(osdi, tmp_path):
 def test_drain_current_matches_characterisation(osdi, tmp_path):
     from syltune import characterise
 
+    # a law with every large-signal term on, away from its bias on every input
     law = {"beta": 0.35, "vth": 0.72, "nvt": 0.045, "theta": 0.6, "imax": 0.022, "kmax": 1.9,
-           "vknee": 0.15, "sharp": 1.5, "vds0": 1.8}
+           "vknee": 0.15, "sharp": 1.5, "vds0": 1.8, "vgs0": 0.68, "vcs0": 1.2, "lam": 0.6, "vt2": 0.65,
+           "eta": 0.18, "id0": 3e-3, "xw": 0.1, "yw": 0.6, "q20": -3e-3, "q11": 1.2e-3, "q02": -1.5e-5,
+           "q30": 9e-3, "q21": -9e-3, "q12": 6e-5, "q03": 1e-5}
     params = dict(random_parameters(), **law)
+    params.update(beta5=0.0, g_rv=1e-4)
     deck_params = "\n".join(f"+ {name}={value:.10e}" for name, value in params.items())
     deck = f"""* model drain current
 vdd vdd 0 1.8
 vr rfin 0 0
-vs src 0 0
-vo out 0 1.8
+vs src 0 0.05
+vo out 0 1.5
 vi iref 0 0.7
 vc3 code3 0 0
 vc2 code2 0 0
 vc1 code1 0 0
 vc0 code0 0 0
-.model syltune_model syltune_lna_model
-ndut rfin src out iref code3 code2 code1 code0 vdd 0 syltune_model
+.model syltune_model syltune_lna_model gleak=0
+ndut rfin src out iref code3 code2 code1 code0 vdd 0 0 syltune_model
 {deck_params}
 .control
 pre_osdi {osdi}
@@ -187,7 +201,11 @@ print i(vo)
     found = re.findall(r"(?m)^i\(vo\) = (\S+)", done.stdout)
     if len(found) != 1:
         pytest.fail(f"no drain current printed:\n{done.stdout}\n{done.stderr}")
-    # the gate sits at viref0 through the feed, every deviation is zero
-    expected = float(characterise.drain_current(law, 0.7, 1.8))
+
+    # The gate sits at IREF through the feed and the cascode gate at VDD, every
+    # small-signal term but RL's is blocked at DC, and the mirror is off with vth
+    # at 10 V. RL carries the drain's 0.3 V below VDD.
+    expected = float(characterise.drain_current(law, 0.7 - 0.05, 1.5 - 0.05, 1.8 - 0.05, 0.05))
+    expected += params["g_oo"] * (1.5 - 1.8)
     print(f"drain current {-float(found[0]) * 1e3:.4f} mA, equations {expected * 1e3:.4f} mA")
     assert -float(found[0]) == pytest.approx(expected, rel=1e-4)

@@ -31,8 +31,8 @@ def test_every_instance_parameter_is_read(names, typical):
     print(f"{len(names)} instance parameters in the model")
     assert len(names) > 100
     assert list(typical) == names
-    assert typical["beta"] == pytest.approx(0.348477110)
-    assert typical["c_gs"] == pytest.approx(-3.52471136e-13)
+    assert typical["beta"] == pytest.approx(0.348476264)
+    assert typical["c_gs"] == pytest.approx(-3.58263719e-13)
 
 
 def test_missing_parameter_file_fails(names, tmp_path):
@@ -43,7 +43,7 @@ def test_missing_parameter_file_fails(names, tmp_path):
 @pytest.mark.parametrize("case, fault", [
     ("garbled", r"line 2 is not 'name = value'"),
     ("bad_value", r"line 2 gives vth the value '0.726V', not a number"),
-    ("short", r"126 model parameters missing \(g_rr, g_rg"),
+    ("short", r"169 model parameters missing \(g_rr, g_rg"),
     ("repeated", r"line 3 gives beta a second time"),
 ])
 def test_garbled_parameter_file_fails(names, case, fault):

@@ -101,6 +101,31 @@ def bank_bits(admittances, relative=True):
     return base, steps, float(misfit)
 
 
+def fit_switching(volts, fraction):
+    """Where a switch turns on and over what width, from the fraction of its unit's step against its pin's voltage.
+
+    The fraction is fitted by 0.5 (1 + tanh((v - von) / width)); it must start at 0 and end at 1.
+    """
+    volts = _array("pin voltage", volts, complex_ok=False)
+    fraction = _array("fraction", fraction, complex_ok=False)
+    if volts.shape != fraction.shape or volts.size < 8:
+        raise CharacterisationError("the pin sweep needs at least 8 points")
+    if np.any(np.diff(volts) <= 0):
+        raise CharacterisationError("the pin sweep is not increasing")
+    if abs(fraction[0]) > 1e-9 or abs(fraction[-1] - 1) > 1e-9:
+        raise CharacterisationError("the fraction must run from 0 at the first point to 1 at the last")
+
+    def shape(x):
+        return 0.5 * (1 + np.tanh((volts - x[0]) / x[1]))
+
+    middle = float(volts[np.argmin(np.abs(fraction - 0.5))])
+    result = least_squares(lambda x: shape(x) - fraction, [middle, 0.05],
+                           bounds=([volts[0], 1e-3], [volts[-1], volts[-1] - volts[0]]))
+    if not result.success:
+        raise CharacterisationError(f"switching fit failed: {result.message}")
+    return float(result.x[0]), float(result.x[1]), float(np.max(np.abs(shape(result.x) - fraction)))
+
+
 # Noise
 
 def noise_split(out, source, both, tolerance=0.02):
@@ -122,22 +147,57 @@ def noise_split(out, source, both, tolerance=0.02):
 
 # Drain current
 
-def drain_current(params, vgs, vds):
-    """The model's drain current, as in its Verilog-A."""
-    vgs, vds = np.asarray(vgs, dtype=float), np.asarray(vds, dtype=float)
+MIXED = ((2, 0), (1, 1), (0, 2), (3, 0), (2, 1), (1, 2), (0, 3))
+ITERATIONS = 4
+
+
+def _softplus(value, scale):
+    return 2 * scale * np.log1p(np.exp(np.minimum(value / (2 * scale), 80.0)))
+
+
+def _pull(change):
+    """1 + change, kept above zero smoothly and equal to 1 at no change."""
+    return (1 + change + np.sqrt((1 + change) ** 2 + 0.01)) / (1 + math.sqrt(1.01))
+
+
+def drain_current(params, vgs, vds, vcs=None, vsb=0.0):
+    """The model's drain current, as in its Verilog-A.
+
+    vgs, vds and vcs are the gate, drain and cascode gate against the source, vsb the source
+    against the body. Terms that params leaves out (the cascode, body effect and mixed terms)
+    stay off.
+    """
+    vgs, vds, vsb = (np.asarray(value, dtype=float) for value in (vgs, vds, vsb))
+    vcs0 = params.get("vcs0", 0.0)
+    vcs = np.asarray(vcs0 if vcs is None else vcs, dtype=float)
     nvt = params["nvt"]
-    argument = np.minimum((vgs - params["vth"]) / (2 * nvt), 80.0)
-    overdrive = 2 * nvt * np.log1p(np.exp(argument))
+    effective = vgs - params.get("eta", 0.0) * vsb
+    overdrive = _softplus(effective - params["vth"], nvt)
     positive = 0.5 * (vds + np.sqrt(vds * vds + 1e-4))
     knee = np.tanh((positive / params["vknee"]) ** params["sharp"]) ** (1 / params["sharp"])
     knee0 = np.tanh((params["vds0"] / params["vknee"]) ** params["sharp"]) ** (1 / params["sharp"])
     law = params["beta"] * overdrive**2 / (1 + params["theta"] * overdrive)
-    limited = law / (1 + (law / params["imax"]) ** params["kmax"]) ** (1 / params["kmax"])
-    return limited * knee / knee0
+    law = law * _pull(params.get("lam", 0.0) * (vcs - vcs0))
+    limit = params["imax"]
+    if "vt2" in params:
+        limit = limit * (_softplus(vcs - params["vt2"], nvt) / _softplus(vcs0 - params["vt2"], nvt)) ** 2 + 1e-15
+    share = (1 + (law / limit) ** params["kmax"]) ** (-1 / params["kmax"])
+    limited = law * share
+    base = limited * knee / knee0
+    if "id0" not in params:
+        return base
+    x = params["xw"] * np.tanh((effective - params["vgs0"]) / params["xw"])
+    y = params["yw"] * np.tanh((vds - params["vds0"]) / params["yw"])
+    poly = sum(params[f"q{i}{j}"] * x**i * y**j for i, j in MIXED)
+    return base * (1 + poly / params["id0"])
 
 
-def fit_square_law(vgs, current):
-    """beta, vth, nvt, theta, imax and kmax of the limited square law against a sweep of the gate."""
+def fit_square_law(vgs, current, limited=True):
+    """beta, vth, nvt, theta, imax and kmax of the limited square law against a sweep of the gate.
+
+    With limited=False the law has no limit (a diode-connected device well inside its range),
+    and imax and kmax are left out.
+    """
     vgs = _array("gate voltage", vgs, complex_ok=False)
     current = _array("drain current", current, complex_ok=False)
     if vgs.shape != current.shape or vgs.size < 8:
@@ -149,17 +209,21 @@ def fit_square_law(vgs, current):
     floor = 0.02 * np.max(current)
 
     def unpack(x):
-        return {"beta": math.exp(x[0]), "vth": float(x[1]), "nvt": math.exp(x[2]), "theta": float(x[3]),
-                "imax": math.exp(x[4]), "kmax": float(x[5])}
+        found = {"beta": math.exp(x[0]), "vth": float(x[1]), "nvt": math.exp(x[2]), "theta": float(x[3])}
+        if limited:
+            found.update(imax=math.exp(x[4]), kmax=float(x[5]))
+        return found
 
     def law(x):
-        return drain_current(dict(unpack(x), vknee=1.0, sharp=1.0, vds0=100.0), vgs, 100.0)
+        params = dict(imax=1e9, kmax=1.0, vknee=1.0, sharp=1.0, vds0=100.0)
+        return drain_current(dict(params, **unpack(x)), vgs, 100.0)
 
-    start = [math.log(0.05), float(vgs[np.argmax(current > floor)]), math.log(0.04), 0.5,
-             math.log(2 * np.max(current)), 2.0]
-    result = least_squares(lambda x: (law(x) - current) / (current + floor), start,
-                           bounds=([-20, -1, math.log(0.005), 0, math.log(1e-6), 0.5],
-                                   [5, 2, math.log(0.5), 20, 0, 10]))
+    start = [math.log(0.05), float(vgs[np.argmax(current > floor)]), math.log(0.04), 0.5]
+    lower, upper = [-20, -1, math.log(0.005), 0], [5, 2, math.log(0.5), 20]
+    if limited:
+        start += [math.log(2 * np.max(current)), 2.0]
+        lower, upper = lower + [math.log(1e-6), 0.5], upper + [0, 10]
+    result = least_squares(lambda x: (law(x) - current) / (current + floor), start, bounds=(lower, upper))
     if not result.success:
         raise CharacterisationError(f"square-law fit failed: {result.message}")
     error = float(np.max(np.abs(law(result.x) - current) / (current + floor)))
@@ -201,6 +265,86 @@ def fit_knee(vds, current, vds0):
     return {"vknee": math.exp(result.x[0]), "sharp": math.exp(result.x[1])}, float(np.max(np.abs(knee(result.x) - shape)))
 
 
+def fit_cascode(vcs, current, params):
+    """lam and vt2: the cascode gate's pull on the drain current and where it cuts it, against a sweep of it.
+
+    params holds the law at the bias, with vcs0 the cascode gate's own bias; the fit runs from
+    where the current is a hundredth of its value at the bias upward.
+    """
+    vcs = _array("cascode gate voltage", vcs, complex_ok=False)
+    current = _array("drain current", current, complex_ok=False)
+    if vcs.shape != current.shape or vcs.size < 8:
+        raise CharacterisationError("the cascode sweep needs at least 8 points of voltage and current")
+    if np.any(np.diff(vcs) <= 0):
+        raise CharacterisationError("the cascode sweep is not increasing")
+    vcs0 = params["vcs0"]
+    if not vcs[0] < vcs0 < vcs[-1]:
+        raise CharacterisationError(f"the cascode sweep does not reach {vcs0} V from both sides")
+    reference = float(np.interp(vcs0, vcs, current))
+    if reference <= 0 or np.any(np.diff(current) < 0):
+        raise CharacterisationError("the drain current does not rise with the cascode gate")
+    used = current >= 0.01 * reference
+    floor = 0.02 * reference
+
+    def law(x):
+        trial = dict(params, lam=float(x[0]), vt2=float(x[1]))
+        return drain_current(trial, params["vgs0"], params["vds0"], vcs[used])
+
+    result = least_squares(lambda x: (law(x) - current[used]) / (current[used] + floor), [0.5, vcs0 - 0.6],
+                           bounds=([0.0, -1.0], [5.0, vcs0]))
+    if not result.success:
+        raise CharacterisationError(f"cascode fit failed: {result.message}")
+    error = float(np.max(np.abs(law(result.x) - current[used]) / (current[used] + floor)))
+    return {"lam": float(result.x[0]), "vt2": float(result.x[1])}, error
+
+
+def polynomial_terms(x, y, value, degree=5):
+    """Taylor coefficients up to third order of value(x, y) about (0, 0), by a least-squares polynomial of degree."""
+    x, y, value = (_array(name, data, complex_ok=False).reshape(-1)
+                   for name, data in (("x", x), ("y", y), ("value", value)))
+    if not x.size == y.size == value.size:
+        raise CharacterisationError("the grid's voltages and currents differ in size")
+    terms = [(i, j) for i in range(degree + 1) for j in range(degree + 1 - i)]
+    if x.size < 2 * len(terms) or np.unique(x).size <= degree or np.unique(y).size <= degree:
+        raise CharacterisationError(f"a grid of {x.size} points cannot carry a polynomial of degree {degree}")
+    design = np.array([x**i * y**j for i, j in terms]).T
+    solution, *_ = np.linalg.lstsq(design, value, rcond=None)
+    coefficients = dict(zip(terms, solution))
+    return {term: float(coefficients[term]) for term in terms if sum(term) <= 3}
+
+
+def fit_mixed(x, y, current, params, xw=0.1, yw=0.6):
+    """Mixed and single second- and third-order terms that make the law's Taylor terms the grid's.
+
+    x and y are the gate-source and drain-source voltages less their bias (vgs0, vds0), with
+    the source and cascode gate at their own. The law's terms are taken on the same grid, so
+    both carry the same bias from the polynomial's truncation.
+    """
+    measured = polynomial_terms(x, y, current)
+    law = drain_current(params, params["vgs0"] + np.asarray(x), params["vds0"] + np.asarray(y))
+    model = polynomial_terms(x, y, law)
+    id0 = float(drain_current(params, params["vgs0"], params["vds0"]))
+
+    # The correction rides on the law, so its first-order terms feed the third-order
+    # ones. The bounds on x and y add higher orders that the grid's polynomial folds
+    # back a little, so the terms are corrected again on the model as it stands.
+    slope = {(1, 0): model[(1, 0)] / id0, (0, 1): model[(0, 1)] / id0}
+    q = {term: 0.0 for term in MIXED}
+    fitted = model
+    for _ in range(ITERATIONS):
+        step = {}
+        for i, j in MIXED:
+            target = measured[(i, j)] - fitted[(i, j)]
+            if i + j == 3:
+                target -= sum(slope[(a, b)] * step.get((i - a, j - b), 0.0) for a, b in slope)
+            step[(i, j)] = target
+            q[(i, j)] += target
+        found = dict({f"q{i}{j}": value for (i, j), value in q.items()}, id0=id0, xw=xw, yw=yw)
+        fitted = polynomial_terms(x, y, drain_current(dict(params, **found), params["vgs0"] + np.asarray(x),
+                                                      params["vds0"] + np.asarray(y)))
+    return found, measured
+
+
 def drain_jacobian(params, vgs0, vds0, step=1e-5):
     """dI/dVgs and dI/dVds of the model's drain current at its bias."""
     gm = (drain_current(params, vgs0 + step, vds0) - drain_current(params, vgs0 - step, vds0)) / (2 * step)
@@ -208,8 +352,35 @@ def drain_jacobian(params, vgs0, vds0, step=1e-5):
     return float(gm), float(gd)
 
 
-def core_residual(matrix, gm, gd):
-    """The core's admittance matrix less the small-signal part of the model's drain current."""
-    drain = {("o", "g"): gm, ("o", "s"): -gm - gd, ("o", "o"): gd,
-             ("s", "g"): -gm, ("s", "s"): gm + gd, ("s", "o"): -gd}
+def drain_admittance(params, vgs0, vds0, vcs0, step=1e-5):
+    """Small-signal part of the drain current at the bias, as (row, column) of the core's ports.
+
+    The gate, drain, cascode gate and source each move the current; the source does so
+    through all three differences and the body effect.
+    """
+    def current(gate=0.0, source=0.0, drain=0.0, cascode=0.0):
+        return float(drain_current(params, vgs0 + gate - source, vds0 + drain - source, vcs0 + cascode - source,
+                                   source))
+
+    slopes = {}
+    for port, name in (("g", "gate"), ("s", "source"), ("o", "drain"), ("c", "cascode")):
+        slopes[port] = (current(**{name: step}) - current(**{name: -step})) / (2 * step)
+    drain = {}
+    for port, slope in slopes.items():
+        drain[("o", port)] = slope
+        drain[("s", port)] = -slope
+    return drain
+
+
+def core_residual(matrix, gm, gd=None):
+    """The core's admittance matrix less the small-signal part of the model's drain current.
+
+    gm is either the transconductance (with gd the output conductance) or a whole
+    drain admittance from drain_admittance.
+    """
+    if isinstance(gm, dict):
+        drain = gm
+    else:
+        drain = {("o", "g"): gm, ("o", "s"): -gm - gd, ("o", "o"): gd,
+                 ("s", "g"): -gm, ("s", "s"): gm + gd, ("s", "o"): -gd}
     return {key: value - drain.get(key, 0.0) for key, value in matrix.items()}

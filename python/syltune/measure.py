@@ -328,6 +328,25 @@ def gain_peak(freq, gain_db):
     return float(freq[top] * math.exp(offset)), float(peak_gain)
 
 
+# Supply readings
+
+def window_average(time, value, start, stop):
+    """Time average of a transient record over start to stop; with start equal to stop, the value there."""
+    time = _trace("time", time)
+    value = _trace("value", value)
+    _same_shape(("time", time), ("value", value))
+    if np.any(np.diff(time) < 0):
+        raise MeasurementError("time runs backwards")
+    if not (time[0] <= start <= stop <= time[-1]):
+        raise MeasurementError(f"window {start:g} to {stop:g} s lies outside the record ({time[0]:g} to {time[-1]:g} s)")
+    if stop == start:
+        return float(np.interp(start, time, value))
+    inside = (time > start) & (time < stop)
+    grid = np.concatenate(([start], time[inside], [stop]))
+    samples = np.interp(grid, time, value)
+    return float(np.sum(0.5 * (samples[1:] + samples[:-1]) * np.diff(grid)) / (stop - start))
+
+
 # Tones
 
 def _resample(t, v, grid):

@@ -63,8 +63,8 @@ class Point:
 # the macro's pins as a testbench wires them, both grounds on the board's ground
 PINS = "rfin src out iref code3 code2 code1 code0 vdd 0 0"
 
-# the Verilog-A model has one ground pin
-MODEL_PINS = "rfin src out iref code3 code2 code1 code0 vdd 0"
+# the Verilog-A model's pins follow the macro's
+MODEL_PINS = PINS
 
 # board part tolerances that a run may set (signoff sim --at ld_tol=0.98), as
 # factors on the values in board/syltune_board.spice
@@ -92,7 +92,13 @@ def board_tolerances(environment=None):
 MODEL = ROOT / "build" / "model" / "syltune_lna.osdi"
 
 
-def testbench(code, stimulus="VEMF emf 0 dc 0 ac 1", board="", model=None):
+def model_instance(model, pins=MODEL_PINS):
+    """The Verilog-A model as an instance on the given nets, with its parameters."""
+    values = "\n".join(f"+ {name}={value:.8e}" for name, value in model.items())
+    return f".model syltune_model syltune_lna_model\nNDUT {pins} syltune_model\n{values}"
+
+
+def testbench(code, stimulus="VEMF emf 0 dc 0 ac 1", board="", model=None, supply="VDD vdd 0 {vdd}"):
     """The amplifier on its board, fed from an EMF behind 50 ohm, at one code.
 
     With model (a dict of instance parameters) the Verilog-A model stands in for the transistors.
@@ -100,11 +106,10 @@ def testbench(code, stimulus="VEMF emf 0 dc 0 ac 1", board="", model=None):
     if model is None:
         dut = f".include {ROOT}/spice/syltune_lna.spice\nXDUT {PINS} syltune_lna"
     else:
-        values = "\n".join(f"+ {name}={value:.8e}" for name, value in model.items())
-        dut = f".model syltune_model syltune_lna_model\nNDUT {MODEL_PINS} syltune_model\n{values}"
+        dut = model_instance(model)
     return f"""
 .include {ROOT}/board/syltune_board.spice
-VDD vdd 0 {{vdd}}
+{supply}
 {stimulus}
 XSRC emf in syltune_source
 XBRD in rfin src out iref code3 code2 code1 code0 vdd syltune_board code={code} {board_tolerances()} {board}

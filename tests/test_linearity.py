@@ -1,24 +1,20 @@
-# Linearity record tests
+# Compression tests
 
 import math
-import sys
-from pathlib import Path
 
 import numpy as np
 import pytest
 from scipy.optimize import brentq
 
-sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "scripts"))
-
-import records_linearity as linearity  # noqa: E402
-from syltune import measure  # noqa: E402
-from syltune.records import RecordError  # noqa: E402
+from syltune import linearity, measure
+from syltune.linearity import LinearityError as RecordError
 
 # Cubic amplifier y = A1 x + A3 x^3 on the EMF, with its IIP3 at -7 dBm
 A1 = 30.0
 IIP3_DBM = -7.0
 A3 = -4.0 / 3.0 * A1 / measure.emf_peak_for_dbm(IIP3_DBM) ** 2
 P1DB_DBM = IIP3_DBM + 10 * math.log10(1 - 10 ** (-1 / 20))
+SAMPLES_PER_CYCLE = 64
 
 
 def cubic(x, a3=A3):
@@ -77,7 +73,7 @@ def test_one_db_point_refuses_what_it_cannot_place():
 
 
 def synthetic_record(function, tones_hz, emf, stop=6e-6):
-    step = 1.0 / (linearity.SAMPLES_PER_CYCLE * (2 * max(tones_hz) - min(tones_hz)))
+    step = 1.0 / (SAMPLES_PER_CYCLE * (2 * max(tones_hz) - min(tones_hz)))
     time = np.arange(0.0, stop + step / 2, step)
     source = sum(emf * np.cos(2 * np.pi * tone * time) for tone in tones_hz)
     return time, source, function(source)
@@ -96,60 +92,3 @@ def test_single_tone_gain_refuses_a_drifting_output():
     time, source, out = synthetic_record(cubic, [315e6], emf, stop=4e-6)
     with pytest.raises(RecordError, match="not settled"):
         linearity.single_tone_gain(time, source, out * (1 + 2e4 * time), 315e6, 2e-6, 4e-6, "drift")
-
-
-# IIP3
-
-def two_tone_levels(function, centre=315e6):
-    low, high = centre - 1e6, centre + 1e6
-    levels = []
-    for level in linearity.TWO_TONE_DBM:
-        time, source, out = synthetic_record(function, [low, high], measure.emf_peak_for_dbm(level))
-        levels.append(linearity.two_tone_level(time, source, out, low, high, 4e-6, 6e-6, f"{level:g} dBm"))
-    return levels
-
-
-def test_cubic_iip3_and_slope():
-    levels = two_tone_levels(cubic)
-    available, _, iip3, margin = levels[0]
-    slopes = linearity.im3_slopes(*levels)
-    print(f"IIP3 {iip3:.3f} dBm at {available:.2f} dBm, slopes {slopes}, {margin:.1f} dB over the floor")
-    assert available == pytest.approx(linearity.TWO_TONE_DBM[0], abs=1e-3)
-    assert iip3 == pytest.approx(IIP3_DBM, abs=0.05)
-    assert slopes == pytest.approx((3.0, 3.0), abs=0.02)
-    assert margin > linearity.FLOOR_MARGIN_DB
-
-
-def test_fifth_order_is_no_intercept():
-    levels = two_tone_levels(lambda x: A1 * x - 1e9 * x**5)
-    slopes = linearity.im3_slopes(*levels)
-    print(f"fifth-order slopes {slopes}")
-    assert min(slopes) > 4.5
-    run = linearity.Intercept(levels[0][2], slopes, -80.0, 60.0)
-    iip3, reason = linearity.resolved_iip3({"default": run})
-    assert iip3 is None and "slope" in reason
-
-
-def intercept(iip3, slopes=(3.0, 3.0), margin=60.0):
-    return linearity.Intercept(iip3, slopes, -60.0, margin)
-
-
-@pytest.mark.parametrize("order", ["ascending", "descending"])
-def test_resolved_iip3_takes_the_lower(order):
-    runs = [("default", intercept(-6.5)), ("tight", intercept(-7.2))]
-    if order == "descending":
-        runs.reverse()
-    assert linearity.resolved_iip3(dict(runs)) == (-7.2, "")
-
-
-@pytest.mark.parametrize("runs, reason", [
-    ({"default": intercept(-6.0), "tight": intercept(-7.5)}, "IIP3 moves 1.50 dB"),
-    ({"default": intercept(-7.0), "tight": intercept(-7.0, slopes=(3.0, 2.4))}, "slope 2.40 with tight"),
-    ({"default": intercept(-7.0, slopes=(3.6, 3.0)), "tight": intercept(-7.0)}, "slope 3.60 with default"),
-    ({"default": intercept(-7.0, margin=30.0), "tight": intercept(-7.0)}, "30.0 dB over the fit's floor"),
-])
-def test_unresolved_iip3_gives_its_reason(runs, reason):
-    iip3, why = linearity.resolved_iip3(runs)
-    assert iip3 is None and reason in why
-    with pytest.raises(RecordError, match="no two-tone runs"):
-        linearity.resolved_iip3({})
