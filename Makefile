@@ -75,12 +75,18 @@ curves: setup layout model
 	done
 	$(PYTHON) scripts/datasheet_plots.py
 
-# device voltages against input level at ff, -40 C and 1.98 V, into doc/records/device_voltages.txt
+# device voltages against input level and the largest safe input at the locked corners
+# of 1.80 V and 1.98 V, outside CI, into doc/records/device_voltages.txt
+DEVICE_CORNERS := tt_027C_1v80 ff_n40C_1v98_rchigh
 devices: setup layout model
-	rm -rf build/devices/ff
-	signoff sim corners/records.toml devices --corner ff_n40C_1v98_rchigh --samples 0 --out build/devices/ff
+	rm -rf build/devices
+	for corner in $(DEVICE_CORNERS); do \
+	  signoff sim corners/records.toml devices --corner $$corner --samples 0 --out build/devices/$$corner || exit 1; \
+	done
 	mkdir -p doc/records
-	cp build/devices/ff/spec/devices/ff_n40C_1v98_rchigh/device_voltages.txt doc/records/device_voltages.txt
+	gap=; for corner in $(DEVICE_CORNERS); do \
+	  printf "$$gap"; cat build/devices/$$corner/spec/devices/$$corner/device_voltages.txt || exit 1; gap='\n\n'; \
+	done > doc/records/device_voltages.txt
 
 # long records on the Verilog-A model, outside CI, into doc/records
 RECORD_CORNERS := tt_027C_1v80 ss_085C_1v62_rclow ss_n40C_1v62_rchigh ff_n40C_1v98_rchigh \

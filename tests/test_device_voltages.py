@@ -2,13 +2,16 @@
 
 import importlib.util
 import math
+import re
 from pathlib import Path
+from types import SimpleNamespace
 
 import numpy as np
 import pytest
 
-from syltune import sim
+from syltune import sim, trim
 from syltune.measure import MeasurementError
+from syltune.spicedata import read_wrdata
 
 BENCH = Path(__file__).resolve().parents[1] / "benches" / "device_voltages.py"
 TOP = Path(__file__).resolve().parents[1] / "spice" / "syltune_lna.spice"
@@ -107,24 +110,42 @@ def test_drift_refuses_a_garbled_input(bench, earlier, later, apart):
 # Terminal voltages
 
 def test_terminal_voltages_of_an_off_switch(bench):
-    device = bench.Device("dbank", "bit 3", "xdut.xdbank.n3", "xdut.xdbank.g3", "0", 32, "xdut.xdbank.x12")
-    record = {"v(xdut.xdbank.n3)": np.array([1.98, 2.5, 1.4]), "v(xdut.xdbank.g3)": np.array([0.0, 0.1, -0.1])}
+    device = bench.Device("dbank", "bit 3", "xdut.xdbank.n3", "xdut.xdbank.g3", "0", "0", 32, "xdut.xdbank.x12")
+    record = {"v(xdut.xdbank.n3)": np.array([1.98, 2.5, -0.2]), "v(xdut.xdbank.g3)": np.array([0.0, 0.1, -0.1])}
     voltages = bench.terminal_voltages(record, device)
-    assert np.allclose(voltages["vgd"], [-1.98, -2.4, -1.5])
+    assert np.allclose(voltages["vgd"], [-1.98, -2.4, 0.1])
     assert np.allclose(voltages["vgs"], [0.0, 0.1, -0.1])
-    assert np.allclose(voltages["vds"], [1.98, 2.5, 1.4])
+    assert np.allclose(voltages["vds"], [1.98, 2.5, -0.2])
+    assert np.allclose(voltages["vbs"], [0.0, 0.0, 0.0])
+    assert np.allclose(voltages["vbd"], [-1.98, -2.5, 0.2])
+
+
+def test_terminal_voltages_of_a_dummy_on_ground(bench):
+    device = bench.Device("dummy", "dbank vssd", "0", "0", "0", "0", 120, "xdut.xdbank.x0")
+    voltages = bench.terminal_voltages({"time": np.array([0.0, 1e-9, 2e-9]), "v(out)": np.ones(3)}, device)
+    for kind in ("vgd", "vgs", "vds", "vbs", "vbd"):
+        assert voltages[kind].shape == (3,)
+        assert not np.any(voltages[kind])
 
 
 def test_terminal_voltages_need_every_net(bench):
-    device = bench.Device("m2", "M2", "out", "xdut.vcas", "xdut.xcore.d1", 30, "xdut.xcore.x3")
+    device = bench.Device("m2", "M2", "out", "xdut.vcas", "xdut.xcore.d1", "0", 30, "xdut.xcore.x3")
     with pytest.raises(MeasurementError, match="no v\\(xdut.xcore.d1\\)"):
         bench.terminal_voltages({"v(out)": np.ones(3), "v(xdut.vcas)": np.ones(3)}, device)
+
+
+def test_terminal_voltages_need_the_bulk_net(bench, cases):
+    device = bench.Device("dbank", "bit 1", "xdut.xdbank.n1", "xdut.xdbank.g1", "0", "xdut.xdbank.pwell", 12, "x14")
+    record = read_wrdata(cases / "device_record_off_switch.txt")
+    with pytest.raises(MeasurementError, match="no v\\(xdut.xdbank.pwell\\)"):
+        bench.terminal_voltages(record, device)
 
 
 # Worst of a group
 
 def figures_of(bench, values):
-    devices = [bench.Device("dbank", f"bit {bit}", f"n{bit}", f"g{bit}", "0", 4, f"x{bit}") for bit in range(len(values))]
+    devices = [bench.Device("dbank", f"bit {bit}", f"n{bit}", f"g{bit}", "0", "0", 4, f"x{bit}")
+               for bit in range(len(values))]
     return {device: {"vgd": value, "vgs": 0.0, "vds": 0.0} for device, value in zip(devices, values)}
 
 
@@ -140,28 +161,168 @@ def test_worst_needs_the_group(bench):
         bench.worst(figures_of(bench, [2.0]), "gsbank", "vgd")
 
 
-# Largest allowed level
+# Junction forward bias
+
+def test_highest_keeps_the_sign(bench):
+    time, value = sine(-0.5, 0.3)
+    peak = bench.highest(time, value, time[0], time[-1])
+    print(f"highest of -0.5 V + 0.3 V sine: {peak:.5f} V")
+    assert peak == pytest.approx(-0.2, abs=1e-3)
+
+
+def test_highest_refuses_a_garbled_record(bench):
+    time, value = sine(0.0, 1.0)
+    value[40] = np.inf
+    with pytest.raises(MeasurementError, match="non-finite"):
+        bench.highest(time, value, time[0], time[-1])
+
+
+def test_off_switch_record_from_a_file(bench, cases):
+    device = bench.Device("dbank", "bit 1", "xdut.xdbank.n1", "xdut.xdbank.g1", "0", "0", 12, "x14")
+    record = read_wrdata(cases / "device_record_off_switch.txt")
+    waves = bench.terminal_voltages(record, device)
+    time = record["time"]
+    start, stop = time[64], time[-1]
+    vds = bench.largest(time, waves["vds"], start, stop)
+    forward = bench.forward_bias(bench.highest(time, waves["vbs"], start, stop),
+                                 bench.highest(time, waves["vbd"], start, stop))
+    print(f"off switch: vds {vds:.4f} V, forward bias {forward:.4f} V")
+    assert vds == pytest.approx(2.35, abs=1e-3)
+    assert forward == pytest.approx(0.35, abs=1e-3)
+    assert not bench.keeps(vds, forward)
+    assert not bench.keeps(1.9, forward)
+
+
+@pytest.mark.parametrize("vbs, vbd, expected", [(-0.4, 0.12, 0.12), (0.12, -0.4, 0.12), (-1.9, -0.01, -0.01)])
+def test_forward_bias_takes_the_higher_junction(bench, vbs, vbd, expected):
+    assert bench.forward_bias(vbs, vbd) == pytest.approx(expected)
+
+
+@pytest.mark.parametrize("vbs, vbd", [(math.nan, 0.0), (0.0, math.inf)])
+def test_forward_bias_refuses_a_garbled_figure(bench, vbs, vbd):
+    with pytest.raises(MeasurementError, match="not finite"):
+        bench.forward_bias(vbs, vbd)
+
+
+@pytest.mark.parametrize("voltage, forward, kept", [
+    (2.0, 0.3, True),
+    (2.001, -0.5, False),
+    (1.2, 0.301, False),
+    (1.98, 0.013, True),
+])
+def test_keeps_holds_both_figures(bench, voltage, forward, kept):
+    assert bench.keeps(voltage, forward) == kept
+
+
+# Largest safe level
 
 @pytest.mark.parametrize("rows", [
-    {-40.0: 1.90, -30.0: 1.97, -20.0: 2.10},
-    {-20.0: 2.10, -30.0: 1.97, -40.0: 1.90},
+    {-60: (1.95, -0.1), -50: (1.99, 0.05), -45: (2.004, 0.1), -40: (2.19, 0.2)},
+    {-40: (2.19, 0.2), -45: (2.004, 0.1), -50: (1.99, 0.05), -60: (1.95, -0.1)},
 ])
 def test_allowed_level_in_either_order(bench, rows):
-    assert bench.allowed_level(rows, 1.98) == -30.0
+    assert bench.allowed_level(rows) == -50
+
+
+@pytest.mark.parametrize("rows", [
+    {-60: (1.90, 0.10), -50: (1.95, 0.35), -40: (1.97, 0.2)},
+    {-40: (1.97, 0.2), -50: (1.95, 0.35), -60: (1.90, 0.10)},
+])
+def test_allowed_level_stops_at_a_forward_bias(bench, rows):
+    assert bench.allowed_level(rows) == -60
 
 
 def test_allowed_level_takes_the_rating_itself(bench):
-    assert bench.allowed_level({-40.0: 1.90, -30.0: 1.98}, 1.98) == -30.0
+    assert bench.allowed_level({-40: (1.90, 0.0), -30: (2.0, 0.3)}) == -30
 
 
 def test_allowed_level_stops_at_the_first_excess(bench):
-    assert bench.allowed_level({-40.0: 2.00, -30.0: 1.97}, 1.98) is None
+    assert bench.allowed_level({-60: (2.001, -0.4), -50: (1.97, -0.4)}) is None
 
 
-@pytest.mark.parametrize("rows", [{}, {-40.0: math.nan}])
+@pytest.mark.parametrize("rows", [{}, {-40: (math.nan, 0.0)}, {-40: (1.9, math.inf)}, {-40: 1.9}, {-40: (1.9,)}])
 def test_allowed_level_refuses_a_garbled_ladder(bench, rows):
     with pytest.raises(MeasurementError):
-        bench.allowed_level(rows, 1.98)
+        bench.allowed_level(rows)
+
+
+# Ladder and interpolation
+
+def linear_excess(threshold):
+    """Excess over the rating growing in proportion to the EMF, zero at threshold dBm."""
+    return lambda level: 0.5 * (10 ** ((level - threshold) / 20) - 1)
+
+
+def bent_excess(threshold, power):
+    """Excess over the rating that grows as the EMF to a power, zero at threshold dBm."""
+    return lambda level: 0.3 * (10 ** (power * (level - threshold) / 20) - 1)
+
+
+def climb(bench, excess_of, ladder=(-60, -50, -40, -30, -20, -10)):
+    """Levels that next_level runs, and their excesses, for one code."""
+    excesses, order = {}, []
+    while (level := bench.next_level(excesses, ladder)) is not None:
+        assert level not in excesses, f"{level} dBm asked for twice"
+        assert len(order) < 20, f"no end after {order}"
+        order.append(level)
+        excesses[level] = excess_of(level)
+    return order, excesses
+
+
+def rows_of(excesses):
+    return {level: (2.0 + value, -0.5) for level, value in excesses.items()}
+
+
+@pytest.mark.parametrize("threshold", [-59.5, -55.2, -44.5, -41.0, -38.3, -31.0, -12.0, -19.5])
+@pytest.mark.parametrize("shape", ["linear", "square", "root"])
+def test_next_level_resolves_to_one_decibel(bench, threshold, shape):
+    excess_of = {"linear": linear_excess(threshold), "square": bent_excess(threshold, 2),
+                 "root": bent_excess(threshold, 0.5)}[shape]
+    order, excesses = climb(bench, excess_of)
+    allowed = bench.allowed_level(rows_of(excesses))
+    print(f"{shape} excess, edge at {threshold} dBm: ran {order}, allowed {allowed}")
+    assert allowed == math.floor(threshold)
+    assert excesses[allowed + 1] > 0
+    assert len(order) <= 9
+
+
+def test_next_level_interpolates_on_the_emf(bench):
+    order, _ = climb(bench, linear_excess(-37.6))
+    assert order == [-60, -50, -40, -30, -38, -37]
+
+
+def test_next_level_stops_at_a_broken_lowest_level(bench):
+    order, excesses = climb(bench, linear_excess(-70))
+    assert order == [-60]
+    assert bench.allowed_level(rows_of(excesses)) is None
+
+
+def test_next_level_runs_the_whole_ladder_when_all_keep(bench):
+    order, excesses = climb(bench, linear_excess(0))
+    assert order == [-60, -50, -40, -30, -20, -10]
+    assert bench.allowed_level(rows_of(excesses)) == -10
+
+
+@pytest.mark.parametrize("excesses, expected", [
+    ({-60: -0.2, -50: -0.1, -40: 0.1}, -44),
+    ({-40: 0.1, -50: -0.1, -60: -0.2}, -44),
+    ({-60: -0.2, -50: -0.001, -40: 0.5}, -49),
+    ({-60: -0.2, -50: -0.5, -40: 0.001}, -41),
+    ({-60: -0.2, -50: -0.1, -40: 0.1, -45: -0.01, -44: 0.01}, None),
+])
+def test_next_level_keeps_inside_the_bracket(bench, excesses, expected):
+    assert bench.next_level(excesses) == expected
+
+
+@pytest.mark.parametrize("ladder", [(), (-40, -60), (-60, -60, -50)])
+def test_next_level_refuses_a_garbled_ladder(bench, ladder):
+    with pytest.raises(ValueError):
+        bench.next_level({}, ladder)
+
+
+def test_next_level_refuses_a_garbled_excess(bench):
+    with pytest.raises(MeasurementError, match="not finite"):
+        bench.next_level({-60: -0.1, -50: math.nan})
 
 
 # Devices of the extracted netlist
@@ -169,20 +330,79 @@ def test_allowed_level_refuses_a_garbled_ladder(bench, rows):
 def test_devices_of_the_extraction(bench, cases):
     parts = bench.devices((cases / "device_cells.spice").read_text(), TOP.read_text())
     named = {(device.group, device.label): device for device in parts}
-    print("\n".join(f"{device.group} {device.label}: {device.drain} {device.gate} {device.source}" for device in parts))
-    assert len(parts) == 10
+    print("\n".join(f"{device.group} {device.label}: {device.drain} {device.gate} {device.source} {device.bulk}"
+                    for device in parts))
+    assert len(parts) == 14
     assert named[("gsbank", "bit 1")] == bench.Device("gsbank", "bit 1", "xdut.xgsbank.n1", "xdut.xgsbank.g1", "src",
-                                                      1, "xdut.xgsbank.x2")
+                                                      "0", 1, "xdut.xgsbank.x2")
     assert named[("gsbank", "bit 3")].fingers == 2
-    assert named[("dbank", "bit 1")][2:5] == ("xdut.xdbank.n1", "xdut.xdbank.g1", "0")
-    assert named[("m1", "M1")][2:6] == ("xdut.xcore.d1", "xdut.gate", "src", 2)
-    assert named[("m2", "M2")][2:5] == ("out", "xdut.vcas", "xdut.xcore.d1")
+    assert named[("dbank", "bit 1")][2:6] == ("xdut.xdbank.n1", "xdut.xdbank.g1", "0", "0")
+    assert named[("m1", "M1")][2:7] == ("xdut.xcore.d1", "xdut.gate", "src", "0", 2)
+    assert named[("m2", "M2")][2:6] == ("out", "xdut.vcas", "xdut.xcore.d1", "0")
+    assert named[("bias", "M3")][2:7] == ("xdut.xbias.md", "iref", "0", "0", 2)
+    assert named[("dummy", "core src")][2:6] == ("src", "src", "src", "0")
+    assert {label for group, label in named if group == "dummy"} == {"core src", "gsbank vss", "dbank vssd"}
+
+
+def test_devices_name_a_bulk_inside_the_cell(bench, cases):
+    text = (cases / "device_cells.spice").read_text().replace("X0 n0 g0 VSSD VSSD", "X0 n0 g0 VSSD PW")
+    parts = bench.devices(text, TOP.read_text())
+    named = {(device.group, device.label): device for device in parts}
+    assert named[("dbank", "bit 0")].bulk == "xdut.xdbank.pw"
+    assert "xdut.xdbank.pw" in bench.nets_of(parts)
 
 
 @pytest.mark.parametrize("case, message", [
     ("device_cells_missing_bit.spice", "no device on n2 g2 vssd"),
     ("device_cells_crossed.spice", "none of the expected devices"),
+    ("device_cells_no_bulk.spice", "has 3 terminals"),
+    ("device_cells_two_bulks.spice", "bit 3 has fingers on bulks gate, vss"),
+    ("device_cells_pfet.spice", "sky130_fd_pr__pfet_01v8, which has no rating"),
 ])
 def test_devices_refuse_a_garbled_netlist(bench, cases, case, message):
     with pytest.raises(sim.SimulationError, match=message):
         bench.devices((cases / case).read_text(), TOP.read_text())
+
+
+# Record
+
+def record_case(bench, tmp_path, broken_at_lowest):
+    parts = [bench.Device("dbank", "bit 1", "xdut.xdbank.n1", "xdut.xdbank.g1", "0", "0", 12, "xdut.xdbank.x14"),
+             bench.Device("m2", "M2", "out", "xdut.vcas", "xdut.xcore.d1", "0", 30, "xdut.xcore.x3")]
+
+    def figures(switch, cascode, forward):
+        return {parts[0]: {"vgd": switch - 0.01, "vgs": 0.0, "vds": switch, "fwd": forward},
+                parts[1]: {"vgd": 0.8, "vgs": 0.8, "vds": cascode, "fwd": -1.4}}
+
+    lowest = 2.001 if broken_at_lowest else 1.99
+    results = {0: {None: figures(1.98, 1.6, 0.0), -60: figures(lowest, 1.62, 0.0), -50: figures(1.995, 1.7, 0.35)},
+               15: {None: figures(1.98, 1.6, 0.0), -60: figures(1.98, 1.62, 0.0), -50: figures(1.98, 1.9, 0.0),
+                    -40: figures(1.98, 2.3, 0.02)}}
+    allowed = {code: bench.allowed_level({level: (bench.top(value)[0], bench.top_forward(value)[0])
+                                          for level, value in rows.items() if level is not None})
+               for code, rows in results.items()}
+    folder = tmp_path / "spec" / "devices" / "ff_n40C_1v98_rchigh"
+    point = sim.Point("ff_n40C_1v98_rchigh", "ff", 1.98, -40.0, "", folder, folder / "header.spice",
+                      folder / "cells.spice")
+    picks = {285: SimpleNamespace(code=15), 315: SimpleNamespace(code=15),
+             345: trim.TrimError("the sweep does not reach 345 MHz")}
+    text = bench.record_text(point, [0, 15], picks, {0: 351.4e6, 15: 261.1e6}, parts, results, allowed, 3.2, 17.5)
+    print(text)
+    return text
+
+
+def test_record_names_no_safe_level(bench, tmp_path):
+    text = record_case(bench, tmp_path, broken_at_lowest=True)
+    assert re.search(r"\n  code 0 +below the ladder +-60 dBm, 2\.001 V \(dbank bit 1 vds\)\n", text)
+    assert "code 15 (picked for 285 and 315 MHz)" in text
+    assert "-40 dBm, 2.300 V (M2 vds)" in text
+    prose = " ".join(text.split())
+    assert "At code 0, no level of the ladder keeps the rating. At -60 dBm the largest voltage is 2.001 V" in prose
+    assert "refused 345 MHz (the sweep does not reach 345 MHz)" in prose
+    assert "Run time: 17.5 minutes" in text
+
+
+def test_record_names_the_first_forward_bias(bench, tmp_path):
+    text = record_case(bench, tmp_path, broken_at_lowest=False)
+    assert re.search(r"\n  code 0 +-60 dBm +-50 dBm, forward bias 0\.350 V \(dbank bit 1\)\n", text)
+    assert "Every code keeps the rating at -60 dBm." in text
