@@ -582,7 +582,7 @@ def checks(point, model):
     """The package row's bench and the power bench's start-up on the model, written as a record."""
     from stability import PACKAGE, PACKAGE_PINS, sparameter_runs, worst_of
 
-    dut = f"{PACKAGE}\n{sim.model_instance(model, PACKAGE_PINS)}"
+    dut = f"{PACKAGE}\n{sim.model_instance(model, PACKAGE_PINS.replace(' rxen', ''))}"
     sim.progress("model: S-parameters of 16 codes behind the bond wires")
     _, package = worst_of(sparameter_runs(point, dut, osdi=True, name="package"))
     ramps = {kind: ramp_figures(point, kind, parameters) for kind, parameters in (("transistors", None),

@@ -7,8 +7,8 @@
 VDD vdd 0 pwl(0 0 1u {vdd})
 VEMF emf 0 dc 0
 XSRC emf in syltune_source
-XBRD in rfin src out iref_board code3 code2 code1 code0 vdd syltune_board code=7
-XDUT rfin src out_dut iref code3 code2 code1 code0 vdd 0 0 syltune_lna
+XBRD in rfin src out iref_board code3 code2 code1 code0 rxen vdd syltune_board code=7
+XDUT rfin src out_dut iref code3 code2 code1 code0 rxen vdd 0 0 syltune_lna
 
 * current probes for the mirror ratio
 * RL returns about 1% of the drain current to VDD inside the core, around

@@ -24,14 +24,14 @@ PORTS = """
 VDD vdd 0 {{vdd}}
 VP1 in 0 dc 0 ac 1 portnum 1 z0 50
 VP2 out 0 dc {{vdd}} ac 0 portnum 2 z0 50
-XBRD in rfin src out iref code3 code2 code1 code0 vdd syltune_board code={{code}} {tolerances}
+XBRD in rfin src out iref code3 code2 code1 code0 rxen vdd syltune_board code={{code}} {tolerances}
 {dut}
 """
 
 # the die's pins straight on the board, or behind the package's bond wires
-DIRECT = "XDUT rfin src out iref code3 code2 code1 code0 vdd 0 0 syltune_lna"
+DIRECT = "XDUT rfin src out iref code3 code2 code1 code0 rxen vdd 0 0 syltune_lna"
 PACKAGE = "XPKG vdd vdd_die vss_die vssd_die syltune_package"
-PACKAGE_PINS = "rfin src out iref code3 code2 code1 code0 vdd_die vss_die vssd_die"
+PACKAGE_PINS = "rfin src out iref code3 code2 code1 code0 rxen vdd_die vss_die vssd_die"
 PACKAGED = f"{PACKAGE}\nXDUT {PACKAGE_PINS} syltune_lna"
 
 

@@ -9,8 +9,8 @@ RS EMF IN 50 noisy=0
 * Ls is 4.7 nH so that the input's real part stays near 50 ohm at the slow,
 * high-capacitance corners, where the input tank sits furthest under the
 * drain tank that the code follows.
-.subckt syltune_board IN RFIN SRC OUT IREF CODE3 CODE2 CODE1 CODE0 VDD
-+ params: code=0 lg=100n ls=4.7n ld=68n iref=100u lg_tol=1 ld_tol=1 iref_tol=1
+.subckt syltune_board IN RFIN SRC OUT IREF CODE3 CODE2 CODE1 CODE0 RXEN VDD
++ params: code=0 lg=100n ls=4.7n ld=68n iref=100u lg_tol=1 ld_tol=1 iref_tol=1 rxen_rise=-1
 
 * inductors at Q = 40 and 315 MHz
 .param wq = {2*3.14159265*315e6/40}
@@ -43,6 +43,13 @@ RC3 C3X CODE3 1k
 RC2 C2X CODE2 1k
 RC1 C1X CODE1 1k
 RC0 C0X CODE0 1k
+
+* receive enable from the reader's controller, through 1 kohm with a 2 ns
+* edge: at VSS (blank) until rxen_rise, at VDD (receive) after it. The
+* default, a rise before time 0, receives throughout; a rise after the
+* run's end blanks throughout.
+BRX RXX 0 v = v(VDD)*min(max((time-{rxen_rise})/2n, 0), 1)
+RRX RXX RXEN 1k
 .ends syltune_board
 
 * bond wires of the supply and ground pins, 1 nH and 0.1 ohm each

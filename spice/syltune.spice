@@ -3,4 +3,5 @@
 .include syltune_gsbank.spice
 .include syltune_dbank.spice
 .include syltune_bias.spice
+.include syltune_blank.spice
 .include syltune_lna.spice

@@ -10,10 +10,15 @@ XM3 MD IREF VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2
 XM4 IREF VCAS MD VSS sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=1
 + ad=1.45 as=1.45 pd=10.58 ps=10.58
 
-* cascode gate reference, narrow and long: about 1.15 V at 20 uA
-XM5 VCAS VCAS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 nf=1
-+ ad=0.29 as=0.29 pd=2.58 ps=2.58
+* cascode gate reference, a divider at 0.785 of VDD: M2's drain-source voltage
+* is OUT less D1, and OUT swings about VDD, so D1 must rise with the supply.
+* It puts D1 near 0.70 V at 1.98 V (M2 within 2.0 V at -30 dBm in) and
+* near 0.34 V at 1.62 V and -40 C (M1 still saturated). M4's drain, the
+* mirror node, then sits only 0.15 V above its source at the fast corner,
+* which costs the ratio under 1%. 24 kohm of source resistance into the
+* 3.6 pF decoupling in the core recharges M2's gate in 0.09 us after blank.
 XRV VDD VCAS VSS sky130_fd_pr__res_high_po_0p35 l=30
+XRD VCAS VSS VSS sky130_fd_pr__res_high_po_0p35 l=110
 
 * feed to the gate: 44 kohm keeps its noise near 0.02 of F
 XRF IREF GATE VSS sky130_fd_pr__res_high_po_0p35 l=43

@@ -1,13 +1,14 @@
 * Syltune cascode core
 
-.subckt syltune_core RFIN GATE SRC OUT VCAS VDD VSS
+.subckt syltune_core RFIN GATE SRC OUT VCAS VCAS2 VDD VSS
 
 * input device, 60 fingers of 5 um: 3 mA at gm/ID near 14, Cgs small beside the bank
 XM1 D1 GATE SRC VSS sky130_fd_pr__nfet_01v8 w=300 l=0.15 nf=60
 + ad=43.5 as=43.5 pd=317.4 ps=317.4
 
-* cascode, half of M1: isolates the gate tank from the drain tank
-XM2 OUT VCAS D1 VSS sky130_fd_pr__nfet_01v8 w=150 l=0.15 nf=30
+* cascode, half of M1: isolates the gate tank from the drain tank. Its gate is
+* VCAS2, which syltune_blank feeds from VCAS in receive and pulls to VSS in blank.
+XM2 OUT VCAS2 D1 VSS sky130_fd_pr__nfet_01v8 w=150 l=0.15 nf=30
 + ad=21.75 as=21.75 pd=158.7 ps=158.7
 
 * input DC block, 20 units of 1.8 pF: ten times the gate capacitance at code 15
@@ -35,7 +36,8 @@ XCB20 RFIN GATE sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 * drain-tank load, 485 ohm: sets the loaded Q near 3 and so the gain
 XRL OUT VDD VSS sky130_fd_pr__res_high_po_2p85 l=3
 
-* cascode gate decoupling, 2 x 1.8 pF: well over five times Cgs of M2
+* cascode gate decoupling, 2 x 1.8 pF on VCAS: well over five times Cgs of M2,
+* and the charge that recharges M2's gate after blank (a dip of about 0.1 V)
 XCV1 VCAS VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 XCV2 VCAS VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 

@@ -9,7 +9,7 @@
 * junction capacitance of the stripes (about 0.6 pF to VDD), which the
 * extraction carries.
 
-.subckt syltune_dbank OUT CODE3 CODE2 CODE1 CODE0 VDD VSS VSSD
+.subckt syltune_dbank OUT CODE3 CODE2 CODE1 CODE0 VHOLD VDD VSS VSSD
 
 * fixed part, 117 fF: sets code 0 with the load, Ld and the extracted wiring
 XCF OUT VSSD sky130_fd_pr__cap_mim_m3_1 w=7.5 l=7.5
@@ -61,14 +61,17 @@ XS3G N3 G3 VSSD VSSD sky130_fd_pr__nfet_01v8 w=30 l=0.15 nf=6 ad=4.35 as=4.35 pd
 XC3H OUT N3 sky130_fd_pr__cap_mim_m3_1 w=8.9 l=8.9
 XS3H N3 G3 VSSD VSSD sky130_fd_pr__nfet_01v8 w=30 l=0.15 nf=6 ad=4.35 as=4.35 pd=31.74 ps=31.74
 
-* off-unit hold, 165 kohm to VDD
-* OUT swings several hundred millivolts about VDD. An off unit's inner node
-* follows it through the MIM, so it is held at VDD to keep the switch junction
-* reverse-biased. Above 150 kohm the resistor adds no noise of note.
-XRH0 N0 VDD VSS sky130_fd_pr__res_high_po_0p35 l=165
-XRH1 N1 VDD VSS sky130_fd_pr__res_high_po_0p35 l=165
-XRH2 N2 VDD VSS sky130_fd_pr__res_high_po_0p35 l=165
-XRH3 N3 VDD VSS sky130_fd_pr__res_high_po_0p35 l=165
+* off-unit hold, 165 kohm to VHOLD (half of VDD, from syltune_blank)
+* OUT swings several hundred millivolts about VDD, and an off unit's inner
+* node follows it through the MIM. Resting at mid-supply it keeps the
+* switch's drain junction reverse-biased over the swing and leaves the same
+* margin to the 2.0 V rating (held at VDD, the off switch saw 2.65 V from
+* drain to source at -30 dBm in, 1.98 V and -40 C). Above 150 kohm the
+* resistor adds no noise of note.
+XRH0 N0 VHOLD VSS sky130_fd_pr__res_high_po_0p35 l=165
+XRH1 N1 VHOLD VSS sky130_fd_pr__res_high_po_0p35 l=165
+XRH2 N2 VHOLD VSS sky130_fd_pr__res_high_po_0p35 l=165
+XRH3 N3 VHOLD VSS sky130_fd_pr__res_high_po_0p35 l=165
 
 * switch gate feeds, 21 kohm: the gates ride the swing instead of loading it
 XRG0 CODE0 G0 VSS sky130_fd_pr__res_high_po_0p35 l=21

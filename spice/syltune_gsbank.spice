@@ -1,6 +1,6 @@
 * Syltune gate-source bank
 
-.subckt syltune_gsbank GATE SRC CODE3 CODE2 CODE1 CODE0 VDD VSS
+.subckt syltune_gsbank GATE SRC CODE3 CODE2 CODE1 CODE0 VHOLD VSS
 
 * fixed part, 0.98 pF: tunes the input just under the drain tank, as the extraction
 * gives it, which keeps the picker's line within 1 MHz of the peaks
@@ -53,14 +53,16 @@ XS3G N3 G3 SRC VSS sky130_fd_pr__nfet_01v8 w=30 l=0.15 nf=6 ad=4.35 as=4.35 pd=3
 XC3H GATE N3 sky130_fd_pr__cap_mim_m3_1 w=8.0 l=8.0
 XS3H N3 G3 SRC VSS sky130_fd_pr__nfet_01v8 w=30 l=0.15 nf=6 ad=4.35 as=4.35 pd=31.74 ps=31.74
 
-* off-unit hold, 165 kohm to VDD
-* An off unit's inner node is pulled to VDD so that the switch junction stays
-* reverse-biased on any swing. The resistor is a shunt at the gate when off, so
-* it is kept above 150 kohm for its noise.
-XRH0 N0 VDD VSS sky130_fd_pr__res_high_po_0p35 l=165
-XRH1 N1 VDD VSS sky130_fd_pr__res_high_po_0p35 l=165
-XRH2 N2 VDD VSS sky130_fd_pr__res_high_po_0p35 l=165
-XRH3 N3 VDD VSS sky130_fd_pr__res_high_po_0p35 l=165
+* off-unit hold, 165 kohm to VHOLD (half of VDD, from syltune_blank)
+* An off unit's inner node rests at VHOLD, so that the switch's drain junction
+* stays reverse-biased over the swing while its gate-drain and drain-source
+* voltages stay within the 2.0 V rating (held at VDD, they reached 2.01 V at
+* -30 dBm in and 1.98 V). The resistor is a shunt at the gate when off, so it
+* is kept above 150 kohm for its noise.
+XRH0 N0 VHOLD VSS sky130_fd_pr__res_high_po_0p35 l=165
+XRH1 N1 VHOLD VSS sky130_fd_pr__res_high_po_0p35 l=165
+XRH2 N2 VHOLD VSS sky130_fd_pr__res_high_po_0p35 l=165
+XRH3 N3 VHOLD VSS sky130_fd_pr__res_high_po_0p35 l=165
 
 * switch gate feeds, 21 kohm: the gates ride the signal instead of loading it
 XRG0 CODE0 G0 VSS sky130_fd_pr__res_high_po_0p35 l=21

@@ -61,10 +61,10 @@ class Point:
 
 
 # the macro's pins as a testbench wires them, both grounds on the board's ground
-PINS = "rfin src out iref code3 code2 code1 code0 vdd 0 0"
+PINS = "rfin src out iref code3 code2 code1 code0 rxen vdd 0 0"
 
-# the Verilog-A model's pins follow the macro's
-MODEL_PINS = PINS
+# the Verilog-A model's pins: the macro's but RXEN, which the model does not carry yet
+MODEL_PINS = "rfin src out iref code3 code2 code1 code0 vdd 0 0"
 
 # board part tolerances that a run may set (signoff sim --at ld_tol=0.98), as
 # factors on the values in board/syltune_board.spice
@@ -112,7 +112,7 @@ def testbench(code, stimulus="VEMF emf 0 dc 0 ac 1", board="", model=None, suppl
 {supply}
 {stimulus}
 XSRC emf in syltune_source
-XBRD in rfin src out iref code3 code2 code1 code0 vdd syltune_board code={code} {board_tolerances()} {board}
+XBRD in rfin src out iref code3 code2 code1 code0 rxen vdd syltune_board code={code} {board_tolerances()} {board}
 {dut}
 """
 

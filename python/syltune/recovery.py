@@ -1,0 +1,91 @@
+"""Recovery from blank"""
+
+import math
+
+import numpy as np
+
+
+class RecoveryError(ValueError):
+    pass
+
+
+# the settled gain is the mean over the record's last 0.2 us, which must itself be flat
+SETTLED_WINDOW_S = 0.2e-6
+SETTLED_SPREAD_DB = 0.2
+MIN_CYCLES = 8
+
+
+def _checked(time, wave, name):
+    time = np.asarray(time, dtype=float)
+    wave = np.asarray(wave, dtype=float)
+    if time.ndim != 1 or time.shape != wave.shape or time.size < 2:
+        raise RecoveryError(f"{name}: expected one value at each of at least two times")
+    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(wave))):
+        raise RecoveryError(f"{name}: the record holds a value that is not a number")
+    if np.any(np.diff(time) <= 0):
+        raise RecoveryError(f"{name}: time does not rise")
+    return time, wave
+
+
+def rise_time(time, rxen, vdd):
+    """First time that RXEN crosses half the supply upward, interpolated."""
+    time, rxen = _checked(time, rxen, "RXEN")
+    if not vdd > 0:
+        raise RecoveryError(f"supply {vdd!r} is not a voltage")
+    above = rxen >= vdd / 2
+    if above[0]:
+        raise RecoveryError("RXEN is already high at the record's start, so blank never held")
+    if not above.any():
+        raise RecoveryError("RXEN never rises")
+    index = int(np.argmax(above))
+    before, after = rxen[index - 1], rxen[index]
+    share = (vdd / 2 - before) / (after - before)
+    return float(time[index - 1] + share * (time[index] - time[index - 1]))
+
+
+def cycle_amplitudes(time, wave, freq, start, stop):
+    """Half the peak-to-peak of each whole period of the tone from start to stop, at each period's centre."""
+    time, wave = _checked(time, wave, "output")
+    if not freq > 0:
+        raise RecoveryError(f"frequency {freq!r} is not a frequency")
+    period = 1.0 / freq
+    count = int(math.floor((stop - start) / period + 1e-9))
+    centres, amplitudes = [], []
+    for cycle in range(count):
+        begin = start + cycle * period
+        inside = (time >= begin) & (time < begin + period)
+        if np.count_nonzero(inside) < 8:
+            raise RecoveryError(f"fewer than 8 points in the period from {begin * 1e6:.4f} us")
+        centres.append(begin + period / 2)
+        amplitudes.append((wave[inside].max() - wave[inside].min()) / 2)
+    return np.array(centres), np.array(amplitudes)
+
+
+def recovery_time(time, out, rxen, vdd, freq, limit_db=1.0):
+    """Time from RXEN's rise until the tone's gain stays within limit_db of its settled value.
+
+    Returns (seconds, settled amplitude). The settled amplitude is the mean over the last
+    SETTLED_WINDOW_S, and the record must reach past the last period outside the limit by that
+    window, so that a record cut short is never read as recovered.
+    """
+    rise = rise_time(time, rxen, vdd)
+    stop = float(np.asarray(time, dtype=float)[-1])
+    centres, amplitudes = cycle_amplitudes(time, out, freq, rise, stop)
+    window = centres >= stop - SETTLED_WINDOW_S
+    if np.count_nonzero(window) < MIN_CYCLES:
+        raise RecoveryError(f"fewer than {MIN_CYCLES} periods of the tone in the settled window")
+    if np.any(amplitudes <= 0):
+        raise RecoveryError("the output holds a flat period, so no gain can be read")
+    settled = float(amplitudes[window].mean())
+    spread = 20 * math.log10(amplitudes[window].max() / amplitudes[window].min())
+    if spread > SETTLED_SPREAD_DB:
+        raise RecoveryError(f"the gain moves by {spread:.3f} dB over the settled window "
+                            f"({SETTLED_SPREAD_DB:g} dB allowed), so the record is not settled")
+    error = np.abs(20 * np.log10(amplitudes / settled))
+    outside = centres[error > limit_db]
+    if outside.size == 0:
+        return 0.0, settled
+    last = float(outside.max()) + 0.5 / freq
+    if last >= stop - SETTLED_WINDOW_S:
+        raise RecoveryError("the gain is still outside the limit at the settled window, so the record is too short")
+    return last - rise, settled

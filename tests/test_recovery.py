@@ -1,0 +1,85 @@
+import math
+
+import numpy as np
+import pytest
+
+from syltune.recovery import RecoveryError, cycle_amplitudes, recovery_time, rise_time
+
+FREQ = 315e6
+VDD = 1.8
+RISE = 0.3e-6
+
+
+def record(shape, stop=1.2e-6, points_per_cycle=64):
+    """A tone whose amplitude follows shape(t - RISE) after RXEN rises at RISE."""
+    time = np.arange(0, stop, 1 / (FREQ * points_per_cycle))
+    after = np.clip(time - RISE, 0, None)
+    amplitude = np.where(time < RISE, 1e-4, shape(after))
+    out = 1.8 + amplitude * np.sin(2 * math.pi * FREQ * time)
+    rxen = np.clip((time - RISE) / 2e-9 + 0.5, 0, 1) * VDD
+    return time, out, rxen
+
+
+def test_rise_time_interpolates():
+    time = np.array([0.0, 1.0, 2.0, 3.0])
+    rxen = np.array([0.0, 0.0, 1.8, 1.8])
+    assert rise_time(time, rxen, VDD) == pytest.approx(1.5)
+
+
+def test_rise_time_refuses_a_record_that_never_blanks():
+    with pytest.raises(RecoveryError, match="already high"):
+        rise_time(np.array([0.0, 1.0]), np.array([1.8, 1.8]), VDD)
+
+
+def test_rise_time_refuses_a_record_that_never_rises():
+    with pytest.raises(RecoveryError, match="never rises"):
+        rise_time(np.array([0.0, 1.0]), np.array([0.0, 0.1]), VDD)
+
+
+def test_cycle_amplitudes_of_a_known_sine():
+    time = np.arange(0, 100 / FREQ, 1 / (FREQ * 64))
+    centres, amplitudes = cycle_amplitudes(time, 0.25 * np.sin(2 * math.pi * FREQ * time), FREQ, 0, 99.5 / FREQ)
+    assert len(centres) == 99
+    assert amplitudes == pytest.approx(0.25, rel=2e-3)
+
+
+def test_recovery_of_a_rising_gain():
+    # 1 - 0.5 exp(-x/tau) reaches -1 dB at x = tau ln(0.5/(1 - 10^(-1/20))), 1.523 tau
+    tau = 50e-9
+    time, out, rxen = record(lambda x: 1 - 0.5 * np.exp(-x / tau))
+    seconds, settled = recovery_time(time, out, rxen, VDD, FREQ)
+    assert settled == pytest.approx(1.0, rel=1e-3)
+    assert seconds == pytest.approx(1.523 * tau, abs=1.5 / FREQ)
+
+
+def test_recovery_of_an_overshooting_gain():
+    # 1 + 0.5 exp(-x/tau) falls to +1 dB at x = tau ln(0.5/(10^(1/20) - 1)), 1.410 tau
+    tau = 80e-9
+    time, out, rxen = record(lambda x: 1 + 0.5 * np.exp(-x / tau))
+    seconds, _ = recovery_time(time, out, rxen, VDD, FREQ)
+    assert seconds == pytest.approx(1.410 * tau, abs=1.5 / FREQ)
+
+
+def test_recovery_at_once():
+    time, out, rxen = record(lambda x: np.ones_like(x))
+    seconds, _ = recovery_time(time, out, rxen, VDD, FREQ)
+    assert seconds == pytest.approx(0, abs=1.5 / FREQ)
+
+
+def test_recovery_refuses_a_record_cut_short():
+    time, out, rxen = record(lambda x: 1 - 0.5 * np.exp(-x / 300e-9), stop=1.0e-6)
+    with pytest.raises(RecoveryError, match="not settled|too short"):
+        recovery_time(time, out, rxen, VDD, FREQ)
+
+
+def test_recovery_refuses_a_garbled_record():
+    time, out, rxen = record(lambda x: np.ones_like(x))
+    out[5000] = np.nan
+    with pytest.raises(RecoveryError, match="not a number"):
+        recovery_time(time, out, rxen, VDD, FREQ)
+
+
+def test_recovery_refuses_a_missing_tone():
+    time, out, rxen = record(lambda x: np.zeros_like(x))
+    with pytest.raises(RecoveryError, match="flat period"):
+        recovery_time(time, out, rxen, VDD, FREQ)
