@@ -1,5 +1,6 @@
 """Model bench: characterise the blocks at their pins, then the Verilog-A model against the transistors."""
 
+import os
 import re
 import sys
 from concurrent.futures import ThreadPoolExecutor
@@ -9,7 +10,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "python"))
 
-from syltune import characterise, linearity, measure, sim, tester, twotone  # noqa: E402
+from syltune import characterise, linearity, measure, recovery, sim, tester, twotone  # noqa: E402
 from syltune.characterise import PORTS  # noqa: E402
 from syltune.spicedata import read_wrdata  # noqa: E402
 
@@ -27,8 +28,12 @@ SUPPLY_STEP_V = 0.02
 GRID_GATE_V = (0.05, 0.01)
 GRID_DRAIN_V = (0.5, 0.05)
 
-# code pin sweep for where the switches turn on
+# code pin and RXEN sweeps for where the switches turn on, and the low grid
+# that reads M2's gate switches
 CODE_STEP_V = 0.05
+ENABLE_STEP_V = 0.02
+HOLD_SWEEP_V = (0.1, 0.05)
+LOW_MHZ = (1.0, 10.0, 1.0)
 
 # the board's reference, as in board/syltune_board.spice
 REFERENCE = "BIREF vdd irefs i = 100u*tanh(max(v(vdd,irefs),0)/0.07)"
@@ -41,6 +46,9 @@ VC2 c2 0 {b2*vdd}
 VC1 c1 0 {b1*vdd}
 VC0 c0 0 {b0*vdd}
 """
+
+# board word that holds RXEN low for the whole run
+BLANK_THROUGHOUT = "rxen_rise=1"
 
 # supply ramp and reading windows of the power bench (benches/power.sp)
 RAMP = "VDD vdd 0 pwl(0 0 1u {vdd})"
@@ -68,7 +76,8 @@ def route_loads():
     for net, value in re.findall(r"(?im)^CW\d+\s+(\S+)\s+VSS\s+(\S+)\s*$", text):
         farads = float(value.lower().rstrip("f")) * 1e-15 if value.lower().endswith("f") else float(value)
         loads[net.upper()] = loads.get(net.upper(), 0.0) + farads
-    names = {"RFIN": "cw_rfin", "GATE": "cw_gate", "SRC": "cw_src", "OUT": "cw_out"}
+    names = {"RFIN": "cw_rfin", "GATE": "cw_gate", "SRC": "cw_src", "OUT": "cw_out", "VCAS": "cw_vcas",
+             "VCAS2": "cw_vcas2", "VHOLD": "cw_vhold"}
     if not set(names) <= set(loads):
         raise sim.SimulationError(f"route loads found on {sorted(loads)}, expected {sorted(names)}")
     return {names[net]: loads[net] for net in names}
@@ -122,35 +131,22 @@ HZ nz 0 VPG 1
     g_gbias, c_gbias = characterise.admittance_fit(freq, y_gg + y_gi)
     g_vcas, c_vcas = characterise.admittance_fit(freq, -read_wrdata(point.folder / "bias_c.txt")["i(vpc)"])
 
-    # cascode gate: resistor from VDD over the supply sweep, and the diode it feeds
+    # cascode gate divider over the supply sweep
     supply = dc_sweep(point.folder / "bias_supply.txt", ["v-sweep", "v(vcas)", "i(vbv)"])
-    vdd, vcas, current = supply["v-sweep"], supply["v(vcas)"], supply["i(vbv)"]
-    headroom = vdd - vcas > 0.2
-    if np.count_nonzero(headroom) < 8:
-        raise sim.SimulationError("the supply sweep leaves the cascode resistor under 0.2 V at nearly every point")
-    g_rv = float(np.median(current[headroom] / (vdd - vcas)[headroom]))
-    conducting = current > 0.02 * op["i(vbv)"]
-    diode, diode_error = characterise.fit_square_law(vcas[conducting], current[conducting], limited=False)
+    g_rv, g_rd, divider_error = characterise.fit_divider(supply["v-sweep"], supply["v(vcas)"], supply["i(vbv)"])
     params = {"viref0": op["v(iref)"], "g_iref": g_iref, "c_iref": c_iref,
               "g_feed": g_feed, "c_feed": c_feed, "g_gbias": g_gbias, "c_gbias": c_gbias,
               "n_gate": noise_density(point.folder / "bias_noise.txt"),
-              "vcas0": op["v(vcas)"], "g_vcas": g_vcas, "c_vcas": c_vcas, "g_rv": g_rv,
-              "beta5": diode["beta"], "vth5": diode["vth"], "nvt5": diode["nvt"], "theta5": diode["theta"]}
+              "vcas0": op["v(vcas)"], "g_vcas": g_vcas, "c_vcas": c_vcas, "g_rv": g_rv, "g_rd": g_rd}
     print(f"bias_gate_v = {op['v(gate)']:.5f}")
     print(f"bias_vcas_v = {op['v(vcas)']:.5f}")
     print(f"bias_iref_ua = {1e6 * op['i(vir)']:.4f}")
     print(f"bias_supply_ua = {1e6 * op['i(vbv)']:.4f}")
     print(f"bias_feed_kohm = {1e-3 / g_feed:.4f}")
-    print(f"bias_cascode_kohm = {1e-3 / g_rv:.4f}")
-    print(f"bias_diode_error_pct = {100 * diode_error:.3f}")
+    print(f"bias_cascode_upper_kohm = {1e-3 / g_rv:.4f}")
+    print(f"bias_cascode_lower_kohm = {1e-3 / g_rd:.4f}")
+    print(f"bias_divider_error_pct = {100 * divider_error:.3f}")
     return params, op["v(gate)"], op["v(vcas)"], op["i(vir)"]
-
-
-def diode_slope(params, volts, step=1e-5):
-    law = {"beta": params["beta5"], "vth": params["vth5"], "nvt": params["nvt5"], "theta": params["theta5"],
-           "imax": 1e9, "kmax": 1.0, "vknee": 1.0, "sharp": 1.0, "vds0": 100.0}
-    return float((characterise.drain_current(law, volts + step, 100.0)
-                  - characterise.drain_current(law, volts - step, 100.0)) / (2 * step))
 
 
 # Core
@@ -160,7 +156,8 @@ def characterise_core(point, vgate, vcas):
     vdd = point.vdd
     body = f"""
 VDD vdd 0 {{vdd}}
-XC rfin gate src out vcas vdd 0 syltune_core
+XC rfin gate src out vdec vcas vdd 0 syltune_core
+VCV vdec 0 dc {vcas:.6f} ac 0
 VR rfin 0 dc 0 ac 0
 VG gate 0 dc {vgate:.6f} ac 0
 VS src 0 dc 0 ac 0
@@ -175,6 +172,7 @@ HB nb 0 VS 1
     control = ["op", "print i(vo)"]
     for port, source in SOURCES.items():
         control += [f"alter {source} acmag=1", fit, f"wrdata core_{port}.txt {currents}", f"alter {source} acmag=0"]
+    control += ["alter VCV acmag=1", fit, "wrdata core_decoupling.txt i(vcv)", "alter VCV acmag=0"]
     for tag, node in (("out", "no"), ("src", "ns"), ("both", "na")):
         control += ["destroy all", f"noise v({node}) VG lin 2 {CENTRE_MHZ}e6 {CENTRE_MHZ + 1e-4}e6 1",
                     "setplot noise1", f"wrdata core_noise_{tag}.txt onoise_spectrum"]
@@ -191,7 +189,7 @@ HB nb 0 VS 1
         control += [f"alter VG = {gate:.6f}", f"dc VO {vdd - GRID_DRAIN_V[0]:.4f} {vdd + GRID_DRAIN_V[0]:.4f} "
                     f"{GRID_DRAIN_V[1]}", f"wrdata core_grid{index}.txt i(vo)"]
     control += [f"alter VG = {vgate:.6f}"]
-    sim.progress(f"core at {vgate:.4f} V gate, {vcas:.4f} V cascode: admittance, noise, DC sweeps and grid")
+    sim.progress(f"core at {vgate:.4f} V gate, {vcas:.4f} V on M2's gate: admittance, noise, DC sweeps and grid")
     log = sim.run(point, "core", sim.deck(point, "core at its pins", body, "\n".join(control)))
     id0 = -sim.printed(log, ["i(vo)"])["i(vo)"]
 
@@ -250,6 +248,11 @@ HB nb 0 VS 1
     for (row, column), admittance in residual.items():
         params[f"g_{row}{column}"], params[f"c_{row}{column}"] = characterise.admittance_fit(freq, admittance)
 
+    # VCAS's decoupling, which the core holds apart from M2's gate
+    params["g_cv"], params["c_cv"] = characterise.admittance_fit(
+        freq, -read_wrdata(point.folder / "core_decoupling.txt")["i(vcv)"])
+    print(f"core_vcas_decoupling_pf = {1e12 * params['c_cv']:.4f}")
+
     # output noise: drain-source, drain and source parts
     noise = [noise_density(point.folder / f"core_noise_{tag}.txt") for tag in ("out", "src", "both")]
     params["n_os"], params["n_o"], params["n_s"] = characterise.noise_split(*noise)
@@ -259,12 +262,15 @@ HB nb 0 VS 1
 
 # Banks
 
-def characterise_banks(point, vgate):
+def characterise_banks(point, vgate, hold):
     """The gate-source bank as a two-port (GATE and SRC to VSS), the drain bank as one (OUT and VSSD), at every code.
 
     SRC swings with about a quarter of the gate-source voltage through Ls, so the
     gate-source bank's parasitics to VSS are kept apart from its GATE-to-SRC branch.
     The drain bank's ground is its own pin, so its parasitics are kept apart the same way.
+    Both banks' hold resistors end at VHOLD, fed here from the blank cell's divider as
+    fitted (hold: its upper and lower conductances) and held at AC ground as its
+    decoupling holds it.
     """
     fit = sim.ac_line(*FIT_MHZ)
     vdd = point.vdd
@@ -272,23 +278,36 @@ def characterise_banks(point, vgate):
 .param code=0
 VDD vdd 0 {{vdd}}
 {CODE_BITS}
-VGSV vdd vdd_gs 0
-XGS gate src c3 c2 c1 c0 vdd_gs 0 syltune_gsbank
+VHT thevenin 0 dc {vdd * hold[0] / (hold[0] + hold[1]):.6f}
+RHT thevenin vhold {1 / (hold[0] + hold[1]):.6f}
+CHT vhold 0 1
+VGSV vhold vhold_gs 0
+XGS gate src c3 c2 c1 c0 vhold_gs 0 syltune_gsbank
 VG gate 0 dc {vgate:.6f} ac 1
 VS src 0 dc 0 ac 0
-VDV vdd vdd_d 0
-XD out c3 c2 c1 c0 vdd_d 0 vssd syltune_dbank
+VDV vhold vhold_d 0
+XD out c3 c2 c1 c0 vhold_d vdd 0 vssd syltune_dbank
 VO out 0 dc {vdd:.6f} ac 1
 VSD vssd 0 dc 0 ac 0
 """
     control = []
     for code in CODES:
-        control += [f"alterparam code={code}", "reset", "op", "print i(vgsv) i(vdv)", "destroy all",
+        control += [f"alterparam code={code}", "reset", "op", "print i(vgsv) i(vdv) v(vhold)", "destroy all",
                     "alter VG acmag=1", "alter VS acmag=0", "alter VO acmag=1", "alter VSD acmag=0", fit,
                     f"wrdata bank_code{code}.txt i(vg) i(vs) i(vo) i(vsd)",
                     "alter VG acmag=0", "alter VS acmag=1", "alter VO acmag=0", "alter VSD acmag=1", fit,
                     f"wrdata bank_src_code{code}.txt i(vg) i(vs) i(vo) i(vsd)",
                     "destroy all"]
+
+    # the hold voltage between its ends at code 0, every unit off
+    thevenin = vdd * hold[0] / (hold[0] + hold[1])
+    holds = np.arange(HOLD_SWEEP_V[0], vdd + HOLD_SWEEP_V[1] / 2, HOLD_SWEEP_V[1])
+    control += ["alterparam code=0", "reset", "alter VG acmag=1", "alter VS acmag=0", "alter VO acmag=1",
+                "alter VSD acmag=0"]
+    for level in holds:
+        control += [f"alter VHT = {level:.4f}", f"ac lin 1 {CENTRE_MHZ}e6 {CENTRE_MHZ}e6",
+                    "print imag(i(vg)) imag(i(vs)) imag(i(vsd))", "destroy all"]
+    control += [f"alter VHT = {thevenin:.6f}"]
 
     # one bit's pin between the levels, the other bits off
     levels = np.arange(0.0, vdd + CODE_STEP_V / 2, CODE_STEP_V)
@@ -299,8 +318,10 @@ VSD vssd 0 dc 0 ac 0
                     "print imag(i(vs)) imag(i(vsd))", "destroy all"]
     sim.progress("both banks at all 16 codes, and the MSB's pin between the levels")
     log = sim.run(point, "banks", sim.deck(point, "banks at their pins", body, "\n".join(control)))
-    supply = sim.printed(log, ["i(vgsv)", "i(vdv)"], times=len(CODES))
-    switching = sim.printed(log, ["imag(i(vs))", "imag(i(vsd))"], times=len(levels))
+    supply = sim.printed(log, ["i(vgsv)", "i(vdv)", "v(vhold)"], times=len(CODES))
+    sweeps = sim.printed(log, ["imag(i(vs))", "imag(i(vsd))"], times=len(holds) + len(levels))
+    sweeps.update(sim.printed(log, ["imag(i(vg))"], times=len(holds)))
+    switching = {name: sweeps[name][len(holds):] for name in ("imag(i(vs))", "imag(i(vsd))")}
     gate = {code: read_wrdata(point.folder / f"bank_code{code}.txt") for code in CODES}
     source = {code: read_wrdata(point.folder / f"bank_src_code{code}.txt") for code in CODES}
     freq = gate[0]["frequency"]
@@ -338,14 +359,39 @@ VSD vssd 0 dc 0 ac 0
             raise sim.SimulationError(f"the {bank} bank's conductance matrix has a negative eigenvalue "
                                       f"({1e6 * worst:.4f} uS), so it cannot carry thermal noise")
 
-    # hold resistors, as conductances from VDD through the on switches
+    # hold resistors, as conductances from VHOLD through the on switches
+    vhold = np.asarray(supply["v(vhold)"])
+    if np.any(vhold <= 0):
+        raise sim.SimulationError("VHOLD sits at or below VSS, so the hold conductances cannot be read")
     for bank, current in (("gs", "i(vgsv)"), ("d", "i(vdv)")):
-        base, steps, misfit = characterise.bank_bits(dict(zip(CODES, supply[current])), relative=False)
-        params[f"{bank}_hold0"] = max(float(base.real), 0.0) / vdd
+        conductance = np.asarray(supply[current]) / vhold
+        base, steps, misfit = characterise.bank_bits(dict(zip(CODES, conductance)), relative=False)
+        params[f"{bank}_hold0"] = max(float(base.real), 0.0)
         for bit, step in enumerate(steps):
-            params[f"{bank}_hold{bit + 1}"] = float(step.real) / vdd
-        print(f"bank_{bank}_supply_code15_ua = {1e6 * supply[current][-1]:.4f}")
-        print(f"bank_{bank}_supply_misfit_ua = {1e6 * misfit:.4f}")
+            params[f"{bank}_hold{bit + 1}"] = float(step.real)
+        print(f"bank_{bank}_hold_code15_ua = {1e6 * supply[current][-1]:.4f}")
+        print(f"bank_{bank}_hold_misfit_us = {1e6 * misfit:.4f}")
+    print(f"bank_vhold_code0_v = {vhold[0]:.4f}")
+    print(f"bank_vhold_code15_v = {vhold[-1]:.4f}")
+
+    # off units' junctions against the hold voltage, and how far their inner
+    # nodes follow the pin: a unit's step over its step and off capacitance
+    omega = 2 * np.pi * CENTRE_MHZ * 1e6
+    off = {"gs": -(np.asarray(sweeps["imag(i(vg))"][:len(holds)]) + np.asarray(sweeps["imag(i(vs))"][:len(holds)])),
+           "d": np.asarray(sweeps["imag(i(vsd))"][:len(holds)])}
+    for bank, values in off.items():
+        try:
+            (_, scale, built_in, grading), error = characterise.fit_junction(holds, values / omega)
+        except characterise.CharacterisationError as fault:
+            raise sim.SimulationError(f"{bank} bank's off units: {fault}") from None
+        unit = scale / (2**characterise.BITS - 1)
+        resting = float(characterise.junction_law(vhold[0], 0.0, unit, built_in, grading))
+        params[f"{bank}_cj"], params[f"{bank}_pb"], params[f"{bank}_mj"] = unit, built_in, grading
+        params[f"{bank}_kn"] = params[f"{bank}_cbit0"] / (params[f"{bank}_cbit0"] + resting)
+        print(f"bank_{bank}_junction_unit_ff = {1e15 * resting:.4f}")
+        print(f"bank_{bank}_junction_grading = {grading:.4f}")
+        print(f"bank_{bank}_junction_error_pct = {100 * error:.3f}")
+        print(f"bank_{bank}_inner_follow = {params[f'{bank}_kn']:.4f}")
 
     # where the switches turn on, from the MSB's capacitance step
     for bank, name in (("gs", "imag(i(vs))"), ("d", "imag(i(vsd))")):
@@ -355,6 +401,117 @@ VSD vssd 0 dc 0 ac 0
         print(f"bank_{bank}_switch_on_v = {params[f'{bank}_von']:.4f}")
         print(f"bank_{bank}_switch_width_v = {params[f'{bank}_vwidth']:.4f}")
         print(f"bank_{bank}_switch_error_pct = {100 * error:.3f}")
+    return params
+
+
+# Blank cell
+
+def characterise_blank(point, vgate, vcas):
+    """The receive enable's cell at its pins, in receive and in blank, and its hold divider.
+
+    The blank unit is a two-port like the gate-source bank. The pass to M2's gate and the
+    pull-down are read at low frequency, where their conductances stand well clear of the
+    cell's junctions. M2's gate rests at VCAS in receive and at VSS in blank.
+    """
+    fit = sim.ac_line(*FIT_MHZ)
+    low = sim.ac_line(*LOW_MHZ)
+    vdd = point.vdd
+
+    # hold divider over a supply sweep, with the receive enable at the supply
+    steps = int(round(SUPPLY_TOP_V / SUPPLY_STEP_V))
+    body = """
+VDD vdd 0 {vdd}
+VBV vdd vddb 0
+ERX rxen 0 vdd 0 1
+XBL rxen 0 0 0 0 vhold vddb 0 syltune_blank
+"""
+    control = [f"dc VDD 0 {steps * SUPPLY_STEP_V:.4f} {SUPPLY_STEP_V}", "wrdata blank_supply.txt v(vhold) i(vbv)"]
+    sim.progress("blank cell: hold divider over the supply")
+    sim.run(point, "blank_supply", sim.deck(point, "blank cell supply sweep", body, "\n".join(control)))
+    supply = dc_sweep(point.folder / "blank_supply.txt", ["v-sweep", "v(vhold)", "i(vbv)"])
+    g_hu, g_hd, hold_error = characterise.fit_divider(supply["v-sweep"], supply["v(vhold)"], supply["i(vbv)"])
+    vhold = vdd * g_hu / (g_hu + g_hd)
+
+    # both modes, then the enable between the levels
+    body = f"""
+.param level={{vdd}} cas2={vcas:.6f}
+VDD vdd 0 {{vdd}}
+VRX rxen 0 dc {{level}}
+XBL rxen gate src vcas vcas2 vhold vdd 0 syltune_blank
+VG gate 0 dc {vgate:.6f} ac 0
+VS src 0 dc 0 ac 0
+VC vcas 0 dc {vcas:.6f} ac 0
+VC2 vcas2 0 dc {{cas2}} ac 0
+VH vhold 0 dc {vhold:.6f} ac 0
+"""
+    control = []
+    for mode, level, cas2 in (("receive", vdd, vcas), ("blank", 0.0, 0.0)):
+        control += [f"alterparam level={level:.6f}", f"alterparam cas2={cas2:.6f}", "reset"]
+        for source, grid, tag, currents in (("VG", fit, "g", "i(vg) i(vs)"), ("VS", fit, "s", "i(vg) i(vs)"),
+                                            ("VC", low, "c", "i(vc) i(vc2)"), ("VC2", low, "c2", "i(vc) i(vc2)"),
+                                            ("VH", fit, "h", "i(vh)")):
+            control += [f"alter {source} acmag=1", grid, f"wrdata blank_{mode}_{tag}.txt {currents}",
+                        f"alter {source} acmag=0", "destroy all"]
+    levels = np.arange(0.0, vdd + ENABLE_STEP_V / 2, ENABLE_STEP_V)
+    control += [f"alterparam level={vdd:.6f}", f"alterparam cas2={vcas:.6f}", "reset"]
+    for level in levels:
+        control += [f"alter VRX = {level:.4f}",
+                    "alter VG acmag=1", f"ac lin 1 {CENTRE_MHZ}e6 {CENTRE_MHZ}e6", "print imag(i(vs))",
+                    "destroy all", "alter VG acmag=0",
+                    "alter VC2 acmag=1", f"ac lin 1 {LOW_MHZ[0]}e6 {LOW_MHZ[0]}e6", "print real(i(vc))",
+                    "destroy all", "alter VC2 acmag=0"]
+    sim.progress("blank cell: receive and blank at its pins, and RXEN between the levels")
+    log = sim.run(point, "blank", sim.deck(point, "blank cell at its pins", body, "\n".join(control)))
+    switching = sim.printed(log, ["imag(i(vs))", "real(i(vc))"], times=len(levels))
+
+    params = {"g_hu": g_hu, "g_hd": g_hd, "vdd0": vdd}
+    for mode, suffix in (("receive", "rx"), ("blank", "bl")):
+        gate = read_wrdata(point.folder / f"blank_{mode}_g.txt")
+        source = read_wrdata(point.folder / f"blank_{mode}_s.txt")
+        freq = gate["frequency"]
+        branches = {"bgs": 0.5 * (gate["i(vs)"] + source["i(vg)"]),
+                    "bgv": -gate["i(vg)"] - gate["i(vs)"],
+                    "bsv": -source["i(vs)"] - source["i(vg)"]}
+        for branch, admittance in branches.items():
+            params[f"{branch}_g{suffix}"], params[f"{branch}_c{suffix}"] = characterise.admittance_fit(freq,
+                                                                                                       admittance)
+
+        # M2's gate: the pass from the mutual admittance, the pull-down from the rest
+        cascode = read_wrdata(point.folder / f"blank_{mode}_c.txt")
+        gate2 = read_wrdata(point.folder / f"blank_{mode}_c2.txt")
+        slow = gate2["frequency"]
+        params[f"g_pass_{suffix}"] = max(characterise.admittance_fit(slow, gate2["i(vc)"])[0], 0.0)
+        pull, capacitance = characterise.admittance_fit(slow, -gate2["i(vc2)"] - gate2["i(vc)"])
+        params[f"g_pull_{suffix}"] = max(pull, 0.0)
+        if mode == "receive":
+            params["c_vcas2"] = capacitance
+            params["c_pass"] = characterise.admittance_fit(slow, -cascode["i(vc)"] - cascode["i(vc2)"])[1]
+            hold = read_wrdata(point.folder / f"blank_{mode}_h.txt")
+            params["c_hold"] = characterise.admittance_fit(hold["frequency"], -hold["i(vh)"])[1]
+
+    # where RXEN turns the nfets and the pfet to receive
+    for name, key in (("imag(i(vs))", "bl"), ("real(i(vc))", "pass")):
+        values = np.asarray(switching[name])
+        if abs(values[-1] - values[0]) < 1e-12:
+            raise sim.SimulationError(f"{name} does not move with RXEN, so its switching point cannot be fitted")
+        fraction = (values - values[0]) / (values[-1] - values[0])
+        params[f"{key}_von"], params[f"{key}_vwidth"], error = characterise.fit_switching(levels, fraction)
+        print(f"blank_{key}_switch_on_v = {params[f'{key}_von']:.4f}")
+        print(f"blank_{key}_switch_width_v = {params[f'{key}_vwidth']:.4f}")
+        print(f"blank_{key}_switch_error_pct = {100 * error:.3f}")
+
+    print(f"blank_unit_blank_pf = {1e12 * params['bgs_cbl']:.4f}")
+    print(f"blank_unit_receive_ff = {1e15 * params['bgs_crx']:.4f}")
+    print(f"blank_unit_receive_us = {1e6 * params['bgs_grx']:.4f}")
+    print(f"blank_pass_receive_kohm = {1e-3 / max(params['g_pass_rx'], 1e-12):.4f}")
+    print(f"blank_pass_blank_us = {1e6 * params['g_pass_bl']:.6f}")
+    print(f"blank_pull_blank_kohm = {1e-3 / max(params['g_pull_bl'], 1e-12):.4f}")
+    print(f"blank_vcas2_ff = {1e15 * params['c_vcas2']:.4f}")
+    print(f"blank_hold_upper_kohm = {1e-3 / g_hu:.4f}")
+    print(f"blank_hold_lower_kohm = {1e-3 / g_hd:.4f}")
+    print(f"blank_hold_divider_error_pct = {100 * hold_error:.3f}")
+    print(f"blank_hold_decoupling_pf = {1e12 * params['c_hold']:.4f}")
+    print(f"blank_vhold_open_v = {vhold:.4f}")
     return params
 
 
@@ -375,10 +532,12 @@ def characterise_all(point):
     mirror_slope = float((characterise.drain_current(mirror, viref0 + step, viref0 + step, vcas)
                           - characterise.drain_current(mirror, viref0 - step, viref0 - step, vcas)) / (2 * step))
     model["g_iref"] = bias["g_iref"] - mirror_slope / model["ratio"]
-    model["g_vcas"] = bias["g_vcas"] - bias["g_rv"] - diode_slope(bias, vcas)
+    model["g_vcas"] = bias["g_vcas"] - bias["g_rv"] - bias["g_rd"]
     print(f"bias_mirror_ratio = {model['ratio']:.4f}")
 
-    model.update(characterise_banks(point, vgate))
+    blank = characterise_blank(point, vgate, vcas)
+    model.update(blank)
+    model.update(characterise_banks(point, vgate, (blank["g_hu"], blank["g_hd"])))
     model.update(route_loads())
     header = f"* model parameters written by benches/model.py at {point.corner}\n"
     (point.folder / "model_parameters.txt").write_text(header + "".join(f"{name} = {value:.8e}\n"
@@ -447,14 +606,16 @@ def compare(point, model):
 
 # Supply
 
-def ramp_figures(point, kind, model=None):
-    """Supply current after a ramp from zero, read as the power bench reads it."""
-    body = sim.testbench(POWER_CODE, stimulus="VEMF emf 0 dc 0", model=model, supply=RAMP)
-    control = ["save v(vdd) i(vdd)", f"tran 5n {RAMP_STOP_US:g}u", f"wrdata {kind}_ramp.txt v(vdd) i(vdd)"]
-    sim.progress(f"{kind}: supply ramp and {RAMP_STOP_US:g} us of start-up at code {POWER_CODE}")
-    sim.run(point, f"{kind}_ramp", sim.deck(point, f"{kind} start-up", body, "\n".join(control),
-                                            osdi=model is not None))
-    record = read_wrdata(point.folder / f"{kind}_ramp.txt")
+def ramp_figures(point, kind, model=None, blank=False):
+    """Supply current after a ramp from zero, read as the power bench reads it; with blank, RXEN stays low."""
+    board = BLANK_THROUGHOUT if blank else ""
+    tag = f"{kind}{'_blank' if blank else ''}_ramp"
+    body = sim.testbench(POWER_CODE, stimulus="VEMF emf 0 dc 0", model=model, supply=RAMP, board=board)
+    control = ["save v(vdd) i(vdd)", f"tran 5n {RAMP_STOP_US:g}u", f"wrdata {tag}.txt v(vdd) i(vdd)"]
+    sim.progress(f"{kind}: supply ramp and {RAMP_STOP_US:g} us of start-up at code {POWER_CODE}"
+                 f"{' in blank' if blank else ''}")
+    sim.run(point, tag, sim.deck(point, f"{kind} start-up", body, "\n".join(control), osdi=model is not None))
+    record = read_wrdata(point.folder / f"{tag}.txt")
     time, current, supply = record["time"], -record["i(vdd)"], record["v(vdd)"]
     readings = {}
     for name, (start, stop) in WINDOWS_US.items():
@@ -482,6 +643,8 @@ def supply(point, model):
         suffix = "" if parameters else "_transistors"
         for name, value in figures.items():
             print(f"{name}{suffix} = {value:.4f}")
+        blank = ramp_figures(point, kind, parameters, blank=True)
+        print(f"blank_supply_mw{suffix} = {blank['supply_mw']:.4f}")
 
     # supply sweeps with the reference and without it
     sim.progress("supply sweeps from 0 to 1.98 V, with and without the reference")
@@ -502,10 +665,30 @@ def supply(point, model):
     print(f"supply_noref_ma = {1e3 * float(np.interp(point.vdd, volts, model_off)):.4f}")
 
 
+# Code for a target
+
+def target_code(point, target_mhz):
+    """The code that the trim procedure picks for the target from the tester's sweep.
+
+    SYLTUNE_CODE names the code instead, for runs on the schematic while the drawn cells
+    lag it: the schematic carries no wiring, its code 0 peaks above the tester's window,
+    and the procedure then refuses. code_given = 1 marks such a run.
+    """
+    given = os.environ.get("SYLTUNE_CODE")
+    if given is None:
+        print("code_given = 0")
+        return tester.picked_codes(point, [target_mhz])[target_mhz].code
+    if not re.fullmatch(r"\d+", given.strip()) or int(given) not in CODES:
+        raise sim.SimulationError(f"SYLTUNE_CODE = {given!r} is not a code from 0 to 15")
+    sim.progress(f"code {int(given)} given for {target_mhz:g} MHz, not picked")
+    print("code_given = 1")
+    return int(given)
+
+
 # Two tones
 
 def intercept(point, model):
-    code = tester.picked_codes(point, [IIP3_TARGET_MHZ])[IIP3_TARGET_MHZ].code
+    code = target_code(point, IIP3_TARGET_MHZ)
     transistors = twotone.run(point, code, prefix="transistors_level")
     found = twotone.run(point, code, model=model, prefix="model_level")
     print(f"code = {code}")
@@ -514,6 +697,45 @@ def intercept(point, model):
     print(f"model_iip3_high_dbm = {found.high.iip3_dbm:.3f}")
     print(f"model_im3_slope = {found.slope:.3f}")
     print(f"iip3_error_db = {abs(found.low.iip3_dbm - transistors.low.iip3_dbm):.3f}")
+
+
+# Recovery from blank
+
+RECOVERY_TARGET_MHZ = 315
+
+
+def recovered(point, model):
+    """Recovery time after blank with a burst, on the transistors and on the model, at the 315 MHz code."""
+    code = target_code(point, RECOVERY_TARGET_MHZ)
+    freq = RECOVERY_TARGET_MHZ * 1e6
+    run = recovery.stimulus(freq)
+    decks = {}
+    for kind, parameters in (("transistors", None), ("model", model)):
+        body = sim.testbench(code, stimulus=run.source, board=run.board, model=parameters)
+        control = ["save v(out) v(rxen)", f"tran {run.step:.4e} {run.stop:.4e} {run.burst_end:.4e} {run.step:.4e}",
+                   f"wrdata {kind}_recovery.txt v(out) v(rxen)"]
+        decks[kind] = sim.deck(point, f"recovery from blank, {kind}", body, "\n".join(control),
+                               osdi=parameters is not None)
+    sim.progress(f"recovery from blank at code {code} on the transistors and the model, "
+                 f"{1e6 * run.stop:.2f} us each")
+    with ThreadPoolExecutor(max_workers=len(decks)) as pool:
+        jobs = [pool.submit(sim.run, point, f"{kind}_recovery", text) for kind, text in decks.items()]
+        for job in jobs:
+            job.result()
+
+    times = {}
+    for kind in decks:
+        record = read_wrdata(point.folder / f"{kind}_recovery.txt")
+        try:
+            times[kind], settled = recovery.recovery_time(record["time"], record["v(out)"], record["v(rxen)"],
+                                                          point.vdd, freq)
+        except recovery.RecoveryError as error:
+            raise sim.SimulationError(f"{kind}: {error}") from None
+        prefix = "" if kind == "transistors" else "model_"
+        print(f"{prefix}recovery_us = {1e6 * times[kind]:.4f}")
+        print(f"{prefix}settled_gain_db = {20 * np.log10(settled / measure.emf_peak_for_dbm(recovery.TONE_DBM)):.3f}")
+    print(f"code = {code}")
+    print(f"recovery_error_us = {1e6 * abs(times['model'] - times['transistors']):.4f}")
 
 
 # Records of the model outside CI
@@ -582,7 +804,7 @@ def checks(point, model):
     """The package row's bench and the power bench's start-up on the model, written as a record."""
     from stability import PACKAGE, PACKAGE_PINS, sparameter_runs, worst_of
 
-    dut = f"{PACKAGE}\n{sim.model_instance(model, PACKAGE_PINS.replace(' rxen', ''))}"
+    dut = f"{PACKAGE}\n{sim.model_instance(model, PACKAGE_PINS)}"
     sim.progress("model: S-parameters of 16 codes behind the bond wires")
     _, package = worst_of(sparameter_runs(point, dut, osdi=True, name="package"))
     ramps = {kind: ramp_figures(point, kind, parameters) for kind, parameters in (("transistors", None),
@@ -597,7 +819,8 @@ def checks(point, model):
 
 
 def main():
-    modes = {"compare": compare, "supply": supply, "iip3": intercept, "checks": checks, "linearity": compression}
+    modes = {"compare": compare, "supply": supply, "iip3": intercept, "recovery": recovered, "checks": checks,
+             "linearity": compression}
     mode = sys.argv[1] if len(sys.argv) > 1 else "compare"
     if mode not in modes or len(sys.argv) > 2:
         raise SystemExit(f"usage: model.py [{'|'.join(modes)}]")

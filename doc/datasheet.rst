@@ -704,44 +704,59 @@ Model
 -----
 
 model/syltune_lna.va is a Verilog-A model of the whole amplifier between the
-macro's pins, VSSD included, compiled by OpenVAF (``make model`` writes
-build/model/syltune_lna.osdi). Its figures against the transistors are the
-model rows under Electrical characteristics.
+macro's pins, RXEN and VSSD included, compiled by OpenVAF (``make model``
+writes build/model/syltune_lna.osdi). Its figures against the transistors are
+the model rows under Electrical characteristics.
 
 The core is one stage. Its drain current flows from OUT to SRC and depends on
 the gate-source voltage (with the body effect of SRC above VSS), the
-drain-source voltage and M2's gate voltage against SRC. It is a smooth square
-law, pulled in proportion by the cascode gate and cut where the cascode gate
-runs out, with a knee at low drain voltage. On top of it sit the second- and
-third-order terms in the gate and drain deviations, mixed and single, fitted
-from a DC grid of the extracted core (gate 50 mV and drain 0.5 V either side of
-the bias) so that the law's Taylor terms up to third order are the grid's.
-These terms carry the distortion, most of which comes from the drain side, and
-they are bounded beyond about 0.1 V of gate and 0.6 V of drain. What is left of
-the core's five-port admittance (RFIN, GATE, SRC, OUT and VCAS) after the drain
-current's own small-signal part is a conductance and a capacitance for each
-entry. The conductances act through a high pass at about 3 MHz, so they carry
-no current at DC, except the output's own entry, which is mostly RL and returns
-to VDD. Three white noise currents carry the core's output noise.
+drain-source voltage and M2's own gate voltage (VCAS2) against SRC. It is a
+smooth square law, pulled in proportion by the cascode gate and cut where the
+cascode gate runs out, with a knee at low drain voltage. On top of it sit the
+second- and third-order terms in the gate and drain deviations, mixed and
+single, fitted from a DC grid of the extracted core (gate 50 mV and drain 0.5 V
+either side of the bias) so that the law's Taylor terms up to third order are
+the grid's. These terms carry the distortion, most of which comes from the
+drain side, and they are bounded beyond about 0.1 V of gate and 0.6 V of drain.
+What is left of the core's five-port admittance (RFIN, GATE, SRC, OUT and
+VCAS2) after the drain current's own small-signal part is a conductance and a
+capacitance for each entry. The conductances act through a high pass at about
+3 MHz, so they carry no current at DC, except the output's own entry, which is
+mostly RL and returns to VDD. Three white noise currents carry the core's
+output noise.
 
 The bias needs its reference and its supply. The mirror's input at IREF is the
 drain law of the replica, whose drain is IREF itself, over the mirror ratio.
-VCAS is fed from VDD through the cascode resistor's conductance into a diode
-law, and the feed resistor ties GATE to IREF. With the reference cancelled the
-model draws what the transistors draw, and at zero supply it draws nothing
-(the model_supply bench prints both).
+VCAS is a divider, a conductance to VDD and one to VSS, and the feed resistor
+ties GATE to IREF. With the reference cancelled the model draws what the
+transistors draw, and at zero supply it draws nothing (the model_supply bench
+prints both).
 
 The gate-source bank is three branches (GATE to SRC, GATE to VSS and SRC to
 VSS) and the drain bank three (OUT to VSSD, OUT to VSS and VSSD to VDD, where
 its decoupling and its wells sit). Each branch is its value at code 0 plus what
-each bit adds when it is on. The hold resistors are conductances from VDD
-through the on switches. A bit turns on where the bank's switches do, fitted
-from the MSB's capacitance step against its pin's voltage. Some branches and
-bit steps have a negative conductance, because a unit's switch resistance sits
-between its MIM and its parasitic capacitance, and the pi network of such a
-unit has branches of either sign. Each bank's thermal noise is therefore drawn
-from the real part of its whole two-port admittance at the code, which the
-model bench checks to be positive at every code.
+each bit adds when it is on. The hold resistors are conductances from VHOLD
+through the on switches, and VHOLD is the blank cell's divider with its
+decoupling. An off unit's inner node follows its pin's signal about its hold
+voltage, so each off unit also carries the change of its junction capacitance
+along that swing, fitted against VHOLD at code 0. A bit turns on where the
+bank's switches do, fitted from the MSB's capacitance step against its pin's
+voltage. Some branches and bit steps have a negative conductance, because a
+unit's switch resistance sits between its MIM and its parasitic capacitance,
+and the pi network of such a unit has branches of either sign. Each bank's
+thermal noise is therefore drawn from the real part of its whole two-port
+admittance at the code, which the model bench checks to be positive at every
+code.
+
+RXEN switches the model where the RXEN inverter switches, at a fraction of VDD
+fitted at the corner. In receive, M2's gate VCAS2 is fed from VCAS through the
+pass switch's conductance, and in blank it is pulled to VSS, which cuts the
+drain current while VCAS keeps its charge. VCAS2 carries M2's gate capacitance
+and the blank cell's own, and VCAS the core's decoupling, so the model's
+recovery follows the charge that M2's gate takes from VCAS. The blank unit is
+three branches like a bank's, with their receive and blank values. Its
+capacitance switches without moving charge, because its MIM keeps the gate's DC
+when the switch opens.
 
 The code pins are static. A pin held between VSS and VDD leaves its bit's
 switches partly on: at typical the unit moves from its off to its on
@@ -755,10 +770,14 @@ the model and the transistors on the same board. Its modes are separate
 benches: ``model`` compares peak gain, peak frequency and the noise figure of
 all 16 codes, each at its own peak; ``model_supply`` reads the supply power
 after a supply ramp from zero, as the power bench does, and sweeps the supply
-from 0 to 1.98 V on both; ``model_iip3`` runs the iip3 bench's two tones on
-both at the code picked for 315 MHz. The model's 1 dB point is compared with
-the transistors' in doc/records/linearity.rst, and the datasheet takes the
-1 dB point from the transistors.
+from 0 to 1.98 V on both, and reads the power in blank; ``model_iip3`` runs the
+iip3 bench's two tones on both at the code picked for 315 MHz;
+``model_recovery`` runs the recovery from blank on both at that code (a 0 dBm
+burst in blank, RXEN rising 20 ns after it ends, a -50 dBm tone throughout) and
+compares the times until the gain stays within 1 dB of its settled value. The
+model's 1 dB point is compared with the transistors' in
+doc/records/linearity.rst, and the datasheet takes the 1 dB point from the
+transistors.
 
 Records
 -------

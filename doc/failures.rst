@@ -365,3 +365,48 @@ branch, written as one contribution between the two pins on the high-passed
 voltages, came out of OpenVAF without the high pass at SRC. Every conductance
 between two pins is now written as two contributions to VSS, and the test
 agrees within 1e-9.
+
+Model blanked itself at low supply
+----------------------------------
+
+Once the model carried RXEN, model_supply read 18.32% at tt_027C_1v80 on the
+schematic (at 0.90 V), against 10%. The RXEN thresholds were fitted as fixed
+voltages (0.88 V for the nfets, 0.93 V for the pass pfet), so with RXEN at a
+supply below them the model blanked and cut its drain current, while the
+transistors' inverter still received. The thresholds now scale with VDD from
+the supply of the characterisation, and the row reads 7.96%.
+
+Model IIP3 off with the hold voltage at mid-supply
+--------------------------------------------------
+
+With the banks' hold resistors on VHOLD, the model's IIP3 at code 7 read
+-0.71 dBm against the transistors' -2.61 dBm at tt_027C_1v80 on the schematic,
+1.90 dB apart against the 1.5 dB of model_iip3 (0.83 dB before the receive
+enable). The off units' inner nodes now rest near 0.5 V instead of VDD, where
+their junction capacitance bends more over the swing: with the drain bank's
+hold resistors back on VDD the transistors gave -1.22 dBm. The model's banks
+were linear. Each off unit now carries the change of its junction capacitance
+as its inner node follows its pin, from a junction law fitted against VHOLD at
+code 0, and the row reads 0.008 dB.
+
+Model held VCAS at VSS
+----------------------
+
+The junction terms were first written as a capacitance times the derivative of
+the pin voltage. OpenVAF then gave the model a fourth implicit equation, and in
+ngspice's transient VCAS stayed within a few millivolts of VSS after a supply
+ramp: the model drew 0.16 mW against 5.83 mW, and its gain peaks moved by
+0.5 MHz. Either term alone, with three implicit equations, ran correctly, and
+the cause inside OpenVAF or ngspice was not traced. The junction terms are now
+charges inside the derivative, which leaves three implicit equations.
+
+Trim refused on the schematic
+-----------------------------
+
+On the schematic at tt_027C_1v80, code 0 peaks above the tester's 380 MHz
+window, because the schematics carry none of the drawn cells' wiring and MIM
+terms, so the trim procedure refuses and the model_iip3 and model_recovery
+benches cannot pick a code. The layouts still draw the cells from before the
+receive enable, so those benches cannot run on the extraction either. Open
+until the cells are redrawn. Until then SYLTUNE_CODE names the code on such
+runs (code 7 for 315 MHz there), and the benches print code_given = 1.

@@ -3,15 +3,15 @@
 `include "constants.vams"
 `include "disciplines.vams"
 
-module syltune_lna_model(RFIN, SRC, OUT, IREF, CODE3, CODE2, CODE1, CODE0, VDD, VSS, VSSD);
-    inout RFIN, SRC, OUT, IREF, CODE3, CODE2, CODE1, CODE0, VDD, VSS, VSSD;
-    electrical RFIN, SRC, OUT, IREF, CODE3, CODE2, CODE1, CODE0, VDD, VSS, VSSD;
-    electrical GATE, VCAS;
-    electrical LR, LG, LS, LO, LC, LI, LD;
+module syltune_lna_model(RFIN, SRC, OUT, IREF, CODE3, CODE2, CODE1, CODE0, RXEN, VDD, VSS, VSSD);
+    inout RFIN, SRC, OUT, IREF, CODE3, CODE2, CODE1, CODE0, RXEN, VDD, VSS, VSSD;
+    electrical RFIN, SRC, OUT, IREF, CODE3, CODE2, CODE1, CODE0, RXEN, VDD, VSS, VSSD;
+    electrical GATE, VCAS, VCAS2, VHOLD;
+    electrical LR, LG, LS, LO, LC, LI, LD, LV;
     electrical NG, NS, NO, ND;
 
     // core admittance at the bias less the drain current's own part (S), indices
-    // rfin, gate, src, out and the cascode gate
+    // rfin, gate, src, out and M2's own gate (VCAS2)
     (*type="instance"*) parameter real g_rr = 0.0;
     (*type="instance"*) parameter real g_rg = 0.0;
     (*type="instance"*) parameter real g_rs = 0.0;
@@ -65,6 +65,10 @@ module syltune_lna_model(RFIN, SRC, OUT, IREF, CODE3, CODE2, CODE1, CODE0, VDD, 
     (*type="instance"*) parameter real c_co = 0.0;
     (*type="instance"*) parameter real c_cc = 0.0;
 
+    // core decoupling on VCAS
+    (*type="instance"*) parameter real g_cv = 0.0;
+    (*type="instance"*) parameter real c_cv = 0.0;
+
     // drain current: gate law, cascode gate, knee at low drain voltage, body effect
     (*type="instance"*) parameter real beta = 0.05;
     (*type="instance"*) parameter real vth = 0.45;
@@ -100,7 +104,7 @@ module syltune_lna_model(RFIN, SRC, OUT, IREF, CODE3, CODE2, CODE1, CODE0, VDD, 
     (*type="instance"*) parameter real n_s = 0.0 from [0:inf);
 
     // bias: mirror input as the drain law over the ratio, feed to the gate,
-    // cascode gate from VDD through a resistor into a diode
+    // cascode gate from a divider between VDD and VSS
     (*type="instance"*) parameter real ratio = 30.0 from (0:inf);
     (*type="instance"*) parameter real viref0 = 0.7;
     (*type="instance"*) parameter real g_iref = 0.0;
@@ -112,10 +116,7 @@ module syltune_lna_model(RFIN, SRC, OUT, IREF, CODE3, CODE2, CODE1, CODE0, VDD, 
     (*type="instance"*) parameter real n_gate = 0.0 from [0:inf);
     (*type="instance"*) parameter real vcas0 = 1.2;
     (*type="instance"*) parameter real g_rv = 3e-5 from [0:inf);
-    (*type="instance"*) parameter real beta5 = 1e-4 from [0:inf);
-    (*type="instance"*) parameter real vth5 = 0.8;
-    (*type="instance"*) parameter real nvt5 = 0.04 from (0:inf);
-    (*type="instance"*) parameter real theta5 = 0.0 from [0:inf);
+    (*type="instance"*) parameter real g_rd = 1e-5 from [0:inf);
     (*type="instance"*) parameter real g_vcas = 0.0;
     (*type="instance"*) parameter real c_vcas = 0.0;
 
@@ -196,7 +197,57 @@ module syltune_lna_model(RFIN, SRC, OUT, IREF, CODE3, CODE2, CODE1, CODE0, VDD, 
     (*type="instance"*) parameter real dd_cbit2 = 0.0;
     (*type="instance"*) parameter real dd_cbit3 = 0.0;
 
-    // hold resistors to VDD at code 0 and what each bit's on switch adds (S)
+    // receive enable: where the blank unit's switch and M2's gate pull-down
+    // (nfets) and M2's gate pass switch (a pfet) turn to receive (V), at the
+    // supply vdd0 of the characterisation
+    (*type="instance"*) parameter real vdd0 = 1.8 from (0:inf);
+    (*type="instance"*) parameter real bl_von = 0.9;
+    (*type="instance"*) parameter real bl_vwidth = 0.05 from (0:inf);
+    (*type="instance"*) parameter real pass_von = 0.9;
+    (*type="instance"*) parameter real pass_vwidth = 0.05 from (0:inf);
+
+    // blank unit in receive (rx) and in blank (bl), from GATE to SRC (bgs),
+    // GATE to VSS (bgv) and SRC to VSS (bsv)
+    (*type="instance"*) parameter real bgs_grx = 0.0;
+    (*type="instance"*) parameter real bgs_crx = 0.0;
+    (*type="instance"*) parameter real bgs_gbl = 0.0;
+    (*type="instance"*) parameter real bgs_cbl = 0.0;
+    (*type="instance"*) parameter real bgv_grx = 0.0;
+    (*type="instance"*) parameter real bgv_crx = 0.0;
+    (*type="instance"*) parameter real bgv_gbl = 0.0;
+    (*type="instance"*) parameter real bgv_cbl = 0.0;
+    (*type="instance"*) parameter real bsv_grx = 0.0;
+    (*type="instance"*) parameter real bsv_crx = 0.0;
+    (*type="instance"*) parameter real bsv_gbl = 0.0;
+    (*type="instance"*) parameter real bsv_cbl = 0.0;
+
+    // M2's gate: pass from VCAS and pull-down to VSS, in receive and in blank
+    // (S), and the blank cell's own capacitance at VCAS and VCAS2 (F)
+    (*type="instance"*) parameter real g_pass_rx = 1e-3 from [0:inf);
+    (*type="instance"*) parameter real g_pass_bl = 0.0 from [0:inf);
+    (*type="instance"*) parameter real g_pull_rx = 0.0 from [0:inf);
+    (*type="instance"*) parameter real g_pull_bl = 1e-3 from [0:inf);
+    (*type="instance"*) parameter real c_pass = 0.0;
+    (*type="instance"*) parameter real c_vcas2 = 0.0;
+
+    // hold voltage: divider from VDD and its decoupling
+    (*type="instance"*) parameter real g_hu = 2.5e-5 from [0:inf);
+    (*type="instance"*) parameter real g_hd = 2.5e-5 from [0:inf);
+    (*type="instance"*) parameter real c_hold = 0.0;
+
+    // off units' junctions: one unit's law against its inner node's reverse
+    // bias (F at zero bias, built-in V, grading), and how far the inner node
+    // follows its pin's signal
+    (*type="instance"*) parameter real gs_cj = 0.0 from [0:inf);
+    (*type="instance"*) parameter real gs_pb = 0.7 from (0:inf);
+    (*type="instance"*) parameter real gs_mj = 0.4 from [0:0.95];
+    (*type="instance"*) parameter real gs_kn = 1.0 from (0:1];
+    (*type="instance"*) parameter real d_cj = 0.0 from [0:inf);
+    (*type="instance"*) parameter real d_pb = 0.7 from (0:inf);
+    (*type="instance"*) parameter real d_mj = 0.4 from [0:0.95];
+    (*type="instance"*) parameter real d_kn = 1.0 from (0:1];
+
+    // hold resistors to VHOLD at code 0 and what each bit's on switch adds (S)
     (*type="instance"*) parameter real gs_hold0 = 0.0 from [0:inf);
     (*type="instance"*) parameter real gs_hold1 = 0.0;
     (*type="instance"*) parameter real gs_hold2 = 0.0;
@@ -213,6 +264,9 @@ module syltune_lna_model(RFIN, SRC, OUT, IREF, CODE3, CODE2, CODE1, CODE0, VDD, 
     (*type="instance"*) parameter real cw_gate = 0.0;
     (*type="instance"*) parameter real cw_src = 0.0;
     (*type="instance"*) parameter real cw_out = 0.0;
+    (*type="instance"*) parameter real cw_vcas = 0.0;
+    (*type="instance"*) parameter real cw_vcas2 = 0.0;
+    (*type="instance"*) parameter real cw_vhold = 0.0;
 
     // corner of the high pass on the small-signal conductances (s)
     parameter real tau = 50e-9 from (0:inf);
@@ -220,10 +274,11 @@ module syltune_lna_model(RFIN, SRC, OUT, IREF, CODE3, CODE2, CODE1, CODE0, VDD, 
     // leak at each bias node (S), a thousandth of its bias current or less
     parameter real gleak = 1e-9 from [0:inf);
 
-    real vr, vg, vs, vo, vc, vi, vdss, vb, ur, ug, us, uo, uc;
+    real vr, vg, vs, vo, vc, vv, vi, vdss, vb, ur, ug, us, uo, uc;
     real vgs, vds, vcs, vov, pull, law, limit, share, knee, knee0, base, x, y, poly, id;
-    real vovm, lawm, limitm, sharem, kneem, vov5, vcasd;
-    real g0, g1, g2, g3, h0, h1, h2, h3;
+    real vovm, lawm, limitm, sharem, kneem;
+    real g0, g1, g2, g3, h0, h1, h2, h3, rx, rp;
+    real ub, jb, qb, qu;
     real ggs, ggv, gsv, gd, gdv, gdd, n11, n21, n22, m11, m21, m22, fourkt;
 
     analog begin
@@ -237,8 +292,10 @@ module syltune_lna_model(RFIN, SRC, OUT, IREF, CODE3, CODE2, CODE1, CODE0, VDD, 
         I(LS, VSS) <+ ddt(tau * V(LS, VSS));
         I(LO, VSS) <+ V(LO, VSS) - V(OUT, VDD);
         I(LO, VSS) <+ ddt(tau * V(LO, VSS));
-        I(LC, VSS) <+ V(LC, VSS) - V(VCAS, VSS);
+        I(LC, VSS) <+ V(LC, VSS) - V(VCAS2, VSS);
         I(LC, VSS) <+ ddt(tau * V(LC, VSS));
+        I(LV, VSS) <+ V(LV, VSS) - V(VCAS, VSS);
+        I(LV, VSS) <+ ddt(tau * V(LV, VSS));
         I(LI, VSS) <+ V(LI, VSS) - V(IREF, VSS);
         I(LI, VSS) <+ ddt(tau * V(LI, VSS));
         I(LD, VSS) <+ V(LD, VSS) - V(VSSD, VDD);
@@ -247,21 +304,21 @@ module syltune_lna_model(RFIN, SRC, OUT, IREF, CODE3, CODE2, CODE1, CODE0, VDD, 
         vg = V(GATE, VSS) - V(LG, VSS);
         vs = V(SRC, VSS) - V(LS, VSS);
         vo = V(OUT, VDD) - V(LO, VSS);
-        vc = V(VCAS, VSS) - V(LC, VSS);
+        vc = V(VCAS2, VSS) - V(LC, VSS);
+        vv = V(VCAS, VSS) - V(LV, VSS);
         vi = V(IREF, VSS) - V(LI, VSS);
         vdss = V(VSSD, VDD) - V(LD, VSS);
         ur = V(RFIN, VSS);
         ug = V(GATE, VSS);
         us = V(SRC, VSS);
         uo = V(OUT, VDD);
-        uc = V(VCAS, VSS);
+        uc = V(VCAS2, VSS);
 
         // drain current: smooth square law with body effect, pulled in proportion
-        // by the cascode gate and cut where it runs out, and a knee at low drain
-        // voltage
+        // by M2's gate and cut where it runs out, and a knee at low drain voltage
         vgs = V(GATE, SRC) - eta * V(SRC, VSS);
         vds = V(OUT, SRC);
-        vcs = V(VCAS, SRC);
+        vcs = V(VCAS2, SRC);
         vov = 2.0 * nvt * ln(1.0 + limexp((vgs - vth) / (2.0 * nvt)));
         pull = lam * (vcs - vcs0);
         law = beta * vov * vov / (1.0 + theta * vov) * (1.0 + pull + sqrt((1.0 + pull) * (1.0 + pull) + 0.01)) / (1.0 + sqrt(1.01));
@@ -290,8 +347,10 @@ module syltune_lna_model(RFIN, SRC, OUT, IREF, CODE3, CODE2, CODE1, CODE0, VDD, 
         I(VDD, VSS) <+ -(g_or * vr + g_og * vg + g_os * vs + g_oc * vc);
         I(OUT, VDD) <+ g_oo * V(OUT, VDD);
         I(OUT, VDD) <+ ddt(c_or * ur + c_og * ug + c_os * us + c_oo * uo + c_oc * uc);
-        I(VCAS, VSS) <+ g_cr * vr + g_cg * vg + g_cs * vs + g_co * vo + g_cc * vc;
-        I(VCAS, VSS) <+ ddt(c_cr * ur + c_cg * ug + c_cs * us + c_co * uo + c_cc * uc);
+        I(VCAS2, VSS) <+ g_cr * vr + g_cg * vg + g_cs * vs + g_co * vo + g_cc * vc;
+        I(VCAS2, VSS) <+ ddt(c_cr * ur + c_cg * ug + c_cs * us + c_co * uo + c_cc * uc);
+        I(VCAS, VSS) <+ g_cv * vv;
+        I(VCAS, VSS) <+ ddt(c_cv * V(VCAS, VSS));
 
         // core noise
         I(OUT, SRC) <+ white_noise(n_os, "core_drain_source");
@@ -314,6 +373,7 @@ module syltune_lna_model(RFIN, SRC, OUT, IREF, CODE3, CODE2, CODE1, CODE0, VDD, 
         I(GATE, VSS) <+ gleak * V(GATE, VSS);
         I(IREF, VSS) <+ gleak * V(IREF, VSS);
         I(VCAS, VSS) <+ gleak * V(VCAS, VSS);
+        I(VCAS2, VSS) <+ gleak * V(VCAS2, VSS);
 
         // feed to the gate
         I(IREF, GATE) <+ g_feed * V(IREF, GATE);
@@ -322,13 +382,28 @@ module syltune_lna_model(RFIN, SRC, OUT, IREF, CODE3, CODE2, CODE1, CODE0, VDD, 
         I(GATE, VSS) <+ ddt(c_gbias * V(GATE, VSS));
         I(GATE, VSS) <+ white_noise(n_gate, "bias_gate");
 
-        // cascode gate: resistor from VDD into a diode-connected device
-        vcasd = V(VCAS, VSS);
-        vov5 = 2.0 * nvt5 * ln(1.0 + limexp((vcasd - vth5) / (2.0 * nvt5)));
+        // cascode gate divider
         I(VDD, VCAS) <+ g_rv * V(VDD, VCAS);
-        I(VCAS, VSS) <+ beta5 * vov5 * vov5 / (1.0 + theta5 * vov5);
-        I(VCAS, VSS) <+ g_vcas * vc;
+        I(VCAS, VSS) <+ g_rd * V(VCAS, VSS);
+        I(VCAS, VSS) <+ g_vcas * vv;
         I(VCAS, VSS) <+ ddt(c_vcas * V(VCAS, VSS));
+
+        // receive enable: rx for the nfets on the inverter's output, rp for
+        // the pfet, each 1 in receive. The inverter's threshold follows the
+        // supply, so that RXEN at VDD receives at a low supply too.
+        rx = 0.5 * (1.0 + tanh((V(RXEN, VSS) - bl_von * V(VDD, VSS) / vdd0) / bl_vwidth));
+        rp = 0.5 * (1.0 + tanh((V(RXEN, VSS) - pass_von * V(VDD, VSS) / vdd0) / pass_vwidth));
+
+        // M2's gate, fed from VCAS in receive and pulled to VSS in blank
+        I(VCAS, VCAS2) <+ (g_pass_bl + rp * (g_pass_rx - g_pass_bl)) * V(VCAS, VCAS2);
+        I(VCAS2, VSS) <+ (g_pull_bl + rx * (g_pull_rx - g_pull_bl)) * V(VCAS2, VSS);
+        I(VCAS, VSS) <+ ddt(c_pass * V(VCAS, VSS));
+        I(VCAS2, VSS) <+ ddt(c_vcas2 * V(VCAS2, VSS));
+
+        // hold voltage
+        I(VDD, VHOLD) <+ g_hu * V(VDD, VHOLD);
+        I(VHOLD, VSS) <+ g_hd * V(VHOLD, VSS);
+        I(VHOLD, VSS) <+ ddt(c_hold * V(VHOLD, VSS));
 
         // code bits, on where the switches turn on
         g0 = 0.5 * (1.0 + tanh((V(CODE0, VSS) - gs_von) / gs_vwidth));
@@ -340,10 +415,13 @@ module syltune_lna_model(RFIN, SRC, OUT, IREF, CODE3, CODE2, CODE1, CODE0, VDD, 
         h2 = 0.5 * (1.0 + tanh((V(CODE2, VSS) - d_von) / d_vwidth));
         h3 = 0.5 * (1.0 + tanh((V(CODE3, VSS) - d_von) / d_vwidth));
 
-        // gate-source bank
-        ggs = gs_g0 + g0 * gs_gbit0 + g1 * gs_gbit1 + g2 * gs_gbit2 + g3 * gs_gbit3;
-        ggv = gv_g0 + g0 * gv_gbit0 + g1 * gv_gbit1 + g2 * gv_gbit2 + g3 * gv_gbit3;
-        gsv = sv_g0 + g0 * sv_gbit0 + g1 * sv_gbit1 + g2 * sv_gbit2 + g3 * sv_gbit3;
+        // gate-source bank and blank unit
+        ggs = gs_g0 + g0 * gs_gbit0 + g1 * gs_gbit1 + g2 * gs_gbit2 + g3 * gs_gbit3
+              + bgs_gbl + rx * (bgs_grx - bgs_gbl);
+        ggv = gv_g0 + g0 * gv_gbit0 + g1 * gv_gbit1 + g2 * gv_gbit2 + g3 * gv_gbit3
+              + bgv_gbl + rx * (bgv_grx - bgv_gbl);
+        gsv = sv_g0 + g0 * sv_gbit0 + g1 * sv_gbit1 + g2 * sv_gbit2 + g3 * sv_gbit3
+              + bsv_gbl + rx * (bsv_grx - bsv_gbl);
         // Each conductance between two pins is written as two contributions to
         // VSS, because OpenVAF dropped the high pass at SRC from a GATE-SRC
         // branch on these voltages (tests/test_model.py).
@@ -355,6 +433,13 @@ module syltune_lna_model(RFIN, SRC, OUT, IREF, CODE3, CODE2, CODE1, CODE0, VDD, 
         I(GATE, VSS) <+ ddt((gv_c0 + g0 * gv_cbit0 + g1 * gv_cbit1 + g2 * gv_cbit2 + g3 * gv_cbit3) * V(GATE, VSS));
         I(SRC, VSS) <+ gsv * vs;
         I(SRC, VSS) <+ ddt((sv_c0 + g0 * sv_cbit0 + g1 * sv_cbit1 + g2 * sv_cbit2 + g3 * sv_cbit3) * V(SRC, VSS));
+
+        // The blank unit's capacitance multiplies the voltage's derivative
+        // rather than being inside it: its MIM keeps the gate's DC charge when
+        // the switch opens, so switching it must inject no charge into the gate.
+        I(GATE, SRC) <+ (bgs_cbl + rx * (bgs_crx - bgs_cbl)) * ddt(V(GATE, SRC));
+        I(GATE, VSS) <+ (bgv_cbl + rx * (bgv_crx - bgv_cbl)) * ddt(V(GATE, VSS));
+        I(SRC, VSS) <+ (bsv_cbl + rx * (bsv_crx - bsv_cbl)) * ddt(V(SRC, VSS));
 
         // drain bank
         gd = d_g0 + h0 * d_gbit0 + h1 * d_gbit1 + h2 * d_gbit2 + h3 * d_gbit3;
@@ -368,6 +453,25 @@ module syltune_lna_model(RFIN, SRC, OUT, IREF, CODE3, CODE2, CODE1, CODE0, VDD, 
         I(VSSD, VSS) <+ gdd * vdss;
         I(VDD, VSS) <+ -gdd * vdss;
         I(VSSD, VDD) <+ ddt((dd_c0 + h0 * dd_cbit0 + h1 * dd_cbit1 + h2 * dd_cbit2 + h3 * dd_cbit3) * V(VSSD, VDD));
+
+        // Off units' junctions: the fitted admittance holds each at its resting
+        // bias, so only the change as the inner node follows the signal is
+        // added, as a charge on the pin's high-passed swing. That change made
+        // about 1.4 dB of the transistors' IIP3 once the hold voltage dropped to
+        // mid-supply. Written as a capacitance times ddt, it gave the model a
+        // fourth implicit equation, and ngspice then held VCAS at VSS.
+        ub = V(VHOLD, VSS);
+        jb = pow(1.0 + max(ub, -0.5 * gs_pb) / gs_pb, -gs_mj);
+        qb = gs_pb / (1.0 - gs_mj) * pow(1.0 + max(ub, -0.5 * gs_pb) / gs_pb, 1.0 - gs_mj);
+        qu = gs_pb / (1.0 - gs_mj) * pow(1.0 + max(ub + gs_kn * vg, -0.5 * gs_pb) / gs_pb, 1.0 - gs_mj);
+        I(GATE, VSS) <+ ddt(((1.0 - g0) + 2.0 * (1.0 - g1) + 4.0 * (1.0 - g2) + 8.0 * (1.0 - g3)) * gs_cj
+                            * ((qu - qb) / gs_kn - jb * vg));
+        ub = V(VHOLD, VSSD);
+        jb = pow(1.0 + max(ub, -0.5 * d_pb) / d_pb, -d_mj);
+        qb = d_pb / (1.0 - d_mj) * pow(1.0 + max(ub, -0.5 * d_pb) / d_pb, 1.0 - d_mj);
+        qu = d_pb / (1.0 - d_mj) * pow(1.0 + max(ub + d_kn * vo, -0.5 * d_pb) / d_pb, 1.0 - d_mj);
+        I(OUT, VSSD) <+ ddt(((1.0 - h0) + 2.0 * (1.0 - h1) + 4.0 * (1.0 - h2) + 8.0 * (1.0 - h3)) * d_cj
+                            * ((qu - qb) / d_kn - jb * vo));
 
         // bank noise from the real part of each bank's two-port admittance
         // A branch of the pi network may be negative where a unit's switch
@@ -394,13 +498,16 @@ module syltune_lna_model(RFIN, SRC, OUT, IREF, CODE3, CODE2, CODE1, CODE0, VDD, 
         I(VSSD, VSS) <+ m21 * V(NO, VSS) + m22 * V(ND, VSS);
 
         // hold currents through the on switches
-        I(VDD, SRC) <+ (gs_hold0 + g0 * gs_hold1 + g1 * gs_hold2 + g2 * gs_hold3 + g3 * gs_hold4) * V(VDD, SRC);
-        I(VDD, VSSD) <+ (d_hold0 + h0 * d_hold1 + h1 * d_hold2 + h2 * d_hold3 + h3 * d_hold4) * V(VDD, VSSD);
+        I(VHOLD, SRC) <+ (gs_hold0 + g0 * gs_hold1 + g1 * gs_hold2 + g2 * gs_hold3 + g3 * gs_hold4) * V(VHOLD, SRC);
+        I(VHOLD, VSSD) <+ (d_hold0 + h0 * d_hold1 + h1 * d_hold2 + h2 * d_hold3 + h3 * d_hold4) * V(VHOLD, VSSD);
 
         // routes
         I(RFIN, VSS) <+ ddt(cw_rfin * V(RFIN, VSS));
         I(GATE, VSS) <+ ddt(cw_gate * V(GATE, VSS));
         I(SRC, VSS) <+ ddt(cw_src * V(SRC, VSS));
         I(OUT, VSS) <+ ddt(cw_out * V(OUT, VSS));
+        I(VCAS, VSS) <+ ddt(cw_vcas * V(VCAS, VSS));
+        I(VCAS2, VSS) <+ ddt(cw_vcas2 * V(VCAS2, VSS));
+        I(VHOLD, VSS) <+ ddt(cw_vhold * V(VHOLD, VSS));
     end
 endmodule

@@ -308,3 +308,91 @@ def test_switching_fit_refuses_an_unnormalised_step():
     volts = np.arange(0.0, 1.8001, 0.05)
     with pytest.raises(CharacterisationError, match="from 0"):
         characterise.fit_switching(volts, 0.5 * (1 + np.tanh((volts - 0.64) / 0.05)) * 2)
+
+
+# Dividers and junctions
+
+def divider_sweep(upper_ohm, lower_ohm):
+    vdd = np.arange(0.0, 1.98 + 1e-9, 0.02)
+    return vdd, vdd * lower_ohm / (upper_ohm + lower_ohm), vdd / (upper_ohm + lower_ohm)
+
+
+@pytest.mark.parametrize("upper, lower", [(31e3, 113e3), (113e3, 31e3)])
+def test_divider_fit_recovers_each_half(upper, lower):
+    upper_g, lower_g, error = characterise.fit_divider(*divider_sweep(upper, lower))
+    print(f"divider: {1e-3 / upper_g:.3f} kohm over {1e-3 / lower_g:.3f} kohm, misfit {error:.2e}")
+    assert upper_g == pytest.approx(1 / upper, rel=1e-9)
+    assert lower_g == pytest.approx(1 / lower, rel=1e-9)
+    assert error < 1e-9
+
+
+def test_divider_fit_refuses_a_diode():
+    # a resistor from VDD into a diode puts the node at no fixed share of the supply
+    vdd = np.arange(0.0, 1.98 + 1e-9, 0.02)
+    node = np.minimum(0.7 * vdd, 0.6 + 0.05 * vdd)
+    current = (vdd - node) / 30e3
+    with pytest.raises(CharacterisationError, match="departs from two resistors"):
+        characterise.fit_divider(vdd, node, current)
+
+
+@pytest.mark.parametrize("change, message", [
+    ("nan", "not a number|finite"),
+    ("short", "at least 8 points"),
+    ("above", "leaves the range"),
+    ("reversed", "not increasing"),
+    ("sign", "draws no current"),
+])
+def test_divider_fit_refuses_a_garbled_sweep(change, message):
+    vdd, node, current = divider_sweep(31e3, 113e3)
+    if change == "nan":
+        current[40] = np.nan
+    elif change == "short":
+        vdd, node, current = vdd[:12], node[:12], current[:12]
+    elif change == "above":
+        node[50] = vdd[50] + 0.1
+    elif change == "reversed":
+        vdd = vdd[::-1]
+    else:
+        current = -current
+    with pytest.raises(CharacterisationError, match=message):
+        characterise.fit_divider(vdd, node, current)
+
+
+def test_junction_fit_recovers_the_law():
+    volts = np.arange(0.1, 1.8 + 1e-9, 0.05)
+    capacitance = characterise.junction_law(volts, 1.2e-12, 0.17e-12, 0.86, 0.59)
+    (base, scale, built_in, grading), error = characterise.fit_junction(volts, capacitance)
+    print(f"junction: {base:.4e} F + {scale:.4e} F, {built_in:.4f} V, grading {grading:.4f}")
+    assert (base, scale) == pytest.approx((1.2e-12, 0.17e-12), rel=1e-4)
+    assert (built_in, grading) == pytest.approx((0.86, 0.59), rel=1e-4)
+    assert error < 1e-6
+
+
+def test_junction_law_is_the_models():
+    # 1 + V/pb = 2 at V = pb, so the varying part halves at grading 1
+    assert characterise.junction_law(0.8, 1.0, 2.0, 0.8, 1.0) == pytest.approx(2.0)
+    assert characterise.junction_law(0.0, 1.0, 2.0, 0.8, 0.5) == pytest.approx(3.0)
+
+
+@pytest.mark.parametrize("change, message", [
+    ("rising", "does not fall"),
+    ("forward", "forward bias"),
+    ("short", "at least 8 points"),
+    ("nan", "not a number|finite"),
+    ("step", "departs from a junction law"),
+])
+def test_junction_fit_refuses_a_garbled_sweep(change, message):
+    volts = np.arange(0.1, 1.8 + 1e-9, 0.05)
+    capacitance = characterise.junction_law(volts, 1.2e-12, 0.17e-12, 0.86, 0.59)
+    if change == "rising":
+        capacitance = capacitance[::-1]
+    elif change == "forward":
+        volts = volts - 0.2
+    elif change == "short":
+        volts, capacitance = volts[:6], capacitance[:6]
+    elif change == "nan":
+        capacitance[3] = np.nan
+    else:
+        capacitance = 1.2e-12 + 0.1e-12 * (volts < 0.9) - 1e-16 * volts
+    with pytest.raises(CharacterisationError, match=message):
+        characterise.fit_junction(volts, capacitance)

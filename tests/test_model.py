@@ -13,7 +13,7 @@ from syltune.spicedata import read_wrdata
 
 ROOT = Path(__file__).resolve().parents[1]
 SOURCE = ROOT / "model" / "syltune_lna.va"
-PORTS = {"r": "RFIN", "g": "GATE", "s": "SRC", "o": "OUT", "c": "VCAS"}
+PORTS = {"r": "RFIN", "g": "GATE", "s": "SRC", "o": "OUT", "c": "VCAS2"}
 DRIVEN = ("r", "s", "o", "i")
 CODE = 10
 FREQ = 315e6
@@ -50,26 +50,29 @@ def random_parameters(seed=7):
             params[name] = (2e-3 if name[2] == name[3] else 2e-5) * generator.uniform(0.5, 1.5)
         elif re.fullmatch(r"c_[rgsoc]{2}", name):
             params[name] = (1e-12 if name[2] == name[3] else 1e-13) * generator.uniform(0.5, 1.5)
-        elif re.fullmatch(r"(gs|gv|sv|d|dv|dd)_(g0|gbit\d)", name):
+        elif re.fullmatch(r"(gs|gv|sv|d|dv|dd)_(g0|gbit\d)|b(gs|gv|sv)_g(rx|bl)", name):
             params[name] = 1e-5 * generator.uniform(0.5, 1.5)
-        elif re.fullmatch(r"(gs|gv|sv|d|dv|dd)_(c0|cbit\d)", name) or name.startswith("cw_"):
+        elif re.fullmatch(r"(gs|gv|sv|d|dv|dd)_(c0|cbit\d)|b(gs|gv|sv)_c(rx|bl)", name) or name.startswith("cw_"):
             params[name] = 1e-13 * generator.uniform(0.5, 1.5)
     params.update(vth=10.0, viref0=0.7, vcas0=1.2, g_iref=1e-3, c_iref=2e-12, g_feed=2e-5,
-                  c_feed=1e-15, g_gbias=1e-6, c_gbias=3e-15, g_vcas=1e-4, c_vcas=5e-15, g_rv=3e-5, beta5=0.0)
+                  c_feed=1e-15, g_gbias=1e-6, c_gbias=3e-15, g_vcas=1e-4, c_vcas=5e-15, g_rv=3e-5, g_rd=1e-5,
+                  g_cv=2e-6, c_cv=3e-12, c_pass=2e-14, c_vcas2=3e-14, g_pass_rx=4e-3, g_pass_bl=1e-7,
+                  g_pull_rx=1e-7, g_pull_bl=1e-3)
     return params
 
 
-def expected_admittance(params):
-    """Nodal admittance at RFIN, SRC, OUT and IREF from the model's equations, GATE and VCAS eliminated.
+def expected_admittance(params, receive=True):
+    """Nodal admittance at RFIN, SRC, OUT and IREF from the model's equations, GATE, VCAS2 and VCAS eliminated.
 
     Every fitted conductance acts through the model's high pass; the output's own (RL),
-    the feed, the cascode resistor and the leaks act at every frequency.
+    the feed, the cascode divider, M2's gate switches and the leaks act at every frequency.
+    The blank unit and M2's gate switches take their receive or blank values.
     """
     omega = 2j * np.pi * FREQ
     high = omega * TAU / (1 + omega * TAU)
-    nodes = ["r", "g", "s", "o", "c", "i"]
+    nodes = ["r", "g", "s", "o", "c", "v", "i"]
     index = {node: position for position, node in enumerate(nodes)}
-    matrix = np.zeros((6, 6), dtype=complex)
+    matrix = np.zeros((7, 7), dtype=complex)
     for row in PORTS:
         for column in PORTS:
             through = 1.0 if row == column == "o" else high
@@ -88,20 +91,27 @@ def expected_admittance(params):
         conductance = params[f"{prefix}_g0"] + sum(on * params[f"{prefix}_gbit{bit}"] for bit, on in enumerate(bits))
         capacitance = params[f"{prefix}_c0"] + sum(on * params[f"{prefix}_cbit{bit}"] for bit, on in enumerate(bits))
         branch(a, b, high * conductance + omega * capacitance)
+    mode = "rx" if receive else "bl"
+    for prefix, a, b in (("bgs", "g", "s"), ("bgv", "g", None), ("bsv", "s", None)):
+        branch(a, b, high * params[f"{prefix}_g{mode}"] + omega * params[f"{prefix}_c{mode}"])
     branch("i", None, high * params["g_iref"] + omega * params["c_iref"] + LEAK)
     branch("i", "g", params["g_feed"] + omega * params["c_feed"])
     branch("g", None, high * params["g_gbias"] + omega * params["c_gbias"] + LEAK)
-    branch("c", None, high * params["g_vcas"] + omega * params["c_vcas"] + params["g_rv"] + LEAK)
-    for node, name in (("r", "cw_rfin"), ("g", "cw_gate"), ("s", "cw_src"), ("o", "cw_out")):
+    branch("v", None, high * (params["g_vcas"] + params["g_cv"]) + params["g_rv"] + params["g_rd"] + LEAK
+           + omega * (params["c_vcas"] + params["c_cv"] + params["c_pass"]))
+    branch("v", "c", params[f"g_pass_{mode}"])
+    branch("c", None, params[f"g_pull_{mode}"] + LEAK + omega * params["c_vcas2"])
+    for node, name in (("r", "cw_rfin"), ("g", "cw_gate"), ("s", "cw_src"), ("o", "cw_out"), ("v", "cw_vcas"),
+                       ("c", "cw_vcas2")):
         branch(node, None, omega * params[name])
 
     keep = [index[node] for node in DRIVEN]
-    drop = [index["g"], index["c"]]
+    drop = [index["g"], index["c"], index["v"]]
     return (matrix[np.ix_(keep, keep)]
             - matrix[np.ix_(keep, drop)] @ np.linalg.solve(matrix[np.ix_(drop, drop)], matrix[np.ix_(drop, keep)]))
 
 
-def simulated_admittance(osdi, params, folder):
+def simulated_admittance(osdi, params, folder, receive=True):
     values = "\n".join(f"+ {name}={value:.10e}" for name, value in params.items())
     bits = [(CODE >> bit) & 1 for bit in range(4)]
     control = []
@@ -119,8 +129,9 @@ vc3 code3 0 {1.8 * bits[3]}
 vc2 code2 0 {1.8 * bits[2]}
 vc1 code1 0 {1.8 * bits[1]}
 vc0 code0 0 {1.8 * bits[0]}
+vrx rxen 0 {1.8 if receive else 0.0}
 .model syltune_model syltune_lna_model
-ndut rfin src out iref code3 code2 code1 code0 vdd 0 0 syltune_model
+ndut rfin src out iref code3 code2 code1 code0 rxen vdd 0 0 syltune_model
 {values}
 .control
 pre_osdi {osdi}
@@ -154,6 +165,19 @@ def test_every_term_acts_as_written(osdi, tmp_path):
     assert error < 1e-6
 
 
+def test_blank_takes_the_blank_values(osdi, tmp_path):
+    params = random_parameters()
+    expected = expected_admittance(params, receive=False)
+    simulated = simulated_admittance(osdi, params, tmp_path, receive=False)
+    error = np.max(np.abs(simulated - expected)) / np.max(np.abs(expected))
+    print(f"in blank, largest difference from the equations: {error:.2e} of the largest entry")
+    assert error < 1e-6
+
+    # the receive values must not stand in for the blank unit's own
+    received = expected_admittance(params, receive=True)
+    assert np.max(np.abs(simulated - received)) / np.max(np.abs(expected)) > 1e-3
+
+
 def test_equations_see_a_changed_term(osdi, tmp_path):
     # The comparison must notice one bank step halved
     params = random_parameters()
@@ -172,7 +196,7 @@ def test_drain_current_matches_characterisation(osdi, tmp_path):
            "eta": 0.18, "id0": 3e-3, "xw": 0.1, "yw": 0.6, "q20": -3e-3, "q11": 1.2e-3, "q02": -1.5e-5,
            "q30": 9e-3, "q21": -9e-3, "q12": 6e-5, "q03": 1e-5}
     params = dict(random_parameters(), **law)
-    params.update(beta5=0.0, g_rv=1e-4)
+    params.update(g_rv=1e-4, g_rd=0.0, g_pull_rx=0.0)
     deck_params = "\n".join(f"+ {name}={value:.10e}" for name, value in params.items())
     deck = f"""* model drain current
 vdd vdd 0 1.8
@@ -184,8 +208,9 @@ vc3 code3 0 0
 vc2 code2 0 0
 vc1 code1 0 0
 vc0 code0 0 0
+vrx rxen 0 1.8
 .model syltune_model syltune_lna_model gleak=0
-ndut rfin src out iref code3 code2 code1 code0 vdd 0 0 syltune_model
+ndut rfin src out iref code3 code2 code1 code0 rxen vdd 0 0 syltune_model
 {deck_params}
 .control
 pre_osdi {osdi}
@@ -202,9 +227,10 @@ print i(vo)
     if len(found) != 1:
         pytest.fail(f"no drain current printed:\n{done.stdout}\n{done.stderr}")
 
-    # The gate sits at IREF through the feed and the cascode gate at VDD, every
-    # small-signal term but RL's is blocked at DC, and the mirror is off with vth
-    # at 10 V. RL carries the drain's 0.3 V below VDD.
+    # The gate sits at IREF through the feed and M2's gate at VDD through the
+    # divider's upper half and the pass, every small-signal term but RL's is
+    # blocked at DC, and the mirror is off with vth at 10 V. RL carries the
+    # drain's 0.3 V below VDD.
     expected = float(characterise.drain_current(law, 0.7 - 0.05, 1.5 - 0.05, 1.8 - 0.05, 0.05))
     expected += params["g_oo"] * (1.5 - 1.8)
     print(f"drain current {-float(found[0]) * 1e3:.4f} mA, equations {expected * 1e3:.4f} mA")

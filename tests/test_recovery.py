@@ -1,9 +1,10 @@
 import math
+import re
 
 import numpy as np
 import pytest
 
-from syltune.recovery import RecoveryError, cycle_amplitudes, recovery_time, rise_time
+from syltune.recovery import RecoveryError, cycle_amplitudes, recovery_time, rise_time, stimulus
 
 FREQ = 315e6
 VDD = 1.8
@@ -83,3 +84,39 @@ def test_recovery_refuses_a_missing_tone():
     time, out, rxen = record(lambda x: np.zeros_like(x))
     with pytest.raises(RecoveryError, match="flat period"):
         recovery_time(time, out, rxen, VDD, FREQ)
+
+
+# Stimulus
+
+def test_stimulus_known_run():
+    run = stimulus(FREQ)
+    print(run.source)
+    assert re.search(r"(?m)^VBURST burst_emf 0 dc 0 sin\(0 6\.32455\de-01 3\.150000e\+08\)$", run.source)
+    assert re.search(r"(?m)^VTONE tone_emf 0 dc 0 sin\(0 2\.000000e-03 3\.150000e\+08\)$", run.source)
+
+    # 94 whole periods fit in 0.3 us at 315 MHz
+    assert run.burst_end == pytest.approx(94 / FREQ, rel=1e-12)
+    assert f"time < {94 / FREQ:.6e}" in run.source
+    assert run.rise == pytest.approx(94 / FREQ + 20e-9, rel=1e-12)
+    assert run.board == f"rxen_rise={94 / FREQ + 20e-9:.6e}"
+    assert run.stop == pytest.approx(run.rise + 1e-6, rel=1e-12)
+    assert run.step == pytest.approx(1 / (64 * FREQ), rel=1e-12)
+
+
+def test_stimulus_levels_follow_their_arguments():
+    quiet = stimulus(FREQ, burst_dbm=-6.0206, tone_dbm=-30.0, delay=0.0)
+    assert "sin(0 3.162278e-01 " in quiet.source and "sin(0 2.000000e-02 " in quiet.source
+    assert quiet.rise == quiet.burst_end
+
+
+@pytest.mark.parametrize("arguments, message", [
+    ({"freq": 0.0}, "must be positive"),
+    ({"freq": math.nan}, "not a number"),
+    ({"freq": "315e6"}, "not a number"),
+    ({"freq": FREQ, "burst": 1e-9}, "no whole period"),
+    ({"freq": FREQ, "delay": -1e-9}, "not negative"),
+    ({"freq": FREQ, "record": 0.0}, "must be positive"),
+])
+def test_stimulus_refuses(arguments, message):
+    with pytest.raises(RecoveryError, match=message):
+        stimulus(**arguments)

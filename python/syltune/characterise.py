@@ -126,6 +126,82 @@ def fit_switching(volts, fraction):
     return float(result.x[0]), float(result.x[1]), float(np.max(np.abs(shape(result.x) - fraction)))
 
 
+# Dividers
+
+def fit_divider(vdd, node, current, tolerance=0.05):
+    """Conductances of a resistive divider from VDD to its node and from the node to VSS, against a supply sweep.
+
+    current is the divider's supply current at each supply; points under 0.2 V of supply
+    are left out. Returns the upper and lower conductances and the largest misfit of either
+    as a fraction of the largest current; a misfit above tolerance raises.
+    """
+    vdd = _array("supply voltage", vdd, complex_ok=False)
+    node = _array("divider voltage", node, complex_ok=False)
+    current = _array("divider current", current, complex_ok=False)
+    if not vdd.shape == node.shape == current.shape or vdd.ndim != 1:
+        raise CharacterisationError("the supply sweep's voltages and current differ in shape")
+    if np.any(np.diff(vdd) <= 0):
+        raise CharacterisationError("the supply sweep is not increasing")
+    used = vdd >= 0.2
+    if np.count_nonzero(used) < 8:
+        raise CharacterisationError("the supply sweep needs at least 8 points at 0.2 V or more")
+    vdd, node, current = vdd[used], node[used], current[used]
+    if np.any(node <= 0) or np.any(node >= vdd):
+        raise CharacterisationError("the divider's node leaves the range between VSS and VDD")
+    if np.any(current <= 0):
+        raise CharacterisationError("the divider draws no current from the supply")
+
+    # least squares of each resistor's current against its own voltage
+    upper = float(np.sum(current * (vdd - node)) / np.sum((vdd - node) ** 2))
+    lower = float(np.sum(current * node) / np.sum(node**2))
+    misfit = max(np.max(np.abs(upper * (vdd - node) - current)), np.max(np.abs(lower * node - current)))
+    misfit = float(misfit / np.max(current))
+    if misfit > tolerance:
+        raise CharacterisationError(f"the divider's current departs from two resistors by {100 * misfit:.2f}% "
+                                    f"of its largest value")
+    return upper, lower, misfit
+
+
+# Junctions
+
+def junction_law(volts, base, scale, built_in, grading):
+    """base + scale / (1 + V / built_in)^grading, as the model takes it; V is the reverse bias."""
+    volts = np.maximum(np.asarray(volts, dtype=float), -0.5 * built_in)
+    return base + scale * (1 + volts / built_in) ** (-grading)
+
+
+def fit_junction(volts, capacitance, tolerance=0.01):
+    """base, scale, built-in voltage and grading of a junction law against a sweep of its reverse bias.
+
+    The capacitance must fall as the reverse bias rises; the largest misfit is returned as a
+    fraction of the capacitance's change over the sweep, and one above tolerance raises.
+    """
+    volts = _array("reverse bias", volts, complex_ok=False)
+    capacitance = _array("capacitance", capacitance, complex_ok=False)
+    if volts.shape != capacitance.shape or volts.ndim != 1 or volts.size < 8:
+        raise CharacterisationError("the junction sweep needs at least 8 points of voltage and capacitance")
+    if np.any(np.diff(volts) <= 0):
+        raise CharacterisationError("the junction sweep is not increasing")
+    if volts[0] < 0:
+        raise CharacterisationError("the junction sweep reaches forward bias")
+    change = capacitance[0] - capacitance[-1]
+    if np.any(np.diff(capacitance) >= 0) or change <= 0:
+        raise CharacterisationError("the capacitance does not fall as the reverse bias rises")
+
+    def law(x):
+        return junction_law(volts, x[0], x[1], x[2], x[3])
+
+    start = [float(capacitance[-1]) - change, 2 * change, 0.7, 0.4]
+    bounds = ([-np.inf, 0.0, 0.1, 0.05], [np.inf, np.inf, 3.0, 0.95])
+    result = least_squares(lambda x: (law(x) - capacitance) / change, start, bounds=bounds, x_scale="jac")
+    if not result.success:
+        raise CharacterisationError(f"junction fit failed: {result.message}")
+    error = float(np.max(np.abs(law(result.x) - capacitance)) / change)
+    if error > tolerance:
+        raise CharacterisationError(f"the capacitance departs from a junction law by {100 * error:.2f}% of its change")
+    return tuple(float(value) for value in result.x), error
+
+
 # Noise
 
 def noise_split(out, source, both, tolerance=0.02):

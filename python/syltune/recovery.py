@@ -1,8 +1,11 @@
 """Recovery from blank"""
 
 import math
+from dataclasses import dataclass
 
 import numpy as np
+
+from syltune.measure import MeasurementError, emf_peak_for_dbm
 
 
 class RecoveryError(ValueError):
@@ -89,3 +92,57 @@ def recovery_time(time, out, rxen, vdd, freq, limit_db=1.0):
     if last >= stop - SETTLED_WINDOW_S:
         raise RecoveryError("the gain is still outside the limit at the settled window, so the record is too short")
     return last - rise, settled
+
+
+# Stimulus
+
+BURST_DBM = 0.0
+TONE_DBM = -50.0
+BURST_S = 0.3e-6
+RXEN_DELAY_S = 20e-9
+RECORD_S = 1.0e-6
+POINTS_PER_CYCLE = 64
+
+
+@dataclass(frozen=True)
+class Stimulus:
+    source: str
+    board: str
+    burst_end: float
+    rise: float
+    stop: float
+    step: float
+
+
+def stimulus(freq, burst_dbm=BURST_DBM, tone_dbm=TONE_DBM, burst=BURST_S, delay=RXEN_DELAY_S, record=RECORD_S):
+    """EMF and receive enable of a recovery run on the board.
+
+    The burst, at burst_dbm available from the 50 ohm source, runs in blank from time 0 and
+    ends on the last whole period within burst seconds, so the EMF does not step. RXEN rises
+    delay seconds later (the board's rxen_rise), a tone at tone_dbm runs throughout at the same
+    frequency, and the run stops record seconds after the rise. source holds the deck lines
+    that drive node emf, board the words for the board's instance.
+    """
+    values = {"frequency": freq, "burst length": burst, "delay": delay, "record length": record,
+              "burst level": burst_dbm, "tone level": tone_dbm}
+    for name, value in values.items():
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+            raise RecoveryError(f"{name} {value!r} is not a number")
+    if freq <= 0 or burst <= 0 or delay < 0 or record <= 0:
+        raise RecoveryError("frequency, burst and record must be positive and the delay not negative")
+    periods = math.floor(burst * freq + 1e-9)
+    if periods < 1:
+        raise RecoveryError(f"a burst of {burst:g} s holds no whole period at {freq:g} Hz")
+    try:
+        burst_peak, tone_peak = emf_peak_for_dbm(burst_dbm), emf_peak_for_dbm(tone_dbm)
+    except MeasurementError as error:
+        raise RecoveryError(str(error)) from None
+
+    # burst gated off at its end, tone throughout
+    end = periods / freq
+    source = (f"VBURST burst_emf 0 dc 0 sin(0 {burst_peak:.6e} {freq:.6e})\n"
+              f"VTONE tone_emf 0 dc 0 sin(0 {tone_peak:.6e} {freq:.6e})\n"
+              f"BEMF emf 0 v = v(burst_emf)*(time < {end:.6e} ? 1 : 0) + v(tone_emf)")
+    rise = end + delay
+    return Stimulus(source=source, board=f"rxen_rise={rise:.6e}", burst_end=end, rise=rise, stop=rise + record,
+                    step=1.0 / (POINTS_PER_CYCLE * freq))

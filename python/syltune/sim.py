@@ -63,9 +63,6 @@ class Point:
 # the macro's pins as a testbench wires them, both grounds on the board's ground
 PINS = "rfin src out iref code3 code2 code1 code0 rxen vdd 0 0"
 
-# the Verilog-A model's pins: the macro's but RXEN, which the model does not carry yet
-MODEL_PINS = "rfin src out iref code3 code2 code1 code0 vdd 0 0"
-
 # board part tolerances that a run may set (signoff sim --at ld_tol=0.98), as
 # factors on the values in board/syltune_board.spice
 TOLERANCES = ("lg_tol", "ld_tol", "iref_tol")
@@ -92,7 +89,7 @@ def board_tolerances(environment=None):
 MODEL = ROOT / "build" / "model" / "syltune_lna.osdi"
 
 
-def model_instance(model, pins=MODEL_PINS):
+def model_instance(model, pins=PINS):
     """The Verilog-A model as an instance on the given nets, with its parameters."""
     values = "\n".join(f"+ {name}={value:.8e}" for name, value in model.items())
     return f".model syltune_model syltune_lna_model\nNDUT {pins} syltune_model\n{values}"
