@@ -1,4 +1,4 @@
-"""Device voltage bench: every nfet under a tone, against the rating."""
+"""Device voltage bench: every MOS device under a tone, against the rating."""
 
 import dataclasses
 import math
@@ -43,6 +43,19 @@ WINDOW_US = 0.2
 SETTLED_MV_PER_US = 20.0
 MIN_POINTS = 16
 
+# Receive and blank modes: one tone at each target at the code picked for it,
+# from the operating point, with RXEN at VDD or held at VSS past the run.
+# On the schematic at ff_n40C_1v98_rchigh, runs of 0.6 us gave the figures
+# of these 0.1 us runs within 0.1 mV, while the two windows of a 0.1 us run
+# differed by up to 23 mV/us, so the limit sits above that scatter.
+MODES = {
+    "receive": (-30.0, ""),
+    "blank": (0.0, "rxen_rise=1"),
+}
+MODE_SETTLE_US = 0.04
+MODE_WINDOW_US = 0.03
+MODE_SETTLED_MV_PER_US = 50.0
+
 # The highest supply of the specification plus 1%, because an on switch's
 # gate already holds the supply without a signal (see RATING_SOURCE).
 RATING_V = 2.0
@@ -53,8 +66,10 @@ RATING_SOURCE = (
     "-1.95 V. The kit under $PDK_ROOT states no other rating. The specification runs the devices at up "
     f"to 1.98 V, and an on switch's gate already holds that supply without a signal, so the rating is "
     f"{RATING_V:.1f} V peak (1.98 V plus 1%) from gate to source, gate to drain and drain to source of "
-    f"every nfet, and a forward bias of at most {FORWARD_V:.1f} V on every source and drain junction "
-    "(bulk above source or drain).",
+    f"every MOS device, and a forward bias of at most {FORWARD_V:.1f} V on every source and drain junction "
+    "(an nfet's bulk above its source or drain, or a pfet's source or drain above its n-well). The "
+    "pfet_01v8 devices are held to the same magnitudes, because no document on this machine rates them "
+    "apart.",
     "Reverse junction bias and the bodies of the MIM capacitors and poly resistors to the substrate "
     "are not held to it, because no document on this machine rates them. OUT swings about VDD by "
     "design, so M2's drain and the load resistor's end sit above the supply. M2's drain-source voltage "
@@ -64,8 +79,10 @@ RATING_SOURCE = (
 KINDS = ("vgd", "vgs", "vds")
 FORWARD = "fwd"
 # Dummies hold drain, gate and source on one net, so they count in the junction figure alone.
-GROUPS = ("gsbank", "dbank", "m1", "m2", "bias")
-NFET = "sky130_fd_pr__nfet_01v8"
+GROUPS = ("gsbank", "dbank", "m1", "m2", "blank", "bias")
+MODELS = {"sky130_fd_pr__nfet_01v8": "n", "sky130_fd_pr__pfet_01v8": "p"}
+CHANNEL = {"n": "nfet", "p": "pfet"}
+WITH_ARTICLE = {"n": "an nfet", "p": "a pfet"}
 TOP = sim.ROOT / "spice" / "syltune_lna.spice"
 RUN = "signoff sim corners/records.toml devices --corner {corner} --samples 0 --out {out}"
 
@@ -79,28 +96,48 @@ class Device(NamedTuple):
     bulk: str
     fingers: int
     first: str
+    polarity: str = "n"
+
+
+class Expected(NamedTuple):
+    group: str
+    label: str
+    cell: str
+    drain: str
+    gate: str
+    source: str
+    polarity: str = "n"
+    bulk: str = ""
 
 
 # Devices
 
 def expected_devices():
-    """Each switch bit of both banks, M1 and M2, as (group, label, cell, drain, gate, source) in cell nets."""
+    """Each switch bit of both banks, M1, M2 and the blank cell's devices, by their nets in their cell."""
     expected = []
     for group, cell, source in (("gsbank", "syltune_gsbank", "src"), ("dbank", "syltune_dbank", "vssd")):
-        expected += [(group, f"bit {bit}", cell, f"n{bit}", f"g{bit}", source) for bit in range(4)]
-    expected += [("m1", "M1", "syltune_core", "d1", "gate", "src"), ("m2", "M2", "syltune_core", "out", "vcas", "d1")]
+        expected += [Expected(group, f"bit {bit}", cell, f"n{bit}", f"g{bit}", source) for bit in range(4)]
+    expected += [
+        Expected("m1", "M1", "syltune_core", "d1", "gate", "src"),
+        Expected("m2", "M2", "syltune_core", "out", "vcas2", "d1"),
+        Expected("blank", "switch", "syltune_blank", "nb", "gb", "src"),
+        Expected("blank", "inverter p", "syltune_blank", "rxb", "rxen", "vdd", "p"),
+        Expected("blank", "inverter n", "syltune_blank", "rxb", "rxen", "vss"),
+        Expected("blank", "pass", "syltune_blank", "vcas2", "rxb", "vcas", "p"),
+        Expected("blank", "pull-down", "syltune_blank", "vcas2", "rxb", "vss"),
+    ]
     return expected
 
 
 def mos_fields(fields):
-    """Instance name, four terminals and finger count of a MOS line, or None for any other line."""
+    """Instance name, four terminals, finger count and polarity of a MOS line, or None for any other line."""
     if not fields[0].startswith("x"):
         return None
     positional = [field for field in fields if "=" not in field]
     model = positional[-1]
     if "fet" not in model:
         return None
-    if model != NFET:
+    if model not in MODELS:
         raise sim.SimulationError(f"{fields[0]} is a {model}, which has no rating here")
     terminals = positional[1:-1]
     if len(terminals) != 4:
@@ -112,63 +149,70 @@ def mos_fields(fields):
                 fingers = int(float(field[3:]))
             except ValueError:
                 raise sim.SimulationError(f"{fields[0]}: {field} is not a finger count") from None
-    return fields[0], terminals, fingers
+    return fields[0], terminals, fingers, MODELS[model]
 
 
 def devices(cells_text, top_text):
-    """Every nfet of the cells under the top, merged by nets, with the nets named as in the testbench.
+    """Every MOS device of the cells under the top, merged by nets, with the nets named as in the testbench.
 
-    In a cell that holds switches or M1 and M2, every nfet must be one of them or a dummy
-    (drain, gate and source on one net). The nfets of any other cell are measured by instance.
+    In a cell that holds expected devices, every device must be one of them or a dummy
+    (drain, gate and source on one net). The devices of any other cell are measured by instance.
     """
     cells = netlist.subcircuits(cells_text)
     maps = netlist.bench_nets(cells_text, top_text)
     expected = expected_devices()
-    watched = {entry[2] for entry in expected}
+    watched = {entry.cell for entry in expected}
     for cell in sorted(watched):
         if cell not in cells or cell not in maps:
             raise sim.SimulationError(f"{cell} is missing from the netlist or the top")
 
-    # sort each nfet into a device
-    found, labels = {}, {}
+    # sort each finger into a device; a dummy or a device of another cell keeps its bulk in its key
+    found, order = {}, {}
     for cell in sorted(maps):
         for fields in cells[cell][1]:
             mos = mos_fields(fields)
             if mos is None:
                 continue
-            instance, (drain, gate, source, bulk), fingers = mos
+            instance, (drain, gate, source, bulk), fingers, polarity = mos
             if cell in watched:
-                match = [entry for entry in expected if entry[2] == cell and entry[4] == gate
-                         and {entry[3], entry[5]} == {drain, source}]
+                match = [entry for entry in expected if entry.cell == cell and entry.gate == gate
+                         and {entry.drain, entry.source} == {drain, source}]
                 if len(match) == 1:
                     key = match[0]
+                    if polarity != key.polarity:
+                        raise sim.SimulationError(f"{cell}: {instance} on {drain} {gate} {source} is "
+                                                  f"{WITH_ARTICLE[polarity]}, but {key.group} {key.label} is "
+                                                  f"{WITH_ARTICLE[key.polarity]}")
                 elif drain == gate == source:
-                    key = ("dummy", f"{cell.removeprefix('syltune_')} {drain}", cell, drain, gate, source, bulk)
+                    key = Expected("dummy", f"{cell.removeprefix('syltune_')} {drain}", cell, drain, gate, source,
+                                   polarity, bulk)
                 else:
                     raise sim.SimulationError(f"{cell}: {instance} on {drain} {gate} {source} is none of the expected "
                                               "devices and not a dummy")
             else:
-                key = (cell.removeprefix("syltune_"), instance[1:].upper(), cell, drain, gate, source, bulk)
+                key = Expected(cell.removeprefix("syltune_"), instance[1:].upper(), cell, drain, gate, source,
+                               polarity, bulk)
             entry = found.setdefault(key, {"bulks": set(), "fingers": 0, "first": instance})
             entry["bulks"].add(bulk)
             entry["fingers"] += fingers
-            labels.setdefault(key, len(labels))
+            order.setdefault(key, len(order))
 
     # name the nets as the testbench does
-    result = []
     for entry in expected:
         if entry not in found:
-            group, label, cell, drain, gate, source = entry
-            raise sim.SimulationError(f"{cell}: no device on {drain} {gate} {source} ({group} {label})")
-    ordered = expected + sorted((key for key in found if key not in expected), key=lambda key: (key[0], labels[key]))
+            raise sim.SimulationError(f"{entry.cell}: no device on {entry.drain} {entry.gate} {entry.source} "
+                                      f"({entry.group} {entry.label})")
+    ordered = expected + sorted((key for key in found if key not in expected), key=lambda key: (key.group, order[key]))
+    result = []
     for key in ordered:
-        group, label, cell, drain, gate, source = key[:6]
         entry = found[key]
         if len(entry["bulks"]) != 1:
-            raise sim.SimulationError(f"{cell}: {group} {label} has fingers on bulks {', '.join(sorted(entry['bulks']))}")
-        wiring = maps[cell]
-        result.append(Device(group, label, wiring.net(drain), wiring.net(gate), wiring.net(source),
-                             wiring.net(entry["bulks"].pop()), entry["fingers"], f"{wiring.path}.{entry['first']}"))
+            raise sim.SimulationError(f"{key.cell}: {key.group} {key.label} has fingers on bulks "
+                                      f"{', '.join(sorted(entry['bulks']))}")
+        wiring = maps[key.cell]
+        result.append(Device(key.group, key.label, wiring.net(key.drain), wiring.net(key.gate), wiring.net(key.source),
+                             wiring.net(entry["bulks"].pop()), entry["fingers"], f"{wiring.path}.{entry['first']}",
+                             key.polarity))
     return result
 
 
@@ -220,8 +264,16 @@ def drift_mv_per_us(earlier, later, apart_us):
     return 1e3 * abs(later - earlier) / apart_us
 
 
+JUNCTIONS = ("source_junction", "drain_junction")
+
+
 def terminal_voltages(record, device):
-    """Gate-drain, gate-source and drain-source voltage, and the bulk over source and drain, from a record."""
+    """Gate-drain, gate-source and drain-source voltage, the bulk over source and drain, and each junction's
+    forward bias (an nfet's bulk over its source or drain, a pfet's source or drain over its bulk), from a record.
+    """
+    if device.polarity not in CHANNEL:
+        raise measure.MeasurementError(f"{device.group} {device.label}: polarity {device.polarity!r} is neither n nor p")
+
     # take ground as zeros over the record's time, so that a device on ground alone still has a record
     ground = np.zeros(len(record["time"])) if "time" in record else 0.0
 
@@ -234,14 +286,16 @@ def terminal_voltages(record, device):
         return np.asarray(record[key], dtype=float)
 
     drain, gate, source, bulk = net(device.drain), net(device.gate), net(device.source), net(device.bulk)
-    return {"vgd": gate - drain, "vgs": gate - source, "vds": drain - source, "vbs": bulk - source, "vbd": bulk - drain}
+    sense = 1.0 if device.polarity == "n" else -1.0
+    return {"vgd": gate - drain, "vgs": gate - source, "vds": drain - source, "vbs": bulk - source, "vbd": bulk - drain,
+            "source_junction": sense * (bulk - source), "drain_junction": sense * (bulk - drain)}
 
 
-def forward_bias(highest_vbs, highest_vbd):
+def forward_bias(highest_source, highest_drain):
     """Largest forward bias of a device's two junctions; a negative figure means both stay reversed."""
-    values = np.array([highest_vbs, highest_vbd], dtype=float)
+    values = np.array([highest_source, highest_drain], dtype=float)
     if values.shape != (2,) or not np.all(np.isfinite(values)):
-        raise measure.MeasurementError(f"junction figures {highest_vbs!r} and {highest_vbd!r} are not finite")
+        raise measure.MeasurementError(f"junction figures {highest_source!r} and {highest_drain!r} are not finite")
     return float(np.max(values))
 
 
@@ -368,16 +422,17 @@ def gain_peaks(point, parts, codes):
     return peaks, operating
 
 
-def tone(point, parts, code, freq, level):
+def tone(point, parts, code, freq, level, board="", name=None, settle_us=SETTLE_US, window_us=WINDOW_US,
+         settled_mv_per_us=SETTLED_MV_PER_US):
     """Largest voltages of every device over the settled record of one tone, and the largest drift."""
     nets = " ".join(f"v({net})" for net in nets_of(parts))
     step = 1.0 / (POINTS_PER_CYCLE * freq)
-    earlier = SETTLE_US * 1e-6
-    start = earlier + WINDOW_US * 1e-6
-    stop = start + WINDOW_US * 1e-6
-    name = f"tone_code{code}_{tag(level)}"
+    earlier = settle_us * 1e-6
+    start = earlier + window_us * 1e-6
+    stop = start + window_us * 1e-6
+    name = name or f"tone_code{code}_{tag(level)}"
     amplitude = measure.emf_peak_for_dbm(level)
-    body = sim.testbench(code, stimulus=f"VEMF emf 0 dc 0 sin(0 {amplitude:.6e} {freq:.6e})")
+    body = sim.testbench(code, stimulus=f"VEMF emf 0 dc 0 sin(0 {amplitude:.6e} {freq:.6e})", board=board)
 
     # save from two steps ahead, so that the first window lies inside the record
     control = f"save {nets}\ntran {step:.4e} {stop:.4e} {earlier - 2 * step:.4e} {step:.4e}\nwrdata {name}.txt {nets}"
@@ -396,21 +451,21 @@ def tone(point, parts, code, freq, level):
         for kind in KINDS + (FORWARD,):
             if kind == FORWARD:
                 before = forward_bias(*(highest(record["time"], waves[junction], earlier, start)
-                                        for junction in ("vbs", "vbd")))
+                                        for junction in JUNCTIONS))
                 value = forward_bias(*(highest(record["time"], waves[junction], start, stop)
-                                       for junction in ("vbs", "vbd")))
+                                       for junction in JUNCTIONS))
             else:
                 before = largest(record["time"], waves[kind], earlier, start)
                 value = largest(record["time"], waves[kind], start, stop)
             figures[device][kind] = value
-            moves.append((drift_mv_per_us(before, value, WINDOW_US), device, kind))
+            moves.append((drift_mv_per_us(before, value, window_us), device, kind))
 
     # check that the record has settled
     drift, device, kind = max(moves, key=lambda move: move[0])
-    sim.progress(f"code {code}, {level:g} dBm: largest drift {drift:.2f} mV/us ({device.group} {device.label} {kind})")
-    if drift > SETTLED_MV_PER_US:
-        raise sim.SimulationError(f"code {code}, {level:g} dBm: {device.group} {device.label} {kind} not settled, "
-                                  f"{drift:.2f} mV/us, {SETTLED_MV_PER_US:g} allowed")
+    sim.progress(f"{name}: largest drift {drift:.2f} mV/us ({device_name(device)} {kind})")
+    if drift > settled_mv_per_us:
+        raise sim.SimulationError(f"{name}: {device_name(device)} {kind} not settled, "
+                                  f"{drift:.2f} mV/us, {settled_mv_per_us:g} allowed")
     return figures, drift
 
 
@@ -434,7 +489,7 @@ def dc_figures(parts, operating):
     for device in parts:
         voltages = terminal_voltages(operating, device)
         figures[device] = {kind: abs(float(voltages[kind])) for kind in KINDS}
-        figures[device][FORWARD] = forward_bias(float(voltages["vbs"]), float(voltages["vbd"]))
+        figures[device][FORWARD] = forward_bias(*(float(voltages[junction]) for junction in JUNCTIONS))
     return figures
 
 
@@ -500,7 +555,7 @@ def record_text(point, codes, picks, peaks, parts, results, allowed, drift, minu
         f"Date:     {made['date']}",
         f"Run time: {minutes:.1f} minutes, at most {JOBS} ngspice runs at once, one thread each",
         "Netlist:  the core and both banks extracted from build/layout (capacitance only),",
-        "          the bias block and the routes between the cells from the schematic",
+        "          the other cells and the routes between the cells from the schematic",
         "",
         *paragraph(
             f"The codes are {' and '.join(map(str, END_CODES))}, the ends of the range, and the codes that the "
@@ -526,17 +581,19 @@ def record_text(point, codes, picks, peaks, parts, results, allowed, drift, minu
             "without a tone."),
         "",
         *paragraph(
-            "Every nfet of the netlist is measured. The fingers of a device are merged by their nets, which "
+            "Every MOS device of the netlist is measured. The fingers of a device are merged by their nets, which "
             "are the nets that the layout labels, because the extraction numbers the instances afresh. A "
             "dummy has its drain, gate and source on one net, so only its junctions can matter."),
         "",
         "The devices, with their nets as the testbench names them:",
         "",
-        f"  {'device':<18} {'fingers':>7}  {'drain':<15} {'gate':<15} {'source':<15} {'bulk':<5} first extracted",
+        f"  {'device':<18} {'type':<4} {'fingers':>7}  {'drain':<15} {'gate':<15} {'source':<15} {'bulk':<5} "
+        "first extracted",
     ]
     for device in parts:
-        lines.append(f"  {device.group + ' ' + device.label:<18} {device.fingers:>7}  {shown(device.drain):<15} "
-                     f"{shown(device.gate):<15} {shown(device.source):<15} {shown(device.bulk):<5} {device.first}")
+        lines.append(f"  {device.group + ' ' + device.label:<18} {CHANNEL[device.polarity]:<4} {device.fingers:>7}  "
+                     f"{shown(device.drain):<15} {shown(device.gate):<15} {shown(device.source):<15} "
+                     f"{shown(device.bulk):<5} {device.first}")
     lines += [
         "",
         "Rating",
@@ -611,7 +668,88 @@ def record_text(point, codes, picks, peaks, parts, results, allowed, drift, minu
     return "\n".join(line.rstrip() for line in lines) + "\n"
 
 
-def main():
+class Worst(NamedTuple):
+    value: float
+    target: float
+    device: Device
+    kind: str
+
+
+def mode_worst(results):
+    """Largest pair voltage and largest junction forward bias over the tones of a mode.
+
+    results maps each target to its figures (device -> kind -> volts). Each answer names its target,
+    its device and its kind; a tie goes to the lower target.
+    """
+    if not results:
+        raise measure.MeasurementError("no tone was measured")
+    voltages, forwards = [], []
+    for target in sorted(results):
+        figures = results[target]
+        if not figures:
+            raise measure.MeasurementError(f"{target:g} MHz: no device was measured")
+        for device, values in figures.items():
+            for kind in KINDS + (FORWARD,):
+                value = values.get(kind) if isinstance(values, dict) else None
+                if not isinstance(value, (int, float)) or not math.isfinite(value):
+                    raise measure.MeasurementError(f"{target:g} MHz: {device_name(device)} {kind} is {value!r}, "
+                                                   "not a voltage")
+        value, device, kind = top(figures)
+        voltages.append(Worst(value, target, device, kind))
+        forward, junction = top_forward(figures)
+        forwards.append(Worst(forward, target, junction, FORWARD))
+    return max(voltages, key=lambda entry: entry.value), max(forwards, key=lambda entry: entry.value)
+
+
+def mode(name):
+    """One tone at each target, at the code picked for it, in receive or in blank; figures against the rating."""
+    level, board = MODES[name]
+    point = sim.Point.from_environment()
+    parts = devices(point.netlist.read_text(), TOP.read_text())
+    for device in parts:
+        sim.progress(f"{device_name(device)}: {CHANNEL[device.polarity]}, {device.fingers} fingers on "
+                     f"{device.drain} {device.gate} {device.source} {device.bulk}")
+
+    # pick the codes; a refusal leaves a target unjudged, so it fails the bench
+    picks = picked_codes(point)
+    refused = [f"{target} MHz ({result})" for target, result in picks.items() if isinstance(result, trim.TrimError)]
+    if refused:
+        raise sim.SimulationError(f"the trim procedure refused {', '.join(refused)}")
+
+    # run one tone a target
+    results, drifts = {}, []
+    for target in TARGETS_MHZ:
+        code = picks[target].code
+        figures, drift = tone(point, parts, code, target * 1e6, level, board=board,
+                              name=f"{name}_{target}mhz_code{code}", settle_us=MODE_SETTLE_US,
+                              window_us=MODE_WINDOW_US, settled_mv_per_us=MODE_SETTLED_MV_PER_US)
+        results[target] = figures
+        drifts.append(drift)
+        for group in GROUPS:
+            if any(device.group == group for device in parts):
+                value, device, kind = max((worst(figures, group, kind) + (kind,) for kind in KINDS),
+                                          key=lambda entry: entry[0])
+                sim.progress(f"{name} at {target} MHz, code {code}: {group} {value:.4f} V ({device_name(device)} "
+                             f"{kind})")
+        forward, junction = top_forward(figures)
+        sim.progress(f"{name} at {target} MHz, code {code}: forward bias {forward:.4f} V ({device_name(junction)})")
+
+    # print each target's figures, then the mode's worst with the device that sets it
+    for target in TARGETS_MHZ:
+        print(f"code_{target} = {picks[target].code}")
+        print(f"largest_{target}_v = {top(results[target])[0]:.4f}")
+        print(f"forward_{target}_v = {top_forward(results[target])[0]:.4f}")
+    voltage, forward = mode_worst(results)
+    print(f"largest_v = {voltage.value:.4f}")
+    print(f"forward_v = {forward.value:.4f}")
+    print(f"drift_mv_per_us = {max(drifts):.3f}")
+    for label, entry, limit in (("rating", voltage, RATING_V), ("forward bias", forward, FORWARD_V)):
+        kind = "" if entry.kind == FORWARD else f" {entry.kind}"
+        print(f"{name} {label} {entry.value:.4f} V (at most {limit:g} V), set by {device_name(entry.device)}{kind} "
+              f"at {entry.target} MHz, code {picks[entry.target].code}, {level:g} dBm")
+
+
+def record():
     began = time.monotonic()
     point = sim.Point.from_environment()
     parts = devices(point.netlist.read_text(), TOP.read_text())
@@ -664,6 +802,15 @@ def main():
     summary = point.folder / "device_voltages.txt"
     summary.write_text(record_text(point, codes, picks, peaks, parts, results, allowed, max(drifts), minutes))
     sim.progress(f"wrote {summary} after {minutes:.1f} minutes")
+
+
+def main():
+    if len(sys.argv) == 1:
+        record()
+    elif len(sys.argv) == 2 and sys.argv[1] in MODES:
+        mode(sys.argv[1])
+    else:
+        raise SystemExit(f"usage: device_voltages.py [{' | '.join(MODES)}]")
 
 
 if __name__ == "__main__":

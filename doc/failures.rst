@@ -365,3 +365,27 @@ branch, written as one contribution between the two pins on the high-passed
 voltages, came out of OpenVAF without the high pass at SRC. Every conductance
 between two pins is now written as two contributions to VSS, and the test
 agrees within 1e-9.
+
+M2 over the rating in blank at the fast corner
+----------------------------------------------
+
+The devices_blank bench on the schematic read 2.021 V at ff_n40C_1v98_rchigh
+(285 MHz, code 11, 0 dBm), against the 2.0 V rating, set by M2's drain-source
+voltage. In blank M2 is cut, so OUT rests at the 1.98 V supply with no drain
+current through Ld, while M1 holds its drain near SRC. The loop current of the
+burst through Ls swings SRC by about 40 mV, and its low side adds to M2's
+drain-source voltage. At tt_027C_1v80 the same figure is 1.841 V. The row is
+open and stands in signoff/pending.
+
+Trim refused on the schematic
+-----------------------------
+
+Every bench that trims failed when run with ``--schematic`` while the drawn
+cells did not yet match the schematics. The fixed MIMs are sized for the
+extraction, whose wiring adds capacitance, so on the schematic code 0 peaked at
+381.5 MHz at the tester point of tt_027C_1v80, past the 380 MHz edge of the
+tester's window, and the procedure refused every target. At
+ss_085C_1v62_rclow the codes' reach also stopped 0.06 MHz above 285 MHz. The
+figures of the device and recovery benches on the schematic were therefore
+taken on a scratch copy with the window widened to 420 MHz. This is open
+until the redrawn cells are simulated from their extraction.

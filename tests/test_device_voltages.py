@@ -13,8 +13,10 @@ from syltune import sim, trim
 from syltune.measure import MeasurementError
 from syltune.spicedata import read_wrdata
 
-BENCH = Path(__file__).resolve().parents[1] / "benches" / "device_voltages.py"
-TOP = Path(__file__).resolve().parents[1] / "spice" / "syltune_lna.spice"
+ROOT = Path(__file__).resolve().parents[1]
+BENCH = ROOT / "benches" / "device_voltages.py"
+TOP = ROOT / "spice" / "syltune_lna.spice"
+SCHEMATICS = [ROOT / "spice" / f"syltune_{cell}.spice" for cell in ("core", "gsbank", "dbank", "bias", "blank")]
 
 
 @pytest.fixture(scope="module")
@@ -129,9 +131,37 @@ def test_terminal_voltages_of_a_dummy_on_ground(bench):
 
 
 def test_terminal_voltages_need_every_net(bench):
-    device = bench.Device("m2", "M2", "out", "xdut.vcas", "xdut.xcore.d1", "0", 30, "xdut.xcore.x3")
+    device = bench.Device("m2", "M2", "out", "xdut.vcas2", "xdut.xcore.d1", "0", 30, "xdut.xcore.x3")
     with pytest.raises(MeasurementError, match="no v\\(xdut.xcore.d1\\)"):
-        bench.terminal_voltages({"v(out)": np.ones(3), "v(xdut.vcas)": np.ones(3)}, device)
+        bench.terminal_voltages({"v(out)": np.ones(3), "v(xdut.vcas2)": np.ones(3)}, device)
+
+
+def test_junctions_of_an_nfet_face_the_bulk(bench):
+    device = bench.Device("blank", "pull-down", "xdut.vcas2", "xdut.xblank.rxb", "0", "0", 1, "xdut.xblank.x6")
+    record = {"v(xdut.vcas2)": np.array([1.41, -0.12, 0.0]), "v(xdut.xblank.rxb)": np.array([0.0, 1.8, 1.8])}
+    voltages = bench.terminal_voltages(record, device)
+    assert np.allclose(voltages["source_junction"], [0.0, 0.0, 0.0])
+    assert np.allclose(voltages["drain_junction"], [-1.41, 0.12, 0.0])
+
+
+def test_junctions_of_a_pfet_face_the_well(bench):
+    # the pass device: VCAS2 as drain, VCAS as source, its well on VDD
+    device = bench.Device("blank", "pass", "xdut.vcas2", "xdut.xblank.rxb", "xdut.vcas", "vdd", 4, "xdut.xblank.x4", "p")
+    record = {"v(xdut.vcas2)": np.array([1.41, 0.0, 1.9]), "v(xdut.xblank.rxb)": np.array([0.0, 1.8, 1.8]),
+              "v(xdut.vcas)": np.array([1.41, 1.41, 1.62]), "v(vdd)": np.array([1.8, 1.8, 1.8])}
+    voltages = bench.terminal_voltages(record, device)
+    print({kind: np.round(value, 3) for kind, value in voltages.items()})
+    assert np.allclose(voltages["source_junction"], [-0.39, -0.39, -0.18])
+    assert np.allclose(voltages["drain_junction"], [-0.39, -1.8, 0.1])
+    assert np.allclose(voltages["vgs"], [-1.41, 0.39, 0.18])
+    forward = bench.forward_bias(*(float(np.max(voltages[junction])) for junction in bench.JUNCTIONS))
+    assert forward == pytest.approx(0.1)
+
+
+def test_terminal_voltages_refuse_an_unknown_polarity(bench):
+    device = bench.Device("blank", "pass", "xdut.vcas2", "xdut.xblank.rxb", "xdut.vcas", "vdd", 4, "x4", "q")
+    with pytest.raises(MeasurementError, match="neither n nor p"):
+        bench.terminal_voltages({"v(xdut.vcas2)": np.ones(3)}, device)
 
 
 def test_terminal_voltages_need_the_bulk_net(bench, cases):
@@ -332,16 +362,50 @@ def test_devices_of_the_extraction(bench, cases):
     named = {(device.group, device.label): device for device in parts}
     print("\n".join(f"{device.group} {device.label}: {device.drain} {device.gate} {device.source} {device.bulk}"
                     for device in parts))
-    assert len(parts) == 14
+    assert len(parts) == 20
     assert named[("gsbank", "bit 1")] == bench.Device("gsbank", "bit 1", "xdut.xgsbank.n1", "xdut.xgsbank.g1", "src",
                                                       "0", 1, "xdut.xgsbank.x2")
     assert named[("gsbank", "bit 3")].fingers == 2
     assert named[("dbank", "bit 1")][2:6] == ("xdut.xdbank.n1", "xdut.xdbank.g1", "0", "0")
     assert named[("m1", "M1")][2:7] == ("xdut.xcore.d1", "xdut.gate", "src", "0", 2)
-    assert named[("m2", "M2")][2:6] == ("out", "xdut.vcas", "xdut.xcore.d1", "0")
+    assert named[("m2", "M2")][2:6] == ("out", "xdut.vcas2", "xdut.xcore.d1", "0")
     assert named[("bias", "M3")][2:7] == ("xdut.xbias.md", "iref", "0", "0", 2)
     assert named[("dummy", "core src")][2:6] == ("src", "src", "src", "0")
-    assert {label for group, label in named if group == "dummy"} == {"core src", "gsbank vss", "dbank vssd"}
+    assert {label for group, label in named if group == "dummy"} == {"core src", "gsbank vss", "dbank vssd",
+                                                                    "blank vdd"}
+    assert named[("dummy", "blank vdd")].polarity == "p"
+
+    # the blank cell, found by its labelled nets
+    assert named[("blank", "switch")] == bench.Device("blank", "switch", "xdut.xblank.nb", "xdut.xblank.gb", "src",
+                                                      "0", 2, "xdut.xblank.x2")
+    assert named[("blank", "pass")] == bench.Device("blank", "pass", "xdut.vcas2", "xdut.xblank.rxb", "xdut.vcas",
+                                                    "vdd", 2, "xdut.xblank.x4", "p")
+    assert named[("blank", "inverter p")][2:6] == ("xdut.xblank.rxb", "rxen", "vdd", "vdd")
+    assert named[("blank", "inverter p")].polarity == "p"
+    assert named[("blank", "inverter n")][2:6] == ("xdut.xblank.rxb", "rxen", "0", "0")
+    assert named[("blank", "pull-down")][2:7] == ("xdut.vcas2", "xdut.xblank.rxb", "0", "0", 1)
+    assert {"rxen", "vdd", "xdut.vcas2", "xdut.xblank.nb", "xdut.xblank.gb"} <= set(bench.nets_of(parts))
+
+
+def test_devices_need_the_blank_cells_pass_device(bench, cases):
+    text = "\n".join(line for line in (cases / "device_cells.spice").read_text().splitlines()
+                     if not line.startswith(("X4 VCAS rxb", "X5 VCAS2 rxb")))
+    with pytest.raises(sim.SimulationError, match="no device on vcas2 rxb vcas \\(blank pass\\)"):
+        bench.devices(text, TOP.read_text())
+
+
+def test_devices_of_the_schematic(bench):
+    text = "\n".join(path.read_text() for path in SCHEMATICS)
+    parts = bench.devices(text, TOP.read_text())
+    named = {(device.group, device.label): device for device in parts}
+    print("\n".join(f"{bench.device_name(device)}: {device.drain} {device.gate} {device.source} {device.bulk}"
+                    for device in parts))
+    assert len(parts) == 17
+    assert named[("m2", "M2")][2:7] == ("out", "xdut.vcas2", "xdut.xcore.d1", "0", 30)
+    assert named[("blank", "switch")][2:7] == ("xdut.xblank.nb", "xdut.xblank.gb", "src", "0", 24)
+    assert named[("blank", "pass")][2:7] == ("xdut.vcas2", "xdut.xblank.rxb", "xdut.vcas", "vdd", 4)
+    assert [device.polarity for device in parts].count("p") == 2
+    assert {group for group, _ in named} == {"gsbank", "dbank", "m1", "m2", "blank", "bias"}
 
 
 def test_devices_name_a_bulk_inside_the_cell(bench, cases):
@@ -357,18 +421,68 @@ def test_devices_name_a_bulk_inside_the_cell(bench, cases):
     ("device_cells_crossed.spice", "none of the expected devices"),
     ("device_cells_no_bulk.spice", "has 3 terminals"),
     ("device_cells_two_bulks.spice", "bit 3 has fingers on bulks gate, vss"),
-    ("device_cells_pfet.spice", "sky130_fd_pr__pfet_01v8, which has no rating"),
+    ("device_cells_pfet.spice", "x2 on src gate d1 is a pfet, but m1 M1 is an nfet"),
+    ("device_cells_unrated.spice", "sky130_fd_pr__nfet_g5v0d10v5, which has no rating"),
 ])
 def test_devices_refuse_a_garbled_netlist(bench, cases, case, message):
     with pytest.raises(sim.SimulationError, match=message):
         bench.devices((cases / case).read_text(), TOP.read_text())
 
 
+# Worst over a mode's tones
+
+def mode_figures(bench, switch, cascode, forward):
+    parts = [bench.Device("blank", "switch", "xdut.xblank.nb", "xdut.xblank.gb", "src", "0", 24, "x1"),
+             bench.Device("m2", "M2", "out", "xdut.vcas2", "xdut.xcore.d1", "0", 30, "x2")]
+    return {parts[0]: {"vgd": switch, "vgs": switch - 0.01, "vds": 0.02, "fwd": forward},
+            parts[1]: {"vgd": 1.2, "vgs": 0.3, "vds": cascode, "fwd": -1.5}}
+
+
+@pytest.mark.parametrize("targets", [(285, 345), (345, 285)])
+def test_mode_worst_picks_the_larger_tone_in_either_order(bench, targets):
+    low, high = targets
+    results = {low: mode_figures(bench, 1.81, 1.84, 0.046), high: mode_figures(bench, 1.80, 2.02, 0.038)}
+    voltage, forward = bench.mode_worst(results)
+    print(voltage, forward)
+    assert (voltage.value, voltage.target, voltage.device.label, voltage.kind) == (2.02, high, "M2", "vds")
+    assert (forward.value, forward.target, forward.device.label) == (0.046, low, "switch")
+
+
+def test_mode_worst_names_the_device_within_a_tone(bench):
+    voltage, forward = bench.mode_worst({315: mode_figures(bench, 1.99, 1.84, 0.04)})
+    assert (voltage.value, voltage.device.label, voltage.kind) == (1.99, "switch", "vgd")
+    assert forward.value == 0.04
+
+
+def test_mode_worst_takes_the_lower_target_on_a_tie(bench):
+    results = {345: mode_figures(bench, 1.8, 1.9, 0.04), 285: mode_figures(bench, 1.8, 1.9, 0.04)}
+    voltage, forward = bench.mode_worst(results)
+    assert voltage.target == 285 and forward.target == 285
+
+
+@pytest.mark.parametrize("garble", ["empty", "no_devices", "nan", "missing", "text"])
+def test_mode_worst_refuses_garbled_figures(bench, garble):
+    results = {285: mode_figures(bench, 1.8, 1.9, 0.04), 315: mode_figures(bench, 1.8, 1.9, 0.04)}
+    device = next(iter(results[315]))
+    if garble == "empty":
+        results = {}
+    elif garble == "no_devices":
+        results[315] = {}
+    elif garble == "nan":
+        results[315][device]["vds"] = math.nan
+    elif garble == "missing":
+        del results[315][device]["fwd"]
+    elif garble == "text":
+        results[315][device]["vgs"] = "1.8"
+    with pytest.raises(MeasurementError):
+        bench.mode_worst(results)
+
+
 # Record
 
 def record_case(bench, tmp_path, broken_at_lowest):
     parts = [bench.Device("dbank", "bit 1", "xdut.xdbank.n1", "xdut.xdbank.g1", "0", "0", 12, "xdut.xdbank.x14"),
-             bench.Device("m2", "M2", "out", "xdut.vcas", "xdut.xcore.d1", "0", 30, "xdut.xcore.x3")]
+             bench.Device("m2", "M2", "out", "xdut.vcas2", "xdut.xcore.d1", "0", 30, "xdut.xcore.x3")]
 
     def figures(switch, cascode, forward):
         return {parts[0]: {"vgd": switch - 0.01, "vgs": 0.0, "vds": switch, "fwd": forward},

@@ -72,7 +72,14 @@ def test_bench_nets_of_the_macro(cases):
     assert core.path == "xdut.xcore"
     assert [core.net(name) for name in ("rfin", "gate", "src", "out", "d1")] == [
         "rfin", "xdut.gate", "src", "out", "xdut.xcore.d1"]
+    assert core.net("vcas2") == "xdut.vcas2"
     assert maps["syltune_dbank"].net("vssd") == "0"
+    assert maps["syltune_dbank"].net("vhold") == "xdut.vhold"
+    assert maps["syltune_gsbank"].net("vhold") == "xdut.vhold"
+    blank = maps["syltune_blank"]
+    assert blank.path == "xdut.xblank"
+    assert [blank.net(name) for name in ("rxen", "vcas", "vcas2", "vdd", "vss", "nb")] == [
+        "rxen", "xdut.vcas", "xdut.vcas2", "vdd", "0", "xdut.xblank.nb"]
 
 
 @pytest.mark.parametrize("top, pins, message", [

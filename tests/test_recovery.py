@@ -3,7 +3,7 @@ import math
 import numpy as np
 import pytest
 
-from syltune.recovery import RecoveryError, cycle_amplitudes, recovery_time, rise_time
+from syltune.recovery import RecoveryError, cycle_amplitudes, period_mean, recovery_time, rise_time
 
 FREQ = 315e6
 VDD = 1.8
@@ -83,3 +83,64 @@ def test_recovery_refuses_a_missing_tone():
     time, out, rxen = record(lambda x: np.zeros_like(x))
     with pytest.raises(RecoveryError, match="flat period"):
         recovery_time(time, out, rxen, VDD, FREQ)
+
+
+# Mean over whole periods
+
+def supply(offset, ripple, slope=0.0, stop=0.4e-6, points_per_cycle=64):
+    """A supply reading with a ripple at the tone's frequency and its second harmonic, and a slow slope."""
+    time = np.arange(0, stop, 1 / (FREQ * points_per_cycle))
+    phase = 2 * math.pi * FREQ * time
+    return time, offset + slope * time + ripple * (np.sin(phase) + 0.5 * np.cos(2 * phase))
+
+
+def test_period_mean_cancels_the_ripple():
+    # 0.1 us to 0.3 us is not a whole number of periods; the last partial one is left out
+    time, power = supply(0.25e-3, 2e-3)
+    mean, change = period_mean(time, power, FREQ, 0.1e-6, 0.3e-6)
+    print(f"mean {mean * 1e3:.6f} mW, halves {100 * change:+.5f}% apart")
+    assert mean == pytest.approx(0.25e-3, rel=1e-4)
+    assert abs(change) < 1e-4
+
+
+def test_period_mean_reports_a_moving_reading():
+    # a ramp of 0.5 mW/us over 63 periods: the halves hold 31 each, their centres 32 periods (101.6 ns) apart
+    time, power = supply(0.25e-3, 1e-3, slope=0.5e3)
+    mean, change = period_mean(time, power, FREQ, 0.1e-6, 0.3e-6)
+    assert mean == pytest.approx(0.35e-3, rel=1e-4)
+    assert change == pytest.approx(0.5e3 * 32 / FREQ / 0.35e-3, rel=1e-3)
+    assert change == pytest.approx(0.1451, abs=1e-4)
+
+    # the same ramp falling reads the other sign
+    _, back = period_mean(time, 2 * 0.35e-3 - power, FREQ, 0.1e-6, 0.3e-6)
+    assert back == pytest.approx(-0.1451, abs=1e-4)
+
+
+@pytest.mark.parametrize("garble, message", [
+    ("nan", "not a number"),
+    ("outside", "outside the record"),
+    ("short", "2 needed"),
+    ("sparse", "8 points a period"),
+    ("empty", "is empty"),
+    ("zero", "mean is zero"),
+    ("lengths", "at least two times"),
+])
+def test_period_mean_refuses_a_garbled_record(garble, message):
+    time, power = supply(0.25e-3, 2e-3)
+    start, stop = 0.1e-6, 0.3e-6
+    if garble == "nan":
+        power[3000] = np.nan
+    elif garble == "outside":
+        stop = 0.5e-6
+    elif garble == "short":
+        stop = start + 1.5 / FREQ
+    elif garble == "sparse":
+        time, power = supply(0.25e-3, 2e-3, points_per_cycle=4)
+    elif garble == "empty":
+        start, stop = stop, start
+    elif garble == "zero":
+        power = power - 0.25e-3
+    elif garble == "lengths":
+        power = power[:-1]
+    with pytest.raises(RecoveryError, match=message):
+        period_mean(time, power, FREQ, start, stop)

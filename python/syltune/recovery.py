@@ -89,3 +89,37 @@ def recovery_time(time, out, rxen, vdd, freq, limit_db=1.0):
     if last >= stop - SETTLED_WINDOW_S:
         raise RecoveryError("the gain is still outside the limit at the settled window, so the record is too short")
     return last - rise, settled
+
+
+def _mean(time, wave, start, stop):
+    grid = np.concatenate(([start], time[(time > start) & (time < stop)], [stop]))
+    samples = np.interp(grid, time, wave)
+    return float(np.sum(0.5 * (samples[1:] + samples[:-1]) * np.diff(grid)) / (stop - start))
+
+
+def period_mean(time, wave, freq, start, stop):
+    """Mean of a record over the whole periods of a tone that fit from start to stop.
+
+    Returns (mean, change), where change is the mean of the later half of the periods less that of the
+    earlier half, as a share of the whole mean, so that a reading still on the move shows.
+    """
+    time, wave = _checked(time, wave, "supply")
+    if not freq > 0:
+        raise RecoveryError(f"frequency {freq!r} is not a frequency")
+    if not (math.isfinite(start) and math.isfinite(stop) and start < stop):
+        raise RecoveryError(f"window {start!r} to {stop!r} s is empty")
+    if start < time[0] or stop > time[-1]:
+        raise RecoveryError(f"window {start:g} to {stop:g} s lies outside the record ({time[0]:g} to {time[-1]:g} s)")
+    period = 1.0 / freq
+    count = int(math.floor((stop - start) / period + 1e-9))
+    if count < 2:
+        raise RecoveryError(f"the window holds {count} whole periods, at least 2 needed")
+    if np.count_nonzero((time >= start) & (time <= start + count * period)) < 8 * count:
+        raise RecoveryError("fewer than 8 points a period in the window")
+    half = count // 2
+    whole = _mean(time, wave, start, start + count * period)
+    earlier = _mean(time, wave, start, start + half * period)
+    later = _mean(time, wave, start + (count - half) * period, start + count * period)
+    if abs(whole) <= 1e-9 * float(np.max(np.abs(wave))):
+        raise RecoveryError("the mean is zero, so its change cannot be told")
+    return whole, (later - earlier) / abs(whole)
