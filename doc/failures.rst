@@ -400,13 +400,26 @@ ramp: the model drew 0.16 mW against 5.83 mW, and its gain peaks moved by
 the cause inside OpenVAF or ngspice was not traced. The junction terms are now
 charges inside the derivative, which leaves three implicit equations.
 
+M2 over the rating in blank at the fast corner
+----------------------------------------------
+
+The devices_blank bench on the schematic read 2.021 V at ff_n40C_1v98_rchigh
+(285 MHz, code 11, 0 dBm), against the 2.0 V rating, set by M2's drain-source
+voltage. In blank M2 is cut, so OUT rests at the 1.98 V supply with no drain
+current through Ld, while M1 holds its drain near SRC. The loop current of the
+burst through Ls swings SRC by about 40 mV, and its low side adds to M2's
+drain-source voltage. At tt_027C_1v80 the same figure is 1.841 V. The row is
+open and stands in signoff/pending.
+
 Trim refused on the schematic
 -----------------------------
 
-On the schematic at tt_027C_1v80, code 0 peaks above the tester's 380 MHz
-window, because the schematics carry none of the drawn cells' wiring and MIM
-terms, so the trim procedure refuses and the model_iip3 and model_recovery
-benches cannot pick a code. The layouts still draw the cells from before the
-receive enable, so those benches cannot run on the extraction either. Open
-until the cells are redrawn. Until then SYLTUNE_CODE names the code on such
-runs (code 7 for 315 MHz there), and the benches print code_given = 1.
+Every bench that trims failed when run with ``--schematic`` while the drawn
+cells did not yet match the schematics. The fixed MIMs are sized for the
+extraction, whose wiring adds capacitance, so on the schematic code 0 peaked at
+381.5 MHz at the tester point of tt_027C_1v80, past the 380 MHz edge of the
+tester's window, and the procedure refused every target. At
+ss_085C_1v62_rclow the codes' reach also stopped 0.06 MHz above 285 MHz. The
+figures of the device and recovery benches on the schematic were therefore
+taken on a scratch copy with the window widened to 420 MHz. This is open
+until the redrawn cells are simulated from their extraction.
