@@ -1,12 +1,13 @@
 * Core alone: input device transconductance at its bias
 
-* gate swept, cascode gate at the bias block's typical 1.15 V, drain at VDD
+* gate swept, VCAS at 0.785 of VDD as the bias block's divider sets it and
+* VCAS2 joined to it as in receive, drain at VDD
 VDD vdd 0 {vdd}
 VOUT out 0 {vdd}
-VCAS vcas 0 1.15
+VCAS vcas 0 {0.785*vdd}
 VG gate 0 0.5
 RIN rfin 0 50
-XCORE rfin gate 0 out vcas vdd 0 syltune_core
+XCORE rfin gate 0 out vcas vcas vdd 0 syltune_core
 
 * gm where the drain current is the 3 mA that the mirror sets
 .control

@@ -1,7 +1,9 @@
 * Gate-source bank alone: capacitance steps and Q
 
-* one bank at each of codes 0, 1, 2, 4, 8 and 15, GATE at its bias over SRC
+* one bank at each of codes 0, 1, 2, 4, 8 and 15, GATE at its bias over SRC,
+* the off units held at half of VDD as syltune_blank holds them
 VDD vdd 0 {vdd}
+VHOLD hold 0 {vdd/2}
 VON on 0 {vdd}
 VT0 t0 0 dc 0.55 ac 1
 VT1 t1 0 dc 0.55 ac 1
@@ -9,12 +11,12 @@ VT2 t2 0 dc 0.55 ac 1
 VT4 t4 0 dc 0.55 ac 1
 VT8 t8 0 dc 0.55 ac 1
 VT15 t15 0 dc 0.55 ac 1
-X0 t0 0 0 0 0 0 vdd 0 syltune_gsbank
-X1 t1 0 0 0 0 on vdd 0 syltune_gsbank
-X2 t2 0 0 0 on 0 vdd 0 syltune_gsbank
-X4 t4 0 0 on 0 0 vdd 0 syltune_gsbank
-X8 t8 0 on 0 0 0 vdd 0 syltune_gsbank
-X15 t15 0 on on on on vdd 0 syltune_gsbank
+X0 t0 0 0 0 0 0 hold 0 syltune_gsbank
+X1 t1 0 0 0 0 on hold 0 syltune_gsbank
+X2 t2 0 0 0 on 0 hold 0 syltune_gsbank
+X4 t4 0 0 on 0 0 hold 0 syltune_gsbank
+X8 t8 0 on 0 0 0 hold 0 syltune_gsbank
+X15 t15 0 on on on on hold 0 syltune_gsbank
 
 * Each bit's step is its bank's susceptance less that of code 0. The Q of the
 * switched part is its susceptance at code 15 over the whole bank's

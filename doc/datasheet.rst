@@ -979,6 +979,7 @@ The pictures are generated from the built GDS by scripts/layout_png.py
 .. image:: layout_syltune_core.png
 .. image:: layout_syltune_gsbank.png
 .. image:: layout_syltune_dbank.png
+.. image:: layout_syltune_blank.png
 
 Curves
 ------

@@ -365,3 +365,21 @@ branch, written as one contribution between the two pins on the high-passed
 voltages, came out of OpenVAF without the high pass at SRC. Every conductance
 between two pins is now written as two contributions to VSS, and the test
 agrees within 1e-9.
+
+Code 0 short of its reach on the drawn receive enable
+-----------------------------------------------------
+
+With syltune_blank drawn, M2's gate on VCAS2 and both banks' off units held at
+VHOLD, the sweep bench on the extracted cells at tt_027C_1v80 gave code 0's
+gain peak at 345.40 MHz (349 MHz at least), against 352.9 MHz before the
+receive enable. Code 15 peaked at 266.52 MHz and the largest in-band step was
+7.87 MHz, both within their limits. The input resonance of code 0 fell to
+332.56 MHz, so the input tank now sits 3.9% under the drain tank. The cause is
+the blank unit's off capacitance across GATE and SRC in receive, 192 fF on the
+extraction at tt_027C_1v80 (block_blank, receive_ff), with the switch's off
+capacitance and the bottom plates' capacitance to the substrate together, and
+the banks' junctions at the lower hold voltage. The gate-source bank's fixed
+MIM (0.98 pF) and the drain bank's fixed MIM were left at their values from
+before the receive enable. The fix is open: the fixed MIMs must give that
+capacitance back, and code 15 and the in-band step must be checked again at
+every locked corner.

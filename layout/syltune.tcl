@@ -55,8 +55,8 @@ proc device {generator name x y args} {
 
 # Strap the switch fingers, gate and ring taps
 # The geometry is that of four fingers, and shift widens it by 0.24 um a side
-# for every finger more.
-proc switch_wires {} {
+# for every finger more. A pfet's ring sits 0.045 um further out (ring).
+proc switch_wires {{ring 0}} {
     global shift
     set s $shift
     at m1 [- -0.385 $s] 2.66 [+ 1.6 $s] 2.89
@@ -76,8 +76,8 @@ proc switch_wires {} {
     }
     at m2 [- -1.15 $s] -2.2 [+ 1.15 $s] -0.5
     foreach side {1 -1} {
-        at m1 [- -1.615 $s] [expr {$side * 3.13}] [+ 1.615 $s] [expr {$side * 3.44}]
-        at mcon [- -1.0 $s] [expr {$side * 3.2}] [+ 1.0 $s] [expr {$side * 3.37}]
+        at m1 [- -1.615 $s] [expr {$side * (3.13 + $ring)}] [+ 1.615 $s] [expr {$side * (3.44 + $ring)}]
+        at mcon [- -1.0 $s] [expr {$side * (3.2 + $ring)}] [+ 1.0 $s] [expr {$side * (3.37 + $ring)}]
     }
 }
 
@@ -259,11 +259,10 @@ proc bank {cell size top source fixed ground fingers} {
         }
         lappend span($net) [expr {$yl - 0.1}]
 
-        if {$i == 0} { set vdd $xt }
+        if {$i == 0} { set hold $xt }
         if {$i == 3} {
-            set vddy [expr {$yt + 0.5}]
-            rect m1 $vdd [expr {$yt + 0.5}] [expr {$xt + 0.35}] [expr {$yt + 0.9}]
-            tag VDD m1 $vdd [expr {$yt + 0.5}] [expr {$xt + 0.35}] [expr {$yt + 0.9}]
+            rect m1 $hold [expr {$yt + 0.5}] [expr {$xt + 0.35}] [expr {$yt + 0.9}]
+            tag VHOLD m1 $hold [expr {$yt + 0.5}] [expr {$xt + 0.35}] [expr {$yt + 0.9}]
         }
         if {$i >= 4} { tag CODE[expr {$i - 4}] m1 $xt [expr {$yt + 0.3}] [expr {$xt + 0.35}] [expr {$yt + 0.9}] }
         set rx [expr {$rx + $width + 1.5}]
@@ -329,8 +328,8 @@ proc bank {cell size top source fixed ground fingers} {
             well_stripe [- $xc $edge] $y1 [+ $xc $edge] $y2
         }
         set xw [expr {$xa + $wm - 0.6}]
-        rect m1 [+ $xw 0.2] [- $y2 1.0] [expr {$vdd + 0.35}] [- $y2 0.2]
-        rect m1 $vdd $vddy [expr {$vdd + 0.35}] [- $y2 0.2]
+        rect m1 [+ $xw 0.2] [- $y2 1.0] [expr {$hold + 0.35}] [- $y2 0.2]
+        tag VDD m1 [- $hold 2] [- $y2 1.0] [expr {$hold + 0.35}] [- $y2 0.2]
 
         # Decouple VDD to the bank's ground above the array
         # The drain tank's current that reaches VDD through RL then returns on
@@ -369,6 +368,176 @@ proc bank {cell size top source fixed ground fingers} {
 bank syltune_gsbank 8.0 GATE SRC 22.0 VSS 6
 bank syltune_dbank 8.9 OUT VSSD 7.5 VSSD 6
 foreach old $spent { cellname delete $old }
+
+# Draw a one-finger device centred at x y with its columns led out sideways
+# on metal1 and its gate contacts extended past the ring; the ring is tied to
+# the column on side tie (-1 left, 1 right)
+proc single {generator name x y width tie} {
+    set pfet [string match *pfet* $generator]
+    set ring [expr {$width / 2.0 + 1.05 + 0.045 * $pfet}]
+    set pad [expr {$width / 2.0 + 0.16 + 0.045 * $pfet}]
+    device $generator $name [- $x 1.055] [- $y $ring] w $width l 0.15 nf 1 guard 1
+    rect m1 [- $x 1.6] [- $y 0.15] [- $x 0.105] [+ $y 0.15]
+    rect m1 [+ $x 0.105] [- $y 0.15] [+ $x 1.6] [+ $y 0.15]
+    rect m1 [- $x 0.145] [+ $y $pad] [+ $x 0.145] [+ $y $ring 0.6]
+    rect m1 [- $x 0.145] [- $y $ring 0.6] [+ $x 0.145] [- $y $pad]
+    rect mcon [expr {$x + $tie * 0.79 - 0.085}] [- $y 0.085] [expr {$x + $tie * 0.79 + 0.085}] [+ $y 0.085]
+}
+
+# Drop a metal1 riser from x y to a rail at bottom and via it there
+proc riser {x y bottom} {
+    rect m1 $x $bottom [+ $x 0.3] $y
+    rect via1 [+ $x 0.02] [+ $bottom 0.1] [+ $x 0.28] [+ $bottom 0.9]
+}
+
+# Draw a res_high_po_0p35 snake from its lower left corner, with metal1 on
+# both end contacts; return the far end's x and the top of its contact
+# An odd number of folds ends at the top right, an even one at the bottom right.
+proc snake {name x y height folds} {
+    device sky130_fd_pr__res_high_po_0p35 $name $x $y l $height snake 1 nx $folds guard 0
+    set end [expr {$x + ($folds - 1) * 0.83}]
+    set top [expr {$folds % 2 ? $y + $height : $y + 2.16}]
+    rect mcon [+ $x 0.08] [+ $y 0.15] [+ $x 0.27] [+ $y 2.01]
+    rect mcon [+ $end 0.08] [- $top 2.01] [+ $end 0.27] [- $top 0.15]
+    rect m1 $x $y [+ $x 0.35] [+ $y 2.11]
+    rect m1 $end [- $top 2.11] [+ $end 0.35] $top
+    return [list $end $top]
+}
+
+# Draw the receive enable
+puts "Drawing syltune_blank"
+load syltune_blank
+set shift 4.8
+set bottom -47.0
+
+# Place the blank unit and join its bottom plates on metal3 and its top
+# plates on a metal4 bar along the top
+device sky130_fd_pr__cap_mim_m3_1 CB 0 0 w 28 l 28 nx 5
+for {set k 0} {$k < 5} {incr k} {
+    set x [expr {$k * 31.06}]
+    if {$k > 0} { rect m3 [- $x 1.2] 0 $x 28.4 }
+    rect m4 [+ $x 10] 27 [+ $x 18] 29.2
+}
+rect m4 10 29.2 [expr {4 * 31.06 + 18}] 31.2
+tag GATE m4 10 29.2 [expr {4 * 31.06 + 18}] 31.2
+
+# Place the blank switch beside the last unit, drain strapped to its plate
+set ox [expr {4 * 31.06 + 29.86 + 3.2 + $shift}]
+set oy 14.2
+device sky130_fd_pr__nfet_01v8 SB [expr {$ox - 1.795 - $shift}] [expr {$oy - 3.55}] \
+    w 5 l 0.15 nf 24 guard 1
+switch_wires
+at m3 [- -3.5 $shift] 0.55 [- -2.1 $shift] 2.15
+
+# Run the source down to the bottom edge on wide metal3
+at via2 [- -1.05 $shift] -2.1 [+ 1.05 $shift] -0.6
+set source [list [expr {$ox - 1.15 - $shift}] [expr {$ox + 1.15 + $shift}]]
+rect m3 [lindex $source 0] $bottom [lindex $source 1] [- $oy 0.5]
+tag SRC m3 [lindex $source 0] $bottom [lindex $source 1] [+ $bottom 1]
+
+# Feed the switch gate from the 21 kohm snake on its right
+set feed 173.0
+lassign [snake RGB $feed 6.9 8.3 3] end top
+at m2 [+ 1.3 $shift] -0.3 [expr {$end + 0.35 - $ox}] 0.3
+rect m1 $end [- $top 2.11] [+ $end 0.35] [+ $top 0.5]
+rect via1 [+ $end 0.045] [- $oy 0.13] [+ $end 0.305] [+ $oy 0.13]
+tag GB m2 [+ $ox 7] [- $oy 0.3] [+ $ox 8] [+ $oy 0.3] 0
+
+# Hold NB to SRC through the 165 kohm snake below the last unit
+set hold 150.0
+lassign [snake RHB $hold -40.0 33.73 5] end top
+rect m1 $end [- $top 2.11] [+ $end 0.35] [+ $top 0.5]
+rect m1 [- $end 0.65] [+ $top 0.1] [+ $end 0.35] [+ $top 1.1]
+foreach layer {via1 via2} { rect $layer [- $end 0.55] [+ $top 0.2] [+ $end 0.25] [+ $top 1.0] }
+rect m3 [- $end 0.65] [+ $top 0.1] [+ $end 0.35] 0.5
+tag NB m3 [- $end 0.65] -2.0 [+ $end 0.35] -1.0 0
+rect m1 $hold -41.5 [+ $hold 0.35] -37.84
+rect m2 [- $hold 0.05] -41.5 [+ [lindex $source 0] 1.4] -40.6
+rect via1 [+ $hold 0.045] -41.4 [+ $hold 0.305] -40.7
+rect via2 [+ [lindex $source 0] 0.15] -41.4 [+ [lindex $source 0] 1.25] -40.7
+
+# Run the supply rails along the bottom, VDD above VSS
+rect m2 0 -43.5 [+ $ox 7] -42.5
+rect m2 0 -45.5 [+ $ox 7] -44.5
+tag VDD m2 0 -43.5 2 -42.5
+tag VSS m2 0 -45.5 2 -44.5
+
+# Tie the switch's ring to VSS
+riser [+ $ox 5.6] [- $oy 3.13] -45.5
+
+# Place the hold decoupling and the hold divider
+device sky130_fd_pr__cap_mim_m3_1 CH 0 -38.0 w 30 l 30
+rect m3 5 -45.5 25 -37.5
+rect via2 5.2 -45.4 24.8 -44.6
+lassign [snake RHU 35.0 -38.0 21.935 2] end top
+lassign [snake RHD 38.0 -38.0 21.935 2] end top
+rect m1 35.83 -41.0 38.35 -37.84
+riser 35.02 -37.84 -43.5
+riser 38.85 -37.84 -45.5
+
+# Join the divider to CH's top plate on metal4 below it
+foreach layer {via1 via2 via3} { rect $layer 36.6 -40.8 37.6 -39.8 }
+rect m2 36.4 -41.0 37.8 -39.6
+rect m3 36.4 -41.0 37.8 -39.6
+rect m4 10 -41.0 37.8 -39.6
+rect m4 10 -41.0 18 -37.0
+tag VHOLD m4 20 -41.0 22 -39.6
+
+# Draw the RXEN inverter, RXB joining the drains
+set y -20.0
+single sky130_fd_pr__nfet_01v8 MIN 104.0 $y 1 -1
+single sky130_fd_pr__pfet_01v8 MIP 108.0 $y 2 1
+rect m1 104.105 [- $y 0.15] 107.895 [+ $y 0.15]
+rect m1 105.8 [- $y 0.25] 106.2 [+ $y 0.25]
+rect via1 105.87 [- $y 0.13] 106.13 [+ $y 0.13]
+rect m2 105.8 -24.5 106.2 [+ $y 0.25]
+riser 102.4 $y -45.5
+riser 109.3 $y -43.5
+
+# Join the inverter's gates and bring RXEN to the bottom edge on metal3
+rect m1 103.855 -17.9 104.145 -16.1
+rect m1 107.855 -17.4 108.145 -16.1
+rect m1 102.9 -16.7 108.145 -16.1
+rect m1 102.9 -16.7 103.7 -15.9
+foreach layer {via1 via2} { rect $layer 103.0 -16.6 103.6 -16.0 }
+rect m2 102.9 -16.7 103.7 -15.9
+rect m3 102.9 $bottom 103.7 -15.9
+tag RXEN m3 102.9 $bottom 103.7 [+ $bottom 1]
+
+# Draw M2's gate switch, a pfet in its own ring tied to VDD
+set ox 122.0
+set oy -20.0
+set shift 0
+device sky130_fd_pr__pfet_01v8 MPC [- $ox 1.795] [- $oy 3.595] w 5 l 0.15 nf 4 guard 1
+switch_wires 0.045
+at via2 -0.85 -2.1 0.85 -0.6
+at m3 -0.9 [- $bottom $oy] 0.9 -0.5
+tag VCAS m3 [- $ox 0.9] $bottom [+ $ox 0.9] [+ $bottom 1]
+at m3 -3.5 [- $bottom $oy] -2.1 2.15
+tag VCAS2 m3 [- $ox 3.5] $bottom [- $ox 2.1] [+ $bottom 1]
+riser [- $ox 1.6] [- $oy 3.175] -43.5
+
+# Pull VCAS2 down with the small nfet left of the switch
+single sky130_fd_pr__nfet_01v8 MNC [- $ox 8.0] [+ $oy 1.35] 1 -1
+at m2 -6.9 0.5 -3.5 2.2
+at m1 -6.8 1.1 -6.34 1.6
+at via1 -6.7 1.22 -6.44 1.48
+riser [- $ox 9.6] [+ $oy 1.35] -45.5
+
+# Run RXB on metal2 under the devices to both gates and the gate feed
+rect m2 105.8 -24.5 [+ $feed 0.35] -23.9
+rect m1 [- $ox 8.145] -24.5 [- $ox 7.855] [+ $oy 0.69]
+rect via1 [- $ox 8.13] -24.35 [- $ox 7.87] -24.05
+at m2 1.3 -4.5 1.6 -2.9
+rect m1 $feed -24.5 [+ $feed 0.35] 9.06
+rect via1 [+ $feed 0.045] -24.35 [+ $feed 0.305] -24.05
+tag RXB m2 110 -24.5 111 -23.9 0
+
+select top cell
+puts "syltune_blank: [format %.2f [expr {[box width] / 200.0}]] x [format %.2f [expr {[box height] / 200.0}]] um"
+gds write $out/syltune_blank.gds
+puts "wrote $out/syltune_blank.gds"
+foreach old [cellname list children syltune_blank] { cellname delete $old }
 
 # Paint a rectangle and label it
 proc pin {name layer x1 y1 x2 y2} {
@@ -488,14 +657,16 @@ rect via2 [+ [col $m1x 60 4] 0.06] [- $cy 2.3] [- [col $m1x 60 58] 0.06] [- $cy 
 rect metal3 [col $m1x 60 4] -92.0 [col $m1x 60 58] [- $cy 0.2]
 pin SRC metal3 -56.0 -117.4 -43.6 -92.0
 
-# Join M2's gate bars at the right end and run VCAS to CV
+# Join M2's gate bars at the right end and bring VCAS2 to the bottom edge
 foreach y [list [+ $cy 2.66] [- $cy 3.7]] {
     rect metal2 -33.3 $y -16.9 [+ $y 1.04]
     rect via2 -17.7 [+ $y 0.09] -17.0 [+ $y 0.95]
 }
-rect metal3 -17.8 -117.4 -16.9 [+ $cy 3.7]
-rect via3 -17.7 -117.3 -17.0 -115.5
-pin VCAS metal4 -18.2 -117.4 63.6 -115.4
+rect metal3 -17.8 -115.4 -16.9 [+ $cy 3.7]
+pin VCAS2 metal3 -17.8 -117.4 -16.9 -115.4
+
+# Run VCAS from the bottom edge to CV
+pin VCAS metal4 -15.4 -117.4 63.6 -115.4
 rect metal4 10.0 -115.4 20.0 -113.9
 rect metal4 44.0 -115.4 54.0 -113.9
 
@@ -513,7 +684,7 @@ rect via1 [- $rlx 1.2] [- $rly 3.3] [+ $rlx 1.2] [- $rly 1.7]
 pin VDD metal2 [- $rlx 1.4] -117.4 [+ $rlx 1.4] [- $rly 1.5]
 
 # Stitch metal3 over the D1 and OUT straps, which carry the whole drain current
-# OUT's metal3 stops short of VCAS, so the pin sits on it there.
+# OUT's metal3 stops short of VCAS2, so the pin sits on it there.
 set d1 [list [- [col $m1x 60 2] 0.16] [+ $cy 0.2] [+ [col $m2x 30 31] 0.16] [+ $cy 2.3]]
 set ostrap [list [- [col $m2x 30 2] 0.16] [- $cy 2.3] -18.2 [- $cy 0.2]]
 foreach strap [list $d1 $ostrap] {
