@@ -1,9 +1,9 @@
 * Drain bank alone: capacitance steps and Q
 
 * one bank at each of codes 0, 1, 2, 4, 8 and 15, OUT at VDD, the off units held
-* at half of VDD as syltune_blank holds them
+* at 0.66 of VDD, as syltune_blank holds them with no bit on
 VDD vdd 0 {vdd}
-VHOLD hold 0 {vdd/2}
+VHOLD hold 0 {0.66*vdd}
 VON on 0 {vdd}
 VT0 t0 0 dc {vdd} ac 1
 VT1 t1 0 dc {vdd} ac 1

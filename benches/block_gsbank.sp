@@ -1,9 +1,9 @@
 * Gate-source bank alone: capacitance steps and Q
 
 * one bank at each of codes 0, 1, 2, 4, 8 and 15, GATE at its bias over SRC,
-* the off units held at half of VDD as syltune_blank holds them
+* the off units held at 0.66 of VDD, as syltune_blank holds them with no bit on
 VDD vdd 0 {vdd}
-VHOLD hold 0 {vdd/2}
+VHOLD hold 0 {0.66*vdd}
 VON on 0 {vdd}
 VT0 t0 0 dc 0.55 ac 1
 VT1 t1 0 dc 0.55 ac 1

@@ -120,7 +120,7 @@ def expected_devices():
     expected += [
         Expected("m1", "M1", "syltune_core", "d1", "gate", "src"),
         Expected("m2", "M2", "syltune_core", "out", "vcas2", "d1"),
-        Expected("blank", "switch", "syltune_blank", "nb", "gb", "src"),
+        Expected("blank", "switch", "syltune_blank", "nb", "gb", "vss"),
         Expected("blank", "inverter p", "syltune_blank", "rxb", "rxen", "vdd", "p"),
         Expected("blank", "inverter n", "syltune_blank", "rxb", "rxen", "vss"),
         Expected("blank", "pass", "syltune_blank", "vcas2", "rxb", "vcas", "p"),

@@ -423,7 +423,7 @@ def characterise_blank(point, vgate, vcas):
 VDD vdd 0 {vdd}
 VBV vdd vddb 0
 ERX rxen 0 vdd 0 1
-XBL rxen 0 0 0 0 vhold vddb 0 syltune_blank
+XBL rxen 0 0 0 vhold vddb 0 syltune_blank
 """
     control = [f"dc VDD 0 {steps * SUPPLY_STEP_V:.4f} {SUPPLY_STEP_V}", "wrdata blank_supply.txt v(vhold) i(vbv)"]
     sim.progress("blank cell: hold divider over the supply")
@@ -437,7 +437,7 @@ XBL rxen 0 0 0 0 vhold vddb 0 syltune_blank
 .param level={{vdd}} cas2={vcas:.6f}
 VDD vdd 0 {{vdd}}
 VRX rxen 0 dc {{level}}
-XBL rxen gate src vcas vcas2 vhold vdd 0 syltune_blank
+XBL rxen gate vcas vcas2 vhold vdd 0 syltune_blank
 VG gate 0 dc {vgate:.6f} ac 0
 VS src 0 dc 0 ac 0
 VC vcas 0 dc {vcas:.6f} ac 0

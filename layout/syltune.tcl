@@ -365,8 +365,8 @@ proc bank {cell size top source fixed ground fingers} {
 }
 
 # Draw both banks
-bank syltune_gsbank 8.0 GATE SRC 22.0 VSS 6
-bank syltune_dbank 8.9 OUT VSSD 7.5 VSSD 6
+bank syltune_gsbank 8.0 GATE SRC 19.1 VSS 6
+bank syltune_dbank 8.9 OUT VSSD 6.4 VSSD 6
 foreach old $spent { cellname delete $old }
 
 # Draw a one-finger device centred at x y with its columns led out sideways
@@ -412,38 +412,40 @@ set bottom -47.0
 
 # Place the blank unit and join its bottom plates on metal3 and its top
 # plates on a metal4 bar along the top
-device sky130_fd_pr__cap_mim_m3_1 CB 0 0 w 28 l 28 nx 5
-for {set k 0} {$k < 5} {incr k} {
+set units 9
+set last [expr {($units - 1) * 31.06}]
+device sky130_fd_pr__cap_mim_m3_1 CB 0 0 w 28 l 28 nx $units
+for {set k 0} {$k < $units} {incr k} {
     set x [expr {$k * 31.06}]
     if {$k > 0} { rect m3 [- $x 1.2] 0 $x 28.4 }
     rect m4 [+ $x 10] 27 [+ $x 18] 29.2
 }
-rect m4 10 29.2 [expr {4 * 31.06 + 18}] 31.2
-tag GATE m4 10 29.2 [expr {4 * 31.06 + 18}] 31.2
+rect m4 10 29.2 [+ $last 18] 31.2
+tag GATE m4 10 29.2 [+ $last 18] 31.2
 
 # Place the blank switch beside the last unit, drain strapped to its plate
-set ox [expr {4 * 31.06 + 29.86 + 3.2 + $shift}]
+set ox [expr {$last + 29.86 + 3.2 + $shift}]
 set oy 14.2
 device sky130_fd_pr__nfet_01v8 SB [expr {$ox - 1.795 - $shift}] [expr {$oy - 3.55}] \
     w 5 l 0.15 nf 24 guard 1
 switch_wires
 at m3 [- -3.5 $shift] 0.55 [- -2.1 $shift] 2.15
 
-# Run the source down to the bottom edge on wide metal3
+# Run the source down to the VSS rail on wide metal3
 at via2 [- -1.05 $shift] -2.1 [+ 1.05 $shift] -0.6
 set source [list [expr {$ox - 1.15 - $shift}] [expr {$ox + 1.15 + $shift}]]
-rect m3 [lindex $source 0] $bottom [lindex $source 1] [- $oy 0.5]
-tag SRC m3 [lindex $source 0] $bottom [lindex $source 1] [+ $bottom 1]
+rect m3 [lindex $source 0] -45.5 [lindex $source 1] [- $oy 0.5]
+rect via2 [+ [lindex $source 0] 0.15] -45.4 [- [lindex $source 1] 0.15] -44.6
 
 # Feed the switch gate from the 21 kohm snake on its right
-set feed 173.0
+set feed [expr {$ox + 10.9}]
 lassign [snake RGB $feed 6.9 8.3 3] end top
 at m2 [+ 1.3 $shift] -0.3 [expr {$end + 0.35 - $ox}] 0.3
 rect m1 $end [- $top 2.11] [+ $end 0.35] [+ $top 0.5]
 rect via1 [+ $end 0.045] [- $oy 0.13] [+ $end 0.305] [+ $oy 0.13]
 tag GB m2 [+ $ox 7] [- $oy 0.3] [+ $ox 8] [+ $oy 0.3] 0
 
-# Hold NB to SRC through the 165 kohm snake below the last unit
+# Hold NB to VSS through the 165 kohm snake below the last unit
 set hold 150.0
 lassign [snake RHB $hold -40.0 33.73 5] end top
 rect m1 $end [- $top 2.11] [+ $end 0.35] [+ $top 0.5]
@@ -469,8 +471,8 @@ riser [+ $ox 5.6] [- $oy 3.13] -45.5
 device sky130_fd_pr__cap_mim_m3_1 CH 0 -38.0 w 30 l 30
 rect m3 5 -45.5 25 -37.5
 rect via2 5.2 -45.4 24.8 -44.6
-lassign [snake RHU 35.0 -38.0 21.935 2] end top
-lassign [snake RHD 38.0 -38.0 21.935 2] end top
+lassign [snake RHU 35.0 -38.0 15.335 2] end top
+lassign [snake RHD 38.0 -38.0 28.335 2] end top
 rect m1 35.83 -41.0 38.35 -37.84
 riser 35.02 -37.84 -43.5
 riser 38.85 -37.84 -45.5

@@ -11,8 +11,9 @@
 
 .subckt syltune_dbank OUT CODE3 CODE2 CODE1 CODE0 VHOLD VDD VSS VSSD
 
-* fixed part, 117 fF: sets code 0 with the load, Ld and the extracted wiring
-XCF OUT VSSD sky130_fd_pr__cap_mim_m3_1 w=7.5 l=7.5
+* fixed part, 87 fF: sets code 0 with the load, Ld and the extracted wiring,
+* and with the off units' junctions at VHOLD
+XCF OUT VSSD sky130_fd_pr__cap_mim_m3_1 w=6.4 l=6.4
 
 * bit 0, one unit: 164 fF MIM, 30 um switch, for a bank Q of 72 at ss
 * and 85 C on the capacitance-only extraction. A wider one's off capacitance

@@ -2,9 +2,10 @@
 
 .subckt syltune_gsbank GATE SRC CODE3 CODE2 CODE1 CODE0 VHOLD VSS
 
-* fixed part, 0.98 pF: tunes the input just under the drain tank, as the extraction
-* gives it, which keeps the picker's line within 1 MHz of the peaks
-XCF GATE SRC sky130_fd_pr__cap_mim_m3_1 w=22.0 l=22.0
+* fixed part, 0.74 pF: tunes the input just under the drain tank, as the extraction
+* gives it with the blank unit's 0.25 pF off capacitance at the gate, which keeps
+* the picker's line within 1 MHz of the peaks
+XCF GATE SRC sky130_fd_pr__cap_mim_m3_1 w=19.1 l=19.1
 
 * bit 0, one unit: 133 fF MIM, 30 um switch, for a bank Q of 86 at ss
 * and 85 C on the capacitance-only extraction. A wider one's off capacitance

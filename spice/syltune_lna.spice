@@ -5,7 +5,7 @@ XCORE RFIN GATE SRC OUT VCAS VCAS2 VDD VSS syltune_core
 XGSBANK GATE SRC CODE3 CODE2 CODE1 CODE0 VHOLD VSS syltune_gsbank
 XDBANK OUT CODE3 CODE2 CODE1 CODE0 VHOLD VDD VSS VSSD syltune_dbank
 XBIAS IREF GATE VCAS VDD VSS syltune_bias
-XBLANK RXEN GATE SRC VCAS VCAS2 VHOLD VDD VSS syltune_blank
+XBLANK RXEN GATE VCAS VCAS2 VHOLD VDD VSS syltune_blank
 
 * estimated loads of the routes between the cells, which are not drawn
 CW1 GATE VSS 20f

@@ -32,11 +32,11 @@ X4 VSSD VSSD VSSD VSSD sky130_fd_pr__nfet_01v8 ad=0.825 pd=5.33 as=0 ps=0 w=5 l=
 XM3 MD IREF VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2
 .ends syltune_bias
 
-.subckt syltune_blank RXEN GATE SRC VCAS VCAS2 VHOLD VDD VSS
+.subckt syltune_blank RXEN GATE VCAS VCAS2 VHOLD VDD VSS
 X0 rxb RXEN VDD VDD sky130_fd_pr__pfet_01v8 ad=0.58 pd=4.58 as=0.58 ps=4.58 w=2 l=0.15
 X1 VSS RXEN rxb VSS sky130_fd_pr__nfet_01v8 ad=0.29 pd=2.58 as=0.29 ps=2.58 w=1 l=0.15
-X2 nb gb SRC VSS sky130_fd_pr__nfet_01v8 ad=0.825 pd=5.33 as=0.825 ps=5.33 w=5 l=0.15
-X3 SRC gb nb VSS sky130_fd_pr__nfet_01v8 ad=0.825 pd=5.33 as=0.825 ps=5.33 w=5 l=0.15
+X2 nb gb VSS VSS sky130_fd_pr__nfet_01v8 ad=0.825 pd=5.33 as=0.825 ps=5.33 w=5 l=0.15
+X3 VSS gb nb VSS sky130_fd_pr__nfet_01v8 ad=0.825 pd=5.33 as=0.825 ps=5.33 w=5 l=0.15
 X4 VCAS rxb VCAS2 VDD sky130_fd_pr__pfet_01v8 ad=0.825 pd=5.33 as=0.825 ps=5.33 w=5 l=0.15
 X5 VCAS2 rxb VCAS VDD sky130_fd_pr__pfet_01v8 ad=0.825 pd=5.33 as=0.825 ps=5.33 w=5 l=0.15
 X6 VCAS2 rxb VSS VSS sky130_fd_pr__nfet_01v8 ad=0.29 pd=2.58 as=0.29 ps=2.58 w=1 l=0.15
