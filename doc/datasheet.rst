@@ -82,41 +82,61 @@ ff_n40C_1v98_rchigh (finding N1 of doc/design_review.rst).
 Absolute maximum ratings
 ------------------------
 
-The kit on this machine states no voltage rating for nfet_01v8, so no
-absolute maximum input level is given here. The table gives the largest
-voltage between any two terminals of a bank switch, M1 or M2 against the power
-available from the 50 ohm source, from a transient at ff_n40C_1v98_rchigh with
-the tone at each code's own gain peak (doc/records/device_voltages.txt, made by
-``make devices`` at commit d234933 with Ls at 3.3 nH). Hold it against the foundry's rating for the 1.8 V nfet to
-find the largest input that you may apply. Held to 1.98 V, the highest supply,
-no input qualifies, because at VDD = 1.98 V the off switches already hold the
-supply from gate to drain without a signal (finding G7 of doc/design_review.rst).
+Every nfet is held to one rating: at most 2.0 V peak from gate to source, gate
+to drain and drain to source, and no source or drain junction forward-biased
+by more than 0.3 V. The SkyWater SKY130 PDK documentation (Device details,
+1.8V NMOS FET) gives the range in which the nfet_01v8 models are valid as VDS
+and VGS from 0 to 1.95 V and VBS from +0.3 to -1.95 V, and the kit on this
+machine states no other rating. Because an on switch's gate already holds the
+supply without a signal, the rating is the highest supply, 1.98 V, plus 1%.
+Reverse junction bias and the bodies of the MIM capacitors and poly resistors
+are not held to it, because no document on this machine rates them. OUT swings
+about VDD by design, so M2's drain and RL's end sit above the supply. M2's
+drain-source voltage is rated, while its drain junction's reverse bias and the
+resistor's body are not.
+
+The largest safe input is the highest power available from the 50 ohm source
+at which every device keeps the rating, with the tone at the code's own gain
+peak. ``make devices`` finds it on the transistors for the end codes and the
+codes that the trim procedure picks, climbing from -60 dBm to the first level
+that breaks the rating and then to 1 dB (doc/records/device_voltages.txt,
+commit 679530e, 23 minutes a corner on three cores).
 
 .. list-table::
    :header-rows: 1
-   :widths: 20 40 40
+   :widths: 22 26 26 26
 
-   * - Input
-     - Largest device voltage, code 0
-     - Largest device voltage, code 15
-   * - none
-     - 1.98 V
-     - 1.98 V
-   * - -40 dBm
-     - 2.19 V (drain-bank switch, drain to source)
-     - 1.98 V
-   * - -30 dBm
-     - 2.65 V (drain-bank switch, drain to source)
-     - 2.18 V (M2, drain to source)
-   * - -20 dBm
-     - 3.72 V (drain-bank switch, drain to source)
-     - 3.24 V (M2, drain to source)
-   * - -10 dBm
-     - 3.74 V (M2, drain to source)
-     - 3.58 V (M2, drain to source)
-   * - -5 dBm
-     - 3.89 V (M2, drain to source)
-     - 3.72 V (M2, drain to source)
+   * - Code
+     - tt_027C_1v80
+     - ff_n40C_1v98_rchigh
+     - Set by
+   * - 0
+     - -38 dBm
+     - -59 dBm
+     - off drain-bank switch, drain to source
+   * - picked for 345 MHz
+     - -38 dBm (code 1)
+     - -59 dBm (code 1)
+     - off drain-bank switch, drain to source
+   * - picked for 315 MHz
+     - -37 dBm (code 5)
+     - -59 dBm (code 4)
+     - off drain-bank switch, drain to source
+   * - picked for 285 MHz
+     - -37 dBm (code 11)
+     - -58 dBm (code 9)
+     - off drain-bank switch, drain to source
+   * - 15
+     - -28 dBm
+     - -33 dBm
+     - M2, drain to source
+
+So the macro is rated below -40 dBm at the typical corner only. At 1.98 V the
+off drain-bank switches hold the supply from drain to gate and source without
+a signal, and about -58 dBm adds the 20 mV that the rating leaves. An off
+unit's inner node is held at VDD, and OUT's swing rides on it. Keep the
+available input below -60 dBm at the highest supply, or below -40 dBm at
+1.80 V.
 
 The supply must stay within the operating range below.
 
@@ -157,7 +177,7 @@ corners (ss_085C_1v62_rchigh, ff_n40C_1v98_rchigh and ss_085C_1v62_rclow) in
 the tolerance records of doc/crossings.rst, on the trim, sweep and stability
 benches. One code tunes both tanks and follows the drain tank, so an error in
 Ld moves the whole tuning range while an error in Lg leaves the input tank off
-tune. In the record made at commit ce277b7, with the reference within 10% and
+tune. In the record made at commit de7368f, with the reference within 10% and
 Lg and Ld each within 1% alone, every row that those benches feed held. One
 pair that detunes the tanks the same way did not: with Lg 1% low, Ld 1% high
 and the reference 10% high, the in-band step reached 9.72 MHz at
@@ -637,9 +657,9 @@ Blocks
 
 An off unit's inner node is held at VDD through its hold resistor, so the
 switch's drain junction stays reverse-biased over the swing of small inputs.
-Large inputs are outside that range. At code 0 and ff_n40C_1v98_rchigh an off
-drain-bank switch sees 3.7 V from drain to source at an available input of
--20 dBm (doc/records/device_voltages.txt). The mirror's drain sits under a
+The same hold puts an off drain-bank switch at the supply plus OUT's swing from
+drain to source, which limits the safe input (see Absolute maximum ratings).
+The mirror's drain sits under a
 replica of the cascode, so M3 and M1 see the same drain voltage and the 30:1
 ratio holds.
 
@@ -673,8 +693,8 @@ The tester's gain must repeat to 0.05 dB RMS or better. The procedure takes
 that figure as given (``TESTER_NOISE_DB``) and never widens its line check from
 the sweep's own residuals, so a garbled sweep is still refused. At 0.05 dB it
 refused none of 600 picks at any locked corner, and at 0.1 dB it refused 1.5 to
-6% of them (doc/records/trim_noise.rst, ``make records-noise``, commit
-150d565). The trim bench applies 200 fixed-seed draws of 0.05 dB RMS to the
+5.5% of them (doc/records/trim_noise.rst, ``make records-noise``, commit
+679530e). The trim bench applies 200 fixed-seed draws of 0.05 dB RMS to the
 simulated tester sweep at every corner and mismatch sample, simulates each
 distinct code that the draws pick, and judges every trimmed row at its worst
 pick. The share of refused draws is the row trim_refused (1% at most).
@@ -685,14 +705,19 @@ then simulated at the corner's own temperature and supply. The drift between
 the two is therefore inside the peak-error rows.
 
 The procedure was run on the Verilog-A model for every MHz from 285 to
-345 MHz at the four corners then locked, with Ls at 3.3 nH
-(doc/records/trim.rst, ``make records-trim``, commit d234933):
-no target missed 8 MHz, the largest peak error was 5.49 MHz at
-ff_n40C_1v98_rchigh and the median 1.29 to 1.81 MHz. On 200 process points
+345 MHz at tt_027C_1v80, ss_085C_1v62_rclow, ss_n40C_1v62_rchigh and
+ff_n40C_1v98_rchigh (doc/records/trim.rst, ``make records-trim``, commit
+679530e): no target missed 8 MHz, the largest peak error was 6.10 MHz at
+ff_n40C_1v98_rchigh (337 MHz) and the median 1.34 to 1.86 MHz. On 200 process points
 drawn from the kit's statistics (doc/records/spread.rst,
-``make records-spread``) no sample missed, and the largest error was
-5.96 MHz. These figures include the model's own offset of about 1 MHz from the
-transistors.
+``make records-spread``, commit 679530e) no trimmed target missed 8 MHz, and
+the largest error was 6.79 MHz at ff_n40C_1v98_rchigh. One point of the 200,
+sample 96, was refused at ss_n40C_1v62_rchigh and at ff_n40C_1v98_rchigh,
+because its code 15 peak region placed the peak only to 0.65 and 0.87 MHz RMS
+at the stated tester noise, against 0.5 MHz. Such a part is not trimmed, and
+the record's target fails on it (listed in signoff/pending as
+spread_refused). These figures include the model's own offset of about 1 MHz
+from the transistors.
 
 The two tanks bend the measured peaks off a straight line of 1/f^2 by up to
 about 0.9 MHz, most where the capacitance corner brings the tanks closest
@@ -763,9 +788,9 @@ the transistors' in doc/records/linearity.rst, and the datasheet takes the
 Records
 -------
 
-Records too long for CI run on the model, each from a make target, and are
-kept in doc/records/. Each names its run and commit, and the ones below were
-made at commit d234933, before Ls was raised from 3.3 nH to 4.7 nH.
+Records too long for CI run from make targets and are kept in doc/records/.
+Each names its run and commit. The ones below were made at commit 679530e,
+except the sweep without the MIM over-count (de7368f, the same cells).
 
 .. list-table::
    :header-rows: 1
@@ -775,24 +800,39 @@ made at commit d234933, before Ls was raised from 3.3 nH to 4.7 nH.
      - Target
      - Result
    * - doc/records/trim.rst
-     - ``make records-trim``: the trim procedure for every MHz from 285 to
-       345 MHz at every corner then locked
-     - see Trim procedure (largest peak error at ff_n40C_1v98_rchigh,
-       345 MHz)
+     - ``make records-trim``: the trim procedure on the model for every MHz
+       from 285 to 345 MHz at four locked corners
+     - largest peak error 6.10 MHz (ff_n40C_1v98_rchigh, 337 MHz), none
+       missed
    * - doc/records/spread.rst
      - ``make records-spread``: the procedure on 200 process points (seed
-       20261224, sigmas from the kit's statistics), every 5 MHz, at every
-       corner then locked
-     - see Trim procedure (largest error at ff_n40C_1v98_rchigh)
+       20261224, sigmas from the kit's statistics), every 5 MHz, at four
+       locked corners
+     - largest error 6.79 MHz, sample 96 refused at two corners (see Trim
+       procedure)
+   * - doc/records/trim_noise.rst
+     - ``make records-noise``: refusals and moved picks against tester noise
+       from 0.02 to 0.2 dB at every locked corner
+     - none refused at 0.05 dB, 1.5 to 5.5% at 0.1 dB
    * - doc/records/linearity.rst
-     - ``make records-linearity``: input 1 dB point and IIP3 against code at
-       typical
-     - 1 dB point -20.7 dBm (code 0) to -19.3 dBm (code 15), the model's IIP3
-       could not be resolved at any code
+     - ``make records-linearity``: input 1 dB point and IIP3 at codes 0, 5
+       and 15 at typical, model and transistors side by side
+     - 1 dB point -19.7 dBm (code 0) to -18.5 dBm (code 15); the model's
+       IIP3 within 0.29 dB of the transistors'
+   * - doc/records/model_checks.rst
+     - ``make model-records``: the package bench and the power bench's
+       start-up on the model at tt_027C_1v80 and ff_n40C_1v98_rchigh
+     - least K 4.83 with the bond wires, start-up error 0.026% at typical
    * - doc/records/device_voltages.txt
-     - ``make devices``: device voltages against input level at
-       ff_n40C_1v98_rchigh, on the transistors
+     - ``make devices``: device voltages and the largest safe input at
+       tt_027C_1v80 and ff_n40C_1v98_rchigh, on the transistors
      - see Absolute maximum ratings
+   * - doc/records/bank_rc.rst
+     - ``make bank-rc``: both banks on Magic's RC extraction
+     - see Layout
+   * - doc/records/mim_area.rst
+     - ``make mim-check``: the sweep without Magic's MIM over-count
+     - see Layout
 
 The RC extraction of the banks (``make bank-rc``) and the sweep without
 Magic's MIM over-count (``make mim-check``) are described under Layout.
@@ -957,7 +997,7 @@ Magic counts the metal4 over each MIM's metal3 as extra capacitance (84.03
 aF/um2 across every plate), which silicon does not have, and the sign-off
 cannot take it off. ``make mim-check`` (outside CI) runs the sweep bench at the
 five locked corners on the sign-off's netlist and on one without that term,
-and writes doc/records/mim_area.rst. At commit 1316b28 reach_code0,
+and writes doc/records/mim_area.rst. At commit de7368f reach_code0,
 reach_code15 and inband_step held on both netlists at every corner, code 15
 reaching 280.63 MHz at ss_085C_1v62_rclow without the term. The over-count
 stays listed in signoff/pending as mim_overcount.
@@ -965,7 +1005,7 @@ stays listed in signoff/pending as mim_overcount.
 ``make bank-rc`` writes doc/records/bank_rc.rst, also outside CI. It runs both
 banks' block testbenches on Magic's resistance and capacitance extraction
 (layout/extract_rc.tcl) at the three corners of signoff/syltune_core.toml, next
-to the capacitance-only extraction that the sign-off judges. At commit 1316b28
+to the capacitance-only extraction that the sign-off judges. At commit 679530e
 the wiring brings gsbank_q down to 49.53 and dbank_q to 41.56 at
 ss_085C_1v62_rclow (86.2 and 72.0 on the capacitance-only extraction), with
 2.64 and 2.46 ohm in series with the switched capacitance, most of it on the

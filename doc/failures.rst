@@ -315,7 +315,7 @@ Board tolerance lost with the retune
 
 The retune for the banks' wiring left the in-band step at 9.62 MHz and code
 0's reach 1.95 MHz above its limit at the high-capacitance corners. make
-crossings at ce277b7 then found the in-band step at 9.72 MHz at
+crossings at de7368f then found the in-band step at 9.72 MHz at
 ff_n40C_1v98_rchigh with Lg 1% low, Ld 1% high and the reference 10% high,
 where the earlier design had held every row with 1% inductors, and code 0 at
 348.38 MHz at the ff_085C_1v62_rchigh crossing. Both stand in
@@ -365,3 +365,13 @@ branch, written as one contribution between the two pins on the high-passed
 voltages, came out of OpenVAF without the high pass at SRC. Every conductance
 between two pins is now written as two contributions to VSS, and the test
 agrees within 1e-9.
+
+Process point refused by the trim
+---------------------------------
+
+``make records-spread`` at 679530e refused process sample 96 of 200 at
+ss_n40C_1v62_rchigh and ff_n40C_1v98_rchigh. The procedure fits the peak
+region of each measured code, and at code 15 that sample's region placed the
+peak only to 0.65 and 0.87 MHz RMS at the tester's stated 0.05 dB, against the
+0.5 MHz that the procedure accepts, so the part is refused rather than trimmed
+on an uncertain peak. Open, and listed in signoff/pending as spread_refused.

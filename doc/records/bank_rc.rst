@@ -2,7 +2,7 @@ Bank Q on an RC extraction
 ==========================
 
 This record is generated, so run ``make bank-rc`` to renew it rather than editing it. Made by ``make bank-rc``
-at commit 1316b28 on 2026-12-24.
+at commit 679530e on 2026-12-25.
 
 The sign-off judges the banks' Q on Magic's capacitance-only extraction, which leaves out the resistance of
 the wiring that carries each bank's current: the unit source tracks on metal2, the metal3 trunks and the
