@@ -116,7 +116,8 @@ def expected_devices():
     """Each switch bit of both banks, M1, M2 and the blank cell's devices, by their nets in their cell."""
     expected = []
     for group, cell, source in (("gsbank", "syltune_gsbank", "src"), ("dbank", "syltune_dbank", "vssd")):
-        expected += [Expected(group, f"bit {bit}", cell, f"n{bit}", f"g{bit}", source) for bit in range(4)]
+        gate = "g{}" if group == "gsbank" else "code{}"
+        expected += [Expected(group, f"bit {bit}", cell, f"n{bit}", gate.format(bit), source) for bit in range(4)]
     expected += [
         Expected("m1", "M1", "syltune_core", "d1", "gate", "src"),
         Expected("m2", "M2", "syltune_core", "out", "vcas2", "d1"),

@@ -1,6 +1,5 @@
 """Model bench: characterise the blocks at their pins, then the Verilog-A model against the transistors."""
 
-import os
 import re
 import sys
 from concurrent.futures import ThreadPoolExecutor
@@ -668,21 +667,8 @@ def supply(point, model):
 # Code for a target
 
 def target_code(point, target_mhz):
-    """The code that the trim procedure picks for the target from the tester's sweep.
-
-    SYLTUNE_CODE names the code instead, for runs on the schematic while the drawn cells
-    lag it: the schematic carries no wiring, its code 0 peaks above the tester's window,
-    and the procedure then refuses. code_given = 1 marks such a run.
-    """
-    given = os.environ.get("SYLTUNE_CODE")
-    if given is None:
-        print("code_given = 0")
-        return tester.picked_codes(point, [target_mhz])[target_mhz].code
-    if not re.fullmatch(r"\d+", given.strip()) or int(given) not in CODES:
-        raise sim.SimulationError(f"SYLTUNE_CODE = {given!r} is not a code from 0 to 15")
-    sim.progress(f"code {int(given)} given for {target_mhz:g} MHz, not picked")
-    print("code_given = 1")
-    return int(given)
+    """The code that the trim procedure picks for the target from the tester's sweep."""
+    return tester.picked_codes(point, [target_mhz])[target_mhz].code
 
 
 # Two tones

@@ -403,44 +403,63 @@ charges inside the derivative, which leaves three implicit equations.
 M2 over the rating in blank at the fast corner
 ----------------------------------------------
 
-The devices_blank bench on the schematic read 2.021 V at ff_n40C_1v98_rchigh
-(285 MHz, code 11, 0 dBm), against the 2.0 V rating, set by M2's drain-source
-voltage. In blank M2 is cut, so OUT rests at the 1.98 V supply with no drain
-current through Ld, while M1 holds its drain near SRC. The loop current of the
-burst through Ls swings SRC by about 40 mV, and its low side adds to M2's
-drain-source voltage. At tt_027C_1v80 the same figure is 1.841 V. The row is
-open and stands in signoff/pending.
+The devices_blank bench first read 2.021 V at ff_n40C_1v98_rchigh (285 MHz,
+code 11, 0 dBm), against the 2.0 V rating, set by M2's drain-source voltage.
+In blank M2 is cut, so OUT rests at the 1.98 V supply, while M1 holds its drain
+near SRC. With the blank unit across GATE and SRC, the burst's loop current
+ran through Ls and swung SRC by 40 mV, and its low side added to M2's
+drain-source voltage. Three attempts were recorded on the schematic at that
+corner and tone. A 14 pF unit across GATE and SRC read 2.015 V, because the
+loop current through Ls barely falls as the unit grows. The 8 pF unit returned
+to VSS read 2.016 V, because the gate then swung down to 0.51 V, M1 turned off
+at the trough and its drain followed the gate down. The 14 pF unit returned to
+VSS read 1.987 V, and it is the design: the loop current bypasses Ls and the
+gate's swing stays small enough that M1 conducts throughout (1.988 V on the
+extraction). Its off capacitance now loads GATE to VSS in receive (0.25 pF on
+the extraction), which the gate-source bank's fixed MIM gives back.
 
-Trim refused on the schematic
------------------------------
+Gate lifted by the blank unit's hold
+------------------------------------
 
-Every bench that trims failed when run with ``--schematic`` while the drawn
-cells did not yet match the schematics. The fixed MIMs are sized for the
-extraction, whose wiring adds capacitance, so on the schematic code 0 peaked at
-381.5 MHz at the tester point of tt_027C_1v80, past the 380 MHz edge of the
-tester's window, and the procedure refused every target. At
-ss_085C_1v62_rclow the codes' reach also stopped 0.06 MHz above 285 MHz. The
-figures of the device and recovery benches on the schematic were therefore
-taken on a scratch copy with the window widened to 420 MHz. This is open
-until the redrawn cells are simulated from their extraction.
+The blank unit's inner node NB was first held at VHOLD through 165 kohm. In
+blank the switch holds NB at 0 V, so when RXEN rose NB recharged towards VHOLD
+through the unit for more than 1 us, lifting the gate by 30 mV and the drain
+current from 3.1 to 4.7 mA while the recovery transient ran. NB is now held at
+VSS, where the switch also puts it, so it does not move when RXEN rises, and
+the gain settled within 1 dB 13 ns after RXEN rose on the schematic.
 
-Code 0 short of its reach on the drawn receive enable
------------------------------------------------------
+Codes' range lost to the lower hold voltage
+-------------------------------------------
 
-With syltune_blank drawn, M2's gate on VCAS2 and both banks' off units held at
-VHOLD, the sweep bench on the extracted cells at tt_027C_1v80 gave code 0's
-gain peak at 345.40 MHz (349 MHz at least), against 352.9 MHz before the
-receive enable. Code 15 peaked at 266.52 MHz and the largest in-band step was
-7.87 MHz, both within their limits. The input resonance of code 0 fell to
-332.56 MHz, so the input tank now sits 3.9% under the drain tank. The cause is
-the blank unit's off capacitance across GATE and SRC in receive, 192 fF on the
-extraction at tt_027C_1v80 (block_blank, receive_ff), with the switch's off
-capacitance and the bottom plates' capacitance to the substrate together, and
-the banks' junctions at the lower hold voltage. The gate-source bank's fixed
-MIM (0.98 pF) and the drain bank's fixed MIM were left at their values from
-before the receive enable. The fix is open: the fixed MIMs must give that
-capacitance back, and code 15 and the in-band step must be checked again at
-every locked corner.
+With the receive enable drawn, code 0 peaked at 343.15 MHz at tt_027C_1v80
+(352.89 MHz before). The blank unit's off capacitance at the gate took the
+input tank down, and the off units' junctions at the lower hold voltage
+added capacitance at code 0 only, which narrowed the codes' range. Trimming
+both fixed MIMs brought code 0 back, but with VHOLD at half of VDD code 15 on
+the area-only netlist (make mim-check) then reached 281.15 MHz at
+ss_085C_1v62_rclow (281 MHz at most). VHOLD was raised to 0.66 of VDD, the
+highest that keeps an off drain-bank switch within the rating at -30 dBm, and
+the fixed MIMs were trimmed again (0.74 pF and 87 fF), which left code 0 at
+349.57 MHz at ss_n40C_1v62_rchigh and code 15 at 280.75 MHz.
+
+Drain-bank switch gates over the rating in receive
+--------------------------------------------------
+
+The devices_receive bench on the extraction then read 2.051 V at
+ff_n40C_1v98_rchigh (345 MHz, code 1, -30 dBm), set by the gate-source voltage
+of the on drain-bank switches. Behind their 21 kohm feeds the gates floated at
+RF and took 70 mV of swing from the off bits' gate lines (9.3 fF from G1 to
+G0) and inner nodes (4.3 fF from N3 to G0) that run beside them. The drain
+bank's switch gates now sit on the code pins with no feed resistor, behind the
+board's 1 kohm drivers, and the figure read 1.986 V. The off switches' gates
+no longer ride their drains' swing, so the off units gained capacitance and
+code 0 fell to 347.66 MHz at ss_n40C_1v62_rchigh. A 25 um switch to win it
+back gave a bank Q of 49.1 at ss_085C_1v62_rclow (50 at least) and was
+dropped. Both banks' units were enlarged instead (8.07 and 8.98 um) to widen
+the codes' range, and the fixed MIMs trimmed to 0.69 pF and 62 fF. Code 0 then peaked at
+349.97 MHz at ss_n40C_1v62_rchigh, code 15 at 280.56 MHz on the area-only
+netlist at ss_085C_1v62_rclow, and the largest in-band step was 9.52 MHz at
+ff_n40C_1v98_rchigh.
 
 Process point refused by the trim
 ---------------------------------

@@ -108,7 +108,7 @@ proc substrate_ring {x1 y1 x2 y2 name} {
     tag $name m1 $x1 $y1 $x2 [+ $y1 0.8]
 }
 
-proc bank {cell size top source fixed ground fingers} {
+proc bank {cell size top source fixed ground fingers feed} {
     global plan out ox oy spent shift
     puts "Drawing $cell"
     load $cell
@@ -241,13 +241,21 @@ proc bank {cell size top source fixed ground fingers} {
     for {set i 0} {$i < 8} {incr i} {
         set net [lindex $nets $i]
         lassign [lindex {{RH 3.67 33.73 5} {RG 2.01 8.3 3}} [expr {$i / 4}]] kind width height folds
-        device sky130_fd_pr__res_high_po_0p35 $kind[expr {$i % 4}] $rx $ry \
-            l $height snake 1 nx $folds guard 0
-        set xt [expr {$rx + $width - 0.35}]
-        set yt [expr {$ry + $height}]
-        rect mcon [expr {$rx + 0.08}] [expr {$ry + 0.15}] [expr {$rx + 0.27}] [expr {$ry + 2.01}]
-        rect mcon [expr {$xt + 0.08}] [expr {$yt - 2.01}] [expr {$xt + 0.27}] [expr {$yt - 0.15}]
-        rect m1 $xt [expr {$yt - 2.11}] [expr {$xt + 0.35}] [expr {$yt + 0.9}]
+
+        # Wire a gate line straight to its code pin where the bank has no feed
+        if {$i >= 4 && !$feed} {
+            set xt $rx
+            set yt [expr {$ry + $height}]
+            rect m1 $rx $ry [expr {$rx + 0.35}] [expr {$yt + 0.9}]
+        } else {
+            device sky130_fd_pr__res_high_po_0p35 $kind[expr {$i % 4}] $rx $ry \
+                l $height snake 1 nx $folds guard 0
+            set xt [expr {$rx + $width - 0.35}]
+            set yt [expr {$ry + $height}]
+            rect mcon [expr {$rx + 0.08}] [expr {$ry + 0.15}] [expr {$rx + 0.27}] [expr {$ry + 2.01}]
+            rect mcon [expr {$xt + 0.08}] [expr {$yt - 2.01}] [expr {$xt + 0.27}] [expr {$yt - 0.15}]
+            rect m1 $xt [expr {$yt - 2.11}] [expr {$xt + 0.35}] [expr {$yt + 0.9}]
+        }
 
         # Link the lower end to its trunk, one level per resistor
         set yl [expr {0.5 + (7 - $i) * 0.7}]
@@ -311,7 +319,9 @@ proc bank {cell size top source fixed ground fingers} {
         set y1 [tcl::mathfunc::min {*}$span($net)]
         set y2 [tcl::mathfunc::max {*}$span($net)]
         rect m3 $tx($net) $y1 [expr {$tx($net) + $tw($net)}] $y2
-        if {$net ni {SL SR}} { tag $net m3 $tx($net) $y1 [expr {$tx($net) + $tw($net)}] [expr {$y1 + 1}] 0 }
+        if {$net ni {SL SR} && ($feed || ![string match G* $net])} {
+            tag $net m3 $tx($net) $y1 [expr {$tx($net) + $tw($net)}] [expr {$y1 + 1}] 0
+        }
     }
     rect m2 $tx(SL) [expr {-1.5 + 1.0}] [expr {$tx(SL) + $tw(SL)}] [tcl::mathfunc::max {*}$span(SL)]
     rect via2 [expr {$tx(SL) + 0.1}] [expr {-1.5 + 1.1}] [expr {$tx(SL) + $tw(SL) - 0.1}] [expr {[tcl::mathfunc::max {*}$span(SL)] - 0.1}]
@@ -365,8 +375,8 @@ proc bank {cell size top source fixed ground fingers} {
 }
 
 # Draw both banks
-bank syltune_gsbank 8.0 GATE SRC 19.1 VSS 6
-bank syltune_dbank 8.9 OUT VSSD 6.4 VSSD 6
+bank syltune_gsbank 8.07 GATE SRC 18.4 VSS 6 1
+bank syltune_dbank 8.98 OUT VSSD 5.4 VSSD 6 0
 foreach old $spent { cellname delete $old }
 
 # Draw a one-finger device centred at x y with its columns led out sideways

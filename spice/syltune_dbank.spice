@@ -11,11 +11,11 @@
 
 .subckt syltune_dbank OUT CODE3 CODE2 CODE1 CODE0 VHOLD VDD VSS VSSD
 
-* fixed part, 87 fF: sets code 0 with the load, Ld and the extracted wiring,
+* fixed part, 62 fF: sets code 0 with the load, Ld and the extracted wiring,
 * and with the off units' junctions at VHOLD
-XCF OUT VSSD sky130_fd_pr__cap_mim_m3_1 w=6.4 l=6.4
+XCF OUT VSSD sky130_fd_pr__cap_mim_m3_1 w=5.4 l=5.4
 
-* bit 0, one unit: 164 fF MIM, 30 um switch, for a bank Q of 72 at ss
+* bit 0, one unit: 168 fF MIM, 30 um switch, for a bank Q of 70 at ss
 * and 85 C on the capacitance-only extraction. A wider one's off capacitance
 * would take code 0's reach.
 * Each unit's wiring, from Magic's RC extraction of the drawn cell with the unit
@@ -25,42 +25,42 @@ XCF OUT VSSD sky130_fd_pr__cap_mim_m3_1 w=6.4 l=6.4
 * in Magic's resistors from the finger contacts to the one point where it
 * joins each device, which overstates them, since the contacts run along the
 * whole finger.
-XC0A OUT N0 sky130_fd_pr__cap_mim_m3_1 w=8.9 l=8.9
-XS0A N0 G0 VSSD VSSD sky130_fd_pr__nfet_01v8 w=30 l=0.15 nf=6 ad=4.35 as=4.35 pd=31.74 ps=31.74
+XC0A OUT N0 sky130_fd_pr__cap_mim_m3_1 w=8.98 l=8.98
+XS0A N0 CODE0 VSSD VSSD sky130_fd_pr__nfet_01v8 w=30 l=0.15 nf=6 ad=4.35 as=4.35 pd=31.74 ps=31.74
 
 * bit 1, two units
-XC1A OUT N1 sky130_fd_pr__cap_mim_m3_1 w=8.9 l=8.9
-XS1A N1 G1 VSSD VSSD sky130_fd_pr__nfet_01v8 w=30 l=0.15 nf=6 ad=4.35 as=4.35 pd=31.74 ps=31.74
-XC1B OUT N1 sky130_fd_pr__cap_mim_m3_1 w=8.9 l=8.9
-XS1B N1 G1 VSSD VSSD sky130_fd_pr__nfet_01v8 w=30 l=0.15 nf=6 ad=4.35 as=4.35 pd=31.74 ps=31.74
+XC1A OUT N1 sky130_fd_pr__cap_mim_m3_1 w=8.98 l=8.98
+XS1A N1 CODE1 VSSD VSSD sky130_fd_pr__nfet_01v8 w=30 l=0.15 nf=6 ad=4.35 as=4.35 pd=31.74 ps=31.74
+XC1B OUT N1 sky130_fd_pr__cap_mim_m3_1 w=8.98 l=8.98
+XS1B N1 CODE1 VSSD VSSD sky130_fd_pr__nfet_01v8 w=30 l=0.15 nf=6 ad=4.35 as=4.35 pd=31.74 ps=31.74
 
 * bit 2, four units
-XC2A OUT N2 sky130_fd_pr__cap_mim_m3_1 w=8.9 l=8.9
-XS2A N2 G2 VSSD VSSD sky130_fd_pr__nfet_01v8 w=30 l=0.15 nf=6 ad=4.35 as=4.35 pd=31.74 ps=31.74
-XC2B OUT N2 sky130_fd_pr__cap_mim_m3_1 w=8.9 l=8.9
-XS2B N2 G2 VSSD VSSD sky130_fd_pr__nfet_01v8 w=30 l=0.15 nf=6 ad=4.35 as=4.35 pd=31.74 ps=31.74
-XC2C OUT N2 sky130_fd_pr__cap_mim_m3_1 w=8.9 l=8.9
-XS2C N2 G2 VSSD VSSD sky130_fd_pr__nfet_01v8 w=30 l=0.15 nf=6 ad=4.35 as=4.35 pd=31.74 ps=31.74
-XC2D OUT N2 sky130_fd_pr__cap_mim_m3_1 w=8.9 l=8.9
-XS2D N2 G2 VSSD VSSD sky130_fd_pr__nfet_01v8 w=30 l=0.15 nf=6 ad=4.35 as=4.35 pd=31.74 ps=31.74
+XC2A OUT N2 sky130_fd_pr__cap_mim_m3_1 w=8.98 l=8.98
+XS2A N2 CODE2 VSSD VSSD sky130_fd_pr__nfet_01v8 w=30 l=0.15 nf=6 ad=4.35 as=4.35 pd=31.74 ps=31.74
+XC2B OUT N2 sky130_fd_pr__cap_mim_m3_1 w=8.98 l=8.98
+XS2B N2 CODE2 VSSD VSSD sky130_fd_pr__nfet_01v8 w=30 l=0.15 nf=6 ad=4.35 as=4.35 pd=31.74 ps=31.74
+XC2C OUT N2 sky130_fd_pr__cap_mim_m3_1 w=8.98 l=8.98
+XS2C N2 CODE2 VSSD VSSD sky130_fd_pr__nfet_01v8 w=30 l=0.15 nf=6 ad=4.35 as=4.35 pd=31.74 ps=31.74
+XC2D OUT N2 sky130_fd_pr__cap_mim_m3_1 w=8.98 l=8.98
+XS2D N2 CODE2 VSSD VSSD sky130_fd_pr__nfet_01v8 w=30 l=0.15 nf=6 ad=4.35 as=4.35 pd=31.74 ps=31.74
 
 * bit 3, eight units
-XC3A OUT N3 sky130_fd_pr__cap_mim_m3_1 w=8.9 l=8.9
-XS3A N3 G3 VSSD VSSD sky130_fd_pr__nfet_01v8 w=30 l=0.15 nf=6 ad=4.35 as=4.35 pd=31.74 ps=31.74
-XC3B OUT N3 sky130_fd_pr__cap_mim_m3_1 w=8.9 l=8.9
-XS3B N3 G3 VSSD VSSD sky130_fd_pr__nfet_01v8 w=30 l=0.15 nf=6 ad=4.35 as=4.35 pd=31.74 ps=31.74
-XC3C OUT N3 sky130_fd_pr__cap_mim_m3_1 w=8.9 l=8.9
-XS3C N3 G3 VSSD VSSD sky130_fd_pr__nfet_01v8 w=30 l=0.15 nf=6 ad=4.35 as=4.35 pd=31.74 ps=31.74
-XC3D OUT N3 sky130_fd_pr__cap_mim_m3_1 w=8.9 l=8.9
-XS3D N3 G3 VSSD VSSD sky130_fd_pr__nfet_01v8 w=30 l=0.15 nf=6 ad=4.35 as=4.35 pd=31.74 ps=31.74
-XC3E OUT N3 sky130_fd_pr__cap_mim_m3_1 w=8.9 l=8.9
-XS3E N3 G3 VSSD VSSD sky130_fd_pr__nfet_01v8 w=30 l=0.15 nf=6 ad=4.35 as=4.35 pd=31.74 ps=31.74
-XC3F OUT N3 sky130_fd_pr__cap_mim_m3_1 w=8.9 l=8.9
-XS3F N3 G3 VSSD VSSD sky130_fd_pr__nfet_01v8 w=30 l=0.15 nf=6 ad=4.35 as=4.35 pd=31.74 ps=31.74
-XC3G OUT N3 sky130_fd_pr__cap_mim_m3_1 w=8.9 l=8.9
-XS3G N3 G3 VSSD VSSD sky130_fd_pr__nfet_01v8 w=30 l=0.15 nf=6 ad=4.35 as=4.35 pd=31.74 ps=31.74
-XC3H OUT N3 sky130_fd_pr__cap_mim_m3_1 w=8.9 l=8.9
-XS3H N3 G3 VSSD VSSD sky130_fd_pr__nfet_01v8 w=30 l=0.15 nf=6 ad=4.35 as=4.35 pd=31.74 ps=31.74
+XC3A OUT N3 sky130_fd_pr__cap_mim_m3_1 w=8.98 l=8.98
+XS3A N3 CODE3 VSSD VSSD sky130_fd_pr__nfet_01v8 w=30 l=0.15 nf=6 ad=4.35 as=4.35 pd=31.74 ps=31.74
+XC3B OUT N3 sky130_fd_pr__cap_mim_m3_1 w=8.98 l=8.98
+XS3B N3 CODE3 VSSD VSSD sky130_fd_pr__nfet_01v8 w=30 l=0.15 nf=6 ad=4.35 as=4.35 pd=31.74 ps=31.74
+XC3C OUT N3 sky130_fd_pr__cap_mim_m3_1 w=8.98 l=8.98
+XS3C N3 CODE3 VSSD VSSD sky130_fd_pr__nfet_01v8 w=30 l=0.15 nf=6 ad=4.35 as=4.35 pd=31.74 ps=31.74
+XC3D OUT N3 sky130_fd_pr__cap_mim_m3_1 w=8.98 l=8.98
+XS3D N3 CODE3 VSSD VSSD sky130_fd_pr__nfet_01v8 w=30 l=0.15 nf=6 ad=4.35 as=4.35 pd=31.74 ps=31.74
+XC3E OUT N3 sky130_fd_pr__cap_mim_m3_1 w=8.98 l=8.98
+XS3E N3 CODE3 VSSD VSSD sky130_fd_pr__nfet_01v8 w=30 l=0.15 nf=6 ad=4.35 as=4.35 pd=31.74 ps=31.74
+XC3F OUT N3 sky130_fd_pr__cap_mim_m3_1 w=8.98 l=8.98
+XS3F N3 CODE3 VSSD VSSD sky130_fd_pr__nfet_01v8 w=30 l=0.15 nf=6 ad=4.35 as=4.35 pd=31.74 ps=31.74
+XC3G OUT N3 sky130_fd_pr__cap_mim_m3_1 w=8.98 l=8.98
+XS3G N3 CODE3 VSSD VSSD sky130_fd_pr__nfet_01v8 w=30 l=0.15 nf=6 ad=4.35 as=4.35 pd=31.74 ps=31.74
+XC3H OUT N3 sky130_fd_pr__cap_mim_m3_1 w=8.98 l=8.98
+XS3H N3 CODE3 VSSD VSSD sky130_fd_pr__nfet_01v8 w=30 l=0.15 nf=6 ad=4.35 as=4.35 pd=31.74 ps=31.74
 
 * off-unit hold, 165 kohm to VHOLD (half of VDD, from syltune_blank)
 * OUT swings several hundred millivolts about VDD, and an off unit's inner
@@ -74,11 +74,11 @@ XRH1 N1 VHOLD VSS sky130_fd_pr__res_high_po_0p35 l=165
 XRH2 N2 VHOLD VSS sky130_fd_pr__res_high_po_0p35 l=165
 XRH3 N3 VHOLD VSS sky130_fd_pr__res_high_po_0p35 l=165
 
-* switch gate feeds, 21 kohm: the gates ride the swing instead of loading it
-XRG0 CODE0 G0 VSS sky130_fd_pr__res_high_po_0p35 l=21
-XRG1 CODE1 G1 VSS sky130_fd_pr__res_high_po_0p35 l=21
-XRG2 CODE2 G2 VSS sky130_fd_pr__res_high_po_0p35 l=21
-XRG3 CODE3 G3 VSS sky130_fd_pr__res_high_po_0p35 l=21
+* switch gates straight on the code pins, with no feed resistor
+* Behind 21 kohm the on switches' gates floated at RF and took up to 70 mV of
+* OUT's swing from the off units' gate lines and inner nodes beside them, which
+* took them past the 2.0 V rating at -30 dBm and 1.98 V. On the pins they sit
+* behind the board's 1 kohm code drivers.
 
 * supply decoupling, 6 x 1.8 pF
 * RL returns part of the tank current to VDD on chip. The decoupling sends it

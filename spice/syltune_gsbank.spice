@@ -2,12 +2,12 @@
 
 .subckt syltune_gsbank GATE SRC CODE3 CODE2 CODE1 CODE0 VHOLD VSS
 
-* fixed part, 0.74 pF: tunes the input just under the drain tank, as the extraction
+* fixed part, 0.69 pF: tunes the input just under the drain tank, as the extraction
 * gives it with the blank unit's 0.25 pF off capacitance at the gate, which keeps
 * the picker's line within 1 MHz of the peaks
-XCF GATE SRC sky130_fd_pr__cap_mim_m3_1 w=19.1 l=19.1
+XCF GATE SRC sky130_fd_pr__cap_mim_m3_1 w=18.4 l=18.4
 
-* bit 0, one unit: 133 fF MIM, 30 um switch, for a bank Q of 86 at ss
+* bit 0, one unit: 136 fF MIM, 30 um switch, for a bank Q of 84 at ss
 * and 85 C on the capacitance-only extraction. A wider one's off capacitance
 * would take code 0's reach.
 * Each unit's wiring, from Magic's RC extraction of the drawn cell with the unit
@@ -17,41 +17,41 @@ XCF GATE SRC sky130_fd_pr__cap_mim_m3_1 w=19.1 l=19.1
 * in Magic's resistors from the finger contacts to the one point where it
 * joins each device, which overstates them, since the contacts run along the
 * whole finger.
-XC0A GATE N0 sky130_fd_pr__cap_mim_m3_1 w=8.0 l=8.0
+XC0A GATE N0 sky130_fd_pr__cap_mim_m3_1 w=8.07 l=8.07
 XS0A N0 G0 SRC VSS sky130_fd_pr__nfet_01v8 w=30 l=0.15 nf=6 ad=4.35 as=4.35 pd=31.74 ps=31.74
 
 * bit 1, two units
-XC1A GATE N1 sky130_fd_pr__cap_mim_m3_1 w=8.0 l=8.0
+XC1A GATE N1 sky130_fd_pr__cap_mim_m3_1 w=8.07 l=8.07
 XS1A N1 G1 SRC VSS sky130_fd_pr__nfet_01v8 w=30 l=0.15 nf=6 ad=4.35 as=4.35 pd=31.74 ps=31.74
-XC1B GATE N1 sky130_fd_pr__cap_mim_m3_1 w=8.0 l=8.0
+XC1B GATE N1 sky130_fd_pr__cap_mim_m3_1 w=8.07 l=8.07
 XS1B N1 G1 SRC VSS sky130_fd_pr__nfet_01v8 w=30 l=0.15 nf=6 ad=4.35 as=4.35 pd=31.74 ps=31.74
 
 * bit 2, four units
-XC2A GATE N2 sky130_fd_pr__cap_mim_m3_1 w=8.0 l=8.0
+XC2A GATE N2 sky130_fd_pr__cap_mim_m3_1 w=8.07 l=8.07
 XS2A N2 G2 SRC VSS sky130_fd_pr__nfet_01v8 w=30 l=0.15 nf=6 ad=4.35 as=4.35 pd=31.74 ps=31.74
-XC2B GATE N2 sky130_fd_pr__cap_mim_m3_1 w=8.0 l=8.0
+XC2B GATE N2 sky130_fd_pr__cap_mim_m3_1 w=8.07 l=8.07
 XS2B N2 G2 SRC VSS sky130_fd_pr__nfet_01v8 w=30 l=0.15 nf=6 ad=4.35 as=4.35 pd=31.74 ps=31.74
-XC2C GATE N2 sky130_fd_pr__cap_mim_m3_1 w=8.0 l=8.0
+XC2C GATE N2 sky130_fd_pr__cap_mim_m3_1 w=8.07 l=8.07
 XS2C N2 G2 SRC VSS sky130_fd_pr__nfet_01v8 w=30 l=0.15 nf=6 ad=4.35 as=4.35 pd=31.74 ps=31.74
-XC2D GATE N2 sky130_fd_pr__cap_mim_m3_1 w=8.0 l=8.0
+XC2D GATE N2 sky130_fd_pr__cap_mim_m3_1 w=8.07 l=8.07
 XS2D N2 G2 SRC VSS sky130_fd_pr__nfet_01v8 w=30 l=0.15 nf=6 ad=4.35 as=4.35 pd=31.74 ps=31.74
 
 * bit 3, eight units
-XC3A GATE N3 sky130_fd_pr__cap_mim_m3_1 w=8.0 l=8.0
+XC3A GATE N3 sky130_fd_pr__cap_mim_m3_1 w=8.07 l=8.07
 XS3A N3 G3 SRC VSS sky130_fd_pr__nfet_01v8 w=30 l=0.15 nf=6 ad=4.35 as=4.35 pd=31.74 ps=31.74
-XC3B GATE N3 sky130_fd_pr__cap_mim_m3_1 w=8.0 l=8.0
+XC3B GATE N3 sky130_fd_pr__cap_mim_m3_1 w=8.07 l=8.07
 XS3B N3 G3 SRC VSS sky130_fd_pr__nfet_01v8 w=30 l=0.15 nf=6 ad=4.35 as=4.35 pd=31.74 ps=31.74
-XC3C GATE N3 sky130_fd_pr__cap_mim_m3_1 w=8.0 l=8.0
+XC3C GATE N3 sky130_fd_pr__cap_mim_m3_1 w=8.07 l=8.07
 XS3C N3 G3 SRC VSS sky130_fd_pr__nfet_01v8 w=30 l=0.15 nf=6 ad=4.35 as=4.35 pd=31.74 ps=31.74
-XC3D GATE N3 sky130_fd_pr__cap_mim_m3_1 w=8.0 l=8.0
+XC3D GATE N3 sky130_fd_pr__cap_mim_m3_1 w=8.07 l=8.07
 XS3D N3 G3 SRC VSS sky130_fd_pr__nfet_01v8 w=30 l=0.15 nf=6 ad=4.35 as=4.35 pd=31.74 ps=31.74
-XC3E GATE N3 sky130_fd_pr__cap_mim_m3_1 w=8.0 l=8.0
+XC3E GATE N3 sky130_fd_pr__cap_mim_m3_1 w=8.07 l=8.07
 XS3E N3 G3 SRC VSS sky130_fd_pr__nfet_01v8 w=30 l=0.15 nf=6 ad=4.35 as=4.35 pd=31.74 ps=31.74
-XC3F GATE N3 sky130_fd_pr__cap_mim_m3_1 w=8.0 l=8.0
+XC3F GATE N3 sky130_fd_pr__cap_mim_m3_1 w=8.07 l=8.07
 XS3F N3 G3 SRC VSS sky130_fd_pr__nfet_01v8 w=30 l=0.15 nf=6 ad=4.35 as=4.35 pd=31.74 ps=31.74
-XC3G GATE N3 sky130_fd_pr__cap_mim_m3_1 w=8.0 l=8.0
+XC3G GATE N3 sky130_fd_pr__cap_mim_m3_1 w=8.07 l=8.07
 XS3G N3 G3 SRC VSS sky130_fd_pr__nfet_01v8 w=30 l=0.15 nf=6 ad=4.35 as=4.35 pd=31.74 ps=31.74
-XC3H GATE N3 sky130_fd_pr__cap_mim_m3_1 w=8.0 l=8.0
+XC3H GATE N3 sky130_fd_pr__cap_mim_m3_1 w=8.07 l=8.07
 XS3H N3 G3 SRC VSS sky130_fd_pr__nfet_01v8 w=30 l=0.15 nf=6 ad=4.35 as=4.35 pd=31.74 ps=31.74
 
 * off-unit hold, 165 kohm to VHOLD (half of VDD, from syltune_blank)
