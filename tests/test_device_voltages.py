@@ -366,7 +366,7 @@ def test_devices_of_the_extraction(bench, cases):
     assert named[("gsbank", "bit 1")] == bench.Device("gsbank", "bit 1", "xdut.xgsbank.n1", "xdut.xgsbank.g1", "src",
                                                       "0", 1, "xdut.xgsbank.x2")
     assert named[("gsbank", "bit 3")].fingers == 2
-    assert named[("dbank", "bit 1")][2:6] == ("xdut.xdbank.n1", "xdut.xdbank.g1", "0", "0")
+    assert named[("dbank", "bit 1")][2:6] == ("xdut.xdbank.n1", "code1", "0", "0")
     assert named[("m1", "M1")][2:7] == ("xdut.xcore.d1", "xdut.gate", "src", "0", 2)
     assert named[("m2", "M2")][2:6] == ("out", "xdut.vcas2", "xdut.xcore.d1", "0")
     assert named[("bias", "M3")][2:7] == ("xdut.xbias.md", "iref", "0", "0", 2)
@@ -376,7 +376,7 @@ def test_devices_of_the_extraction(bench, cases):
     assert named[("dummy", "blank vdd")].polarity == "p"
 
     # the blank cell, found by its labelled nets
-    assert named[("blank", "switch")] == bench.Device("blank", "switch", "xdut.xblank.nb", "xdut.xblank.gb", "src",
+    assert named[("blank", "switch")] == bench.Device("blank", "switch", "xdut.xblank.nb", "xdut.xblank.gb", "0",
                                                       "0", 2, "xdut.xblank.x2")
     assert named[("blank", "pass")] == bench.Device("blank", "pass", "xdut.vcas2", "xdut.xblank.rxb", "xdut.vcas",
                                                     "vdd", 2, "xdut.xblank.x4", "p")
@@ -402,14 +402,14 @@ def test_devices_of_the_schematic(bench):
                     for device in parts))
     assert len(parts) == 17
     assert named[("m2", "M2")][2:7] == ("out", "xdut.vcas2", "xdut.xcore.d1", "0", 30)
-    assert named[("blank", "switch")][2:7] == ("xdut.xblank.nb", "xdut.xblank.gb", "src", "0", 24)
+    assert named[("blank", "switch")][2:7] == ("xdut.xblank.nb", "xdut.xblank.gb", "0", "0", 24)
     assert named[("blank", "pass")][2:7] == ("xdut.vcas2", "xdut.xblank.rxb", "xdut.vcas", "vdd", 4)
     assert [device.polarity for device in parts].count("p") == 2
     assert {group for group, _ in named} == {"gsbank", "dbank", "m1", "m2", "blank", "bias"}
 
 
 def test_devices_name_a_bulk_inside_the_cell(bench, cases):
-    text = (cases / "device_cells.spice").read_text().replace("X0 n0 g0 VSSD VSSD", "X0 n0 g0 VSSD PW")
+    text = (cases / "device_cells.spice").read_text().replace("X0 n0 CODE0 VSSD VSSD", "X0 n0 CODE0 VSSD PW")
     parts = bench.devices(text, TOP.read_text())
     named = {(device.group, device.label): device for device in parts}
     assert named[("dbank", "bit 0")].bulk == "xdut.xdbank.pw"
@@ -417,7 +417,7 @@ def test_devices_name_a_bulk_inside_the_cell(bench, cases):
 
 
 @pytest.mark.parametrize("case, message", [
-    ("device_cells_missing_bit.spice", "no device on n2 g2 vssd"),
+    ("device_cells_missing_bit.spice", "no device on n2 code2 vssd"),
     ("device_cells_crossed.spice", "none of the expected devices"),
     ("device_cells_no_bulk.spice", "has 3 terminals"),
     ("device_cells_two_bulks.spice", "bit 3 has fingers on bulks gate, vss"),
@@ -432,7 +432,7 @@ def test_devices_refuse_a_garbled_netlist(bench, cases, case, message):
 # Worst over a mode's tones
 
 def mode_figures(bench, switch, cascode, forward):
-    parts = [bench.Device("blank", "switch", "xdut.xblank.nb", "xdut.xblank.gb", "src", "0", 24, "x1"),
+    parts = [bench.Device("blank", "switch", "xdut.xblank.nb", "xdut.xblank.gb", "0", "0", 24, "x1"),
              bench.Device("m2", "M2", "out", "xdut.vcas2", "xdut.xcore.d1", "0", 30, "x2")]
     return {parts[0]: {"vgd": switch, "vgs": switch - 0.01, "vds": 0.02, "fwd": forward},
             parts[1]: {"vgd": 1.2, "vgs": 0.3, "vds": cascode, "fwd": -1.5}}

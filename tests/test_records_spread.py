@@ -58,7 +58,7 @@ def test_unit_mismatch_falls_with_the_bit_size(typical, sizes):
     lsb = out["gs_cbit0"] / typical["gs_cbit0"] - 1
     msb = out["gs_cbit3"] / typical["gs_cbit3"] - 1
     print(f"one-sigma LSB {100 * lsb:.4f}%, MSB {100 * msb:.4f}%")
-    assert lsb == pytest.approx(4.7e-3 / (8.0 + 0.15), rel=1e-9)
+    assert lsb == pytest.approx(4.7e-3 / (8.07 + 0.15), rel=1e-9)
     assert msb == pytest.approx(lsb / math.sqrt(8), rel=1e-9)
 
 

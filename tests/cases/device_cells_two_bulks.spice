@@ -21,10 +21,10 @@ X6 GATE n3 sky130_fd_pr__cap_mim_m3_1 l=7.7 w=7.7
 .ends syltune_gsbank
 
 .subckt syltune_dbank OUT CODE3 CODE2 CODE1 CODE0 VHOLD VDD VSS VSSD
-X0 n0 g0 VSSD VSSD sky130_fd_pr__nfet_01v8 ad=0.825 pd=5.33 as=1.55 ps=10.62 w=5 l=0.15
-X1 VSSD g1 n1 VSSD sky130_fd_pr__nfet_01v8 ad=0.825 pd=5.33 as=0.825 ps=5.33 w=5 l=0.15
-X2 n2 g2 VSSD VSSD sky130_fd_pr__nfet_01v8 ad=0.825 pd=5.33 as=0.825 ps=5.33 w=5 l=0.15
-X3 n3 g3 VSSD VSSD sky130_fd_pr__nfet_01v8 ad=0.825 pd=5.33 as=0.825 ps=5.33 w=5 l=0.15
+X0 n0 CODE0 VSSD VSSD sky130_fd_pr__nfet_01v8 ad=0.825 pd=5.33 as=1.55 ps=10.62 w=5 l=0.15
+X1 VSSD CODE1 n1 VSSD sky130_fd_pr__nfet_01v8 ad=0.825 pd=5.33 as=0.825 ps=5.33 w=5 l=0.15
+X2 n2 CODE2 VSSD VSSD sky130_fd_pr__nfet_01v8 ad=0.825 pd=5.33 as=0.825 ps=5.33 w=5 l=0.15
+X3 n3 CODE3 VSSD VSSD sky130_fd_pr__nfet_01v8 ad=0.825 pd=5.33 as=0.825 ps=5.33 w=5 l=0.15
 X4 VSSD VSSD VSSD VSSD sky130_fd_pr__nfet_01v8 ad=0.825 pd=5.33 as=0 ps=0 w=5 l=0.15
 .ends syltune_dbank
 
