@@ -455,13 +455,13 @@ VH vhold 0 dc {vhold:.6f} ac 0
     control += [f"alterparam level={vdd:.6f}", f"alterparam cas2={vcas:.6f}", "reset"]
     for level in levels:
         control += [f"alter VRX = {level:.4f}",
-                    "alter VG acmag=1", f"ac lin 1 {CENTRE_MHZ}e6 {CENTRE_MHZ}e6", "print imag(i(vs))",
+                    "alter VG acmag=1", f"ac lin 1 {CENTRE_MHZ}e6 {CENTRE_MHZ}e6", "print imag(i(vg))",
                     "destroy all", "alter VG acmag=0",
                     "alter VC2 acmag=1", f"ac lin 1 {LOW_MHZ[0]}e6 {LOW_MHZ[0]}e6", "print real(i(vc))",
                     "destroy all", "alter VC2 acmag=0"]
     sim.progress("blank cell: receive and blank at its pins, and RXEN between the levels")
     log = sim.run(point, "blank", sim.deck(point, "blank cell at its pins", body, "\n".join(control)))
-    switching = sim.printed(log, ["imag(i(vs))", "real(i(vc))"], times=len(levels))
+    switching = sim.printed(log, ["imag(i(vg))", "real(i(vc))"], times=len(levels))
 
     params = {"g_hu": g_hu, "g_hd": g_hd, "vdd0": vdd}
     for mode, suffix in (("receive", "rx"), ("blank", "bl")):
@@ -489,7 +489,7 @@ VH vhold 0 dc {vhold:.6f} ac 0
             params["c_hold"] = characterise.admittance_fit(hold["frequency"], -hold["i(vh)"])[1]
 
     # where RXEN turns the nfets and the pfet to receive
-    for name, key in (("imag(i(vs))", "bl"), ("real(i(vc))", "pass")):
+    for name, key in (("imag(i(vg))", "bl"), ("real(i(vc))", "pass")):
         values = np.asarray(switching[name])
         if abs(values[-1] - values[0]) < 1e-12:
             raise sim.SimulationError(f"{name} does not move with RXEN, so its switching point cannot be fitted")

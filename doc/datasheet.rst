@@ -9,7 +9,9 @@ across the input device's gate and source sets the input resonance, and a
 matching bank on the drain tank, driven by the same code, moves the output
 resonance with it. You pick the code for each sensor with the production trim
 procedure from a tester's gain sweep at four codes, and fuse it outside the
-macro onto the static code pins. The macro holds no logic.
+macro onto the static code pins. A receive-enable pin, RXEN, blanks the
+amplifier while the reader transmits and brings it back within nanoseconds for
+the sensor's ring-down. The macro holds no clocked logic.
 
 Block diagram
 -------------
@@ -25,7 +27,10 @@ Block diagram
    gnd ------ Ls ---- SRC -------+------ M1 source               dbank    +- 2 pF load
                       |                                     (OUT to VSSD) |
    VDD - Iref ------> IREF - bias: M3 mirror, feed resistor -> GATE       |
-                      |            VCAS (decoupled) -> M2 gate            |
+                      |            VCAS divider (decoupled)               |
+                      |  blank: VCAS -> switch -> VCAS2 -> M2 gate        |
+                      |         14 pF switched from GATE to VSS, VHOLD    |
+   controller ------> RXEN -> blank (VDD receive, VSS blank)              |
                       |  RL: OUT to VDD (core)                            |
                       |  CODE[3:0] -> gsbank and dbank                    |
                       |  VDD decoupled to VSSD (11 pF)                    |
@@ -58,7 +63,12 @@ Pins
    * - CODE3..CODE0
      - input
      - trim code, binary, CODE3 the MSB, static at VSS or VDD; a higher code
-       tunes lower
+       tunes lower. The drain bank's switch gates sit on these pins, so drive
+       them through about 1 kohm or less.
+   * - RXEN
+     - input
+     - receive enable from the reader's controller: VDD to receive, VSS to
+       blank while the reader transmits
    * - VDD
      - supply
      - 1.62 to 1.98 V, decoupled to VSSD on chip by 11 pF
@@ -78,6 +88,45 @@ stable from 10 MHz to 3 GHz at every code (the package rows under Electrical
 characteristics). Do not join VSS and VSSD on one wire or on chip. With the
 drain bank's ground on VSS behind 1 nH, K fell to -0.23 at 2.2 GHz at
 ff_n40C_1v98_rchigh (finding N1 of doc/design_review.rst).
+
+Modes
+-----
+
+RXEN selects the mode. In receive (RXEN at VDD) the amplifier is the one that
+the characteristics below describe. In blank (RXEN at VSS) the reader's own
+burst reaches RFIN through its transmit-receive switch. A 14 pF switched MIM
+then ties GATE to VSS, which detunes the input without moving the gate's DC,
+and M2's gate (VCAS2) is cut from VCAS and pulled to VSS, so the drain current
+stops. The replica cascode in the bias block keeps VCAS, so the mirror and the
+gate stay where they were, and when RXEN rises M2's gate takes its charge from
+VCAS's decoupling. The gain is back within 1 dB of its settled value in about
+10 to 16 ns.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 40 26
+
+   * - Mode
+     - Condition
+     - Row
+   * - receive
+     - -30 dBm at each picked code's target
+     - receive_rating, receive_forward
+   * - blank
+     - 0 dBm at each picked code's target, RXEN at VSS
+     - blank_rating, blank_forward
+   * - blank, supply
+     - reference current still drawn, typical
+     - blank_power
+   * - blank to receive
+     - a 0 dBm burst ends, RXEN rises 20 ns later, a -50 dBm tone at the
+       315 MHz code's target throughout
+     - recovery, model_recovery
+
+A sensor's ring-down decays with a time constant of about 1 us (a loaded Q of
+1,000 at 315 MHz), so each 0.1 us of recovery costs about 0.9 dB of the first
+echo. Raise RXEN once the burst has ended at RFIN. The rows' figures are in the
+results table under Electrical characteristics.
 
 Absolute maximum ratings
 ------------------------
@@ -214,8 +263,8 @@ the tolerance records do.
 Electrical characteristics
 --------------------------
 
-Every row simulates the core and both banks extracted from their layout
-(capacitance only), with the bias block and the estimated loads of the routes
+Every row simulates the core, both banks and the receive-enable cell
+extracted from their layout (capacitance only), with the bias block and the estimated loads of the routes
 between the cells from the schematic. Least and most are taken over the five
 locked corners (tt_027C_1v80, ss_085C_1v62_rclow, ss_n40C_1v62_rchigh,
 ss_085C_1v62_rchigh and ff_n40C_1v98_rchigh) and, where a row names it, over 20
@@ -651,35 +700,40 @@ Blocks
      - Contents
    * - syltune_core
      - spice/syltune_core.spice
-     - M1 (300 um, 60 fingers), M2 cascode (150 um), CB (20 MIM units of
-       1.8 pF, top plates on RFIN), RL (res_high_po, 485 ohm), VCAS decoupling
-       (3.6 pF)
+     - M1 (300 um, 60 fingers), M2 cascode (150 um) with its gate on VCAS2, CB
+       (20 MIM units of 1.8 pF, top plates on RFIN), RL (res_high_po,
+       485 ohm), VCAS decoupling (3.6 pF)
    * - syltune_gsbank
      - spice/syltune_gsbank.spice
-     - 0.98 pF fixed MIM and 15 units of 133 fF MIM with a 30 um switch, bits
-       of 1, 2, 4 and 8 units, 165 kohm hold resistors to VDD, 21 kohm
+     - 0.69 pF fixed MIM and 15 units of 136 fF MIM with a 30 um switch, bits
+       of 1, 2, 4 and 8 units, 165 kohm hold resistors to VHOLD, 21 kohm
        switch-gate feeds
    * - syltune_dbank
      - spice/syltune_dbank.spice
-     - 117 fF fixed MIM and 15 units of 164 fF MIM with a 30 um switch, built
-       like the gate-source bank on VSSD, with 6 x 1.8 pF of VDD to VSSD
-       decoupling
+     - 62 fF fixed MIM and 15 units of 168 fF MIM with a 30 um switch, built
+       like the gate-source bank on VSSD but with the switch gates on the code
+       pins, and 6 x 1.8 pF of VDD to VSSD decoupling
    * - syltune_bias
      - spice/syltune_bias.spice
      - M3 mirror (M1 over 30), M4 replica cascode (M2 over 30) under VCAS,
-       VCAS from a diode-connected M5 fed by res_high_po, 44 kohm feed to the
+       VCAS from a res_high_po divider at 0.785 of VDD, 44 kohm feed to the
        gate, 1.8 pF mirror-node bypass
+   * - syltune_blank
+     - spice/syltune_blank.spice
+     - blank unit (9 MIMs of 28 um, 14 pF, GATE to VSS through a 120 um
+       switch), RXEN inverter, 20 um pfet pass from VCAS to VCAS2 and its
+       pull-down, VHOLD divider at 0.66 of VDD with 1.8 pF of decoupling
    * - syltune_lna
      - spice/syltune_lna.spice
      - top cell: wiring and estimated loads of the routes between the cells
 
-An off unit's inner node is held at VDD through its hold resistor, so the
-switch's drain junction stays reverse-biased over the swing of small inputs.
-The same hold puts an off drain-bank switch at the supply plus OUT's swing from
-drain to source, which limits the safe input (see Absolute maximum ratings).
-The mirror's drain sits under a
-replica of the cascode, so M3 and M1 see the same drain voltage and the 30:1
-ratio holds.
+An off unit's inner node rests at VHOLD through its hold resistor, so the
+switch's drain junction stays reverse-biased over the swing, and its
+drain-source and drain-gate voltages stay within the rating at -30 dBm. VCAS
+follows the supply, which keeps M1's drain near 0.7 V at 1.98 V, so M2's
+drain-source voltage stays within the rating while OUT swings above the
+supply. The mirror's drain sits under a replica of the cascode, so M3 and M1
+see nearly the same drain voltage and the 30:1 ratio holds.
 
 Trim procedure
 --------------
@@ -877,8 +931,8 @@ Magic's MIM over-count (``make mim-check``) are described under Layout.
 Layout
 ------
 
-The core and both banks are drawn by layout/syltune.tcl from the kit's Magic
-device generators, and ``make layout`` writes build/layout/CELL.gds. The bias
+The core, both banks and the receive-enable cell are drawn by
+layout/syltune.tcl from the kit's Magic device generators, and ``make layout`` writes build/layout/CELL.gds. The bias
 block and the routes between the cells are not drawn yet and stay a schematic.
 
 .. list-table::
@@ -895,17 +949,25 @@ block and the routes between the cells are not drawn yet and stay a schematic.
        the bottom plates on GATE, RL, two 30 um VCAS decoupling units, D1 and
        OUT on metal2 with metal3 stitched on top
    * - syltune_gsbank
-     - 170.9 x 105.9 um
+     - 171.4 x 102.7 um
      - 15 units (MIM and 30 um switch) in a 5 x 3 array inside a ring of 20
        dummy units, each bit spread about the centre, source tracks on metal2
        and metal3 fed from both ends into a 10 um strap, a 10 um metal5 spine,
        the fixed MIM under the strap at the ports, snaked hold and gate-feed
        resistors
    * - syltune_dbank
-     - 203.4 x 135.5 um
+     - 203.4 x 133.8 um
      - built like the gate-source bank on its own ground VSSD, with a deep
-       n-well stripe under each switch column, a VSS tap ring around the cell
-       and 11 pF of VDD to VSSD decoupling above the array
+       n-well stripe under each switch column, a VSS tap ring around the cell,
+       the switch gates wired straight to the code pins and 11 pF of VDD to
+       VSSD decoupling above the array
+   * - syltune_blank
+     - 299.3 x 78.2 um
+     - the blank unit as a row of nine 28 um MIMs with their top plates on a
+       metal4 bar (GATE) and the 24-finger switch at its end, its source on
+       wide metal3 to the VSS rail, the snaked gate-feed and hold resistors,
+       the RXEN inverter, the pfet pass in its own ring tied to VDD, the
+       pull-down, and the VHOLD divider with its 1.8 pF decoupling
 
 In the bank arrays the bits sit as follows (rows of the 5 x 3 active part):
 3 3 2 3 3, 2 1 0 1 2 and 3 3 2 3 3. In each bank the switch sources run on
@@ -924,7 +986,7 @@ carries 73% of the current by sheet resistance: 1.04 mA/um on metal3 and
 on metal3 and 2.8 mA/um on metal2 at 90 C, and the open-PDK estimate for
 metal2 is about 0.65 mA/um.
 
-The analog configuration (signoff/syltune_core.toml) checks the three cells for
+The analog configuration (signoff/syltune_core.toml) checks the four cells for
 DRC (the kit's KLayout deck and Magic's full rules), LVS and extraction, at
 tt_027C_1v80, ss_085C_1v62_rclow and ff_n40C_1v98_rchigh, with one row on each
 cell alone. The areas and wiring capacitance below are the report's figures.

@@ -260,10 +260,10 @@ names the cover that the work still to come must provide.
      - The datasheet states the largest input at which every device keeps the
        rating. The receive-enable mode, with a lower hold voltage, then
        carries the burst.
-     - In part. The datasheet states the largest safe input per corner and
-       code from the device-voltage record (``make devices``, ladder down to
-       -60 dBm at 1.80 and 1.98 V, with the bulk terminals). Open: the rating
-       rows of the receive-enable design (L1).
+     - The datasheet states the largest safe input per corner and code from
+       the device-voltage record (``make devices``, a ladder from -60 dBm at
+       1.80 and 1.98 V, with the bulk terminals), and the receive-enable rows
+       hold the rating at -30 dBm in receive and at 0 dBm in blank (L1).
    * - K4
      - The worst input match sat at ss_085C_1v62_rchigh, which no corner or
        crossing ran. There the trim bench gave S11 of -10.42 dB at 285 MHz
@@ -335,7 +335,11 @@ names the cover that the work still to come must provide.
      - One rating from the SkyWater SKY130 PDK documentation (Device details,
        1.8V NMOS FET) and the supply: MOS pairs at most 2.0 V peak, junctions
        forward-biased by at most 0.3 V.
-     - Open. The rating rows in receive and in blank.
+     - ``receive_rating``, ``receive_forward``, ``blank_rating`` and
+       ``blank_forward`` at every locked corner (benches devices_receive and
+       devices_blank), and the planted fault tests/faults/dbank_hold_vdd.patch,
+       caught by ``receive_rating``. The rating and what it leaves out are in
+       the datasheet.
    * - L2
      - Pulling VCAS low in blank also turns off the replica cascode M4. In a
        trial GATE moved from 0.78 to 1.44 V in 2 us of blank, and the current
@@ -343,7 +347,10 @@ names the cover that the work still to come must provide.
      - serious
      - M2's gate gets its own net, switched from VCAS in syltune_blank, and
        M4 keeps VCAS.
-     - Open. M2's own gate net, with the recovery and blank power rows.
+     - M2's gate on VCAS2, fed from VCAS through a pfet pass in syltune_blank.
+       ``recovery`` at every locked corner and ``blank_power`` at typical
+       (recovery bench), and the planted fault
+       tests/faults/m2_gate_on_vcas.patch, caught by ``blank_power``.
    * - L3
      - A 5 pF blank unit leaves 1.16 V from gate to source at +10 dBm and
        285 MHz. Its 90 fF to ground on GATE takes S11 at 285 MHz at
@@ -351,7 +358,11 @@ names the cover that the work still to come must provide.
      - serious
      - The blank target is 0 dBm, with a unit of about 8 pF sized at 285 MHz
        and its ground capacitance placed on SRC's side.
-     - Open. The blank rating row, and ``s11_285`` at ss_085C_1v62_rchigh.
+     - ``blank_rating`` and ``s11_285``. Across GATE and SRC the burst's loop
+       current through Ls took M2 over the rating in blank (2.021 V), so the
+       unit returns to VSS and is 14 pF (doc/failures.rst); its 0.25 pF off
+       capacitance at the gate is given back by the gate-source bank's fixed
+       MIM.
    * - L4
      - The draft top layout placed four cells and routed RXEN to both banks,
        and a CODE2/CODE3 swap on the top cell's schematic line alone stops
@@ -367,9 +378,8 @@ names the cover that the work still to come must provide.
      - serious
      - M2's gate voltage becomes a large-signal input of the drain current,
        and VCAS is fed from VDD.
-     - In part. M2's gate drives the model's drain current and VCAS is fed
-       from VDD, covered as K2. Open: the model recovery row, which comes with
-       the receive enable.
+     - M2's own gate VCAS2 drives the model's drain current and VCAS is a
+       divider from VDD, covered as K2, and ``model_recovery`` at typical.
    * - L6
      - The CPU estimate of 2 to 6 minutes was about five times low. The
        models configuration took 608 s, 480 s of it in the iip3 bench, and
@@ -377,18 +387,19 @@ names the cover that the work still to come must provide.
      - minor
      - A shorter two-tone, device transients of about 100 ns from the
        operating point, and each fault aimed at a short bench.
-     - In part. The iip3 bench's two-tone now runs about two minutes, the
-       mirror fault has its own short bench, and the README gives CI's time
-       and its longest bench. Open: the 100 ns device transients of the
-       receive-enable rows.
+     - The iip3 bench's two-tone runs about two minutes, the mirror fault has
+       its own short bench, the device benches run 0.1 us a tone from the
+       operating point, and the README gives CI's time and its longest bench.
    * - L7
      - A mid-supply hold adds 17.5 fF to the drain bank at code 0, about
        1 MHz against code 0's 0.8 MHz margin at ss_n40C_1v62_rchigh.
      - minor
      - About 18 fF is trimmed from the drain bank's fixed MIM, and code 15
        and the in-band step are checked again.
-     - Open. ``reach_code0``, ``reach_code15`` and ``inband_step`` with the
-       lower hold voltage.
+     - ``reach_code0``, ``reach_code15`` and ``inband_step``, and make
+       mim-check. The lower hold narrowed the codes' range by about 1.8 MHz,
+       so VHOLD sits at 0.66 of VDD, both banks' units grew and both fixed
+       MIMs were trimmed (doc/failures.rst).
    * - L8
      - At the -20.7 dBm 1 dB point OUT swings about 1.6 V, three times the
        drain swing that the model is fitted over.

@@ -461,6 +461,18 @@ the codes' range, and the fixed MIMs trimmed to 0.69 pF and 62 fF. Code 0 then p
 netlist at ss_085C_1v62_rclow, and the largest in-band step was 9.52 MHz at
 ff_n40C_1v98_rchigh.
 
+Start-up slowed by the blank unit
+---------------------------------
+
+The power bench at ff_n40C_1v98_rchigh read a start-up error of 7.07% and a
+settle change of 2.41% (1% each at most). The blank unit's 14 pF holds the
+gate's DC in receive, so the gate charged through the 44 kohm feed into about
+60 pF, and the unit's inner node, coupled up through the unit as the supply
+rose, decayed through its 165 kohm hold with a time constant near 5 us. The
+hold was cut to 40 kohm, which left 2.73%, and the feed to 25 kohm, which
+brings the gate's time constant to about 1.5 us. Both are shunts at the gate,
+and together they cost about 0.035 of F.
+
 Process point refused by the trim
 ---------------------------------
 

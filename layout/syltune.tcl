@@ -455,15 +455,15 @@ rect m1 $end [- $top 2.11] [+ $end 0.35] [+ $top 0.5]
 rect via1 [+ $end 0.045] [- $oy 0.13] [+ $end 0.305] [+ $oy 0.13]
 tag GB m2 [+ $ox 7] [- $oy 0.3] [+ $ox 8] [+ $oy 0.3] 0
 
-# Hold NB to VSS through the 165 kohm snake below the last unit
+# Hold NB to VSS through the 40 kohm snake below the last unit
 set hold 150.0
-lassign [snake RHB $hold -40.0 33.73 5] end top
+lassign [snake RHB $hold -20.9 14.63 3] end top
 rect m1 $end [- $top 2.11] [+ $end 0.35] [+ $top 0.5]
 rect m1 [- $end 0.65] [+ $top 0.1] [+ $end 0.35] [+ $top 1.1]
 foreach layer {via1 via2} { rect $layer [- $end 0.55] [+ $top 0.2] [+ $end 0.25] [+ $top 1.0] }
 rect m3 [- $end 0.65] [+ $top 0.1] [+ $end 0.35] 0.5
 tag NB m3 [- $end 0.65] -2.0 [+ $end 0.35] -1.0 0
-rect m1 $hold -41.5 [+ $hold 0.35] -37.84
+rect m1 $hold -41.5 [+ $hold 0.35] -18.79
 rect m2 [- $hold 0.05] -41.5 [+ [lindex $source 0] 1.4] -40.6
 rect via1 [+ $hold 0.045] -41.4 [+ $hold 0.305] -40.7
 rect via2 [+ [lindex $source 0] 0.15] -41.4 [+ [lindex $source 0] 1.25] -40.7

@@ -20,8 +20,11 @@ XM4 IREF VCAS MD VSS sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=1
 XRV VDD VCAS VSS sky130_fd_pr__res_high_po_0p35 l=30
 XRD VCAS VSS VSS sky130_fd_pr__res_high_po_0p35 l=110
 
-* feed to the gate: 44 kohm keeps its noise near 0.02 of F
-XRF IREF GATE VSS sky130_fd_pr__res_high_po_0p35 l=43
+* feed to the gate, 25 kohm: the gate's DC settles through it into CB, the
+* gate and the blank unit (about 60 pF) with a time constant of 1.5 us, and
+* its noise stays near 0.035 of F. At 44 kohm the blank unit's 14 pF took the
+* start-up to 2.7% off the settled current 20 us after the supply ramp.
+XRF IREF GATE VSS sky130_fd_pr__res_high_po_0p35 l=24
 
 * mirror node bypass, 1.8 pF
 XCM IREF VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30

@@ -47,12 +47,13 @@ XSB NB GB VSS VSS sky130_fd_pr__nfet_01v8 w=120 l=0.15 nf=24
 * about 4 ns (21 kohm into about 0.18 pF) when RXEN rises.
 XRGB RXB GB VSS sky130_fd_pr__res_high_po_0p35 l=21
 
-* blank unit hold, 165 kohm to VSS: NB rests where the switch puts it, so it
-* does not move when RXEN rises (held at VHOLD, NB recharged through the 8 pF
-* for over 1 us after blank and lifted the gate by 30 mV). It swings with the
-* gate in receive, a few tens of millivolts, far from forward-biasing the
-* switch's junction. A shunt at the gate when off, so above 150 kohm.
-XRHB NB VSS VSS sky130_fd_pr__res_high_po_0p35 l=165
+* blank unit hold, 40 kohm to VSS: NB rests where the switch puts it, so it
+* does not move when RXEN rises (held at VHOLD, NB recharged through the unit
+* for over 1 us after blank and lifted the gate by 30 mV). NB follows the gate
+* through the 14 pF as the supply comes up, and 165 kohm let it settle with a
+* time constant of about 5 us, which held the drain current 6% low 20 us after
+* the supply ramp. 40 kohm is a shunt at the gate like the 44 kohm feed.
+XRHB NB VSS VSS sky130_fd_pr__res_high_po_0p35 l=40
 
 * M2's gate switch, a pfet: VCAS sits at 0.785 of VDD, too high for an
 * nfet's gate drive at 1.62 V. 20 um gives about 0.3 kohm, in series with

@@ -8,7 +8,11 @@ source trims the gate-source capacitance and so moves the input resonance. A
 second 4-bit bank on the drain tank, driven by the same code, moves the output
 resonance with it. A production trim procedure in Python reads a tester's gain
 sweep at four codes and picks the code for each sensor, and the code is fused
-outside the macro onto static pins.
+outside the macro onto static pins. A receive-enable pin, RXEN, blanks the
+amplifier while the reader transmits: a switched 14 pF MIM detunes the input,
+the cascode's own gate is pulled down so that the current stops, and every
+device stays within its rating at 0 dBm in. When RXEN rises the gain is back
+within 1 dB in about 10 to 16 ns, in time for the sensor's ring-down.
 
 ```
  off-chip           |                   syltune_lna                    | off-chip
@@ -20,7 +24,10 @@ outside the macro onto static pins.
  gnd ------ Ls ---- SRC -------+------ M1 source              dbank    +- 2 pF load
                     |                                     (OUT to VSSD)|
  VDD - Iref ------> IREF - bias: M3 mirror, feed resistor -> GATE      |
-                    |            VCAS (decoupled) -> M2 gate           |
+                    |            VCAS divider (decoupled)              |
+                    |  blank: VCAS -> switch -> VCAS2 -> M2 gate       |
+                    |         14 pF switched from GATE to VSS, VHOLD   |
+ controller ------> RXEN -> blank (VDD receive, VSS blank)             |
                     |  RL: OUT to VDD (core)                           |
                     |  CODE[3:0] -> gsbank and dbank                   |
                     |  VDD decoupled to VSSD (11 pF)                   |
@@ -32,8 +39,8 @@ Higher code means more capacitance and a lower frequency; code 0 tunes highest.
 
 ## Results
 
-Every row simulates the core and both banks extracted from their layout
-(layout/syltune.tcl) at the five locked corners of signoff/syltune.limits.toml,
+Every row simulates the core, both banks and the receive-enable cell extracted
+from their layout (layout/syltune.tcl) at the five locked corners of signoff/syltune.limits.toml,
 and the mismatch rows on 20 fixed-seed samples of both banks at typical.
 Trimmed rows are taken at the code that the trim procedure picks for 285, 315
 and 345 MHz. The datasheet (doc/datasheet.rst) defines each row and gives its
@@ -178,7 +185,7 @@ and name that clone:
 | benches/ | the benches that signoff runs (ngspice decks and Python command benches) |
 | python/syltune/ | measurements (noise figure, S11, Rollett K and abs(Delta), gain peak, tone amplitude, IIP3), the model's parameter extraction, the ngspice output reader, the bench runner, the records' stamps and tables, and the trim procedure |
 | model/ | the Verilog-A model |
-| layout/ | the Magic script that draws the core and both banks, and the banks' RC extraction |
+| layout/ | the Magic script that draws the core, both banks and the receive-enable cell, and the banks' RC extraction |
 | tests/ | unit tests; tests/cases holds their inputs; tests/faults holds the planted faults |
 | signoff/ | the locked limits, the two configurations and the pending list |
 | corners/ | the configurations of the corner crossings and of the long records, run outside CI |
