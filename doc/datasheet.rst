@@ -144,48 +144,26 @@ about VDD by design, so M2's drain and RL's end sit above the supply. M2's
 drain-source voltage is rated, while its drain junction's reverse bias and the
 resistor's body are not.
 
-The largest safe input is the highest power available from the 50 ohm source
-at which every device keeps the rating, with the tone at the code's own gain
-peak. ``make devices`` finds it on the transistors for the end codes and the
-codes that the trim procedure picks, climbing from -60 dBm to the first level
-that breaks the rating and then to 1 dB (doc/records/device_voltages.txt,
-commit 679530e, 23 minutes a corner on three cores).
+In receive the rating holds with a -30 dBm tone at the code that the trim
+procedure picks for each target, and in blank with a 0 dBm tone the same way,
+at every locked corner (the rows receive_rating, receive_forward, blank_rating
+and blank_forward under Electrical characteristics). The off bank units rest
+at VHOLD, 0.66 of VDD, and VCAS rises with the supply, which keeps the off
+switches and M2 within the rating while OUT swings above the supply. In blank
+M2 is cut and holds the supply from drain to source, so the burst must not
+pull M1's drain below VSS: the blank unit returns the burst's current to VSS
+rather than through Ls.
 
-.. list-table::
-   :header-rows: 1
-   :widths: 22 26 26 26
+The largest safe input in receive is the highest power available from the
+50 ohm source at which every device keeps the rating, with the tone at the
+code's own gain peak. ``make devices`` finds it on the transistors for the end
+codes and the codes that the trim procedure picks, climbing from -60 dBm to the
+first level that breaks the rating and then to 1 dB
+(doc/records/device_voltages.txt).
 
-   * - Code
-     - tt_027C_1v80
-     - ff_n40C_1v98_rchigh
-     - Set by
-   * - 0
-     - -38 dBm
-     - -59 dBm
-     - off drain-bank switch, drain to source
-   * - picked for 345 MHz
-     - -38 dBm (code 1)
-     - -59 dBm (code 1)
-     - off drain-bank switch, drain to source
-   * - picked for 315 MHz
-     - -37 dBm (code 5)
-     - -59 dBm (code 4)
-     - off drain-bank switch, drain to source
-   * - picked for 285 MHz
-     - -37 dBm (code 11)
-     - -58 dBm (code 9)
-     - off drain-bank switch, drain to source
-   * - 15
-     - -28 dBm
-     - -33 dBm
-     - M2, drain to source
+.. begin safe input
 
-So the macro is rated below -40 dBm at the typical corner only. At 1.98 V the
-off drain-bank switches hold the supply from drain to gate and source without
-a signal, and about -58 dBm adds the 20 mV that the rating leaves. An off
-unit's inner node is held at VDD, and OUT's swing rides on it. Keep the
-available input below -60 dBm at the highest supply, or below -40 dBm at
-1.80 V.
+.. end safe input
 
 The supply must stay within the operating range below.
 

@@ -108,16 +108,16 @@ spread_refused and tolerance_inband_step, which are not rows of these reports.
 ## Status
 
 Every locked and project row is met on the extracted cells at the five locked
-corners and under mismatch, and the drawn cells pass DRC and LVS. The bank
-faults, the layout fault, the ground-slip fault and the model fault are planted
-(tests/faults), and each fails its row or LVS. The extremes of the ranges and
-the board tolerances are recorded in doc/crossings.rst. Five items stand in
-signoff/pending. Both banks' Q on Magic's RC extraction stays under 50 (49.53
-and 41.56). Magic's MIM over-count is a tool item, with `make mim-check`
-standing in. Outside the locked corners, code 0 peaks at 348.38 MHz at the
-ff_085C_1v62_rchigh crossing, and one pair of 1% inductor errors with the
-reference 10% high takes the in-band step to 9.72 MHz. The datasheet is
-doc/datasheet.rst.
+corners and under mismatch, in receive and, for the receive-enable rows, in
+blank, and the drawn cells pass DRC and LVS. The bank faults, the layout fault,
+the ground-slip fault, the model fault, the drain bank's hold on VDD and M2's
+gate left on VCAS are planted (tests/faults), and each fails its row or LVS.
+The extremes of the ranges and the board tolerances are recorded in
+doc/crossings.rst. The items in signoff/pending are listed under the results
+table: both banks' Q on Magic's RC extraction stays under 50, Magic's MIM
+over-count is a tool item with `make mim-check` standing in, and the crossing,
+tolerance and spread records each hold one figure outside its margin. The
+datasheet is doc/datasheet.rst.
 
 ![Gain and S11 of all 16 codes at typical, extracted core and banks](doc/sweep_tt.png)
 
