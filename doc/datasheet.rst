@@ -694,7 +694,7 @@ Blocks
    * - syltune_bias
      - spice/syltune_bias.spice
      - M3 mirror (M1 over 30), M4 replica cascode (M2 over 30) under VCAS,
-       VCAS from a res_high_po divider at 0.785 of VDD, 44 kohm feed to the
+       VCAS from a res_high_po divider at 0.785 of VDD, 25 kohm feed to the
        gate, 1.8 pF mirror-node bypass
    * - syltune_blank
      - spice/syltune_blank.spice

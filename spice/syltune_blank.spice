@@ -52,7 +52,7 @@ XRGB RXB GB VSS sky130_fd_pr__res_high_po_0p35 l=21
 * for over 1 us after blank and lifted the gate by 30 mV). NB follows the gate
 * through the 14 pF as the supply comes up, and 165 kohm let it settle with a
 * time constant of about 5 us, which held the drain current 6% low 20 us after
-* the supply ramp. 40 kohm is a shunt at the gate like the 44 kohm feed.
+* the supply ramp. 40 kohm is a shunt at the gate like the 25 kohm feed.
 XRHB NB VSS VSS sky130_fd_pr__res_high_po_0p35 l=40
 
 * M2's gate switch, a pfet: VCAS sits at 0.785 of VDD, too high for an

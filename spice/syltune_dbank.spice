@@ -62,11 +62,11 @@ XS3G N3 CODE3 VSSD VSSD sky130_fd_pr__nfet_01v8 w=30 l=0.15 nf=6 ad=4.35 as=4.35
 XC3H OUT N3 sky130_fd_pr__cap_mim_m3_1 w=8.98 l=8.98
 XS3H N3 CODE3 VSSD VSSD sky130_fd_pr__nfet_01v8 w=30 l=0.15 nf=6 ad=4.35 as=4.35 pd=31.74 ps=31.74
 
-* off-unit hold, 165 kohm to VHOLD (half of VDD, from syltune_blank)
+* off-unit hold, 165 kohm to VHOLD (0.66 of VDD, from syltune_blank)
 * OUT swings several hundred millivolts about VDD, and an off unit's inner
-* node follows it through the MIM. Resting at mid-supply it keeps the
-* switch's drain junction reverse-biased over the swing and leaves the same
-* margin to the 2.0 V rating (held at VDD, the off switch saw 2.65 V from
+* node follows it through the MIM. Resting at VHOLD it keeps the switch's
+* drain junction reverse-biased over the swing and stays within the 2.0 V
+* rating (held at VDD, the off switch saw 2.65 V from
 * drain to source at -30 dBm in, 1.98 V and -40 C). Above 150 kohm the
 * resistor adds no noise of note.
 XRH0 N0 VHOLD VSS sky130_fd_pr__res_high_po_0p35 l=165

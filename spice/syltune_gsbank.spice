@@ -54,7 +54,7 @@ XS3G N3 G3 SRC VSS sky130_fd_pr__nfet_01v8 w=30 l=0.15 nf=6 ad=4.35 as=4.35 pd=3
 XC3H GATE N3 sky130_fd_pr__cap_mim_m3_1 w=8.07 l=8.07
 XS3H N3 G3 SRC VSS sky130_fd_pr__nfet_01v8 w=30 l=0.15 nf=6 ad=4.35 as=4.35 pd=31.74 ps=31.74
 
-* off-unit hold, 165 kohm to VHOLD (half of VDD, from syltune_blank)
+* off-unit hold, 165 kohm to VHOLD (0.66 of VDD, from syltune_blank)
 * An off unit's inner node rests at VHOLD, so that the switch's drain junction
 * stays reverse-biased over the swing while its gate-drain and drain-source
 * voltages stay within the 2.0 V rating (held at VDD, they reached 2.01 V at
