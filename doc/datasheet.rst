@@ -198,6 +198,9 @@ Operating conditions
    * - Code pins
      - static at VSS or VDD
      - fused, through about 1 kohm
+   * - RXEN
+     - VSS or VDD, edges of a few ns
+     - VSS while the reader transmits, VDD 20 ns or more after the burst ends
 
 The reference current and the board's inductors were varied at three locked
 corners (ss_085C_1v62_rchigh, ff_n40C_1v98_rchigh and ss_085C_1v62_rclow) in
@@ -233,7 +236,10 @@ noise back at 290 K. The load is 2 pF on OUT. IREF is a 100 uA source hung
 from VDD, so the supply power includes it. Like a real reference it fades as
 its headroom (VDD less IREF) falls below about 0.2 V, so the power bench starts
 every node from zero on a supply ramp. The code pins are fused, so they are
-static at VSS or VDD, through 1 kohm, and come up with the supply. The benches
+static at VSS or VDD, through 1 kohm, and come up with the supply. RXEN is
+driven like a controller's output, through 1 kohm with a 2 ns edge, and
+follows the supply; a bench sets the time at which it rises (rxen_rise), and
+receives throughout unless it sets one. The benches
 take Lg, Ld and the reference current at their values unless a run sets the
 factors lg_tol, ld_tol or iref_tol (``signoff sim ... --at ld_tol=0.98``), as
 the tolerance records do.
