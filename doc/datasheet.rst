@@ -748,9 +748,9 @@ the reach of the codes. A refused part is not trimmed.
 The tester's gain must repeat to 0.05 dB RMS or better. The procedure takes
 that figure as given (``TESTER_NOISE_DB``) and never widens its line check from
 the sweep's own residuals, so a garbled sweep is still refused. At 0.05 dB it
-refused none of 600 picks at any locked corner, and at 0.1 dB it refused 1.5 to
-5.5% of them (doc/records/trim_noise.rst, ``make records-noise``, commit
-679530e). The trim bench applies 200 fixed-seed draws of 0.05 dB RMS to the
+refused none of 600 picks at any locked corner, and at 0.1 dB it refused none
+to 3.5% of them (doc/records/trim_noise.rst, ``make records-noise``, commit
+bb39d00). The trim bench applies 200 fixed-seed draws of 0.05 dB RMS to the
 simulated tester sweep at every corner and mismatch sample, simulates each
 distinct code that the draws pick, and judges every trimmed row at its worst
 pick. The share of refused draws is the row trim_refused (1% at most).
@@ -888,7 +888,7 @@ except the sweep without the MIM over-count (de7368f, the same cells).
    * - doc/records/trim_noise.rst
      - ``make records-noise``: refusals and moved picks against tester noise
        from 0.02 to 0.2 dB at every locked corner
-     - none refused at 0.05 dB, 1.5 to 5.5% at 0.1 dB
+     - none refused at 0.05 dB, none to 3.5% at 0.1 dB
    * - doc/records/linearity.rst
      - ``make records-linearity``: input 1 dB point and IIP3 at codes 0, 5
        and 15 at typical, model and transistors side by side
@@ -1080,9 +1080,9 @@ Magic counts the metal4 over each MIM's metal3 as extra capacitance (84.03
 aF/um2 across every plate), which silicon does not have, and the sign-off
 cannot take it off. ``make mim-check`` (outside CI) runs the sweep bench at the
 five locked corners on the sign-off's netlist and on one without that term,
-and writes doc/records/mim_area.rst. At commit de7368f reach_code0,
+and writes doc/records/mim_area.rst. At commit bb39d00 reach_code0,
 reach_code15 and inband_step held on both netlists at every corner, code 15
-reaching 280.63 MHz at ss_085C_1v62_rclow without the term. The over-count
+reaching 280.61 MHz at ss_085C_1v62_rclow without the term. The over-count
 stays listed in signoff/pending as mim_overcount.
 
 ``make bank-rc`` writes doc/records/bank_rc.rst, also outside CI. It runs both
