@@ -1088,10 +1088,10 @@ stays listed in signoff/pending as mim_overcount.
 ``make bank-rc`` writes doc/records/bank_rc.rst, also outside CI. It runs both
 banks' block testbenches on Magic's resistance and capacitance extraction
 (layout/extract_rc.tcl) at the three corners of signoff/syltune_core.toml, next
-to the capacitance-only extraction that the sign-off judges. At commit 679530e
-the wiring brings gsbank_q down to 49.53 and dbank_q to 41.56 at
-ss_085C_1v62_rclow (86.2 and 72.0 on the capacitance-only extraction), with
-2.64 and 2.46 ohm in series with the switched capacitance, most of it on the
+to the capacitance-only extraction that the sign-off judges. At commit bb39d00
+the wiring brings gsbank_q down to 48.55 and dbank_q to 40.23 at
+ss_085C_1v62_rclow (84.2 and 69.6 on the capacitance-only extraction), with
+2.65 and 2.54 ohm in series with the switched capacitance, most of it on the
 source net. Both stay under 50 after three recorded attempts
 (doc/failures.rst) and are listed in signoff/pending. The target takes about
 8 minutes on two cores.

@@ -2,7 +2,7 @@ Bank Q on an RC extraction
 ==========================
 
 This record is generated, so run ``make bank-rc`` to renew it rather than editing it. Made by ``make bank-rc``
-at commit 679530e on 2026-12-25.
+at commit bb39d00 on 2026-12-25.
 
 The sign-off judges the banks' Q on Magic's capacitance-only extraction, which leaves out the resistance of
 the wiring that carries each bank's current: the unit source tracks on metal2, the metal3 trunks and the
@@ -26,120 +26,119 @@ overstate it when cold.
 The series resistance in the wiring tables is R = (1/Q - 1/Q0) / (2 pi f C), with f the deck's 345 MHz, C the
 span (span_ff) and Q0 the Q with every resistor shorted (1e-6 ohm), all from the same bank at the same corner.
 It is the resistance in series with the switched capacitance at code 15 that gives the fall in Q (gate-source
-bank 2.64 ohm, drain bank 2.46 ohm).
+bank 2.65 ohm, drain bank 2.54 ohm).
 
 Gate-source bank
 ----------------
 
 The RC extraction of syltune_gsbank holds 18056 resistors. Magic's own netlist has 2700 capacitors from a net
 with resistor nodes to its ground, which are scaled as described above. The largest difference of a net's
-capacitance from the capacitance-only extraction is then +2.8 fF on VSS (174.6 fF). The wrapper connects the
-extracted ports (VDD CODE0 CODE1 CODE2 CODE3 GATE VSS SRC) to the schematic's (GATE SRC CODE3 CODE2 CODE1
-CODE0 VDD VSS) by name.
+capacitance from the capacitance-only extraction is then +2.8 fF on VSS (174.7 fF). The wrapper connects the
+extracted ports (VHOLD CODE0 CODE1 CODE2 CODE3 GATE VSS SRC) to the schematic's (GATE SRC CODE3 CODE2 CODE1
+CODE0 VHOLD VSS) by name.
 
 ===================  ================  ================  ======  ======  =========================  ===========
 corner               figure            capacitance only  RC      limit   verdict, capacitance only  verdict, RC
 ===================  ================  ================  ======  ======  =========================  ===========
-tt_027C_1v80         code0_ff          1417.0            1418.3
-tt_027C_1v80         step0_ff          121.6             121.5
-tt_027C_1v80         step3_ff          964.0             963.1
-tt_027C_1v80         span_ff           1767.5            1765.7
-tt_027C_1v80         weight_error_pct  3.23              3.23    max 6   met                        met
-tt_027C_1v80         switched_q        109.19            53.69   min 50  met                        met
-ss_085C_1v62_rclow   code0_ff          1305.8            1307.0
-ss_085C_1v62_rclow   step0_ff          103.8             103.7
-ss_085C_1v62_rclow   step3_ff          821.2             820.4
-ss_085C_1v62_rclow   span_ff           1503.0            1501.4
-ss_085C_1v62_rclow   weight_error_pct  3.47              3.47    max 6   met                        met
-ss_085C_1v62_rclow   switched_q        86.21             49.53   min 50  met                        missed
-ff_n40C_1v98_rchigh  code0_ff          1533.2            1534.5
-ff_n40C_1v98_rchigh  step0_ff          140.9             140.7
-ff_n40C_1v98_rchigh  step3_ff          1118.8            1117.9
-ff_n40C_1v98_rchigh  span_ff           2055.0            2053.1
-ff_n40C_1v98_rchigh  weight_error_pct  3.01              3.01    max 6   met                        met
-ff_n40C_1v98_rchigh  switched_q        156.82            59.60   min 50  met                        met
+tt_027C_1v80         code0_ff          1124.4            1125.7
+tt_027C_1v80         step0_ff          123.1             122.9
+tt_027C_1v80         step3_ff          975.6             974.7
+tt_027C_1v80         span_ff           1789.6            1787.8
+tt_027C_1v80         weight_error_pct  3.17              3.18    max 6   met                        met
+tt_027C_1v80         switched_q        106.88            52.76   min 50  met                        met
+ss_085C_1v62_rclow   code0_ff          1048.1            1049.3
+ss_085C_1v62_rclow   step0_ff          104.9             104.8
+ss_085C_1v62_rclow   step3_ff          829.8             829.0
+ss_085C_1v62_rclow   span_ff           1519.5            1517.9
+ss_085C_1v62_rclow   weight_error_pct  3.41              3.41    max 6   met                        met
+ss_085C_1v62_rclow   switched_q        84.23             48.55   min 50  met                        missed
+ff_n40C_1v98_rchigh  code0_ff          1203.4            1204.7
+ff_n40C_1v98_rchigh  step0_ff          142.8             142.6
+ff_n40C_1v98_rchigh  step3_ff          1133.9            1133.0
+ff_n40C_1v98_rchigh  span_ff           2083.4            2081.5
+ff_n40C_1v98_rchigh  weight_error_pct  2.97              2.97    max 6   met                        met
+ff_n40C_1v98_rchigh  switched_q        153.75            58.72   min 50  met                        met
 ===================  ================  ================  ======  ======  =========================  ===========
 
-Against gsbank_q (min 50), switched_q on the capacitance-only extraction is met at every corner (least 86.21
+Against gsbank_q (min 50), switched_q on the capacitance-only extraction is met at every corner (least 84.23
 at ss_085C_1v62_rclow), and on the RC extraction it is missed at ss_085C_1v62_rclow and met elsewhere (least
-49.53 at ss_085C_1v62_rclow).
+48.55 at ss_085C_1v62_rclow).
 
 The wiring resistance at ss_085C_1v62_rclow, where the RC extraction gives this bank its least Q, is shown
 below. Each line keeps the resistors of one net and shorts all others (line "all" keeps every resistor, line
-"none" shorts every one). With every resistor shorted the RC netlist gives Q 86.18, against 86.21 on the
+"none" shorts every one). With every resistor shorted the RC netlist gives Q 84.20, against 84.23 on the
 capacitance-only extraction.
 
 ====  =========  ==========  =======================
 net   resistors  switched_q  series resistance (ohm)
 ====  =========  ==========  =======================
-all   18056      49.53       2.64
-SRC   2183       59.37       1.61
-N3    714        78.28       0.36
-GATE  32         78.31       0.36
-N2    366        82.14       0.18
-N1    192        84.09       0.09
-N0    105        85.13       0.04
-none  0          86.18       0
+all   18056      48.55       2.65
+SRC   2183       57.91       1.64
+N3    714        76.48       0.36
+GATE  32         77.09       0.33
+N2    366        80.25       0.18
+N1    192        82.16       0.09
+N0    105        83.18       0.04
+none  0          84.20       0
 ====  =========  ==========  =======================
 
-Together the bank's wiring puts 2.64 ohm in series with its switched capacitance at code 15. The nets' own
-shares add up to 2.64 ohm. Each of CODE0, CODE1, CODE2, CODE3, G0, G1, G2, G3, VDD, VSS adds less than 0.01
+Together the bank's wiring puts 2.65 ohm in series with its switched capacitance at code 15. The nets' own
+shares add up to 2.65 ohm. Each of CODE0, CODE1, CODE2, CODE3, G0, G1, G2, G3, VHOLD, VSS adds less than 0.01
 ohm.
 
 Drain bank
 ----------
 
-The RC extraction of syltune_dbank holds 32835 resistors. Magic's own netlist has 10765 capacitors from a net
+The RC extraction of syltune_dbank holds 32570 resistors. Magic's own netlist has 10662 capacitors from a net
 with resistor nodes to its ground, which are scaled as described above. The largest difference of a net's
-capacitance from the capacitance-only extraction is then +0.7 fF on VSS (749.0 fF). The wrapper connects the
-extracted ports (VDD CODE0 CODE1 CODE2 CODE3 OUT VSSD VSS) to the schematic's (OUT CODE3 CODE2 CODE1 CODE0 VDD
-VSS VSSD) by name.
+capacitance from the capacitance-only extraction is then +0.4 fF on VSS (748.5 fF). The wrapper connects the
+extracted ports (VHOLD CODE0 CODE1 CODE2 CODE3 OUT VSSD VDD VSS) to the schematic's (OUT CODE3 CODE2 CODE1
+CODE0 VHOLD VDD VSS VSSD) by name.
 
 ===================  ================  ================  ======  ======  =========================  ===========
 corner               figure            capacitance only  RC      limit   verdict, capacitance only  verdict, RC
 ===================  ================  ================  ======  ======  =========================  ===========
-tt_027C_1v80         code0_ff          538.1             538.2
-tt_027C_1v80         step0_ff          152.8             152.7
-tt_027C_1v80         step3_ff          1212.7            1212.3
-tt_027C_1v80         span_ff           2229.5            2228.5
-tt_027C_1v80         weight_error_pct  2.91              2.91    max 6   met                        met
-tt_027C_1v80         switched_q        90.95             44.98   min 50  met                        missed
-ss_085C_1v62_rclow   code0_ff          528.0             528.2
-ss_085C_1v62_rclow   step0_ff          131.2             131.2
-ss_085C_1v62_rclow   step3_ff          1039.7            1039.3
-ss_085C_1v62_rclow   span_ff           1908.1            1907.2
-ss_085C_1v62_rclow   weight_error_pct  3.14              3.14    max 6   met                        met
-ss_085C_1v62_rclow   switched_q        71.99             41.56   min 50  met                        missed
-ff_n40C_1v98_rchigh  code0_ff          547.6             547.7
-ff_n40C_1v98_rchigh  step0_ff          176.0             176.0
-ff_n40C_1v98_rchigh  step3_ff          1399.7            1399.2
-ff_n40C_1v98_rchigh  span_ff           2577.3            2576.2
-ff_n40C_1v98_rchigh  weight_error_pct  2.70              2.71    max 6   met                        met
-ff_n40C_1v98_rchigh  switched_q        130.38            49.90   min 50  met                        missed
+tt_027C_1v80         code0_ff          520.1             520.3
+tt_027C_1v80         step0_ff          151.9             151.8
+tt_027C_1v80         step3_ff          1212.9            1212.5
+tt_027C_1v80         span_ff           2234.7            2233.7
+tt_027C_1v80         weight_error_pct  3.32              3.32    max 6   met                        met
+tt_027C_1v80         switched_q        88.15             43.63   min 50  met                        missed
+ss_085C_1v62_rclow   code0_ff          516.2             516.3
+ss_085C_1v62_rclow   step0_ff          130.3             130.2
+ss_085C_1v62_rclow   step3_ff          1037.5            1037.1
+ss_085C_1v62_rclow   span_ff           1908.7            1907.8
+ss_085C_1v62_rclow   weight_error_pct  3.52              3.52    max 6   met                        met
+ss_085C_1v62_rclow   switched_q        69.62             40.23   min 50  met                        missed
+ff_n40C_1v98_rchigh  code0_ff          522.6             522.7
+ff_n40C_1v98_rchigh  step0_ff          175.3             175.3
+ff_n40C_1v98_rchigh  step3_ff          1402.7            1402.2
+ff_n40C_1v98_rchigh  span_ff           2587.8            2586.7
+ff_n40C_1v98_rchigh  weight_error_pct  3.12              3.13    max 6   met                        met
+ff_n40C_1v98_rchigh  switched_q        126.60            48.51   min 50  met                        missed
 ===================  ================  ================  ======  ======  =========================  ===========
 
-Against dbank_q (min 50), switched_q on the capacitance-only extraction is met at every corner (least 71.99 at
-ss_085C_1v62_rclow), and on the RC extraction it is missed at every corner (least 41.56 at
+Against dbank_q (min 50), switched_q on the capacitance-only extraction is met at every corner (least 69.62 at
+ss_085C_1v62_rclow), and on the RC extraction it is missed at every corner (least 40.23 at
 ss_085C_1v62_rclow).
 
 The wiring resistance at ss_085C_1v62_rclow, where the RC extraction gives this bank its least Q, is shown
 below. Each line keeps the resistors of one net and shorts all others (line "all" keeps every resistor, line
-"none" shorts every one). With every resistor shorted the RC netlist gives Q 72.01, against 71.99 on the
+"none" shorts every one). With every resistor shorted the RC netlist gives Q 69.62, against 69.62 on the
 capacitance-only extraction.
 
 ====  =========  ==========  =======================
 net   resistors  switched_q  series resistance (ohm)
 ====  =========  ==========  =======================
-all   32835      41.56       2.46
-VSSD  16246      49.02       1.58
-N3    714        65.43       0.34
-OUT   26         66.92       0.26
-N2    366        68.64       0.16
-N1    192        70.27       0.08
-N0    105        71.14       0.04
-none  0          72.01       0
+all   32570      40.23       2.54
+VSSD  16246      47.37       1.63
+N3    714        63.25       0.35
+OUT   26         64.83       0.26
+N2    366        66.36       0.17
+N1    192        67.94       0.09
+N0    105        68.78       0.04
+none  0          69.62       0
 ====  =========  ==========  =======================
 
-Together the bank's wiring puts 2.46 ohm in series with its switched capacitance at code 15. The nets' own
-shares add up to 2.46 ohm. Each of CODE0, CODE1, CODE2, CODE3, G0, G1, G2, G3, VDD, VSS adds less than 0.01
-ohm.
+Together the bank's wiring puts 2.54 ohm in series with its switched capacitance at code 15. The nets' own
+shares add up to 2.54 ohm. Each of CODE0, CODE1, CODE2, CODE3, VDD, VHOLD, VSS adds less than 0.01 ohm.
