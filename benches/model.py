@@ -27,6 +27,12 @@ SUPPLY_STEP_V = 0.02
 GRID_GATE_V = (0.05, 0.01)
 GRID_DRAIN_V = (0.5, 0.05)
 
+# The low cascode sweeps hold the drain, and RL's supply with it, at half the
+# supply, where a low supply leaves M2's gate near its threshold, the second of
+# them with the gate raised as the starved reference raises it there.
+CASCODE_LOW_DRAIN = 0.5
+CASCODE_GATE_STEP_V = 0.15
+
 # code pin and RXEN sweeps for where the switches turn on, and the low grid
 # that reads M2's gate switches
 CODE_STEP_V = 0.05
@@ -179,7 +185,12 @@ HB nb 0 VS 1
                 f"dc VG {vgate - 0.3:.4f} {vgate + 0.4:.4f} 0.005", "wrdata core_gate_sweep.txt i(vo)",
                 f"dc VO 0 {vdd + 0.2:.4f} 0.01", "wrdata core_drain_sweep.txt i(vo)",
                 f"dc VC 0 {vdd:.4f} 0.01", "wrdata core_cascode_sweep.txt i(vo)",
-                "dc VS -0.02 0.02 0.001", "wrdata core_source_sweep.txt i(vo)"]
+                "dc VS -0.02 0.02 0.001", "wrdata core_source_sweep.txt i(vo)",
+                f"alter VDD = {CASCODE_LOW_DRAIN * vdd:.6f}", f"alter VO = {CASCODE_LOW_DRAIN * vdd:.6f}",
+                f"dc VC 0 {vdd:.4f} 0.01", "wrdata core_cascode_low_sweep.txt i(vo)",
+                f"alter VG = {vgate + CASCODE_GATE_STEP_V:.6f}",
+                f"dc VC 0 {vdd:.4f} 0.01", "wrdata core_cascode_gate_sweep.txt i(vo)",
+                f"alter VG = {vgate:.6f}", f"alter VDD = {vdd:.6f}", f"alter VO = {vdd:.6f}"]
 
     # the grid: a drain sweep at each gate voltage
     span, step = GRID_GATE_V
@@ -199,9 +210,14 @@ HB nb 0 VS 1
     knee, knee_error = characterise.fit_knee(drain["v-sweep"], -drain["i(vo)"], vdd)
     params = dict(law, **knee, vds0=vdd, vgs0=vgate, vcs0=vcas)
 
-    # cascode gate's pull and cut-off, then the body effect from the source's slope
-    cascode = dc_sweep(point.folder / "core_cascode_sweep.txt", ["v-sweep", "i(vo)"])
-    found, cascode_error = characterise.fit_cascode(cascode["v-sweep"], -cascode["i(vo)"], params)
+    # cascode gate's pull and cut-off, at the bias and at a low drain, then the body effect from the source's slope
+    cascode = []
+    low = CASCODE_LOW_DRAIN * vdd
+    for gate, drain, name in ((vgate, vdd, "core_cascode_sweep.txt"), (vgate, low, "core_cascode_low_sweep.txt"),
+                              (vgate + CASCODE_GATE_STEP_V, low, "core_cascode_gate_sweep.txt")):
+        record = dc_sweep(point.folder / name, ["v-sweep", "i(vo)"])
+        cascode.append((gate, drain, record["v-sweep"], -record["i(vo)"]))
+    found, cascode_error = characterise.fit_cascode(cascode, params)
     params.update(found)
     source = dc_sweep(point.folder / "core_source_sweep.txt", ["v-sweep", "i(vo)"])
     slope = float(np.polyfit(source["v-sweep"], -source["i(vo)"], 1)[0])
@@ -227,6 +243,8 @@ HB nb 0 VS 1
     print(f"core_law_error_pct = {100 * law_error:.3f}")
     print(f"core_knee_error_pct = {100 * knee_error:.3f}")
     print(f"core_cascode_error_pct = {100 * cascode_error:.3f}")
+    print(f"core_cascode_dibl = {params['dibl']:.4f}")
+    print(f"core_cascode_cut_gate = {params['cut_gate']:.4f}")
     print(f"core_body_factor = {params['eta']:.4f}")
     for (i, j), value in measured.items():
         if i + j >= 2:

@@ -482,3 +482,25 @@ region of each measured code, and at code 15 that sample's region placed the
 peak only to 0.65 and 0.87 MHz RMS at the tester's stated 0.05 dB, against the
 0.5 MHz that the procedure accepts, so the part is refused rather than trimmed
 on an uncertain peak. Open, and listed in signoff/pending as spread_refused.
+
+Model supply current off at the fast corner after the cascode divider
+---------------------------------------------------------------------
+
+Once VCAS came from the 0.785 divider, the model_supply row read 16.37% at
+ff_n40C_1v98_rchigh (at 0.92 V) against 7.94% at tt_027C_1v80. Below about
+1 V the starved reference leaves IREF and the gate near VDD, D1 sits within
+30 mV of VSS, and M2's gate near its threshold sets the current with its own
+drain near VDD. The cascode cut had been fitted from one sweep of M2's gate at
+the bias's gate and drain, so it took no account of the drain (M2's barrier
+lowering halved the transistors' current at 0.6 V of cascode gate as the drain
+fell from 1.98 to 0.8 V) or of the gate, and the model drew 0.40 mA at 0.80 V
+where the transistors drew 0.20 mA. A drain term alone, fitted against a second
+sweep at half the supply, brought the fast corner to 5.41% and put
+tt_027C_1v80 at 23.20%, because at typical the raised gate still lowers D1 and
+lifts the current where M2 cuts it. The cut now moves with both the drain
+(dibl) and the gate (cut_gate), fitted together from three sweeps of M2's gate:
+at the bias, at half the supply, and at half the supply with the gate 0.15 V
+up. The mirror takes the same terms with its replica's drain and gate at IREF.
+The row then read 5.46% at tt_027C_1v80, 5.50% at ss_085C_1v62_rclow, 6.91% at
+ss_n40C_1v62_rchigh, 5.54% at ss_085C_1v62_rchigh and 2.26% at
+ff_n40C_1v98_rchigh.

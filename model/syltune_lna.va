@@ -83,6 +83,8 @@ module syltune_lna_model(RFIN, SRC, OUT, IREF, CODE3, CODE2, CODE1, CODE0, RXEN,
     (*type="instance"*) parameter real vcs0 = 1.2;
     (*type="instance"*) parameter real lam = 0.0 from [0:inf);
     (*type="instance"*) parameter real vt2 = 0.6;
+    (*type="instance"*) parameter real dibl = 0.0;
+    (*type="instance"*) parameter real cut_gate = 0.0;
     (*type="instance"*) parameter real eta = 0.0;
 
     // second- and third-order terms of the drain current about the bias (A/V^n),
@@ -315,14 +317,18 @@ module syltune_lna_model(RFIN, SRC, OUT, IREF, CODE3, CODE2, CODE1, CODE0, RXEN,
         uc = V(VCAS2, VSS);
 
         // drain current: smooth square law with body effect, pulled in proportion
-        // by M2's gate and cut where it runs out, and a knee at low drain voltage
+        // by M2's gate and cut where it runs out, and a knee at low drain voltage.
+        // The cut moves with the drain (dibl) and the gate (cut_gate), because at
+        // a low supply M2's gate sits near its threshold with its drain near VDD,
+        // and M1's gate sets how far D1 leaves M2 above it.
         vgs = V(GATE, SRC) - eta * V(SRC, VSS);
         vds = V(OUT, SRC);
         vcs = V(VCAS2, SRC);
         vov = 2.0 * nvt * ln(1.0 + limexp((vgs - vth) / (2.0 * nvt)));
         pull = lam * (vcs - vcs0);
         law = beta * vov * vov / (1.0 + theta * vov) * (1.0 + pull + sqrt((1.0 + pull) * (1.0 + pull) + 0.01)) / (1.0 + sqrt(1.01));
-        limit = imax * pow(ln(1.0 + limexp((vcs - vt2) / (2.0 * nvt))) / ln(1.0 + exp((vcs0 - vt2) / (2.0 * nvt))), 2.0) + 1e-15;
+        limit = imax * pow(ln(1.0 + limexp((vcs - vt2 + dibl * (vds - vds0) + cut_gate * (vgs - vgs0)) / (2.0 * nvt)))
+                           / ln(1.0 + exp((vcs0 - vt2) / (2.0 * nvt))), 2.0) + 1e-15;
         share = 1.0 / pow(1.0 + pow(law / limit, kmax), 1.0 / kmax);
         knee = pow(tanh(pow(0.5 * (vds + sqrt(vds * vds + 1e-4)) / vknee, sharp)), 1.0 / sharp);
         knee0 = pow(tanh(pow(vds0 / vknee, sharp)), 1.0 / sharp);
@@ -362,7 +368,9 @@ module syltune_lna_model(RFIN, SRC, OUT, IREF, CODE3, CODE2, CODE1, CODE0, RXEN,
         vovm = 2.0 * nvt * ln(1.0 + limexp((V(IREF, VSS) - vth) / (2.0 * nvt)));
         pull = lam * (V(VCAS, VSS) - vcs0);
         lawm = beta * vovm * vovm / (1.0 + theta * vovm) * (1.0 + pull + sqrt((1.0 + pull) * (1.0 + pull) + 0.01)) / (1.0 + sqrt(1.01));
-        limitm = imax * pow(ln(1.0 + limexp((V(VCAS, VSS) - vt2) / (2.0 * nvt))) / ln(1.0 + exp((vcs0 - vt2) / (2.0 * nvt))), 2.0) + 1e-15;
+        limitm = imax * pow(ln(1.0 + limexp((V(VCAS, VSS) - vt2 + dibl * (V(IREF, VSS) - vds0)
+                                             + cut_gate * (V(IREF, VSS) - vgs0)) / (2.0 * nvt)))
+                            / ln(1.0 + exp((vcs0 - vt2) / (2.0 * nvt))), 2.0) + 1e-15;
         sharem = 1.0 / pow(1.0 + pow(lawm / limitm, kmax), 1.0 / kmax);
         kneem = pow(tanh(pow(0.5 * (V(IREF, VSS) + sqrt(V(IREF, VSS) * V(IREF, VSS) + 1e-4)) / vknee, sharp)), 1.0 / sharp);
         I(IREF, VSS) <+ lawm * sharem * kneem / knee0 / ratio;

@@ -222,24 +222,67 @@ def test_printed_in_order():
 FULL = dict(LAW, vgs0=0.79, vcs0=1.18)
 
 
-def test_cascode_fit_recovers_pull_and_cut():
-    vcs = np.arange(0.0, 1.8, 0.01)
-    truth = dict(FULL, lam=0.7, vt2=0.62)
-    current = characterise.drain_current(truth, 0.79, 1.8, vcs)
-    found, error = characterise.fit_cascode(vcs, current, FULL)
+CASCODE = dict(FULL, lam=0.7, vt2=0.62, dibl=0.04, cut_gate=0.15)
+BIAS_AND_LOW = ((0.79, 1.8), (0.79, 0.9), (0.94, 0.9))
+
+
+def cascode_sweeps(truth, points=BIAS_AND_LOW, stop=1.8):
+    vcs = np.arange(0.0, stop, 0.01)
+    return [(gate, drain, vcs, characterise.drain_current(truth, gate, drain, vcs)) for gate, drain in points]
+
+
+def test_cascode_fit_recovers_pull_cut_drain_and_gate():
+    found, error = characterise.fit_cascode(cascode_sweeps(CASCODE), FULL)
     print(f"cascode fit {found}, error {100 * error:.3f}%")
     assert found["lam"] == pytest.approx(0.7, rel=0.02)
     assert found["vt2"] == pytest.approx(0.62, abs=0.01)
+    assert found["dibl"] == pytest.approx(0.04, abs=0.004)
+    assert found["cut_gate"] == pytest.approx(0.15, abs=0.015)
+    assert error < 1e-3
 
 
-@pytest.mark.parametrize("stop, message", [(1.0, "both sides"), (1.8, "does not rise")])
-def test_cascode_fit_refuses(stop, message):
-    vcs = np.arange(0.0, stop, 0.01)
-    current = characterise.drain_current(dict(FULL, lam=0.7, vt2=0.62), 0.79, 1.8, vcs)
-    if stop > 1.18:
-        current = current[::-1]
+def test_cascode_fit_keeps_the_signs():
+    # the cut must move the other way when the low drain's or the raised gate's current is the higher
+    truth = dict(CASCODE, dibl=-0.04, cut_gate=-0.15)
+    found, _ = characterise.fit_cascode(cascode_sweeps(truth), FULL)
+    assert found["dibl"] == pytest.approx(-0.04, abs=0.004)
+    assert found["cut_gate"] == pytest.approx(-0.15, abs=0.015)
+
+
+def test_drain_and_gate_move_the_cut_only_near_it():
+    plain = dict(CASCODE, dibl=0.0, cut_gate=0.0)
+    for change, inputs in (("dibl", (0.79, 0.9)), ("cut_gate", (0.94, 1.8))):
+        params = dict(plain, **{change: CASCODE[change]})
+        near = characterise.drain_current(params, *inputs, 0.66) / characterise.drain_current(plain, *inputs, 0.66)
+        far = characterise.drain_current(params, *inputs, 1.18) / characterise.drain_current(plain, *inputs, 1.18)
+        print(f"{change}: {near:.4f} near the cut, {far:.4f} at the bias's cascode gate")
+        assert abs(near - 1) > 0.1
+        assert far == pytest.approx(1.0, abs=0.05)
+    at_bias = characterise.drain_current(CASCODE, 0.79, 1.8, 0.66) / characterise.drain_current(plain, 0.79, 1.8, 0.66)
+    assert at_bias == pytest.approx(1.0, rel=1e-12)
+
+
+@pytest.mark.parametrize("points, stop, reverse, message", [
+    (BIAS_AND_LOW, 1.0, False, "both sides"),
+    (BIAS_AND_LOW, 1.8, True, "does not rise"),
+    (((0.79, 1.8), (0.94, 1.8)), 1.8, False, "drain at least"),
+    (((0.79, 1.8), (0.79, 0.9)), 1.8, False, "gate at least"),
+    (((0.79, 1.5), (0.79, 0.9), (0.94, 0.9)), 1.8, False, "at the bias"),
+])
+def test_cascode_fit_refuses(points, stop, reverse, message):
+    sweeps = cascode_sweeps(CASCODE, points, stop)
+    if reverse:
+        sweeps = [(gate, drain, vcs, current[::-1]) for gate, drain, vcs, current in sweeps]
     with pytest.raises(CharacterisationError, match=message):
-        characterise.fit_cascode(vcs, current, FULL)
+        characterise.fit_cascode(sweeps, FULL)
+
+
+def test_cascode_fit_refuses_a_garbled_sweep():
+    sweeps = cascode_sweeps(CASCODE)
+    gate, drain, vcs, current = sweeps[1]
+    sweeps[1] = (gate, drain, vcs, np.where(vcs > 1.0, np.nan, current))
+    with pytest.raises(CharacterisationError):
+        characterise.fit_cascode(sweeps, FULL)
 
 
 def test_body_effect_lowers_the_current_as_the_source_rises():

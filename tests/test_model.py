@@ -187,28 +187,30 @@ def test_equations_see_a_changed_term(osdi, tmp_path):
     assert np.max(np.abs(simulated - expected)) / np.max(np.abs(expected)) > 1e-3
 
 
-def test_drain_current_matches_characterisation(osdi, tmp_path):
+# The second case puts M2's gate near its cut at a low supply, where the drain moves the cut.
+@pytest.mark.parametrize("supply, drain, gate", [(1.8, 1.5, 0.7), (0.8, 0.7, 0.8)])
+def test_drain_current_matches_characterisation(osdi, tmp_path, supply, drain, gate):
     from syltune import characterise
 
     # a law with every large-signal term on, away from its bias on every input
     law = {"beta": 0.35, "vth": 0.72, "nvt": 0.045, "theta": 0.6, "imax": 0.022, "kmax": 1.9,
            "vknee": 0.15, "sharp": 1.5, "vds0": 1.8, "vgs0": 0.68, "vcs0": 1.2, "lam": 0.6, "vt2": 0.65,
-           "eta": 0.18, "id0": 3e-3, "xw": 0.1, "yw": 0.6, "q20": -3e-3, "q11": 1.2e-3, "q02": -1.5e-5,
+           "dibl": 0.05, "cut_gate": 0.12, "eta": 0.18, "id0": 3e-3, "xw": 0.1, "yw": 0.6, "q20": -3e-3, "q11": 1.2e-3, "q02": -1.5e-5,
            "q30": 9e-3, "q21": -9e-3, "q12": 6e-5, "q03": 1e-5}
     params = dict(random_parameters(), **law)
     params.update(g_rv=1e-4, g_rd=0.0, g_pull_rx=0.0)
     deck_params = "\n".join(f"+ {name}={value:.10e}" for name, value in params.items())
     deck = f"""* model drain current
-vdd vdd 0 1.8
+vdd vdd 0 {supply}
 vr rfin 0 0
 vs src 0 0.05
-vo out 0 1.5
-vi iref 0 0.7
+vo out 0 {drain}
+vi iref 0 {gate}
 vc3 code3 0 0
 vc2 code2 0 0
 vc1 code1 0 0
 vc0 code0 0 0
-vrx rxen 0 1.8
+vrx rxen 0 {supply}
 .model syltune_model syltune_lna_model gleak=0
 ndut rfin src out iref code3 code2 code1 code0 rxen vdd 0 0 syltune_model
 {deck_params}
@@ -230,8 +232,8 @@ print i(vo)
     # The gate sits at IREF through the feed and M2's gate at VDD through the
     # divider's upper half and the pass, every small-signal term but RL's is
     # blocked at DC, and the mirror is off with vth at 10 V. RL carries the
-    # drain's 0.3 V below VDD.
-    expected = float(characterise.drain_current(law, 0.7 - 0.05, 1.5 - 0.05, 1.8 - 0.05, 0.05))
-    expected += params["g_oo"] * (1.5 - 1.8)
+    # drain's drop below VDD.
+    expected = float(characterise.drain_current(law, gate - 0.05, drain - 0.05, supply - 0.05, 0.05))
+    expected += params["g_oo"] * (drain - supply)
     print(f"drain current {-float(found[0]) * 1e3:.4f} mA, equations {expected * 1e3:.4f} mA")
     assert -float(found[0]) == pytest.approx(expected, rel=1e-4)

@@ -256,7 +256,9 @@ def drain_current(params, vgs, vds, vcs=None, vsb=0.0):
     law = law * _pull(params.get("lam", 0.0) * (vcs - vcs0))
     limit = params["imax"]
     if "vt2" in params:
-        limit = limit * (_softplus(vcs - params["vt2"], nvt) / _softplus(vcs0 - params["vt2"], nvt)) ** 2 + 1e-15
+        cut = (vcs - params["vt2"] + params.get("dibl", 0.0) * (vds - params["vds0"])
+               + params.get("cut_gate", 0.0) * (effective - params.get("vgs0", 0.0)))
+        limit = limit * (_softplus(cut, nvt) / _softplus(vcs0 - params["vt2"], nvt)) ** 2 + 1e-15
     share = (1 + (law / limit) ** params["kmax"]) ** (-1 / params["kmax"])
     limited = law * share
     base = limited * knee / knee0
@@ -341,37 +343,51 @@ def fit_knee(vds, current, vds0):
     return {"vknee": math.exp(result.x[0]), "sharp": math.exp(result.x[1])}, float(np.max(np.abs(knee(result.x) - shape)))
 
 
-def fit_cascode(vcs, current, params):
-    """lam and vt2: the cascode gate's pull on the drain current and where it cuts it, against a sweep of it.
+def fit_cascode(sweeps, params):
+    """lam, vt2, dibl and cut_gate: the cascode gate's pull on the drain current, where it cuts it,
+    and how far the drain and the gate move the cut.
 
-    params holds the law at the bias, with vcs0 the cascode gate's own bias; the fit runs from
-    where the current is a hundredth of its value at the bias upward.
+    sweeps is a list of (gate, drain, cascode gate voltages, drain current), each a sweep of
+    the cascode gate with the load's supply at the drain voltage. One sweep must be at the
+    bias (vgs0, vds0), one at a drain well below it and one at a gate well above it. Each is
+    fitted from where its current is a hundredth of its value at vcs0 upward.
     """
-    vcs = _array("cascode gate voltage", vcs, complex_ok=False)
-    current = _array("drain current", current, complex_ok=False)
-    if vcs.shape != current.shape or vcs.size < 8:
-        raise CharacterisationError("the cascode sweep needs at least 8 points of voltage and current")
-    if np.any(np.diff(vcs) <= 0):
-        raise CharacterisationError("the cascode sweep is not increasing")
-    vcs0 = params["vcs0"]
-    if not vcs[0] < vcs0 < vcs[-1]:
-        raise CharacterisationError(f"the cascode sweep does not reach {vcs0} V from both sides")
-    reference = float(np.interp(vcs0, vcs, current))
-    if reference <= 0 or np.any(np.diff(current) < 0):
-        raise CharacterisationError("the drain current does not rise with the cascode gate")
-    used = current >= 0.01 * reference
-    floor = 0.02 * reference
+    vgs0, vds0, vcs0 = params["vgs0"], params["vds0"], params["vcs0"]
+    if not any(abs(gate - vgs0) < 1e-9 and abs(drain - vds0) < 1e-9 for gate, drain, *_ in sweeps):
+        raise CharacterisationError(f"no cascode sweep at the bias ({vgs0} V gate, {vds0} V drain)")
+    if max((abs(drain - vds0) for _, drain, *_ in sweeps), default=0.0) < 0.1:
+        raise CharacterisationError("the cascode sweeps need a drain at least 0.1 V from the bias")
+    if max((gate - vgs0 for gate, *_ in sweeps), default=0.0) < 0.05:
+        raise CharacterisationError("the cascode sweeps need a gate at least 0.05 V above the bias")
+    data = []
+    for gate, drain, vcs, current in sweeps:
+        where = f"{gate} V gate, {drain} V drain"
+        vcs = _array("cascode gate voltage", vcs, complex_ok=False)
+        current = _array("drain current", current, complex_ok=False)
+        if vcs.shape != current.shape or vcs.size < 8:
+            raise CharacterisationError(f"the cascode sweep at {where} needs at least 8 points of voltage and current")
+        if np.any(np.diff(vcs) <= 0):
+            raise CharacterisationError(f"the cascode sweep at {where} is not increasing")
+        if not vcs[0] < vcs0 < vcs[-1]:
+            raise CharacterisationError(f"the cascode sweep at {where} does not reach {vcs0} V from both sides")
+        reference = float(np.interp(vcs0, vcs, current))
+        if reference <= 0 or np.any(np.diff(current) < 0):
+            raise CharacterisationError(f"the drain current at {where} does not rise with the cascode gate")
+        used = current >= 0.01 * reference
+        data.append((gate, drain, vcs[used], current[used], 0.02 * reference))
 
-    def law(x):
-        trial = dict(params, lam=float(x[0]), vt2=float(x[1]))
-        return drain_current(trial, params["vgs0"], params["vds0"], vcs[used])
+    def misfit(x):
+        trial = dict(params, lam=float(x[0]), vt2=float(x[1]), dibl=float(x[2]), cut_gate=float(x[3]))
+        return np.concatenate([(drain_current(trial, gate, drain, vcs) - current) / (current + floor)
+                               for gate, drain, vcs, current, floor in data])
 
-    result = least_squares(lambda x: (law(x) - current[used]) / (current[used] + floor), [0.5, vcs0 - 0.6],
-                           bounds=([0.0, -1.0], [5.0, vcs0]))
+    result = least_squares(misfit, [0.5, vcs0 - 0.6, 0.0, 0.0],
+                           bounds=([0.0, -1.0, -0.5, -1.0], [5.0, vcs0, 0.5, 1.0]))
     if not result.success:
         raise CharacterisationError(f"cascode fit failed: {result.message}")
-    error = float(np.max(np.abs(law(result.x) - current[used]) / (current[used] + floor)))
-    return {"lam": float(result.x[0]), "vt2": float(result.x[1])}, error
+    error = float(np.max(np.abs(misfit(result.x))))
+    names = ("lam", "vt2", "dibl", "cut_gate")
+    return {name: float(value) for name, value in zip(names, result.x)}, error
 
 
 def polynomial_terms(x, y, value, degree=5):
