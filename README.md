@@ -121,6 +121,9 @@ datasheet is doc/datasheet.rst.
 
 ![Gain and S11 of all 16 codes at typical, extracted core and banks](doc/sweep_tt.png)
 
+The figure is drawn by `make plots` (scripts/plots.py) from the sweep bench at
+tt_027C_1v80, run at commit 9c0c065.
+
 ## Using it
 
 The project needs `signoff`, the project's sign-off tool, installed on the
