@@ -702,14 +702,20 @@ def mode_worst(results):
     return max(voltages, key=lambda entry: entry.value), max(forwards, key=lambda entry: entry.value)
 
 
-def mode(name):
-    """One tone at each target, at the code picked for it, in receive or in blank; figures against the rating."""
-    level, board = MODES[name]
+def bench_devices():
+    """The run's point and its devices, each reported with its nets."""
     point = sim.Point.from_environment()
     parts = devices(point.netlist.read_text(), TOP.read_text())
     for device in parts:
         sim.progress(f"{device_name(device)}: {CHANNEL[device.polarity]}, {device.fingers} fingers on "
                      f"{device.drain} {device.gate} {device.source} {device.bulk}")
+    return point, parts
+
+
+def mode(name):
+    """One tone at each target, at the code picked for it, in receive or in blank; figures against the rating."""
+    level, board = MODES[name]
+    point, parts = bench_devices()
 
     # pick the codes; a refusal leaves a target unjudged, so it fails the bench
     picks = picked_codes(point)
@@ -752,11 +758,7 @@ def mode(name):
 
 def record():
     began = time.monotonic()
-    point = sim.Point.from_environment()
-    parts = devices(point.netlist.read_text(), TOP.read_text())
-    for device in parts:
-        sim.progress(f"{device.group} {device.label}: {device.fingers} fingers on {device.drain} {device.gate} "
-                     f"{device.source} {device.bulk}")
+    point, parts = bench_devices()
 
     # pick the codes and find their gain peaks
     picks = picked_codes(point)
