@@ -207,22 +207,21 @@ corners (ss_085C_1v62_rchigh, ff_n40C_1v98_rchigh and ss_085C_1v62_rclow) in
 the tolerance records of doc/crossings.rst, on the trim, sweep and stability
 benches. One code tunes both tanks and follows the drain tank, so an error in
 Ld moves the whole tuning range while an error in Lg leaves the input tank off
-tune. In the record made at commit de7368f, with the reference within 10% and
-Lg and Ld each within 1% alone, every row that those benches feed held. One
-pair that detunes the tanks the same way did not: with Lg 1% low, Ld 1% high
-and the reference 10% high, the in-band step reached 9.72 MHz at
-ff_n40C_1v98_rchigh (9.7 MHz at most).
+tune. In the record made at commit bb39d00, with the reference within 10% and
+Lg and Ld each within 1%, alone or in the pairs that detune the tanks the same
+way, every row that those benches feed held. The largest in-band step was
+9.65 MHz (ff_n40C_1v98_rchigh, Lg 1% low, Ld 1% high, reference 10% low).
 
 With 2% inductors every row of the specification still held, at worst S11 of
--10.23 dB, a noise figure of 1.59 dB and a peak error of 7.17 MHz, but two of
+-10.42 dB, a noise figure of 1.68 dB and a peak error of 6.35 MHz, but two of
 the project's tuning margins did not. The largest in-band step reached
-9.79 MHz at ff_n40C_1v98_rchigh with Lg 2% low and Ld 2% high, and code 0
-peaked at 348.49 MHz at ss_085C_1v62_rchigh with Ld 2% high (349 MHz at
-least). With 5% inductors S11 reached -8.94 dB at 315 MHz
+9.74 MHz at ff_n40C_1v98_rchigh with Lg 2% low and Ld 2% high, and code 0
+peaked at 348.71 MHz at ss_085C_1v62_rchigh with Ld 2% high (349 MHz at
+least). With 5% inductors S11 reached -9.12 dB at 315 MHz
 (ss_085C_1v62_rchigh, Lg 5% high, Ld 5% low, reference 10% low), and with Ld
-5% high the trim refused 12% and 26% of the noisy draws at
+5% high the trim refused 4.5% and 23% of the noisy draws at
 ss_085C_1v62_rchigh and ff_n40C_1v98_rchigh. Among the extremes that no
-locked corner holds, code 0 peaked at 348.38 MHz at ff_085C_1v62_rchigh. Ls
+locked corner holds, code 0 peaked at 348.78 MHz at ff_085C_1v62_rchigh. Ls
 stayed at its value in every record.
 
 Board network

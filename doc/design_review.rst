@@ -451,8 +451,8 @@ names the cover that the work still to come must provide.
      - The same retune for S11 margin, and records with Lg and Ld each at
        plus and minus 1%, 2% and 5% at the corners of N2. Every row held at
        1%, every specification row at 2%, and S11 reached -10.61 dB with one
-       part 5% off, before the retune for the banks' wiring. At de7368f one
-       1% pair took the in-band step to 9.72 MHz, listed in signoff/pending.
+       part 5% off, before the retune for the banks' wiring. At bb39d00 every
+       1% case held (in-band step 9.65 MHz at worst).
      - doc/crossings.rst (tolerance records), and the inductor tolerances
        stated in doc/datasheet.rst.
    * - P1

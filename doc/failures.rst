@@ -322,7 +322,9 @@ where the earlier design had held every row with 1% inductors, and code 0 at
 signoff/pending, and the datasheet states the tolerance that now holds. The
 same record found the fast, passives-low crossings trimmed, since the line
 check allows for the tanks' bend and the prediction follows the measured
-codes.
+codes. After the retune for the receive enable, the record at bb39d00
+held every 1% case (in-band step 9.65 MHz at worst), and that item left
+signoff/pending.
 
 Model supply current off at low supply
 --------------------------------------

@@ -7,7 +7,7 @@ of all 16 codes from 10 MHz to 3 GHz) and the power bench's start-up (a supply r
 7, the supply current read at 20 us and averaged over 18 to 20, 23 to 25 and 28 to 30 us). The transistors'
 package figures come from the package bench's own run beside it.
 
-Made by ``make model-records`` at commit 679530e on 2026-12-25.
+Made by ``make model-records`` at commit 9c0c065 on 2026-12-25.
 
 Package
 -------
@@ -15,10 +15,10 @@ Package
 ===================  ===========  =======  ========  ==================
 corner               circuit      least K  at (MHz)  largest abs(Delta)
 ===================  ===========  =======  ========  ==================
-tt_027C_1v80         transistors  1.886    3000      0.9619
-tt_027C_1v80         model        4.832    3000      0.9796
-ff_n40C_1v98_rchigh  transistors  1.409    3000      0.9667
-ff_n40C_1v98_rchigh  model        4.909    2512      0.9828
+tt_027C_1v80         transistors  2.255    3000      0.9686
+tt_027C_1v80         model        1.494    3000      0.9863
+ff_n40C_1v98_rchigh  transistors  1.651    3000      0.9755
+ff_n40C_1v98_rchigh  model        2.034    3000      0.9878
 ===================  ===========  =======  ========  ==================
 
 The model is characterised from 235 to 400 MHz, so its K far outside that band is not the transistors'. It
@@ -31,8 +31,8 @@ Start-up
 ===================  ===========  ===========  =================  ==================
 corner               circuit      supply (mW)  settle change (%)  start-up error (%)
 ===================  ===========  ===========  =================  ==================
-tt_027C_1v80         transistors  5.8994       0.0026             0.0220
-tt_027C_1v80         model        5.9001       0.0031             0.0259
-ff_n40C_1v98_rchigh  transistors  7.0948       0.0355             0.2051
-ff_n40C_1v98_rchigh  model        7.0957       0.0377             0.2189
+tt_027C_1v80         transistors  5.8418       0.0005             0.0053
+tt_027C_1v80         model        5.8480       0.0000             0.0000
+ff_n40C_1v98_rchigh  transistors  7.1521       0.0103             0.0710
+ff_n40C_1v98_rchigh  model        7.1543       0.0000             0.0007
 ===================  ===========  ===========  =================  ==================

@@ -9,15 +9,15 @@ found on a 0.25 MHz sweep and then on a 0.01 MHz sweep within 1 MHz of it. The p
 target, and the specification allows 8 MHz either way. Targets that pick the same code share one simulation of
 it.
 
-Made by ``python3 scripts/records_trim.py --jobs 2`` at commit 679530e on 2026-12-25.
+Made by ``python3 scripts/records_trim.py --jobs 2`` at commit 9c0c065 on 2026-12-25.
 
 ===================  =============  ===============  ====  ============  ======  ============
 corner               largest (MHz)  at target (MHz)  code  median (MHz)  misses  codes picked
 ===================  =============  ===============  ====  ============  ======  ============
-tt_027C_1v80         -3.91          340              2     1.49          0       1 to 11
-ss_085C_1v62_rclow   -3.60          344              2     1.34          0       1 to 13
-ss_n40C_1v62_rchigh  -4.45          337              2     1.69          0       1 to 9
-ff_n40C_1v98_rchigh  +6.10          337              1     1.86          0       1 to 9
+tt_027C_1v80         -3.64          333              3     1.44          0       1 to 11
+ss_085C_1v62_rclow   -3.73          344              2     1.32          0       1 to 13
+ss_n40C_1v62_rchigh  -5.27          338              2     1.73          0       1 to 9
+ff_n40C_1v98_rchigh  +5.37          338              1     1.64          0       1 to 9
 ===================  =============  ===============  ====  ============  ======  ============
 
 No target missed the limit.
@@ -30,11 +30,11 @@ difference of peak gain and of peak frequency).
 ===================  ===========================================  ====================  =======  ===============  ================
 corner               run folder                                   parameters written    commit   gain error (dB)  peak error (MHz)
 ===================  ===========================================  ====================  =======  ===============  ================
-ff_027C_1v80_rchigh  ``build/records/model_ff_027C_1v80_rchigh``  2026-12-25 01:27 UTC  679530e  0.103            0.886
-ff_n40C_1v98_rchigh  ``build/records/model_ff_n40C_1v98_rchigh``  2026-12-25 01:25 UTC  679530e  0.072            0.956
-ss_027C_1v80_rchigh  ``build/records/model_ss_027C_1v80_rchigh``  2026-12-25 01:26 UTC  679530e  0.125            0.884
-ss_027C_1v80_rclow   ``build/records/model_ss_027C_1v80_rclow``   2026-12-25 01:26 UTC  679530e  0.057            0.886
-ss_085C_1v62_rclow   ``build/records/model_ss_085C_1v62_rclow``   2026-12-25 01:23 UTC  679530e  0.074            0.938
-ss_n40C_1v62_rchigh  ``build/records/model_ss_n40C_1v62_rchigh``  2026-12-25 01:24 UTC  679530e  0.113            0.893
-tt_027C_1v80         ``build/records/model_tt_027C_1v80``         2026-12-25 01:22 UTC  679530e  0.080            0.859
+ff_027C_1v80_rchigh  ``build/records/model_ff_027C_1v80_rchigh``  2026-12-25 03:33 UTC  9c0c065  0.128            1.190
+ff_n40C_1v98_rchigh  ``build/records/model_ff_n40C_1v98_rchigh``  2026-12-25 03:29 UTC  9c0c065  0.142            1.168
+ss_027C_1v80_rchigh  ``build/records/model_ss_027C_1v80_rchigh``  2026-12-25 03:32 UTC  9c0c065  0.136            1.187
+ss_027C_1v80_rclow   ``build/records/model_ss_027C_1v80_rclow``   2026-12-25 03:30 UTC  9c0c065  0.101            1.349
+ss_085C_1v62_rclow   ``build/records/model_ss_085C_1v62_rclow``   2026-12-25 03:27 UTC  9c0c065  0.102            1.361
+ss_n40C_1v62_rchigh  ``build/records/model_ss_n40C_1v62_rchigh``  2026-12-25 03:28 UTC  9c0c065  0.127            1.122
+tt_027C_1v80         ``build/records/model_tt_027C_1v80``         2026-12-25 03:25 UTC  9c0c065  0.111            1.216
 ===================  ===========================================  ====================  =======  ===============  ================

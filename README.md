@@ -115,8 +115,8 @@ gate left on VCAS are planted (tests/faults), and each fails its row or LVS.
 The extremes of the ranges and the board tolerances are recorded in
 doc/crossings.rst. The items in signoff/pending are listed under the results
 table: both banks' Q on Magic's RC extraction stays under 50, Magic's MIM
-over-count is a tool item with `make mim-check` standing in, and the crossing,
-tolerance and spread records each hold one figure outside its margin. The
+over-count is a tool item with `make mim-check` standing in, and the crossing
+and spread records each hold one figure outside its margin. The
 datasheet is doc/datasheet.rst.
 
 ![Gain and S11 of all 16 codes at typical, extracted core and banks](doc/sweep_tt.png)
