@@ -762,13 +762,13 @@ the two is therefore inside the peak-error rows.
 The procedure was run on the Verilog-A model for every MHz from 285 to
 345 MHz at tt_027C_1v80, ss_085C_1v62_rclow, ss_n40C_1v62_rchigh and
 ff_n40C_1v98_rchigh (doc/records/trim.rst, ``make records-trim``, commit
-679530e): no target missed 8 MHz, the largest peak error was 6.10 MHz at
-ff_n40C_1v98_rchigh (337 MHz) and the median 1.34 to 1.86 MHz. On 200 process points
-drawn from the kit's statistics (doc/records/spread.rst,
-``make records-spread``, commit 679530e) no trimmed target missed 8 MHz, and
-the largest error was 6.79 MHz at ff_n40C_1v98_rchigh. One point of the 200,
+9c0c065): no target missed 8 MHz, the largest peak error was 5.37 MHz at
+ff_n40C_1v98_rchigh (338 MHz) and the median 1.32 to 1.73 MHz. On 200 process
+points drawn from the kit's statistics (doc/records/spread.rst,
+``make records-spread``, commit 9c0c065) no trimmed target missed 8 MHz, and
+the largest error was 6.44 MHz at ff_n40C_1v98_rchigh. One point of the 200,
 sample 96, was refused at ss_n40C_1v62_rchigh and at ff_n40C_1v98_rchigh,
-because its code 15 peak region placed the peak only to 0.65 and 0.87 MHz RMS
+because its code 15 peak region placed the peak only to 0.55 and 0.81 MHz RMS
 at the stated tester noise, against 0.5 MHz. Such a part is not trimmed, and
 the record's target fails on it (listed in signoff/pending as
 spread_refused). These figures include the model's own offset of about 1 MHz

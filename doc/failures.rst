@@ -483,7 +483,8 @@ ss_n40C_1v62_rchigh and ff_n40C_1v98_rchigh. The procedure fits the peak
 region of each measured code, and at code 15 that sample's region placed the
 peak only to 0.65 and 0.87 MHz RMS at the tester's stated 0.05 dB, against the
 0.5 MHz that the procedure accepts, so the part is refused rather than trimmed
-on an uncertain peak. Open, and listed in signoff/pending as spread_refused.
+on an uncertain peak. At 9c0c065 the same sample is refused (0.55 and
+0.81 MHz RMS). Open, and listed in signoff/pending as spread_refused.
 
 Model supply current off at the fast corner after the cascode divider
 ---------------------------------------------------------------------
