@@ -161,9 +161,41 @@ codes and the codes that the trim procedure picks, climbing from -60 dBm to the
 first level that breaks the rating and then to 1 dB
 (doc/records/device_voltages.txt).
 
-.. begin safe input
+The record was made at commit bb39d00 (about 32 minutes a corner on three
+cores).
 
-.. end safe input
+.. list-table::
+   :header-rows: 1
+   :widths: 22 26 26 26
+
+   * - Code
+     - tt_027C_1v80
+     - ff_n40C_1v98_rchigh
+     - First broken by
+   * - 0
+     - -28 dBm
+     - -30 dBm
+     - M2 (tt), off drain-bank switch (ff), drain to source
+   * - picked for 345 MHz
+     - -28 dBm (code 1)
+     - -30 dBm (code 1)
+     - M2, drain to source
+   * - picked for 315 MHz
+     - -27 dBm (code 5)
+     - -29 dBm (code 4)
+     - M2, drain to source
+   * - picked for 285 MHz
+     - -27 dBm (code 11)
+     - -28 dBm (code 9)
+     - M2, drain to source
+   * - 15
+     - -26 dBm
+     - -28 dBm
+     - M2, drain to source
+
+Keep the available input at or below -30 dBm in receive, and at or below
+0 dBm in blank. Above that, OUT's swing takes M2's drain-source voltage past
+the rating first.
 
 The supply must stay within the operating range below.
 
@@ -863,8 +895,8 @@ Records
 -------
 
 Records too long for CI run from make targets and are kept in doc/records/.
-Each names its run and commit. The ones below were made at commit 679530e,
-except the sweep without the MIM over-count (de7368f, the same cells).
+Each names its run and commit. The circuit records below were made at commit
+bb39d00 and the records on the model at 9c0c065, whose cells are the same.
 
 .. list-table::
    :header-rows: 1
@@ -876,13 +908,13 @@ except the sweep without the MIM over-count (de7368f, the same cells).
    * - doc/records/trim.rst
      - ``make records-trim``: the trim procedure on the model for every MHz
        from 285 to 345 MHz at four locked corners
-     - largest peak error 6.10 MHz (ff_n40C_1v98_rchigh, 337 MHz), none
+     - largest peak error 5.37 MHz (ff_n40C_1v98_rchigh, 338 MHz), none
        missed
    * - doc/records/spread.rst
      - ``make records-spread``: the procedure on 200 process points (seed
        20261224, sigmas from the kit's statistics), every 5 MHz, at four
        locked corners
-     - largest error 6.79 MHz, sample 96 refused at two corners (see Trim
+     - largest error 6.44 MHz, sample 96 refused at two corners (see Trim
        procedure)
    * - doc/records/trim_noise.rst
      - ``make records-noise``: refusals and moved picks against tester noise
@@ -891,16 +923,20 @@ except the sweep without the MIM over-count (de7368f, the same cells).
    * - doc/records/linearity.rst
      - ``make records-linearity``: input 1 dB point and IIP3 at codes 0, 5
        and 15 at typical, model and transistors side by side
-     - 1 dB point -19.7 dBm (code 0) to -18.5 dBm (code 15); the model's
-       IIP3 within 0.29 dB of the transistors'
+     - LINEARITY_RESULT
    * - doc/records/model_checks.rst
      - ``make model-records``: the package bench and the power bench's
        start-up on the model at tt_027C_1v80 and ff_n40C_1v98_rchigh
-     - least K 4.83 with the bond wires, start-up error 0.026% at typical
+     - least K 1.49 with the bond wires, start-up error under 0.001% at
+       typical
    * - doc/records/device_voltages.txt
      - ``make devices``: device voltages and the largest safe input at
        tt_027C_1v80 and ff_n40C_1v98_rchigh, on the transistors
      - see Absolute maximum ratings
+   * - doc/crossings.rst
+     - ``make crossings``: the extremes that no locked corner holds, and the
+       board tolerances at three locked corners
+     - see Operating conditions
    * - doc/records/bank_rc.rst
      - ``make bank-rc``: both banks on Magic's RC extraction
      - see Layout
