@@ -9,7 +9,9 @@ across the input device's gate and source sets the input resonance, and a
 matching bank on the drain tank, driven by the same code, moves the output
 resonance with it. You pick the code for each sensor with the production trim
 procedure from a tester's gain sweep at four codes, and fuse it outside the
-macro onto the static code pins. The macro holds no logic.
+macro onto the static code pins. A receive-enable pin, RXEN, blanks the
+amplifier while the reader transmits and brings it back within nanoseconds for
+the sensor's ring-down. The macro holds no clocked logic.
 
 Block diagram
 -------------
@@ -25,7 +27,10 @@ Block diagram
    gnd ------ Ls ---- SRC -------+------ M1 source               dbank    +- 2 pF load
                       |                                     (OUT to VSSD) |
    VDD - Iref ------> IREF - bias: M3 mirror, feed resistor -> GATE       |
-                      |            VCAS (decoupled) -> M2 gate            |
+                      |            VCAS divider (decoupled)               |
+                      |  blank: VCAS -> switch -> VCAS2 -> M2 gate        |
+                      |         14 pF switched from GATE to VSS, VHOLD    |
+   controller ------> RXEN -> blank (VDD receive, VSS blank)              |
                       |  RL: OUT to VDD (core)                            |
                       |  CODE[3:0] -> gsbank and dbank                    |
                       |  VDD decoupled to VSSD (11 pF)                    |
@@ -58,7 +63,12 @@ Pins
    * - CODE3..CODE0
      - input
      - trim code, binary, CODE3 the MSB, static at VSS or VDD; a higher code
-       tunes lower
+       tunes lower. The drain bank's switch gates sit on these pins, so drive
+       them through about 1 kohm or less.
+   * - RXEN
+     - input
+     - receive enable from the reader's controller: VDD to receive, VSS to
+       blank while the reader transmits
    * - VDD
      - supply
      - 1.62 to 1.98 V, decoupled to VSSD on chip by 11 pF
@@ -79,6 +89,45 @@ characteristics). Do not join VSS and VSSD on one wire or on chip. With the
 drain bank's ground on VSS behind 1 nH, K fell to -0.23 at 2.2 GHz at
 ff_n40C_1v98_rchigh (finding N1 of doc/design_review.rst).
 
+Modes
+-----
+
+RXEN selects the mode. In receive (RXEN at VDD) the amplifier is the one that
+the characteristics below describe. In blank (RXEN at VSS) the reader's own
+burst reaches RFIN through its transmit-receive switch. A 14 pF switched MIM
+then ties GATE to VSS, which detunes the input without moving the gate's DC,
+and M2's gate (VCAS2) is cut from VCAS and pulled to VSS, so the drain current
+stops. The replica cascode in the bias block keeps VCAS, so the mirror and the
+gate stay where they were, and when RXEN rises M2's gate takes its charge from
+VCAS's decoupling. The gain is back within 1 dB of its settled value in about
+10 to 16 ns.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 40 26
+
+   * - Mode
+     - Condition
+     - Row
+   * - receive
+     - -30 dBm at each picked code's target
+     - receive_rating, receive_forward
+   * - blank
+     - 0 dBm at each picked code's target, RXEN at VSS
+     - blank_rating, blank_forward
+   * - blank, supply
+     - reference current still drawn, typical
+     - blank_power
+   * - blank to receive
+     - a 0 dBm burst ends, RXEN rises 20 ns later, a -50 dBm tone at the
+       315 MHz code's target throughout
+     - recovery, model_recovery
+
+A sensor's ring-down decays with a time constant of about 1 us (a loaded Q of
+1,000 at 315 MHz), so each 0.1 us of recovery costs about 0.9 dB of the first
+echo. Raise RXEN once the burst has ended at RFIN. The rows' figures are in the
+results table under Electrical characteristics.
+
 Absolute maximum ratings
 ------------------------
 
@@ -95,12 +144,25 @@ about VDD by design, so M2's drain and RL's end sit above the supply. M2's
 drain-source voltage is rated, while its drain junction's reverse bias and the
 resistor's body are not.
 
-The largest safe input is the highest power available from the 50 ohm source
-at which every device keeps the rating, with the tone at the code's own gain
-peak. ``make devices`` finds it on the transistors for the end codes and the
-codes that the trim procedure picks, climbing from -60 dBm to the first level
-that breaks the rating and then to 1 dB (doc/records/device_voltages.txt,
-commit 679530e, 23 minutes a corner on three cores).
+In receive the rating holds with a -30 dBm tone at the code that the trim
+procedure picks for each target, and in blank with a 0 dBm tone the same way,
+at every locked corner (the rows receive_rating, receive_forward, blank_rating
+and blank_forward under Electrical characteristics). The off bank units rest
+at VHOLD, 0.66 of VDD, and VCAS rises with the supply, which keeps the off
+switches and M2 within the rating while OUT swings above the supply. In blank
+M2 is cut and holds the supply from drain to source, so the burst must not
+pull M1's drain below VSS: the blank unit returns the burst's current to VSS
+rather than through Ls.
+
+The largest safe input in receive is the highest power available from the
+50 ohm source at which every device keeps the rating, with the tone at the
+code's own gain peak. ``make devices`` finds it on the transistors for the end
+codes and the codes that the trim procedure picks, climbing from -60 dBm to the
+first level that breaks the rating and then to 1 dB
+(doc/records/device_voltages.txt).
+
+The record was made at commit bb39d00 (about 32 minutes a corner on three
+cores).
 
 .. list-table::
    :header-rows: 1
@@ -109,34 +171,31 @@ commit 679530e, 23 minutes a corner on three cores).
    * - Code
      - tt_027C_1v80
      - ff_n40C_1v98_rchigh
-     - Set by
+     - First broken by
    * - 0
-     - -38 dBm
-     - -59 dBm
-     - off drain-bank switch, drain to source
-   * - picked for 345 MHz
-     - -38 dBm (code 1)
-     - -59 dBm (code 1)
-     - off drain-bank switch, drain to source
-   * - picked for 315 MHz
-     - -37 dBm (code 5)
-     - -59 dBm (code 4)
-     - off drain-bank switch, drain to source
-   * - picked for 285 MHz
-     - -37 dBm (code 11)
-     - -58 dBm (code 9)
-     - off drain-bank switch, drain to source
-   * - 15
      - -28 dBm
-     - -33 dBm
+     - -30 dBm
+     - M2 (tt), off drain-bank switch (ff), drain to source
+   * - picked for 345 MHz
+     - -28 dBm (code 1)
+     - -30 dBm (code 1)
+     - M2, drain to source
+   * - picked for 315 MHz
+     - -27 dBm (code 5)
+     - -29 dBm (code 4)
+     - M2, drain to source
+   * - picked for 285 MHz
+     - -27 dBm (code 11)
+     - -28 dBm (code 9)
+     - M2, drain to source
+   * - 15
+     - -26 dBm
+     - -28 dBm
      - M2, drain to source
 
-So the macro is rated below -40 dBm at the typical corner only. At 1.98 V the
-off drain-bank switches hold the supply from drain to gate and source without
-a signal, and about -58 dBm adds the 20 mV that the rating leaves. An off
-unit's inner node is held at VDD, and OUT's swing rides on it. Keep the
-available input below -60 dBm at the highest supply, or below -40 dBm at
-1.80 V.
+Keep the available input at or below -30 dBm in receive, and at or below
+0 dBm in blank. Above that, OUT's swing takes M2's drain-source voltage past
+the rating first.
 
 The supply must stay within the operating range below.
 
@@ -171,28 +230,30 @@ Operating conditions
    * - Code pins
      - static at VSS or VDD
      - fused, through about 1 kohm
+   * - RXEN
+     - VSS or VDD, edges of a few ns
+     - VSS while the reader transmits, VDD 20 ns or more after the burst ends
 
 The reference current and the board's inductors were varied at three locked
 corners (ss_085C_1v62_rchigh, ff_n40C_1v98_rchigh and ss_085C_1v62_rclow) in
 the tolerance records of doc/crossings.rst, on the trim, sweep and stability
 benches. One code tunes both tanks and follows the drain tank, so an error in
 Ld moves the whole tuning range while an error in Lg leaves the input tank off
-tune. In the record made at commit de7368f, with the reference within 10% and
-Lg and Ld each within 1% alone, every row that those benches feed held. One
-pair that detunes the tanks the same way did not: with Lg 1% low, Ld 1% high
-and the reference 10% high, the in-band step reached 9.72 MHz at
-ff_n40C_1v98_rchigh (9.7 MHz at most).
+tune. In the record made at commit bb39d00, with the reference within 10% and
+Lg and Ld each within 1%, alone or in the pairs that detune the tanks the same
+way, every row that those benches feed held. The largest in-band step was
+9.65 MHz (ff_n40C_1v98_rchigh, Lg 1% low, Ld 1% high, reference 10% low).
 
 With 2% inductors every row of the specification still held, at worst S11 of
--10.23 dB, a noise figure of 1.59 dB and a peak error of 7.17 MHz, but two of
+-10.42 dB, a noise figure of 1.68 dB and a peak error of 6.35 MHz, but two of
 the project's tuning margins did not. The largest in-band step reached
-9.79 MHz at ff_n40C_1v98_rchigh with Lg 2% low and Ld 2% high, and code 0
-peaked at 348.49 MHz at ss_085C_1v62_rchigh with Ld 2% high (349 MHz at
-least). With 5% inductors S11 reached -8.94 dB at 315 MHz
+9.74 MHz at ff_n40C_1v98_rchigh with Lg 2% low and Ld 2% high, and code 0
+peaked at 348.71 MHz at ss_085C_1v62_rchigh with Ld 2% high (349 MHz at
+least). With 5% inductors S11 reached -9.12 dB at 315 MHz
 (ss_085C_1v62_rchigh, Lg 5% high, Ld 5% low, reference 10% low), and with Ld
-5% high the trim refused 12% and 26% of the noisy draws at
+5% high the trim refused 4.5% and 23% of the noisy draws at
 ss_085C_1v62_rchigh and ff_n40C_1v98_rchigh. Among the extremes that no
-locked corner holds, code 0 peaked at 348.38 MHz at ff_085C_1v62_rchigh. Ls
+locked corner holds, code 0 peaked at 348.78 MHz at ff_085C_1v62_rchigh. Ls
 stayed at its value in every record.
 
 Board network
@@ -206,7 +267,10 @@ noise back at 290 K. The load is 2 pF on OUT. IREF is a 100 uA source hung
 from VDD, so the supply power includes it. Like a real reference it fades as
 its headroom (VDD less IREF) falls below about 0.2 V, so the power bench starts
 every node from zero on a supply ramp. The code pins are fused, so they are
-static at VSS or VDD, through 1 kohm, and come up with the supply. The benches
+static at VSS or VDD, through 1 kohm, and come up with the supply. RXEN is
+driven like a controller's output, through 1 kohm with a 2 ns edge, and
+follows the supply; a bench sets the time at which it rises (rxen_rise), and
+receives throughout unless it sets one. The benches
 take Lg, Ld and the reference current at their values unless a run sets the
 factors lg_tol, ld_tol or iref_tol (``signoff sim ... --at ld_tol=0.98``), as
 the tolerance records do.
@@ -214,8 +278,8 @@ the tolerance records do.
 Electrical characteristics
 --------------------------
 
-Every row simulates the core and both banks extracted from their layout
-(capacitance only), with the bias block and the estimated loads of the routes
+Every row simulates the core, both banks and the receive-enable cell
+extracted from their layout (capacitance only), with the bias block and the estimated loads of the routes
 between the cells from the schematic. Least and most are taken over the five
 locked corners (tt_027C_1v80, ss_085C_1v62_rclow, ss_n40C_1v62_rchigh,
 ss_085C_1v62_rchigh and ff_n40C_1v98_rchigh) and, where a row names it, over 20
@@ -651,35 +715,40 @@ Blocks
      - Contents
    * - syltune_core
      - spice/syltune_core.spice
-     - M1 (300 um, 60 fingers), M2 cascode (150 um), CB (20 MIM units of
-       1.8 pF, top plates on RFIN), RL (res_high_po, 485 ohm), VCAS decoupling
-       (3.6 pF)
+     - M1 (300 um, 60 fingers), M2 cascode (150 um) with its gate on VCAS2, CB
+       (20 MIM units of 1.8 pF, top plates on RFIN), RL (res_high_po,
+       485 ohm), VCAS decoupling (3.6 pF)
    * - syltune_gsbank
      - spice/syltune_gsbank.spice
-     - 0.98 pF fixed MIM and 15 units of 133 fF MIM with a 30 um switch, bits
-       of 1, 2, 4 and 8 units, 165 kohm hold resistors to VDD, 21 kohm
+     - 0.69 pF fixed MIM and 15 units of 136 fF MIM with a 30 um switch, bits
+       of 1, 2, 4 and 8 units, 165 kohm hold resistors to VHOLD, 21 kohm
        switch-gate feeds
    * - syltune_dbank
      - spice/syltune_dbank.spice
-     - 117 fF fixed MIM and 15 units of 164 fF MIM with a 30 um switch, built
-       like the gate-source bank on VSSD, with 6 x 1.8 pF of VDD to VSSD
-       decoupling
+     - 62 fF fixed MIM and 15 units of 168 fF MIM with a 30 um switch, built
+       like the gate-source bank on VSSD but with the switch gates on the code
+       pins, and 6 x 1.8 pF of VDD to VSSD decoupling
    * - syltune_bias
      - spice/syltune_bias.spice
      - M3 mirror (M1 over 30), M4 replica cascode (M2 over 30) under VCAS,
-       VCAS from a diode-connected M5 fed by res_high_po, 44 kohm feed to the
+       VCAS from a res_high_po divider at 0.785 of VDD, 25 kohm feed to the
        gate, 1.8 pF mirror-node bypass
+   * - syltune_blank
+     - spice/syltune_blank.spice
+     - blank unit (9 MIMs of 28 um, 14 pF, GATE to VSS through a 120 um
+       switch), RXEN inverter, 20 um pfet pass from VCAS to VCAS2 and its
+       pull-down, VHOLD divider at 0.66 of VDD with 1.8 pF of decoupling
    * - syltune_lna
      - spice/syltune_lna.spice
      - top cell: wiring and estimated loads of the routes between the cells
 
-An off unit's inner node is held at VDD through its hold resistor, so the
-switch's drain junction stays reverse-biased over the swing of small inputs.
-The same hold puts an off drain-bank switch at the supply plus OUT's swing from
-drain to source, which limits the safe input (see Absolute maximum ratings).
-The mirror's drain sits under a
-replica of the cascode, so M3 and M1 see the same drain voltage and the 30:1
-ratio holds.
+An off unit's inner node rests at VHOLD through its hold resistor, so the
+switch's drain junction stays reverse-biased over the swing, and its
+drain-source and drain-gate voltages stay within the rating at -30 dBm. VCAS
+follows the supply, which keeps M1's drain near 0.7 V at 1.98 V, so M2's
+drain-source voltage stays within the rating while OUT swings above the
+supply. The mirror's drain sits under a replica of the cascode, so M3 and M1
+see nearly the same drain voltage and the 30:1 ratio holds.
 
 Trim procedure
 --------------
@@ -710,9 +779,9 @@ the reach of the codes. A refused part is not trimmed.
 The tester's gain must repeat to 0.05 dB RMS or better. The procedure takes
 that figure as given (``TESTER_NOISE_DB``) and never widens its line check from
 the sweep's own residuals, so a garbled sweep is still refused. At 0.05 dB it
-refused none of 600 picks at any locked corner, and at 0.1 dB it refused 1.5 to
-5.5% of them (doc/records/trim_noise.rst, ``make records-noise``, commit
-679530e). The trim bench applies 200 fixed-seed draws of 0.05 dB RMS to the
+refused none of 600 picks at any locked corner, and at 0.1 dB it refused none
+to 3.5% of them (doc/records/trim_noise.rst, ``make records-noise``, commit
+bb39d00). The trim bench applies 200 fixed-seed draws of 0.05 dB RMS to the
 simulated tester sweep at every corner and mismatch sample, simulates each
 distinct code that the draws pick, and judges every trimmed row at its worst
 pick. The share of refused draws is the row trim_refused (1% at most).
@@ -725,13 +794,13 @@ the two is therefore inside the peak-error rows.
 The procedure was run on the Verilog-A model for every MHz from 285 to
 345 MHz at tt_027C_1v80, ss_085C_1v62_rclow, ss_n40C_1v62_rchigh and
 ff_n40C_1v98_rchigh (doc/records/trim.rst, ``make records-trim``, commit
-679530e): no target missed 8 MHz, the largest peak error was 6.10 MHz at
-ff_n40C_1v98_rchigh (337 MHz) and the median 1.34 to 1.86 MHz. On 200 process points
-drawn from the kit's statistics (doc/records/spread.rst,
-``make records-spread``, commit 679530e) no trimmed target missed 8 MHz, and
-the largest error was 6.79 MHz at ff_n40C_1v98_rchigh. One point of the 200,
+9c0c065): no target missed 8 MHz, the largest peak error was 5.37 MHz at
+ff_n40C_1v98_rchigh (338 MHz) and the median 1.32 to 1.73 MHz. On 200 process
+points drawn from the kit's statistics (doc/records/spread.rst,
+``make records-spread``, commit 9c0c065) no trimmed target missed 8 MHz, and
+the largest error was 6.44 MHz at ff_n40C_1v98_rchigh. One point of the 200,
 sample 96, was refused at ss_n40C_1v62_rchigh and at ff_n40C_1v98_rchigh,
-because its code 15 peak region placed the peak only to 0.65 and 0.87 MHz RMS
+because its code 15 peak region placed the peak only to 0.55 and 0.81 MHz RMS
 at the stated tester noise, against 0.5 MHz. Such a part is not trimmed, and
 the record's target fails on it (listed in signoff/pending as
 spread_refused). These figures include the model's own offset of about 1 MHz
@@ -747,44 +816,59 @@ Model
 -----
 
 model/syltune_lna.va is a Verilog-A model of the whole amplifier between the
-macro's pins, VSSD included, compiled by OpenVAF (``make model`` writes
-build/model/syltune_lna.osdi). Its figures against the transistors are the
-model rows under Electrical characteristics.
+macro's pins, RXEN and VSSD included, compiled by OpenVAF (``make model``
+writes build/model/syltune_lna.osdi). Its figures against the transistors are
+the model rows under Electrical characteristics.
 
 The core is one stage. Its drain current flows from OUT to SRC and depends on
 the gate-source voltage (with the body effect of SRC above VSS), the
-drain-source voltage and M2's gate voltage against SRC. It is a smooth square
-law, pulled in proportion by the cascode gate and cut where the cascode gate
-runs out, with a knee at low drain voltage. On top of it sit the second- and
-third-order terms in the gate and drain deviations, mixed and single, fitted
-from a DC grid of the extracted core (gate 50 mV and drain 0.5 V either side of
-the bias) so that the law's Taylor terms up to third order are the grid's.
-These terms carry the distortion, most of which comes from the drain side, and
-they are bounded beyond about 0.1 V of gate and 0.6 V of drain. What is left of
-the core's five-port admittance (RFIN, GATE, SRC, OUT and VCAS) after the drain
-current's own small-signal part is a conductance and a capacitance for each
-entry. The conductances act through a high pass at about 3 MHz, so they carry
-no current at DC, except the output's own entry, which is mostly RL and returns
-to VDD. Three white noise currents carry the core's output noise.
+drain-source voltage and M2's own gate voltage (VCAS2) against SRC. It is a
+smooth square law, pulled in proportion by the cascode gate and cut where the
+cascode gate runs out, with a knee at low drain voltage. On top of it sit the
+second- and third-order terms in the gate and drain deviations, mixed and
+single, fitted from a DC grid of the extracted core (gate 50 mV and drain 0.5 V
+either side of the bias) so that the law's Taylor terms up to third order are
+the grid's. These terms carry the distortion, most of which comes from the
+drain side, and they are bounded beyond about 0.1 V of gate and 0.6 V of drain.
+What is left of the core's five-port admittance (RFIN, GATE, SRC, OUT and
+VCAS2) after the drain current's own small-signal part is a conductance and a
+capacitance for each entry. The conductances act through a high pass at about
+3 MHz, so they carry no current at DC, except the output's own entry, which is
+mostly RL and returns to VDD. Three white noise currents carry the core's
+output noise.
 
 The bias needs its reference and its supply. The mirror's input at IREF is the
 drain law of the replica, whose drain is IREF itself, over the mirror ratio.
-VCAS is fed from VDD through the cascode resistor's conductance into a diode
-law, and the feed resistor ties GATE to IREF. With the reference cancelled the
-model draws what the transistors draw, and at zero supply it draws nothing
-(the model_supply bench prints both).
+VCAS is a divider, a conductance to VDD and one to VSS, and the feed resistor
+ties GATE to IREF. With the reference cancelled the model draws what the
+transistors draw, and at zero supply it draws nothing (the model_supply bench
+prints both).
 
 The gate-source bank is three branches (GATE to SRC, GATE to VSS and SRC to
 VSS) and the drain bank three (OUT to VSSD, OUT to VSS and VSSD to VDD, where
 its decoupling and its wells sit). Each branch is its value at code 0 plus what
-each bit adds when it is on. The hold resistors are conductances from VDD
-through the on switches. A bit turns on where the bank's switches do, fitted
-from the MSB's capacitance step against its pin's voltage. Some branches and
-bit steps have a negative conductance, because a unit's switch resistance sits
-between its MIM and its parasitic capacitance, and the pi network of such a
-unit has branches of either sign. Each bank's thermal noise is therefore drawn
-from the real part of its whole two-port admittance at the code, which the
-model bench checks to be positive at every code.
+each bit adds when it is on. The hold resistors are conductances from VHOLD
+through the on switches, and VHOLD is the blank cell's divider with its
+decoupling. An off unit's inner node follows its pin's signal about its hold
+voltage, so each off unit also carries the change of its junction capacitance
+along that swing, fitted against VHOLD at code 0. A bit turns on where the
+bank's switches do, fitted from the MSB's capacitance step against its pin's
+voltage. Some branches and bit steps have a negative conductance, because a
+unit's switch resistance sits between its MIM and its parasitic capacitance,
+and the pi network of such a unit has branches of either sign. Each bank's
+thermal noise is therefore drawn from the real part of its whole two-port
+admittance at the code, which the model bench checks to be positive at every
+code.
+
+RXEN switches the model where the RXEN inverter switches, at a fraction of VDD
+fitted at the corner. In receive, M2's gate VCAS2 is fed from VCAS through the
+pass switch's conductance, and in blank it is pulled to VSS, which cuts the
+drain current while VCAS keeps its charge. VCAS2 carries M2's gate capacitance
+and the blank cell's own, and VCAS the core's decoupling, so the model's
+recovery follows the charge that M2's gate takes from VCAS. The blank unit is
+three branches like a bank's, with their receive and blank values. Its
+capacitance switches without moving charge, because its MIM keeps the gate's DC
+when the switch opens.
 
 The code pins are static. A pin held between VSS and VDD leaves its bit's
 switches partly on: at typical the unit moves from its off to its on
@@ -798,17 +882,21 @@ the model and the transistors on the same board. Its modes are separate
 benches: ``model`` compares peak gain, peak frequency and the noise figure of
 all 16 codes, each at its own peak; ``model_supply`` reads the supply power
 after a supply ramp from zero, as the power bench does, and sweeps the supply
-from 0 to 1.98 V on both; ``model_iip3`` runs the iip3 bench's two tones on
-both at the code picked for 315 MHz. The model's 1 dB point is compared with
-the transistors' in doc/records/linearity.rst, and the datasheet takes the
-1 dB point from the transistors.
+from 0 to 1.98 V on both, and reads the power in blank; ``model_iip3`` runs the
+iip3 bench's two tones on both at the code picked for 315 MHz;
+``model_recovery`` runs the recovery from blank on both at that code (a 0 dBm
+burst in blank, RXEN rising 20 ns after it ends, a -50 dBm tone throughout) and
+compares the times until the gain stays within 1 dB of its settled value. The
+model's 1 dB point is compared with the transistors' in
+doc/records/linearity.rst, and the datasheet takes the 1 dB point from the
+transistors.
 
 Records
 -------
 
 Records too long for CI run from make targets and are kept in doc/records/.
-Each names its run and commit. The ones below were made at commit 679530e,
-except the sweep without the MIM over-count (de7368f, the same cells).
+Each names its run and commit. The circuit records below were made at commit
+bb39d00 and the records on the model at 9c0c065, whose cells are the same.
 
 .. list-table::
    :header-rows: 1
@@ -820,31 +908,35 @@ except the sweep without the MIM over-count (de7368f, the same cells).
    * - doc/records/trim.rst
      - ``make records-trim``: the trim procedure on the model for every MHz
        from 285 to 345 MHz at four locked corners
-     - largest peak error 6.10 MHz (ff_n40C_1v98_rchigh, 337 MHz), none
+     - largest peak error 5.37 MHz (ff_n40C_1v98_rchigh, 338 MHz), none
        missed
    * - doc/records/spread.rst
      - ``make records-spread``: the procedure on 200 process points (seed
        20261224, sigmas from the kit's statistics), every 5 MHz, at four
        locked corners
-     - largest error 6.79 MHz, sample 96 refused at two corners (see Trim
+     - largest error 6.44 MHz, sample 96 refused at two corners (see Trim
        procedure)
    * - doc/records/trim_noise.rst
      - ``make records-noise``: refusals and moved picks against tester noise
        from 0.02 to 0.2 dB at every locked corner
-     - none refused at 0.05 dB, 1.5 to 5.5% at 0.1 dB
+     - none refused at 0.05 dB, none to 3.5% at 0.1 dB
    * - doc/records/linearity.rst
      - ``make records-linearity``: input 1 dB point and IIP3 at codes 0, 5
        and 15 at typical, model and transistors side by side
-     - 1 dB point -19.7 dBm (code 0) to -18.5 dBm (code 15); the model's
-       IIP3 within 0.29 dB of the transistors'
+     - LINEARITY_RESULT
    * - doc/records/model_checks.rst
      - ``make model-records``: the package bench and the power bench's
        start-up on the model at tt_027C_1v80 and ff_n40C_1v98_rchigh
-     - least K 4.83 with the bond wires, start-up error 0.026% at typical
+     - least K 1.49 with the bond wires, start-up error under 0.001% at
+       typical
    * - doc/records/device_voltages.txt
      - ``make devices``: device voltages and the largest safe input at
        tt_027C_1v80 and ff_n40C_1v98_rchigh, on the transistors
      - see Absolute maximum ratings
+   * - doc/crossings.rst
+     - ``make crossings``: the extremes that no locked corner holds, and the
+       board tolerances at three locked corners
+     - see Operating conditions
    * - doc/records/bank_rc.rst
      - ``make bank-rc``: both banks on Magic's RC extraction
      - see Layout
@@ -858,8 +950,8 @@ Magic's MIM over-count (``make mim-check``) are described under Layout.
 Layout
 ------
 
-The core and both banks are drawn by layout/syltune.tcl from the kit's Magic
-device generators, and ``make layout`` writes build/layout/CELL.gds. The bias
+The core, both banks and the receive-enable cell are drawn by
+layout/syltune.tcl from the kit's Magic device generators, and ``make layout`` writes build/layout/CELL.gds. The bias
 block and the routes between the cells are not drawn yet and stay a schematic.
 
 .. list-table::
@@ -876,17 +968,25 @@ block and the routes between the cells are not drawn yet and stay a schematic.
        the bottom plates on GATE, RL, two 30 um VCAS decoupling units, D1 and
        OUT on metal2 with metal3 stitched on top
    * - syltune_gsbank
-     - 170.9 x 105.9 um
+     - 171.4 x 102.7 um
      - 15 units (MIM and 30 um switch) in a 5 x 3 array inside a ring of 20
        dummy units, each bit spread about the centre, source tracks on metal2
        and metal3 fed from both ends into a 10 um strap, a 10 um metal5 spine,
        the fixed MIM under the strap at the ports, snaked hold and gate-feed
        resistors
    * - syltune_dbank
-     - 203.4 x 135.5 um
+     - 203.4 x 133.8 um
      - built like the gate-source bank on its own ground VSSD, with a deep
-       n-well stripe under each switch column, a VSS tap ring around the cell
-       and 11 pF of VDD to VSSD decoupling above the array
+       n-well stripe under each switch column, a VSS tap ring around the cell,
+       the switch gates wired straight to the code pins and 11 pF of VDD to
+       VSSD decoupling above the array
+   * - syltune_blank
+     - 299.3 x 78.2 um
+     - the blank unit as a row of nine 28 um MIMs with their top plates on a
+       metal4 bar (GATE) and the 24-finger switch at its end, its source on
+       wide metal3 to the VSS rail, the snaked gate-feed and hold resistors,
+       the RXEN inverter, the pfet pass in its own ring tied to VDD, the
+       pull-down, and the VHOLD divider with its 1.8 pF decoupling
 
 In the bank arrays the bits sit as follows (rows of the 5 x 3 active part):
 3 3 2 3 3, 2 1 0 1 2 and 3 3 2 3 3. In each bank the switch sources run on
@@ -905,7 +1005,7 @@ carries 73% of the current by sheet resistance: 1.04 mA/um on metal3 and
 on metal3 and 2.8 mA/um on metal2 at 90 C, and the open-PDK estimate for
 metal2 is about 0.65 mA/um.
 
-The analog configuration (signoff/syltune_core.toml) checks the three cells for
+The analog configuration (signoff/syltune_core.toml) checks the four cells for
 DRC (the kit's KLayout deck and Magic's full rules), LVS and extraction, at
 tt_027C_1v80, ss_085C_1v62_rclow and ff_n40C_1v98_rchigh, with one row on each
 cell alone. The areas and wiring capacitance below are the report's figures.
@@ -1015,18 +1115,18 @@ Magic counts the metal4 over each MIM's metal3 as extra capacitance (84.03
 aF/um2 across every plate), which silicon does not have, and the sign-off
 cannot take it off. ``make mim-check`` (outside CI) runs the sweep bench at the
 five locked corners on the sign-off's netlist and on one without that term,
-and writes doc/records/mim_area.rst. At commit de7368f reach_code0,
+and writes doc/records/mim_area.rst. At commit bb39d00 reach_code0,
 reach_code15 and inband_step held on both netlists at every corner, code 15
-reaching 280.63 MHz at ss_085C_1v62_rclow without the term. The over-count
+reaching 280.61 MHz at ss_085C_1v62_rclow without the term. The over-count
 stays listed in signoff/pending as mim_overcount.
 
 ``make bank-rc`` writes doc/records/bank_rc.rst, also outside CI. It runs both
 banks' block testbenches on Magic's resistance and capacitance extraction
 (layout/extract_rc.tcl) at the three corners of signoff/syltune_core.toml, next
-to the capacitance-only extraction that the sign-off judges. At commit 679530e
-the wiring brings gsbank_q down to 49.53 and dbank_q to 41.56 at
-ss_085C_1v62_rclow (86.2 and 72.0 on the capacitance-only extraction), with
-2.64 and 2.46 ohm in series with the switched capacitance, most of it on the
+to the capacitance-only extraction that the sign-off judges. At commit bb39d00
+the wiring brings gsbank_q down to 48.55 and dbank_q to 40.23 at
+ss_085C_1v62_rclow (84.2 and 69.6 on the capacitance-only extraction), with
+2.65 and 2.54 ohm in series with the switched capacitance, most of it on the
 source net. Both stay under 50 after three recorded attempts
 (doc/failures.rst) and are listed in signoff/pending. The target takes about
 8 minutes on two cores.
@@ -1037,6 +1137,7 @@ The pictures are generated from the built GDS by scripts/layout_png.py
 .. image:: layout_syltune_core.png
 .. image:: layout_syltune_gsbank.png
 .. image:: layout_syltune_dbank.png
+.. image:: layout_syltune_blank.png
 
 Curves
 ------

@@ -322,7 +322,9 @@ where the earlier design had held every row with 1% inductors, and code 0 at
 signoff/pending, and the datasheet states the tolerance that now holds. The
 same record found the fast, passives-low crossings trimmed, since the line
 check allows for the tanks' bend and the prediction follows the measured
-codes.
+codes. After the retune for the receive enable, the record at bb39d00
+held every 1% case (in-band step 9.65 MHz at worst), and that item left
+signoff/pending.
 
 Model supply current off at low supply
 --------------------------------------
@@ -366,6 +368,113 @@ voltages, came out of OpenVAF without the high pass at SRC. Every conductance
 between two pins is now written as two contributions to VSS, and the test
 agrees within 1e-9.
 
+Model blanked itself at low supply
+----------------------------------
+
+Once the model carried RXEN, model_supply read 18.32% at tt_027C_1v80 on the
+schematic (at 0.90 V), against 10%. The RXEN thresholds were fitted as fixed
+voltages (0.88 V for the nfets, 0.93 V for the pass pfet), so with RXEN at a
+supply below them the model blanked and cut its drain current, while the
+transistors' inverter still received. The thresholds now scale with VDD from
+the supply of the characterisation, and the row reads 7.96%.
+
+Model IIP3 off with the hold voltage at mid-supply
+--------------------------------------------------
+
+With the banks' hold resistors on VHOLD, the model's IIP3 at code 7 read
+-0.71 dBm against the transistors' -2.61 dBm at tt_027C_1v80 on the schematic,
+1.90 dB apart against the 1.5 dB of model_iip3 (0.83 dB before the receive
+enable). The off units' inner nodes now rest near 0.5 V instead of VDD, where
+their junction capacitance bends more over the swing: with the drain bank's
+hold resistors back on VDD the transistors gave -1.22 dBm. The model's banks
+were linear. Each off unit now carries the change of its junction capacitance
+as its inner node follows its pin, from a junction law fitted against VHOLD at
+code 0, and the row reads 0.008 dB.
+
+Model held VCAS at VSS
+----------------------
+
+The junction terms were first written as a capacitance times the derivative of
+the pin voltage. OpenVAF then gave the model a fourth implicit equation, and in
+ngspice's transient VCAS stayed within a few millivolts of VSS after a supply
+ramp: the model drew 0.16 mW against 5.83 mW, and its gain peaks moved by
+0.5 MHz. Either term alone, with three implicit equations, ran correctly, and
+the cause inside OpenVAF or ngspice was not traced. The junction terms are now
+charges inside the derivative, which leaves three implicit equations.
+
+M2 over the rating in blank at the fast corner
+----------------------------------------------
+
+The devices_blank bench first read 2.021 V at ff_n40C_1v98_rchigh (285 MHz,
+code 11, 0 dBm), against the 2.0 V rating, set by M2's drain-source voltage.
+In blank M2 is cut, so OUT rests at the 1.98 V supply, while M1 holds its drain
+near SRC. With the blank unit across GATE and SRC, the burst's loop current
+ran through Ls and swung SRC by 40 mV, and its low side added to M2's
+drain-source voltage. Three attempts were recorded on the schematic at that
+corner and tone. A 14 pF unit across GATE and SRC read 2.015 V, because the
+loop current through Ls barely falls as the unit grows. The 8 pF unit returned
+to VSS read 2.016 V, because the gate then swung down to 0.51 V, M1 turned off
+at the trough and its drain followed the gate down. The 14 pF unit returned to
+VSS read 1.987 V, and it is the design: the loop current bypasses Ls and the
+gate's swing stays small enough that M1 conducts throughout (1.988 V on the
+extraction). Its off capacitance now loads GATE to VSS in receive (0.25 pF on
+the extraction), which the gate-source bank's fixed MIM gives back.
+
+Gate lifted by the blank unit's hold
+------------------------------------
+
+The blank unit's inner node NB was first held at VHOLD through 165 kohm. In
+blank the switch holds NB at 0 V, so when RXEN rose NB recharged towards VHOLD
+through the unit for more than 1 us, lifting the gate by 30 mV and the drain
+current from 3.1 to 4.7 mA while the recovery transient ran. NB is now held at
+VSS, where the switch also puts it, so it does not move when RXEN rises, and
+the gain settled within 1 dB 13 ns after RXEN rose on the schematic.
+
+Codes' range lost to the lower hold voltage
+-------------------------------------------
+
+With the receive enable drawn, code 0 peaked at 343.15 MHz at tt_027C_1v80
+(352.89 MHz before). The blank unit's off capacitance at the gate took the
+input tank down, and the off units' junctions at the lower hold voltage
+added capacitance at code 0 only, which narrowed the codes' range. Trimming
+both fixed MIMs brought code 0 back, but with VHOLD at half of VDD code 15 on
+the area-only netlist (make mim-check) then reached 281.15 MHz at
+ss_085C_1v62_rclow (281 MHz at most). VHOLD was raised to 0.66 of VDD, the
+highest that keeps an off drain-bank switch within the rating at -30 dBm, and
+the fixed MIMs were trimmed again (0.74 pF and 87 fF), which left code 0 at
+349.57 MHz at ss_n40C_1v62_rchigh and code 15 at 280.75 MHz.
+
+Drain-bank switch gates over the rating in receive
+--------------------------------------------------
+
+The devices_receive bench on the extraction then read 2.051 V at
+ff_n40C_1v98_rchigh (345 MHz, code 1, -30 dBm), set by the gate-source voltage
+of the on drain-bank switches. Behind their 21 kohm feeds the gates floated at
+RF and took 70 mV of swing from the off bits' gate lines (9.3 fF from G1 to
+G0) and inner nodes (4.3 fF from N3 to G0) that run beside them. The drain
+bank's switch gates now sit on the code pins with no feed resistor, behind the
+board's 1 kohm drivers, and the figure read 1.986 V. The off switches' gates
+no longer ride their drains' swing, so the off units gained capacitance and
+code 0 fell to 347.66 MHz at ss_n40C_1v62_rchigh. A 25 um switch to win it
+back gave a bank Q of 49.1 at ss_085C_1v62_rclow (50 at least) and was
+dropped. Both banks' units were enlarged instead (8.07 and 8.98 um) to widen
+the codes' range, and the fixed MIMs trimmed to 0.69 pF and 62 fF. Code 0 then peaked at
+349.97 MHz at ss_n40C_1v62_rchigh, code 15 at 280.56 MHz on the area-only
+netlist at ss_085C_1v62_rclow, and the largest in-band step was 9.52 MHz at
+ff_n40C_1v98_rchigh.
+
+Start-up slowed by the blank unit
+---------------------------------
+
+The power bench at ff_n40C_1v98_rchigh read a start-up error of 7.07% and a
+settle change of 2.41% (1% each at most). The blank unit's 14 pF holds the
+gate's DC in receive, so the gate charged through the 44 kohm feed into about
+60 pF, and the unit's inner node, coupled up through the unit as the supply
+rose, decayed through its 165 kohm hold with a time constant near 5 us. The
+hold was cut to 40 kohm, which left 2.73%, and the feed to 25 kohm, which
+brings the gate's time constant to about 1.5 us. Both are shunts at the gate,
+and together they cost about 0.035 of F.
+
 Process point refused by the trim
 ---------------------------------
 
@@ -374,4 +483,27 @@ ss_n40C_1v62_rchigh and ff_n40C_1v98_rchigh. The procedure fits the peak
 region of each measured code, and at code 15 that sample's region placed the
 peak only to 0.65 and 0.87 MHz RMS at the tester's stated 0.05 dB, against the
 0.5 MHz that the procedure accepts, so the part is refused rather than trimmed
-on an uncertain peak. Open, and listed in signoff/pending as spread_refused.
+on an uncertain peak. At 9c0c065 the same sample is refused (0.55 and
+0.81 MHz RMS). Open, and listed in signoff/pending as spread_refused.
+
+Model supply current off at the fast corner after the cascode divider
+---------------------------------------------------------------------
+
+Once VCAS came from the 0.785 divider, the model_supply row read 16.37% at
+ff_n40C_1v98_rchigh (at 0.92 V) against 7.94% at tt_027C_1v80. Below about
+1 V the starved reference leaves IREF and the gate near VDD, D1 sits within
+30 mV of VSS, and M2's gate near its threshold sets the current with its own
+drain near VDD. The cascode cut had been fitted from one sweep of M2's gate at
+the bias's gate and drain, so it took no account of the drain (M2's barrier
+lowering halved the transistors' current at 0.6 V of cascode gate as the drain
+fell from 1.98 to 0.8 V) or of the gate, and the model drew 0.40 mA at 0.80 V
+where the transistors drew 0.20 mA. A drain term alone, fitted against a second
+sweep at half the supply, brought the fast corner to 5.41% and put
+tt_027C_1v80 at 23.20%, because at typical the raised gate still lowers D1 and
+lifts the current where M2 cuts it. The cut now moves with both the drain
+(dibl) and the gate (cut_gate), fitted together from three sweeps of M2's gate:
+at the bias, at half the supply, and at half the supply with the gate 0.15 V
+up. The mirror takes the same terms with its replica's drain and gate at IREF.
+The row then read 5.46% at tt_027C_1v80, 5.50% at ss_085C_1v62_rclow, 6.91% at
+ss_n40C_1v62_rchigh, 5.54% at ss_085C_1v62_rchigh and 2.26% at
+ff_n40C_1v98_rchigh.

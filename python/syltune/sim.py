@@ -61,10 +61,7 @@ class Point:
 
 
 # the macro's pins as a testbench wires them, both grounds on the board's ground
-PINS = "rfin src out iref code3 code2 code1 code0 vdd 0 0"
-
-# the Verilog-A model's pins follow the macro's
-MODEL_PINS = PINS
+PINS = "rfin src out iref code3 code2 code1 code0 rxen vdd 0 0"
 
 # board part tolerances that a run may set (signoff sim --at ld_tol=0.98), as
 # factors on the values in board/syltune_board.spice
@@ -92,7 +89,7 @@ def board_tolerances(environment=None):
 MODEL = ROOT / "build" / "model" / "syltune_lna.osdi"
 
 
-def model_instance(model, pins=MODEL_PINS):
+def model_instance(model, pins=PINS):
     """The Verilog-A model as an instance on the given nets, with its parameters."""
     values = "\n".join(f"+ {name}={value:.8e}" for name, value in model.items())
     return f".model syltune_model syltune_lna_model\nNDUT {pins} syltune_model\n{values}"
@@ -112,7 +109,7 @@ def testbench(code, stimulus="VEMF emf 0 dc 0 ac 1", board="", model=None, suppl
 {supply}
 {stimulus}
 XSRC emf in syltune_source
-XBRD in rfin src out iref code3 code2 code1 code0 vdd syltune_board code={code} {board_tolerances()} {board}
+XBRD in rfin src out iref code3 code2 code1 code0 rxen vdd syltune_board code={code} {board_tolerances()} {board}
 {dut}
 """
 
