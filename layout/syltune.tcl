@@ -714,4 +714,86 @@ select top cell
 gds write $out/syltune_core.gds
 puts "wrote $out/syltune_core.gds"
 
+# Draw the macro
+# Start from the written leaves, so that the macro holds exactly what each
+# leaf's own checks saw.
+puts "Drawing syltune_lna"
+foreach old [cellname list allcells] { if {$old ne "(UNNAMED)"} { catch {cellname delete $old} } }
+foreach cell {syltune_core syltune_gsbank syltune_dbank syltune_blank} { gds read $out/$cell.gds }
+foreach cell {syltune_core syltune_gsbank syltune_dbank syltune_blank} {
+    load $cell
+    select top cell
+    set frame($cell) [lmap v [box values] {expr {$v / 200.0}}]
+}
+load syltune_lna
+box values 0 0 0 0
+
+# Place a leaf with its bounding box's lower left at x y
+# The orientations: N as drawn, S turned half round, FS mirrored top to
+# bottom, W turned a quarter counter-clockwise, T mirrored about the diagonal.
+proc leaf {cell name x y orient} {
+    global frame placed
+    box values [um $x] [um $y] [um $x] [um $y]
+    getcell $cell
+    identify $name
+    switch $orient {
+        S { clockwise 180 }
+        FS { upsidedown }
+        W { clockwise 270 }
+        T { clockwise 90; upsidedown }
+    }
+    select cell $name
+    move to [um $x] [um $y]
+    select clear
+    set placed($name) [list $cell $x $y $orient]
+}
+
+# Map a point of a leaf's own drawing to the macro
+proc spot {name fx fy} {
+    global frame placed
+    lassign $placed($name) cell x y orient
+    lassign $frame($cell) x1 y1 x2 y2
+    switch $orient {
+        N { list [expr {$x + $fx - $x1}] [expr {$y + $fy - $y1}] }
+        S { list [expr {$x + $x2 - $fx}] [expr {$y + $y2 - $fy}] }
+        FS { list [expr {$x + $fx - $x1}] [expr {$y + $y2 - $fy}] }
+        W { list [expr {$x + $y2 - $fy}] [expr {$y + $fx - $x1}] }
+        T { list [expr {$x + $fy - $y1}] [expr {$y + $fx - $x1}] }
+    }
+}
+
+# Paint a rectangle given by two corners in a leaf's drawing
+proc over {layer name fx1 fy1 fx2 fy2} {
+    lassign [spot $name $fx1 $fy1] x1 y1
+    lassign [spot $name $fx2 $fy2] x2 y2
+    rect $layer [expr {min($x1, $x2)}] [expr {min($y1, $y2)}] [expr {max($x1, $x2)}] [expr {max($y1, $y2)}]
+}
+
+# Fill a rectangle with a via array, 0.2 um inside its edges
+proc vias {layer x1 y1 x2 y2} {
+    rect $layer [+ $x1 0.2] [+ $y1 0.2] [- $x2 0.2] [- $y2 0.2]
+}
+
+# Place the leaves
+# The blank block runs along the bottom with its GATE bar on the macro's
+# lower edge and its pins facing the row above; the gate-source bank sits
+# left of the core with its source strap and gate spine facing it, and the
+# drain bank right of the core with its top-plate spine facing the core's
+# output.
+set gap 8.0
+leaf syltune_blank blank 0 0 S
+set row [expr {78.2 + $gap}]
+leaf syltune_gsbank gsbank 0 $row W
+set core_x [expr {102.65 + 6.0}]
+leaf syltune_core core $core_x $row N
+set drain_x [expr {$core_x + 131.04 + 6.0}]
+leaf syltune_dbank dbank $drain_x $row T
+set right [expr {$drain_x + 134.06 + 4.0}]
+set top [expr {$row + 203.62 + 11.0}]
+puts "syltune_lna outline [format %.2f $right] x [format %.2f $top] um"
+
+select top cell
+gds write $out/syltune_lna.gds
+puts "wrote $out/syltune_lna.gds"
+
 quit -noprompt
