@@ -32,8 +32,8 @@ proc rect {layer x1 y1 x2 y2} {
 
 # Paint relative to the switch being drawn
 proc at {layer x1 y1 x2 y2} {
-    global ox oy
-    rect $layer [expr {$ox + $x1}] [expr {$oy + $y1}] [expr {$ox + $x2}] [expr {$oy + $y2}]
+    global switch_x switch_y
+    rect $layer [expr {$switch_x + $x1}] [expr {$switch_y + $y1}] [expr {$switch_x + $x2}] [expr {$switch_y + $y2}]
 }
 
 # Label a net on metal already drawn
@@ -58,38 +58,37 @@ proc device {generator name x y args} {
 # for every finger more. A pfet's ring sits 0.045 um further out (ring).
 proc switch_wires {{ring 0}} {
     global shift
-    set s $shift
-    at m1 [- -0.385 $s] 2.66 [+ 1.6 $s] 2.89
-    at m1 [- -0.865 $s] -2.89 [+ 1.6 $s] -2.66
-    at via1 [+ 1.32 $s] 2.645 [+ 1.58 $s] 2.905
-    at via1 [+ 1.32 $s] -2.905 [+ 1.58 $s] -2.645
-    at m1 [+ 1.29 $s] 2.615 [+ 1.61 $s] 2.935
-    at m1 [+ 1.29 $s] -2.935 [+ 1.61 $s] -2.615
-    at m2 [+ 1.3 $s] -2.935 [+ 1.6 $s] 2.935
-    for {set x [expr {0.48 - 0.96 - $s}]} {$x < 1 + $s} {set x [expr {$x + 0.96}]} {
-        at via1 [expr {$x - 0.13}] 0.6 [expr {$x + 0.13}] 2.1
+    at m1 [- -0.385 $shift] 2.66 [+ 1.6 $shift] 2.89
+    at m1 [- -0.865 $shift] -2.89 [+ 1.6 $shift] -2.66
+    at via1 [+ 1.32 $shift] 2.645 [+ 1.58 $shift] 2.905
+    at via1 [+ 1.32 $shift] -2.905 [+ 1.58 $shift] -2.645
+    at m1 [+ 1.29 $shift] 2.615 [+ 1.61 $shift] 2.935
+    at m1 [+ 1.29 $shift] -2.935 [+ 1.61 $shift] -2.615
+    at m2 [+ 1.3 $shift] -2.935 [+ 1.6 $shift] 2.935
+    for {set column_x [expr {0.48 - 0.96 - $shift}]} {$column_x < 1 + $shift} {set column_x [expr {$column_x + 0.96}]} {
+        at via1 [expr {$column_x - 0.13}] 0.6 [expr {$column_x + 0.13}] 2.1
     }
-    at m2 [- -3.5 $s] 0.5 [+ 0.65 $s] 2.2
-    at via2 [- -3.4 $s] 0.6 [- -2.2 $s] 2.1
-    for {set x [expr {-0.96 - $s}]} {$x < 1.5 + $s} {set x [expr {$x + 0.96}]} {
-        at via1 [expr {$x - 0.13}] -2.1 [expr {$x + 0.13}] -0.6
+    at m2 [- -3.5 $shift] 0.5 [+ 0.65 $shift] 2.2
+    at via2 [- -3.4 $shift] 0.6 [- -2.2 $shift] 2.1
+    for {set column_x [expr {-0.96 - $shift}]} {$column_x < 1.5 + $shift} {set column_x [expr {$column_x + 0.96}]} {
+        at via1 [expr {$column_x - 0.13}] -2.1 [expr {$column_x + 0.13}] -0.6
     }
-    at m2 [- -1.15 $s] -2.2 [+ 1.15 $s] -0.5
+    at m2 [- -1.15 $shift] -2.2 [+ 1.15 $shift] -0.5
     foreach side {1 -1} {
-        at m1 [- -1.615 $s] [expr {$side * (3.13 + $ring)}] [+ 1.615 $s] [expr {$side * (3.44 + $ring)}]
-        at mcon [- -1.0 $s] [expr {$side * (3.2 + $ring)}] [+ 1.0 $s] [expr {$side * (3.37 + $ring)}]
+        at m1 [- -1.615 $shift] [expr {$side * (3.13 + $ring)}] [+ 1.615 $shift] [expr {$side * (3.44 + $ring)}]
+        at mcon [- -1.0 $shift] [expr {$side * (3.2 + $ring)}] [+ 1.0 $shift] [expr {$side * (3.37 + $ring)}]
     }
 }
 
 # Draw a deep n-well stripe with its n-well ring, tapped on metal1 along the top
 proc well_stripe {x1 y1 x2 y2} {
     rect dnwell $x1 $y1 $x2 $y2
-    foreach {a b c d} [list $x1 $y1 $x2 [+ $y1 1] $x1 [- $y2 1] $x2 $y2 $x1 $y1 [+ $x1 1] $y2 [- $x2 1] $y1 $x2 $y2] {
-        rect nwell [- $a 0.5] [- $b 0.5] [+ $c 0.5] [+ $d 0.5]
+    foreach {left bottom right top} [list $x1 $y1 $x2 [+ $y1 1] $x1 [- $y2 1] $x2 $y2 $x1 $y1 [+ $x1 1] $y2 [- $x2 1] $y1 $x2 $y2] {
+        rect nwell [- $left 0.5] [- $bottom 0.5] [+ $right 0.5] [+ $top 0.5]
     }
-    foreach {a b c d} [list $x1 $y1 $x2 [+ $y1 1.2] $x1 [- $y2 1.2] $x2 $y2 $x1 $y1 [+ $x1 1.2] $y2 [- $x2 1.2] $y1 $x2 $y2] {
-        rect nsd [+ $a 0.2] [+ $b 0.2] [- $c 0.2] [- $d 0.2]
-        rect li [+ $a 0.2] [+ $b 0.2] [- $c 0.2] [- $d 0.2]
+    foreach {left bottom right top} [list $x1 $y1 $x2 [+ $y1 1.2] $x1 [- $y2 1.2] $x2 $y2 $x1 $y1 [+ $x1 1.2] $y2 [- $x2 1.2] $y1 $x2 $y2] {
+        rect nsd [+ $left 0.2] [+ $bottom 0.2] [- $right 0.2] [- $top 0.2]
+        rect li [+ $left 0.2] [+ $bottom 0.2] [- $right 0.2] [- $top 0.2]
     }
     rect nsc [+ $x1 0.43] [- $y2 0.97] [- $x2 0.43] [- $y2 0.43]
     rect mcon [+ $x1 0.43] [- $y2 0.97] [- $x2 0.43] [- $y2 0.43]
@@ -98,18 +97,18 @@ proc well_stripe {x1 y1 x2 y2} {
 
 # Draw a substrate tap ring around a box and name it
 proc substrate_ring {x1 y1 x2 y2 name} {
-    foreach {a b c d} [list $x1 $y1 $x2 [+ $y1 0.8] $x1 [- $y2 0.8] $x2 $y2 $x1 $y1 [+ $x1 0.8] $y2 [- $x2 0.8] $y1 $x2 $y2] {
-        rect psd $a $b $c $d
-        rect li $a $b $c $d
-        rect m1 $a $b $c $d
-        rect psc [+ $a 0.23] [+ $b 0.23] [- $c 0.23] [- $d 0.23]
-        rect mcon [+ $a 0.23] [+ $b 0.23] [- $c 0.23] [- $d 0.23]
+    foreach {left bottom right top} [list $x1 $y1 $x2 [+ $y1 0.8] $x1 [- $y2 0.8] $x2 $y2 $x1 $y1 [+ $x1 0.8] $y2 [- $x2 0.8] $y1 $x2 $y2] {
+        rect psd $left $bottom $right $top
+        rect li $left $bottom $right $top
+        rect m1 $left $bottom $right $top
+        rect psc [+ $left 0.23] [+ $bottom 0.23] [- $right 0.23] [- $top 0.23]
+        rect mcon [+ $left 0.23] [+ $bottom 0.23] [- $right 0.23] [- $top 0.23]
     }
     tag $name m1 $x1 $y1 $x2 [+ $y1 0.8]
 }
 
 proc bank {cell size top source fixed ground fingers feed} {
-    global plan out ox oy spent shift
+    global plan out switch_x switch_y spent shift
     puts "Drawing $cell"
     load $cell
 
@@ -118,41 +117,41 @@ proc bank {cell size top source fixed ground fingers feed} {
     foreach old $spent { cellname delete $old }
 
     set shift [expr {($fingers - 4) * 0.24}]
-    set wm [expr {$size + 1.86}]
-    set hm [expr {$size + 0.4}]
-    set wf [expr {$fixed + 1.86}]
-    set px [expr {$wm + 6.2 + 2 * $shift}]
-    set py [expr {$hm + 6.0}]
-    set ya [expr {4 * $py + $hm}]
-    set xa 5.5
-    set xr [expr {$xa + 7 * $px}]
+    set mim_width [expr {$size + 1.86}]
+    set mim_height [expr {$size + 0.4}]
+    set fixed_width [expr {$fixed + 1.86}]
+    set unit_pitch_x [expr {$mim_width + 6.2 + 2 * $shift}]
+    set unit_pitch_y [expr {$mim_height + 6.0}]
+    set array_top [expr {4 * $unit_pitch_y + $mim_height}]
+    set array_x 5.5
+    set array_right [expr {$array_x + 7 * $unit_pitch_x}]
 
     # Feed the source tracks from trunks at both ends of the array
-    set tx(SL) 1
-    set tx(SR) [expr {$xr + 0.5}]
-    set tw(SL) 3
-    set tw(SR) 3
+    set trunk_x(SL) 1
+    set trunk_x(SR) [expr {$array_right + 0.5}]
+    set trunk_width(SL) 3
+    set trunk_width(SR) 3
     set nets {N0 N1 N2 N3 G0 G1 G2 G3}
     foreach net $nets {
-        set tx($net) [expr {$xr + 4 + [lsearch $nets $net]}]
-        set tw($net) 0.6
+        set trunk_x($net) [expr {$array_right + 4 + [lsearch $nets $net]}]
+        set trunk_width($net) 0.6
     }
 
     # Place units, straps and local wiring
     set stubs {}
-    set spine [expr {$xa + 3 * $px - 0.65}]
-    set strap -12.5
+    set spine [expr {$array_x + 3 * $unit_pitch_x - 0.65}]
+    set strap_bottom -12.5
     for {set r 0} {$r < 5} {incr r} {
         set first {}
         set last {}
         for {set c 0} {$c < 7} {incr c} {
             set bit [lindex $plan($cell) [expr {4 - $r}] $c]
-            set x [expr {$xa + $c * $px}]
-            set y [expr {$r * $py}]
-            set ox [expr {$x + $wm + 3.2 + $shift}]
-            set oy [expr {$y + $hm / 2.0}]
-            device sky130_fd_pr__cap_mim_m3_1 C${r}_$c $x $y w $size l $size
-            device sky130_fd_pr__nfet_01v8 M${r}_$c [expr {$ox - 1.795 - $shift}] [expr {$oy - 3.55}] \
+            set unit_x [expr {$array_x + $c * $unit_pitch_x}]
+            set unit_y [expr {$r * $unit_pitch_y}]
+            set switch_x [expr {$unit_x + $mim_width + 3.2 + $shift}]
+            set switch_y [expr {$unit_y + $mim_height / 2.0}]
+            device sky130_fd_pr__cap_mim_m3_1 C${r}_$c $unit_x $unit_y w $size l $size
+            device sky130_fd_pr__nfet_01v8 M${r}_$c [expr {$switch_x - 1.795 - $shift}] [expr {$switch_y - 3.55}] \
                 w 5 l 0.15 nf $fingers guard 1
             switch_wires
 
@@ -164,34 +163,34 @@ proc bank {cell size top source fixed ground fingers feed} {
                 at m2 [- -0.7 $shift] -2.2 [+ 1.6 $shift] 2.2
                 at m2 [+ 1.3 $shift] 2.9 [+ 1.6 $shift] 3.45
                 at via1 [+ 1.32 $shift] 3.16 [+ 1.58 $shift] 3.42
-                rect m4 [expr {$x + $size}] [expr {$oy - 1}] [expr {$x + $wm - 0.3}] [expr {$oy + 1}]
+                rect m4 [expr {$unit_x + $size}] [expr {$switch_y - 1}] [expr {$unit_x + $mim_width - 0.3}] [expr {$switch_y + 1}]
                 continue
             }
-            lappend stubs [list $r N$bit [expr {$ox - 2.7 - $shift}] [expr {$ox - 2.1 - $shift}] [expr {$oy + 0.55}]]
-            lappend stubs [list [expr {$r - 1}] S [expr {$ox - 0.9}] [expr {$ox + 0.9}] [expr {$oy - 0.55}]]
-            lappend stubs [list [expr {$r - 1}] G$bit [expr {$ox + 1.25 + $shift}] [expr {$ox + 1.65 + $shift}] [expr {$oy - 1.27}]]
+            lappend stubs [list $r N$bit [expr {$switch_x - 2.7 - $shift}] [expr {$switch_x - 2.1 - $shift}] [expr {$switch_y + 0.55}]]
+            lappend stubs [list [expr {$r - 1}] S [expr {$switch_x - 0.9}] [expr {$switch_x + 0.9}] [expr {$switch_y - 0.55}]]
+            lappend stubs [list [expr {$r - 1}] G$bit [expr {$switch_x + 1.25 + $shift}] [expr {$switch_x + 1.65 + $shift}] [expr {$switch_y - 1.27}]]
             at via2 -0.85 -2.1 0.85 -0.6
             at via2 [+ 1.31 $shift] -1.6 [+ 1.59 $shift] -1.32
 
             # Keep via4 off the plate, where Magic cannot stack it on the MIM contact
-            rect m4 [expr {$x - 1.3}] [expr {$oy - 1.5}] [expr {$x + 1}] [expr {$oy + 1.5}]
-            rect via4 [expr {$x - 1.25}] [expr {$oy - 1.3}] [expr {$x - 0.05}] [expr {$oy + 1.3}]
-            if {$first eq ""} { set first [expr {$x - 1.6}] }
-            set last [expr {$x + 0.5}]
+            rect m4 [expr {$unit_x - 1.3}] [expr {$switch_y - 1.5}] [expr {$unit_x + 1}] [expr {$switch_y + 1.5}]
+            rect via4 [expr {$unit_x - 1.25}] [expr {$switch_y - 1.3}] [expr {$unit_x - 0.05}] [expr {$switch_y + 1.3}]
+            if {$first eq ""} { set first [expr {$unit_x - 1.6}] }
+            set last [expr {$unit_x + 0.5}]
         }
 
         # Join the top plates of the row on metal5
         if {$last ne ""} {
-            rect m5 $first [expr {$oy - 1.5}] $last [expr {$oy + 1.5}]
-            set high [expr {$oy + 1.5}]
+            rect m5 $first [expr {$switch_y - 1.5}] $last [expr {$switch_y + 1.5}]
+            set plate_top [expr {$switch_y + 1.5}]
         }
 
         # Tie the ring taps of each column to the ground rails
         for {set c 0} {$c < 7} {incr c} {
-            set xc [expr {$xa + $c * $px + $wm + 3.2 + $shift}]
-            set ylow [expr {$r == 0 ? -0.5 : $oy - $py + 3.44}]
-            rect m1 [expr {$xc - 0.3}] $ylow [expr {$xc + 0.3}] [expr {$oy - 3.13}]
-            if {$r == 4} { rect m1 [expr {$xc - 0.3}] [expr {$oy + 3.44}] [expr {$xc + 0.3}] [expr {$ya + 0.5}] }
+            set column_x [expr {$array_x + $c * $unit_pitch_x + $mim_width + 3.2 + $shift}]
+            set tie_bottom [expr {$r == 0 ? -0.5 : $switch_y - $unit_pitch_y + 3.44}]
+            rect m1 [expr {$column_x - 0.3}] $tie_bottom [expr {$column_x + 0.3}] [expr {$switch_y - 3.13}]
+            if {$r == 4} { rect m1 [expr {$column_x - 0.3}] [expr {$switch_y + 3.44}] [expr {$column_x + 0.3}] [expr {$array_top + 0.5}] }
         }
     }
 
@@ -202,33 +201,33 @@ proc bank {cell size top source fixed ground fingers feed} {
     # each unit it serves, so that the coupling adds about the same off
     # capacitance to every unit and the bits keep their binary weights.
     for {set k 0} {$k < 4} {incr k} {
-        set cursor [expr {$k * $py + $hm + 0.1}]
+        set cursor [expr {$k * $unit_pitch_y + $mim_height + 0.1}]
         foreach net {N0 N1 N2 N3 S G3 G2 G1 G0} {
-            set mine [lmap s $stubs { expr {[lindex $s 0] == $k && [lindex $s 1] eq $net ? $s : [continue]} }]
+            set mine [lmap stub $stubs { expr {[lindex $stub 0] == $k && [lindex $stub 1] eq $net ? $stub : [continue]} }]
             if {$mine eq ""} continue
-            set t1 $cursor
+            set track_bottom $cursor
 
             # Keep the source track's metal3 1.2 um off the MIM bottom plates below
-            if {$net eq "S"} { set t1 [expr {max($t1 + 0.4, $k * $py + $hm + 1.5)}] }
-            set t2 [expr {$t1 + ($net eq "S" ? 1.2 : 0.4)}]
-            set cursor [expr {$t2 + 0.4}]
+            if {$net eq "S"} { set track_bottom [expr {max($track_bottom + 0.4, $k * $unit_pitch_y + $mim_height + 1.5)}] }
+            set track_top [expr {$track_bottom + ($net eq "S" ? 1.2 : 0.4)}]
+            set cursor [expr {$track_top + 0.4}]
             if {$net eq "S"} {
-                rect m2 $tx(SL) $t1 [expr {$tx(SR) + $tw(SR)}] $t2
-                rect m3 $tx(SL) $t1 [expr {$tx(SR) + $tw(SR)}] $t2
-                rect via2 [expr {$tx(SL) + 0.06}] [expr {$t1 + 0.06}] [expr {$tx(SR) + $tw(SR) - 0.06}] [expr {$t2 - 0.06}]
-                lappend span(SL) $t1 $t2
-                lappend span(SR) $t1 $t2
+                rect m2 $trunk_x(SL) $track_bottom [expr {$trunk_x(SR) + $trunk_width(SR)}] $track_top
+                rect m3 $trunk_x(SL) $track_bottom [expr {$trunk_x(SR) + $trunk_width(SR)}] $track_top
+                rect via2 [expr {$trunk_x(SL) + 0.06}] [expr {$track_bottom + 0.06}] [expr {$trunk_x(SR) + $trunk_width(SR) - 0.06}] [expr {$track_top - 0.06}]
+                lappend span(SL) $track_bottom $track_top
+                lappend span(SR) $track_bottom $track_top
             } else {
-                set left [tcl::mathfunc::min $tx($net) {*}[lmap s $mine {lindex $s 2}]]
-                set right [tcl::mathfunc::max [expr {$tx($net) + $tw($net)}] {*}[lmap s $mine {lindex $s 3}]]
-                rect m2 $left $t1 $right $t2
-                rect via2 [expr {$tx($net) + 0.06}] [expr {$t1 + 0.06}] [expr {$tx($net) + $tw($net) - 0.06}] [expr {$t2 - 0.06}]
-                lappend span($net) $t1 $t2
+                set left [tcl::mathfunc::min $trunk_x($net) {*}[lmap stub $mine {lindex $stub 2}]]
+                set right [tcl::mathfunc::max [expr {$trunk_x($net) + $trunk_width($net)}] {*}[lmap stub $mine {lindex $stub 3}]]
+                rect m2 $left $track_bottom $right $track_top
+                rect via2 [expr {$trunk_x($net) + 0.06}] [expr {$track_bottom + 0.06}] [expr {$trunk_x($net) + $trunk_width($net) - 0.06}] [expr {$track_top - 0.06}]
+                lappend span($net) $track_bottom $track_top
             }
-            foreach s $mine {
-                lassign $s - - x1 x2 yend
-                rect m3 $x1 [expr {min($yend, $t1)}] $x2 [expr {max($yend, $t2)}]
-                rect via2 [expr {$x1 + 0.06}] [expr {$t1 + 0.06}] [expr {$x2 - 0.06}] [expr {$t2 - 0.06}]
+            foreach stub $mine {
+                lassign $stub - - x1 x2 stub_end
+                rect m3 $x1 [expr {min($stub_end, $track_bottom)}] $x2 [expr {max($stub_end, $track_top)}]
+                rect via2 [expr {$x1 + 0.06}] [expr {$track_bottom + 0.06}] [expr {$x2 - 0.06}] [expr {$track_top - 0.06}]
             }
         }
     }
@@ -236,128 +235,128 @@ proc bank {cell size top source fixed ground fingers feed} {
     # Draw the hold and gate-feed resistors, snaked
     # A snake's l includes its end contacts, so l is set for an extracted
     # length of 165 and 21 um.
-    set rx [expr {$tx(G3) + 3}]
-    set ry 6.3
+    set resistor_x [expr {$trunk_x(G3) + 3}]
+    set resistor_y 6.3
     for {set i 0} {$i < 8} {incr i} {
         set net [lindex $nets $i]
         lassign [lindex {{RH 3.67 33.73 5} {RG 2.01 8.3 3}} [expr {$i / 4}]] kind width height folds
 
         # Wire a gate line straight to its code pin where the bank has no feed
         if {$i >= 4 && !$feed} {
-            set xt $rx
-            set yt [expr {$ry + $height}]
-            rect m1 $rx $ry [expr {$rx + 0.35}] [expr {$yt + 0.9}]
+            set end_x $resistor_x
+            set end_y [expr {$resistor_y + $height}]
+            rect m1 $resistor_x $resistor_y [expr {$resistor_x + 0.35}] [expr {$end_y + 0.9}]
         } else {
-            device sky130_fd_pr__res_high_po_0p35 $kind[expr {$i % 4}] $rx $ry \
+            device sky130_fd_pr__res_high_po_0p35 $kind[expr {$i % 4}] $resistor_x $resistor_y \
                 l $height snake 1 nx $folds guard 0
-            set xt [expr {$rx + $width - 0.35}]
-            set yt [expr {$ry + $height}]
-            rect mcon [expr {$rx + 0.08}] [expr {$ry + 0.15}] [expr {$rx + 0.27}] [expr {$ry + 2.01}]
-            rect mcon [expr {$xt + 0.08}] [expr {$yt - 2.01}] [expr {$xt + 0.27}] [expr {$yt - 0.15}]
-            rect m1 $xt [expr {$yt - 2.11}] [expr {$xt + 0.35}] [expr {$yt + 0.9}]
+            set end_x [expr {$resistor_x + $width - 0.35}]
+            set end_y [expr {$resistor_y + $height}]
+            rect mcon [expr {$resistor_x + 0.08}] [expr {$resistor_y + 0.15}] [expr {$resistor_x + 0.27}] [expr {$resistor_y + 2.01}]
+            rect mcon [expr {$end_x + 0.08}] [expr {$end_y - 2.01}] [expr {$end_x + 0.27}] [expr {$end_y - 0.15}]
+            rect m1 $end_x [expr {$end_y - 2.11}] [expr {$end_x + 0.35}] [expr {$end_y + 0.9}]
         }
 
         # Link the lower end to its trunk, one level per resistor
-        set yl [expr {0.5 + (7 - $i) * 0.7}]
-        rect m1 $rx $yl [expr {$rx + 0.35}] [expr {$ry + 2.11}]
-        rect m1 $tx($net) $yl [expr {$rx + 0.35}] [expr {$yl + 0.35}]
-        rect m2 [expr {$tx($net) + 0.1}] [expr {$yl - 0.03}] [expr {$tx($net) + 0.5}] [expr {$yl + 0.38}]
+        set link_y [expr {0.5 + (7 - $i) * 0.7}]
+        rect m1 $resistor_x $link_y [expr {$resistor_x + 0.35}] [expr {$resistor_y + 2.11}]
+        rect m1 $trunk_x($net) $link_y [expr {$resistor_x + 0.35}] [expr {$link_y + 0.35}]
+        rect m2 [expr {$trunk_x($net) + 0.1}] [expr {$link_y - 0.03}] [expr {$trunk_x($net) + 0.5}] [expr {$link_y + 0.38}]
         foreach via {via1 via2} {
-            rect $via [expr {$tx($net) + 0.15}] [expr {$yl + 0.025}] [expr {$tx($net) + 0.45}] [expr {$yl + 0.325}]
+            rect $via [expr {$trunk_x($net) + 0.15}] [expr {$link_y + 0.025}] [expr {$trunk_x($net) + 0.45}] [expr {$link_y + 0.325}]
         }
-        lappend span($net) [expr {$yl - 0.1}]
+        lappend span($net) [expr {$link_y - 0.1}]
 
-        if {$i == 0} { set hold $xt }
+        if {$i == 0} { set hold $end_x }
         if {$i == 3} {
-            rect m1 $hold [expr {$yt + 0.5}] [expr {$xt + 0.35}] [expr {$yt + 0.9}]
-            tag VHOLD m1 $hold [expr {$yt + 0.5}] [expr {$xt + 0.35}] [expr {$yt + 0.9}]
+            rect m1 $hold [expr {$end_y + 0.5}] [expr {$end_x + 0.35}] [expr {$end_y + 0.9}]
+            tag VHOLD m1 $hold [expr {$end_y + 0.5}] [expr {$end_x + 0.35}] [expr {$end_y + 0.9}]
         }
-        if {$i >= 4} { tag CODE[expr {$i - 4}] m1 $xt [expr {$yt + 0.3}] [expr {$xt + 0.35}] [expr {$yt + 0.9}] }
-        set rx [expr {$rx + $width + 1.5}]
+        if {$i >= 4} { tag CODE[expr {$i - 4}] m1 $end_x [expr {$end_y + 0.3}] [expr {$end_x + 0.35}] [expr {$end_y + 0.9}] }
+        set resistor_x [expr {$resistor_x + $width + 1.5}]
     }
 
     # Place the fixed MIM under the source strap, at the middle of the array,
     # where both of its plates reach the bank's ports in a few squares: the
     # bottom plate joins the strap on metal3 across its whole width, and the top
     # plate joins the spine on metal5 through via4 below it.
-    set xf [expr {$spine - $wf / 2.0}]
-    set yf [expr {$strap - 1.0 - ($fixed + 0.4)}]
-    device sky130_fd_pr__cap_mim_m3_1 CF $xf $yf w $fixed l $fixed
-    rect m3 [+ $xf 0.2] [expr {$yf + $fixed}] [expr {$xf + $wf - 0.2}] [+ $strap 0.5]
-    rect m4 [+ $xf 1] [- $yf 2.5] [expr {$xf + $fixed - 1}] [+ $yf 1]
-    rect via4 [+ $xf 1.2] [- $yf 2.3] [expr {$xf + $fixed - 1.2}] [- $yf 1.1]
-    rect m5 [+ $xf 1] [- $yf 2.5] [expr {$xf + $fixed - 1}] [- $yf 0.5]
+    set fixed_x [expr {$spine - $fixed_width / 2.0}]
+    set fixed_y [expr {$strap_bottom - 1.0 - ($fixed + 0.4)}]
+    device sky130_fd_pr__cap_mim_m3_1 CF $fixed_x $fixed_y w $fixed l $fixed
+    rect m3 [+ $fixed_x 0.2] [expr {$fixed_y + $fixed}] [expr {$fixed_x + $fixed_width - 0.2}] [+ $strap_bottom 0.5]
+    rect m4 [+ $fixed_x 1] [- $fixed_y 2.5] [expr {$fixed_x + $fixed - 1}] [+ $fixed_y 1]
+    rect via4 [+ $fixed_x 1.2] [- $fixed_y 2.3] [expr {$fixed_x + $fixed - 1.2}] [- $fixed_y 1.1]
+    rect m5 [+ $fixed_x 1] [- $fixed_y 2.5] [expr {$fixed_x + $fixed - 1}] [- $fixed_y 0.5]
 
     # Join the rows on metal5 through a 10 um spine at the middle column, which
     # runs down over the strap to the fixed MIM, and name the top plates there
-    rect m5 [- $spine 5] [- $yf 2.5] [+ $spine 5] $high
-    tag $top m5 [- $spine 5] [- $yf 2.5] [+ $spine 5] [- $yf 0.5]
+    rect m5 [- $spine 5] [- $fixed_y 2.5] [+ $spine 5] $plate_top
+    tag $top m5 [- $spine 5] [- $fixed_y 2.5] [+ $spine 5] [- $fixed_y 0.5]
 
     # Run the ground rails and land a grounded source trunk on the lower one
     # A bank whose switch sources are its ground is named at the strap alone,
     # where its current leaves the cell.
-    rect m1 $tx(SL) -1.5 $xr -0.5
-    rect m1 [expr {$xa - 0.5}] [expr {$ya + 0.5}] $xr [expr {$ya + 1.5}]
-    if {$source ne $ground} { tag $ground m1 [expr {$xa - 0.5}] -1.5 $xr -0.5 }
+    rect m1 $trunk_x(SL) -1.5 $array_right -0.5
+    rect m1 [expr {$array_x - 0.5}] [expr {$array_top + 0.5}] $array_right [expr {$array_top + 1.5}]
+    if {$source ne $ground} { tag $ground m1 [expr {$array_x - 0.5}] -1.5 $array_right -0.5 }
     if {$source eq $ground} {
-        rect m2 $tx(SL) -1.5 [expr {$tx(SL) + $tw(SL)}] -0.5
-        foreach via {via1 via2} { rect $via [expr {$tx(SL) + 0.2}] -1.4 [expr {$tx(SL) + $tw(SL) - 0.2}] -0.6 }
+        rect m2 $trunk_x(SL) -1.5 [expr {$trunk_x(SL) + $trunk_width(SL)}] -0.5
+        foreach via {via1 via2} { rect $via [expr {$trunk_x(SL) + 0.2}] -1.4 [expr {$trunk_x(SL) + $trunk_width(SL) - 0.2}] -0.6 }
     }
 
     # Join both source trunks under the array on a 10 um strap of metal3 and
     # metal4, and name the source at its middle
-    set xs2 [expr {$tx(SR) + $tw(SR)}]
-    rect m3 $tx(SL) $strap $xs2 -2.5
-    rect m4 $tx(SL) $strap $xs2 -2.5
-    rect via3 [expr {$tx(SL) + 0.1}] [+ $strap 0.1] [expr {$xs2 - 0.1}] -2.6
-    lappend span(SL) $strap
-    lappend span(SR) $strap
-    tag $source m3 [- $spine 1] $strap [+ $spine 1] -2.5
+    set strap_right [expr {$trunk_x(SR) + $trunk_width(SR)}]
+    rect m3 $trunk_x(SL) $strap_bottom $strap_right -2.5
+    rect m4 $trunk_x(SL) $strap_bottom $strap_right -2.5
+    rect via3 [expr {$trunk_x(SL) + 0.1}] [+ $strap_bottom 0.1] [expr {$strap_right - 0.1}] -2.6
+    lappend span(SL) $strap_bottom
+    lappend span(SR) $strap_bottom
+    tag $source m3 [- $spine 1] $strap_bottom [+ $spine 1] -2.5
 
     # Draw the trunks on metal3, the left one doubled on metal2
     foreach net [concat $nets SL SR] {
-        set y1 [tcl::mathfunc::min {*}$span($net)]
-        set y2 [tcl::mathfunc::max {*}$span($net)]
-        rect m3 $tx($net) $y1 [expr {$tx($net) + $tw($net)}] $y2
+        set trunk_bottom [tcl::mathfunc::min {*}$span($net)]
+        set trunk_top [tcl::mathfunc::max {*}$span($net)]
+        rect m3 $trunk_x($net) $trunk_bottom [expr {$trunk_x($net) + $trunk_width($net)}] $trunk_top
         if {$net ni {SL SR} && ($feed || ![string match G* $net])} {
-            tag $net m3 $tx($net) $y1 [expr {$tx($net) + $tw($net)}] [expr {$y1 + 1}] 0
+            tag $net m3 $trunk_x($net) $trunk_bottom [expr {$trunk_x($net) + $trunk_width($net)}] [expr {$trunk_bottom + 1}] 0
         }
     }
-    rect m2 $tx(SL) [expr {-1.5 + 1.0}] [expr {$tx(SL) + $tw(SL)}] [tcl::mathfunc::max {*}$span(SL)]
-    rect via2 [expr {$tx(SL) + 0.1}] [expr {-1.5 + 1.1}] [expr {$tx(SL) + $tw(SL) - 0.1}] [expr {[tcl::mathfunc::max {*}$span(SL)] - 0.1}]
+    rect m2 $trunk_x(SL) [expr {-1.5 + 1.0}] [expr {$trunk_x(SL) + $trunk_width(SL)}] [tcl::mathfunc::max {*}$span(SL)]
+    rect via2 [expr {$trunk_x(SL) + 0.1}] [expr {-1.5 + 1.1}] [expr {$trunk_x(SL) + $trunk_width(SL) - 0.1}] [expr {[tcl::mathfunc::max {*}$span(SL)] - 0.1}]
 
     # Isolate the switches of a bank on its own ground
     # Each switch column sits in a deep n-well stripe tied to VDD, so that the
     # stripes' junction capacitance to the substrate stays small.
     if {$ground ne "VSS"} {
-        set y1 -1.0
-        set y2 [expr {$ya + 2.7}]
+        set well_bottom -1.0
+        set well_top [expr {$array_top + 2.7}]
         set edge [expr {3.8 + $shift}]
         for {set c 0} {$c < 7} {incr c} {
-            set xc [expr {$xa + $c * $px + $wm + 3.2 + $shift}]
-            well_stripe [- $xc $edge] $y1 [+ $xc $edge] $y2
+            set column_x [expr {$array_x + $c * $unit_pitch_x + $mim_width + 3.2 + $shift}]
+            well_stripe [- $column_x $edge] $well_bottom [+ $column_x $edge] $well_top
         }
-        set xw [expr {$xa + $wm - 0.6}]
-        rect m1 [+ $xw 0.2] [- $y2 1.0] [expr {$hold + 0.35}] [- $y2 0.2]
-        tag VDD m1 [- $hold 2] [- $y2 1.0] [expr {$hold + 0.35}] [- $y2 0.2]
+        set well_left [expr {$array_x + $mim_width - 0.6}]
+        rect m1 [+ $well_left 0.2] [- $well_top 1.0] [expr {$hold + 0.35}] [- $well_top 0.2]
+        tag VDD m1 [- $hold 2] [- $well_top 1.0] [expr {$hold + 0.35}] [- $well_top 0.2]
 
         # Decouple VDD to the bank's ground above the array
         # The drain tank's current that reaches VDD through RL then returns on
         # VSSD rather than through VSS.
-        set yd [expr {$y2 + 4.0}]
+        set decap_y [expr {$well_top + 4.0}]
         for {set k 0} {$k < 6} {incr k} {
-            set xd [expr {$k * 33.5}]
-            device sky130_fd_pr__cap_mim_m3_1 CD$k $xd $yd w 30 l 30
-            rect m4 [+ $xd 10] [- $yd 2.0] [+ $xd 20] [+ $yd 1]
-            if {$k > 0} { rect m3 [- $xd 2] [+ $yd 5] [+ $xd 0.5] [+ $yd 25] }
+            set decap_x [expr {$k * 33.5}]
+            device sky130_fd_pr__cap_mim_m3_1 CD$k $decap_x $decap_y w 30 l 30
+            rect m4 [+ $decap_x 10] [- $decap_y 2.0] [+ $decap_x 20] [+ $decap_y 1]
+            if {$k > 0} { rect m3 [- $decap_x 2] [+ $decap_y 5] [+ $decap_x 0.5] [+ $decap_y 25] }
         }
-        rect m4 10 [- $yd 3.0] [expr {5 * 33.5 + 20}] [- $yd 1.5]
-        rect m3 [+ $xw 0.2] [- $y2 1.0] [+ $xw 1.4] [- $yd 1.5]
-        rect via1 [+ $xw 0.35] [- $y2 0.9] [+ $xw 1.25] [- $y2 0.3]
-        rect m2 [+ $xw 0.2] [- $y2 1.0] [+ $xw 1.4] [- $y2 0.2]
-        rect via2 [+ $xw 0.35] [- $y2 0.9] [+ $xw 1.25] [- $y2 0.3]
-        rect via3 [+ $xw 0.35] [- $yd 2.85] [+ $xw 1.25] [- $yd 1.65]
-        rect m3 $tx(SL) [tcl::mathfunc::max {*}$span(SL)] [expr {$tx(SL) + $tw(SL)}] [+ $yd 3]
+        rect m4 10 [- $decap_y 3.0] [expr {5 * 33.5 + 20}] [- $decap_y 1.5]
+        rect m3 [+ $well_left 0.2] [- $well_top 1.0] [+ $well_left 1.4] [- $decap_y 1.5]
+        rect via1 [+ $well_left 0.35] [- $well_top 0.9] [+ $well_left 1.25] [- $well_top 0.3]
+        rect m2 [+ $well_left 0.2] [- $well_top 1.0] [+ $well_left 1.4] [- $well_top 0.2]
+        rect via2 [+ $well_left 0.35] [- $well_top 0.9] [+ $well_left 1.25] [- $well_top 0.3]
+        rect via3 [+ $well_left 0.35] [- $decap_y 2.85] [+ $well_left 1.25] [- $decap_y 1.65]
+        rect m3 $trunk_x(SL) [tcl::mathfunc::max {*}$span(SL)] [expr {$trunk_x(SL) + $trunk_width(SL)}] [+ $decap_y 3]
     }
 
     # Tap the substrate around a bank with its own ground
@@ -434,26 +433,26 @@ rect m4 10 29.2 [+ $last 18] 31.2
 tag GATE m4 10 29.2 [+ $last 18] 31.2
 
 # Place the blank switch beside the last unit, drain strapped to its plate
-set ox [expr {$last + 29.86 + 3.2 + $shift}]
-set oy 14.2
-device sky130_fd_pr__nfet_01v8 SB [expr {$ox - 1.795 - $shift}] [expr {$oy - 3.55}] \
+set switch_x [expr {$last + 29.86 + 3.2 + $shift}]
+set switch_y 14.2
+device sky130_fd_pr__nfet_01v8 SB [expr {$switch_x - 1.795 - $shift}] [expr {$switch_y - 3.55}] \
     w 5 l 0.15 nf 24 guard 1
 switch_wires
 at m3 [- -3.5 $shift] 0.55 [- -2.1 $shift] 2.15
 
 # Run the source down to the VSS rail on wide metal3
 at via2 [- -1.05 $shift] -2.1 [+ 1.05 $shift] -0.6
-set source [list [expr {$ox - 1.15 - $shift}] [expr {$ox + 1.15 + $shift}]]
-rect m3 [lindex $source 0] -45.5 [lindex $source 1] [- $oy 0.5]
+set source [list [expr {$switch_x - 1.15 - $shift}] [expr {$switch_x + 1.15 + $shift}]]
+rect m3 [lindex $source 0] -45.5 [lindex $source 1] [- $switch_y 0.5]
 rect via2 [+ [lindex $source 0] 0.15] -45.4 [- [lindex $source 1] 0.15] -44.6
 
 # Feed the switch gate from the 21 kohm snake on its right
-set feed [expr {$ox + 10.9}]
+set feed [expr {$switch_x + 10.9}]
 lassign [snake RGB $feed 6.9 8.3 3] end top
-at m2 [+ 1.3 $shift] -0.3 [expr {$end + 0.35 - $ox}] 0.3
+at m2 [+ 1.3 $shift] -0.3 [expr {$end + 0.35 - $switch_x}] 0.3
 rect m1 $end [- $top 2.11] [+ $end 0.35] [+ $top 0.5]
-rect via1 [+ $end 0.045] [- $oy 0.13] [+ $end 0.305] [+ $oy 0.13]
-tag GB m2 [+ $ox 7] [- $oy 0.3] [+ $ox 8] [+ $oy 0.3] 0
+rect via1 [+ $end 0.045] [- $switch_y 0.13] [+ $end 0.305] [+ $switch_y 0.13]
+tag GB m2 [+ $switch_x 7] [- $switch_y 0.3] [+ $switch_x 8] [+ $switch_y 0.3] 0
 
 # Hold NB to VSS through the 40 kohm snake below the last unit
 set hold 150.0
@@ -469,13 +468,13 @@ rect via1 [+ $hold 0.045] -41.4 [+ $hold 0.305] -40.7
 rect via2 [+ [lindex $source 0] 0.15] -41.4 [+ [lindex $source 0] 1.25] -40.7
 
 # Run the supply rails along the bottom, VDD above VSS
-rect m2 0 -43.5 [+ $ox 7] -42.5
-rect m2 0 -45.5 [+ $ox 7] -44.5
+rect m2 0 -43.5 [+ $switch_x 7] -42.5
+rect m2 0 -45.5 [+ $switch_x 7] -44.5
 tag VDD m2 0 -43.5 2 -42.5
 tag VSS m2 0 -45.5 2 -44.5
 
 # Tie the switch's ring to VSS
-riser [+ $ox 5.6] [- $oy 3.13] -45.5
+riser [+ $switch_x 5.6] [- $switch_y 3.13] -45.5
 
 # Place the hold decoupling and the hold divider
 device sky130_fd_pr__cap_mim_m3_1 CH 0 -38.0 w 30 l 30
@@ -496,15 +495,15 @@ rect m4 10 -41.0 18 -37.0
 tag VHOLD m4 20 -41.0 22 -39.6
 
 # Draw the RXEN inverter, RXB joining the drains
-set y -20.0
-single sky130_fd_pr__nfet_01v8 MIN 104.0 $y 1 -1
-single sky130_fd_pr__pfet_01v8 MIP 108.0 $y 2 1
-rect m1 104.105 [- $y 0.15] 107.895 [+ $y 0.15]
-rect m1 105.8 [- $y 0.25] 106.2 [+ $y 0.25]
-rect via1 105.87 [- $y 0.13] 106.13 [+ $y 0.13]
-rect m2 105.8 -24.5 106.2 [+ $y 0.25]
-riser 102.4 $y -45.5
-riser 109.3 $y -43.5
+set inverter_y -20.0
+single sky130_fd_pr__nfet_01v8 MIN 104.0 $inverter_y 1 -1
+single sky130_fd_pr__pfet_01v8 MIP 108.0 $inverter_y 2 1
+rect m1 104.105 [- $inverter_y 0.15] 107.895 [+ $inverter_y 0.15]
+rect m1 105.8 [- $inverter_y 0.25] 106.2 [+ $inverter_y 0.25]
+rect via1 105.87 [- $inverter_y 0.13] 106.13 [+ $inverter_y 0.13]
+rect m2 105.8 -24.5 106.2 [+ $inverter_y 0.25]
+riser 102.4 $inverter_y -45.5
+riser 109.3 $inverter_y -43.5
 
 # Join the inverter's gates and bring RXEN to the bottom edge on metal3
 rect m1 103.855 -17.9 104.145 -16.1
@@ -517,29 +516,29 @@ rect m3 102.9 $bottom 103.7 -15.9
 tag RXEN m3 102.9 $bottom 103.7 [+ $bottom 1]
 
 # Draw M2's gate switch, a pfet in its own ring tied to VDD
-set ox 122.0
-set oy -20.0
+set switch_x 122.0
+set switch_y -20.0
 set shift 0
-device sky130_fd_pr__pfet_01v8 MPC [- $ox 1.795] [- $oy 3.595] w 5 l 0.15 nf 4 guard 1
+device sky130_fd_pr__pfet_01v8 MPC [- $switch_x 1.795] [- $switch_y 3.595] w 5 l 0.15 nf 4 guard 1
 switch_wires 0.045
 at via2 -0.85 -2.1 0.85 -0.6
-at m3 -0.9 [- $bottom $oy] 0.9 -0.5
-tag VCAS m3 [- $ox 0.9] $bottom [+ $ox 0.9] [+ $bottom 1]
-at m3 -3.5 [- $bottom $oy] -2.1 2.15
-tag VCAS2 m3 [- $ox 3.5] $bottom [- $ox 2.1] [+ $bottom 1]
-riser [- $ox 1.6] [- $oy 3.175] -43.5
+at m3 -0.9 [- $bottom $switch_y] 0.9 -0.5
+tag VCAS m3 [- $switch_x 0.9] $bottom [+ $switch_x 0.9] [+ $bottom 1]
+at m3 -3.5 [- $bottom $switch_y] -2.1 2.15
+tag VCAS2 m3 [- $switch_x 3.5] $bottom [- $switch_x 2.1] [+ $bottom 1]
+riser [- $switch_x 1.6] [- $switch_y 3.175] -43.5
 
 # Pull VCAS2 down with the small nfet left of the switch
-single sky130_fd_pr__nfet_01v8 MNC [- $ox 8.0] [+ $oy 1.35] 1 -1
+single sky130_fd_pr__nfet_01v8 MNC [- $switch_x 8.0] [+ $switch_y 1.35] 1 -1
 at m2 -6.9 0.5 -3.5 2.2
 at m1 -6.8 1.1 -6.34 1.6
 at via1 -6.7 1.22 -6.44 1.48
-riser [- $ox 9.6] [+ $oy 1.35] -45.5
+riser [- $switch_x 9.6] [+ $switch_y 1.35] -45.5
 
 # Run RXB on metal2 under the devices to both gates and the gate feed
 rect m2 105.8 -24.5 [+ $feed 0.35] -23.9
-rect m1 [- $ox 8.145] -24.5 [- $ox 7.855] [+ $oy 0.69]
-rect via1 [- $ox 8.13] -24.35 [- $ox 7.87] -24.05
+rect m1 [- $switch_x 8.145] -24.5 [- $switch_x 7.855] [+ $switch_y 0.69]
+rect via1 [- $switch_x 8.13] -24.35 [- $switch_x 7.87] -24.05
 at m2 1.3 -4.5 1.6 -2.9
 rect m1 $feed -24.5 [+ $feed 0.35] 9.06
 rect via1 [+ $feed 0.045] -24.35 [+ $feed 0.305] -24.05
@@ -551,163 +550,168 @@ gds write $out/syltune_blank.gds
 puts "wrote $out/syltune_blank.gds"
 foreach old [cellname list children syltune_blank] { cellname delete $old }
 
-# Paint a rectangle and label it
-proc pin {name layer x1 y1 x2 y2} {
-    rect $layer $x1 $y1 $x2 $y2
-    label $name center $layer
-}
+# Find column k and finger k of a device with count real fingers and two dummies
+proc column {center_x count k} {expr {$center_x + ($k - $count / 2 - 1) * 0.48}}
+proc finger {center_x count k} {+ [column $center_x $count $k] 0.24}
 
-# Place a generated device with its reference point at x y
-proc place {name x y device args} {
-    box position [format %.3fum $x] [format %.3fum $y]
-    magic::gencell sky130::$device $name {*}$args
-    puts "placed $name ($device $args)"
-}
-
-# Find column k and finger k of a device with n real fingers and two dummies
-proc col {cx n k} {expr {$cx + ($k - $n / 2 - 1) * 0.48}}
-proc finger {cx n k} {+ [col $cx $n $k] 0.24}
-
-# Wire the fingers of a device centred at cx cy
-proc fingers {cx cy n oddlow} {
-    set f1 [finger $cx $n 1]
-    set f2 [finger $cx $n 2]
-    set fl [finger $cx $n [- $n 1]]
-    set fn [finger $cx $n $n]
+# Wire the fingers of a device centred at center_x center_y
+proc fingers {center_x center_y count odd_low} {
+    set first [finger $center_x $count 1]
+    set second [finger $center_x $count 2]
+    set before_last [finger $center_x $count [- $count 1]]
+    set last [finger $center_x $count $count]
 
     # Bar the poly at both ends
     # At l = 0.15 the generator contacts each finger at one end only, alternating,
     # so these bars give every real finger a contact row at both ends.
-    rect poly [- $f1 0.165] [+ $cy 2.61] [+ $fn 0.075] [+ $cy 2.94]
-    rect poly [- $f1 0.075] [- $cy 2.94] [+ $fn 0.165] [- $cy 2.61]
+    rect poly [- $first 0.165] [+ $center_y 2.61] [+ $last 0.075] [+ $center_y 2.94]
+    rect poly [- $first 0.075] [- $center_y 2.94] [+ $last 0.165] [- $center_y 2.61]
 
     # Strap the gate contacts on m1
-    rect metal1 [- $f1 0.145] [+ $cy 2.66] [+ $fl 0.145] [+ $cy 3.7]
-    rect via1 $f1 [+ $cy 2.75] $fl [+ $cy 3.61]
-    rect metal1 [- $f2 0.145] [- $cy 3.7] [+ $fn 0.145] [- $cy 2.66]
-    rect via1 $f2 [- $cy 3.61] $fn [- $cy 2.75]
+    rect m1 [- $first 0.145] [+ $center_y 2.66] [+ $before_last 0.145] [+ $center_y 3.7]
+    rect via1 $first [+ $center_y 2.75] $before_last [+ $center_y 3.61]
+    rect m1 [- $second 0.145] [- $center_y 3.7] [+ $last 0.145] [- $center_y 2.66]
+    rect via1 $second [- $center_y 3.61] $last [- $center_y 2.75]
 
     # Tie each dummy's gate to its two columns
-    rect metal1 [- [col $cx $n 0] 0.13] [- $cy 2.89] [+ [col $cx $n 1] 0.13] [- $cy 2.3]
-    rect metal1 [- [col $cx $n [+ $n 1]] 0.13] [+ $cy 2.3] [+ [col $cx $n [+ $n 2]] 0.13] [+ $cy 2.89]
+    rect m1 [- [column $center_x $count 0] 0.13] [- $center_y 2.89] [+ [column $center_x $count 1] 0.13] [- $center_y 2.3]
+    rect m1 [- [column $center_x $count [+ $count 1]] 0.13] [+ $center_y 2.3] [+ [column $center_x $count [+ $count 2]] 0.13] [+ $center_y 2.89]
 
-    # Drop vias on the columns, odd ones to the lower strap if oddlow
-    for {set k 1} {$k <= $n + 1} {incr k} {
-        set x [col $cx $n $k]
-        set y [expr {($k % 2 == 1) == $oddlow ? $cy - 2.3 : $cy + 0.3}]
+    # Drop vias on the columns, odd ones to the lower strap if odd_low
+    for {set k 1} {$k <= $count + 1} {incr k} {
+        set x [column $center_x $count $k]
+        set y [expr {($k % 2 == 1) == $odd_low ? $center_y - 2.3 : $center_y + 0.3}]
         rect via1 [- $x 0.13] $y [+ $x 0.13] [+ $y 2.0]
     }
 }
 
 # Start the core
+puts "Drawing syltune_core"
 load syltune_core
-box 0 0 0 0
 
-# Set the core floorplan
-set cy -85.0
-set m1x -49.8
-set m2x -26.1
-set rlx -13.0
-set rly -89.0
+# Set the core floorplan, the centres of M1, M2 and RL
+set row_y -85.0
+set input_x -49.8
+set cascode_x -26.1
+set load_x -13.0
+set load_y -89.0
 
 # Place the capacitor arrays
-place cb 33.66 48.0 sky130_fd_pr__cap_mim_m3_1 w 30 l 30 nx 4 ny 5
-place cv 33.66 -114.4 sky130_fd_pr__cap_mim_m3_1 w 30 l 30 nx 2 ny 1
+device sky130_fd_pr__cap_mim_m3_1 cb -65.52 -79.0 w 30 l 30 nx 4 ny 5
+device sky130_fd_pr__cap_mim_m3_1 cv 0.6 -114.4 w 30 l 30 nx 2 ny 1
 
 # Place the transistors, sharing one guard-ring side
-place m1 [- $m1x 15.45] [- $cy 3.285] sky130_fd_pr__nfet_01v8 w 5 l 0.15 nf 62
-place m2 [- $m2x 8.25] [- $cy 3.285] sky130_fd_pr__nfet_01v8 w 5 l 0.15 nf 32 viagr 100
+device sky130_fd_pr__nfet_01v8 m1 [- $input_x 15.715] [- $row_y 3.55] w 5 l 0.15 nf 62
+device sky130_fd_pr__nfet_01v8 m2 [- $cascode_x 8.515] [- $row_y 3.55] w 5 l 0.15 nf 32 viagr 100
 
 # Place the load
-place rl [- $rlx 1.99] [- $rly 4.145] sky130_fd_pr__res_high_po_2p85 l 3 viagl 100 viagr 100
+device sky130_fd_pr__res_high_po_2p85 rl [- $load_x 2.255] [- $load_y 4.41] l 3 viagl 100 viagr 100
 
 # Wire the fingers
-fingers $m1x $cy 60 1
-fingers $m2x $cy 30 0
+fingers $input_x $row_y 60 1
+fingers $cascode_x $row_y 30 0
 puts "wired the fingers"
 
 # Strap SRC, D1 and OUT
-rect metal2 [- [col $m1x 60 1] 0.16] [- $cy 2.4] [+ [col $m1x 60 61] 0.16] [- $cy 0.2]
-rect metal2 [- [col $m1x 60 2] 0.16] [+ $cy 0.2] [+ [col $m2x 30 31] 0.16] [+ $cy 2.4]
-rect metal2 [- [col $m2x 30 2] 0.16] [- $cy 2.4] [+ $rlx 1.4] [- $cy 0.2]
-rect via1 [- $rlx 1.2] [- $cy 2.3] [+ $rlx 1.2] [- $cy 0.6]
+rect m2 [- [column $input_x 60 1] 0.16] [- $row_y 2.4] [+ [column $input_x 60 61] 0.16] [- $row_y 0.2]
+rect m2 [- [column $input_x 60 2] 0.16] [+ $row_y 0.2] [+ [column $cascode_x 30 31] 0.16] [+ $row_y 2.4]
+rect m2 [- [column $cascode_x 30 2] 0.16] [- $row_y 2.4] [+ $load_x 1.4] [- $row_y 0.2]
+rect via1 [- $load_x 1.2] [- $row_y 2.3] [+ $load_x 1.2] [- $row_y 0.6]
 
 # Stack M1's gate bars up to m3, joined at both ends
-set gl [- [col $m1x 60 0] 0.52]
-set gr [+ [col $m1x 60 62] 0.12]
-foreach y [list [+ $cy 2.66] [- $cy 3.7]] {
-    rect metal2 $gl $y $gr [+ $y 1.04]
-    rect via2 [+ $gl 0.1] [+ $y 0.09] [+ $gl 0.8] [+ $y 0.95]
-    rect via2 [- $gr 0.8] [+ $y 0.09] [- $gr 0.1] [+ $y 0.95]
+set gate_left [- [column $input_x 60 0] 0.52]
+set gate_right [+ [column $input_x 60 62] 0.12]
+foreach y [list [+ $row_y 2.66] [- $row_y 3.7]] {
+    rect m2 $gate_left $y $gate_right [+ $y 1.04]
+    rect via2 [+ $gate_left 0.1] [+ $y 0.09] [+ $gate_left 0.8] [+ $y 0.95]
+    rect via2 [- $gate_right 0.8] [+ $y 0.09] [- $gate_right 0.1] [+ $y 0.95]
 }
-rect metal3 $gl [+ $cy 2.66] $gr [+ $cy 3.7]
-rect metal3 $gl [- $cy 3.7] [+ $gl 0.9] [+ $cy 3.7]
+rect m3 $gate_left [+ $row_y 2.66] $gate_right [+ $row_y 3.7]
+rect m3 $gate_left [- $row_y 3.7] [+ $gate_left 0.9] [+ $row_y 3.7]
 
 # Join the right ends on metal4, which leaves metal3 free for D1 between M1 and M2
-rect metal3 [- $gr 0.9] [- $cy 3.7] $gr [- $cy 2.66]
-foreach y [list [- $cy 3.7] [+ $cy 2.66]] {
-    rect via3 [- $gr 0.8] [+ $y 0.2] [- $gr 0.1] [+ $y 0.84]
+rect m3 [- $gate_right 0.9] [- $row_y 3.7] $gate_right [- $row_y 2.66]
+foreach y [list [- $row_y 3.7] [+ $row_y 2.66]] {
+    rect via3 [- $gate_right 0.8] [+ $y 0.2] [- $gate_right 0.1] [+ $y 0.84]
 }
-rect metal4 [- $gr 0.9] [- $cy 3.7] $gr [+ $cy 3.7]
-rect via2 [+ $gl 1.2] [+ $cy 2.75] [- $gr 1.2] [+ $cy 3.61]
-rect via3 [+ $gl 1.2] [+ $cy 2.75] [- $gr 1.2] [+ $cy 3.61]
+rect m4 [- $gate_right 0.9] [- $row_y 3.7] $gate_right [+ $row_y 3.7]
+rect via2 [+ $gate_left 1.2] [+ $row_y 2.75] [- $gate_right 1.2] [+ $row_y 3.61]
+rect via3 [+ $gate_left 1.2] [+ $row_y 2.75] [- $gate_right 1.2] [+ $row_y 3.61]
 
 # Run GATE along the foot of CB and out to the left edge
-pin GATE metal4 -65.52 -83.0 65.52 -80.0
+rect m4 -65.52 -83.0 65.52 -80.0
+tag GATE m4 -65.52 -83.0 65.52 -80.0
 for {set k 0} {$k < 4} {incr k} {
-    rect metal4 [+ -34.18 [* 33.06 $k]] -80.0 [+ -33.66 [* 33.06 $k]] -79.0
+    rect m4 [+ -34.18 [* 33.06 $k]] -80.0 [+ -33.66 [* 33.06 $k]] -79.0
 }
 
 # Run RFIN along the head of CB
-pin RFIN metal4 -65.52 80.0 65.52 83.0
+rect m4 -65.52 80.0 65.52 83.0
+tag RFIN m4 -65.52 80.0 65.52 83.0
 for {set k 0} {$k < 4} {incr k} {
-    rect metal4 [+ -50.58 [* 33.06 $k]] 79.0 [+ -50.06 [* 33.06 $k]] 80.0
+    rect m4 [+ -50.58 [* 33.06 $k]] 79.0 [+ -50.06 [* 33.06 $k]] 80.0
 }
 
 # Bring SRC to the bottom edge on wide m3
-rect via2 [+ [col $m1x 60 4] 0.06] [- $cy 2.3] [- [col $m1x 60 58] 0.06] [- $cy 0.3]
-rect metal3 [col $m1x 60 4] -92.0 [col $m1x 60 58] [- $cy 0.2]
-pin SRC metal3 -56.0 -117.4 -43.6 -92.0
+rect via2 [+ [column $input_x 60 4] 0.06] [- $row_y 2.3] [- [column $input_x 60 58] 0.06] [- $row_y 0.3]
+rect m3 [column $input_x 60 4] -92.0 [column $input_x 60 58] [- $row_y 0.2]
+rect m3 -56.0 -117.4 -43.6 -92.0
+tag SRC m3 -56.0 -117.4 -43.6 -92.0
 
 # Join M2's gate bars at the right end and bring VCAS2 to the bottom edge
-foreach y [list [+ $cy 2.66] [- $cy 3.7]] {
-    rect metal2 -33.3 $y -16.9 [+ $y 1.04]
+foreach y [list [+ $row_y 2.66] [- $row_y 3.7]] {
+    rect m2 -33.3 $y -16.9 [+ $y 1.04]
     rect via2 -17.7 [+ $y 0.09] -17.0 [+ $y 0.95]
 }
-rect metal3 -17.8 -115.4 -16.9 [+ $cy 3.7]
-pin VCAS2 metal3 -17.8 -117.4 -16.9 -115.4
+rect m3 -17.8 -115.4 -16.9 [+ $row_y 3.7]
+rect m3 -17.8 -117.4 -16.9 -115.4
+tag VCAS2 m3 -17.8 -117.4 -16.9 -115.4
 
 # Run VCAS from the bottom edge to CV
-pin VCAS metal4 -15.4 -117.4 63.6 -115.4
-rect metal4 10.0 -115.4 20.0 -113.9
-rect metal4 44.0 -115.4 54.0 -113.9
+rect m4 -15.4 -117.4 63.6 -115.4
+tag VCAS m4 -15.4 -117.4 63.6 -115.4
+rect m4 10.0 -115.4 20.0 -113.9
+rect m4 44.0 -115.4 54.0 -113.9
 
 # Tie the guard rings and CV's bottom plates to VSS
-rect metal1 -17.965 -87.8 -14.875 -86.8
-rect metal1 -11.125 -92.0 -8.5 -90.0
+rect m1 -17.965 -87.8 -14.875 -86.8
+rect m1 -11.125 -92.0 -8.5 -90.0
 rect via1 -9.8 -91.8 -8.7 -90.2
 rect via2 -9.8 -91.8 -8.7 -90.2
-rect metal3 -10.0 -92.0 1.6 -90.0
-rect metal3 32.4 -110.0 33.7 -88.0
-pin VSS metal3 -8.0 -117.4 -5.0 -90.0
+rect m3 -10.0 -92.0 1.6 -90.0
+rect m3 32.4 -110.0 33.7 -88.0
+rect m3 -8.0 -117.4 -5.0 -90.0
+tag VSS m3 -8.0 -117.4 -5.0 -90.0
 
 # Bring VDD down from the load
-rect via1 [- $rlx 1.2] [- $rly 3.3] [+ $rlx 1.2] [- $rly 1.7]
-pin VDD metal2 [- $rlx 1.4] -117.4 [+ $rlx 1.4] [- $rly 1.5]
+rect via1 [- $load_x 1.2] [- $load_y 3.3] [+ $load_x 1.2] [- $load_y 1.7]
+rect m2 [- $load_x 1.4] -117.4 [+ $load_x 1.4] [- $load_y 1.5]
+tag VDD m2 [- $load_x 1.4] -117.4 [+ $load_x 1.4] [- $load_y 1.5]
 
 # Stitch metal3 over the D1 and OUT straps, which carry the whole drain current
 # OUT's metal3 stops short of VCAS2, so the pin sits on it there.
-set d1 [list [- [col $m1x 60 2] 0.16] [+ $cy 0.2] [+ [col $m2x 30 31] 0.16] [+ $cy 2.3]]
-set ostrap [list [- [col $m2x 30 2] 0.16] [- $cy 2.3] -18.2 [- $cy 0.2]]
-foreach strap [list $d1 $ostrap] {
+set inner_strap [list [- [column $input_x 60 2] 0.16] [+ $row_y 0.2] [+ [column $cascode_x 30 31] 0.16] [+ $row_y 2.3]]
+set out_strap [list [- [column $cascode_x 30 2] 0.16] [- $row_y 2.3] -18.2 [- $row_y 0.2]]
+foreach strap [list $inner_strap $out_strap] {
     lassign $strap x1 y1 x2 y2
-    rect metal3 $x1 $y1 $x2 $y2
+    rect m3 $x1 $y1 $x2 $y2
     rect via2 [+ $x1 0.1] [+ $y1 0.1] [- $x2 0.1] [- $y2 0.1]
 }
 
 # Label the inner node and the output
-pin D1 metal2 -30.0 [+ $cy 0.2] -28.0 [+ $cy 2.4]
-pin OUT metal3 -20.2 [- $cy 2.3] -18.2 [- $cy 0.2]
+# D1 is an inner node that the benches probe, so it stays a plain label and no pin.
+rect m2 -30.0 [+ $row_y 0.2] -28.0 [+ $row_y 2.4]
+tag D1 m2 -30.0 [+ $row_y 0.2] -28.0 [+ $row_y 2.4] 0
+rect m3 -20.2 [- $row_y 2.3] -18.2 [- $row_y 0.2]
+tag OUT m3 -20.2 [- $row_y 2.3] -18.2 [- $row_y 0.2]
+
+# Number the ports in the order of the schematic's subckt line
+# Magic numbers ports in the order they are made, which here is the drawing order.
+set index 1
+foreach name {RFIN GATE SRC OUT VCAS VCAS2 VDD VSS} {
+    port $name index $index
+    incr index
+}
 
 # Write the core
 select top cell
