@@ -83,7 +83,7 @@ GROUPS = ("gsbank", "dbank", "m1", "m2", "blank", "bias")
 MODELS = {"sky130_fd_pr__nfet_01v8": "n", "sky130_fd_pr__pfet_01v8": "p"}
 CHANNEL = {"n": "nfet", "p": "pfet"}
 WITH_ARTICLE = {"n": "an nfet", "p": "a pfet"}
-TOP = sim.ROOT / "spice" / "syltune_lna.spice"
+TOP = sim.ROOT / "spice" / "syltune_lna_routed.spice"
 RUN = "signoff sim corners/records.toml devices --corner {corner} --samples 0 --out {out}"
 
 

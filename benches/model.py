@@ -75,17 +75,39 @@ def noise_density(path):
 
 
 def route_loads():
-    """The top cell's route capacitors, which belong to no block."""
-    text = (sim.ROOT / "spice" / "syltune_lna.spice").read_text()
-    loads = {}
-    for net, value in re.findall(r"(?im)^CW\d+\s+(\S+)\s+VSS\s+(\S+)\s*$", text):
-        farads = float(value.lower().rstrip("f")) * 1e-15 if value.lower().endswith("f") else float(value)
-        loads[net.upper()] = loads.get(net.upper(), 0.0) + farads
-    names = {"RFIN": "cw_rfin", "GATE": "cw_gate", "SRC": "cw_src", "OUT": "cw_out", "VCAS": "cw_vcas",
-             "VCAS2": "cw_vcas2", "VHOLD": "cw_vhold"}
-    if not set(names) <= set(loads):
-        raise sim.SimulationError(f"route loads found on {sorted(loads)}, expected {sorted(names)}")
-    return {names[net]: loads[net] for net in names}
+    """The top cell's route capacitors, which belong to no block.
+
+    A coupling between two of the signal nets keeps its own parameter; any
+    other counts as a load to VSS on each net that the model carries.
+    """
+    text = (sim.ROOT / "spice" / "syltune_lna_routed.spice").read_text()
+    grounds = {"RFIN": "cw_rfin", "GATE": "cw_gate", "SRC": "cw_src", "OUT": "cw_out", "VCAS": "cw_vcas",
+               "VCAS2": "cw_vcas2", "VHOLD": "cw_vhold"}
+    pairs = {("GATE", "RFIN"): "cc_rfin_gate", ("GATE", "SRC"): "cc_gate_src", ("GATE", "OUT"): "cc_gate_out",
+             ("OUT", "RFIN"): "cc_rfin_out", ("OUT", "SRC"): "cc_src_out"}
+    loads = dict.fromkeys([*grounds.values(), *pairs.values()], 0.0)
+    found = 0
+    for first, second, value in re.findall(r"(?im)^C[GC]\d+\s+(\S+)\s+(\S+)\s+(\S+)\s*$", text):
+        farads = spice_value(value)
+        found += 1
+        first, second = sorted((first.upper(), second.upper()))
+        if (first, second) in pairs:
+            loads[pairs[first, second]] += farads
+            continue
+        for net in (first, second):
+            if net in grounds:
+                loads[grounds[net]] += farads
+    if not found:
+        raise sim.SimulationError("the routed top netlist holds no route capacitors")
+    return loads
+
+
+def spice_value(text):
+    """Farads from a capacitor's value such as 12.5f or 3e-15."""
+    lowered = text.lower()
+    if lowered.endswith("f"):
+        return float(lowered[:-1]) * 1e-15
+    return float(lowered)
 
 
 def dc_sweep(path, names):

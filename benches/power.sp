@@ -1,6 +1,6 @@
 * Syltune supply power and start-up
 
-.include $ROOT/spice/syltune_lna.spice
+.include $ROOT/spice/syltune_lna_routed.spice
 .include $ROOT/board/syltune_board.spice
 
 * supply ramp and board at code 7

@@ -19,7 +19,7 @@ POINTS_PER_DECADE = 40
 
 # port 1 replaces the source at the board input; port 2 sits on OUT at VDD, so it draws no DC through Ld
 PORTS = """
-.include {root}/spice/syltune_lna.spice
+.include {root}/spice/syltune_lna_routed.spice
 .include {root}/board/syltune_board.spice
 VDD vdd 0 {{vdd}}
 VP1 in 0 dc 0 ac 1 portnum 1 z0 50

@@ -796,8 +796,202 @@ set right [expr {$drain_x + 134.06 + 4.0}]
 set top [expr {$row + 203.62 + 11.0}]
 puts "syltune_lna outline [format %.2f $right] x [format %.2f $top] um"
 
+# Run the source from the core's pad along the channel under the core row to
+# the bank's strap and out to the left edge, on metal3 and metal4 together
+set channel [expr {78.2 + 1.0}]
+lassign [spot core -56.0 -117.4] source_left
+lassign [spot core -43.6 -117.4] source_right
+foreach layer {m3 m4} { rect $layer 0 $channel $source_right [- $row 1.0] }
+vias via3 0 $channel $source_right [- $row 1.0]
+rect m3 $source_left $channel $source_right [+ $row 0.5]
+over m3 gsbank 1 -12.5 2 -2.5
+rect m3 70.35 $channel 80.35 [+ $row 0.5]
+rect m4 70.35 $channel 80.35 [+ $row 0.5]
+tag SRC m4 0 $channel 2 [- $row 1.0]
+
+# Join GATE on metal5: the core's bar, the bank's spine and the blank bar
+lassign [spot core -65.52 -83.0] gate_x gate_bottom
+lassign [spot gsbank 51.12 -32.8] spine_right spine_bottom
+lassign [spot gsbank 61.12 -34.8] - spine_top
+set gate_right [+ $gate_x 10.0]
+rect m5 $gate_x 0 $gate_right $spine_top
+rect m5 [- $spine_right 2.0] $spine_bottom $gate_right $spine_top
+rect via4 [+ $gate_x 0.5] [+ $gate_bottom 0.3] [- $gate_right 0.5] [+ $gate_bottom 2.7]
+rect via4 [+ $gate_x 0.5] 0.3 [- $gate_right 0.5] 1.7
+
+# Take OUT down from the core's strap on metal5, along under the core's
+# cascode decoupling, up the gap to the drain bank's spine and through it to
+# the right edge
+# The route keeps 2.5 um of width and 10 um of distance from the core's GATE
+# bar, which it would otherwise couple to OUT.
+lassign [spot core -20.2 -87.3] out_x out_y
+set out_bottom [- $out_y 8.5]
+set out_top [+ $out_bottom 2.5]
+rect via3 $out_x $out_y [+ $out_x 2.0] [+ $out_y 2.1]
+rect m4 $out_x $out_bottom [+ $out_x 2.0] [+ $out_y 2.1]
+rect via4 [+ $out_x 0.4] [+ $out_bottom 0.4] [+ $out_x 1.6] [- $out_top 0.4]
+set gap_x [- $drain_x 2.7]
+rect m5 $out_x $out_bottom [+ $gap_x 2.5] $out_top
+lassign [spot dbank 53.85 -23.93] - spine_low
+set out_pin [+ $spine_low 3.75]
+rect m5 $gap_x $out_bottom [+ $gap_x 2.5] [+ $spine_low 10.0]
+rect m5 $gap_x $spine_low [+ $drain_x 3.0] [+ $spine_low 10.0]
+lassign [spot dbank 0 50.0] spine_end
+rect m5 [- $spine_end 1.0] $out_pin $right [+ $out_pin 2.5]
+tag OUT m5 [- $right 2.0] $out_pin $right [+ $out_pin 2.5]
+
+# Bring VSSD from the drain bank's strap to the top edge on metal5
+lassign [spot dbank 120 -12.5] vssd_x vssd_y
+rect via4 [+ $vssd_x 0.5] [+ $vssd_y 0.5] [+ $vssd_x 9.5] [+ $vssd_y 9.5]
+rect m5 $vssd_x $vssd_y [+ $vssd_x 10.0] $top
+tag VSSD m5 $vssd_x [- $top 2.0] [+ $vssd_x 10.0] $top
+
+# Run RFIN from the core's top bar to the left edge
+lassign [spot core -65.52 80.0] rfin_x rfin_y
+rect m4 0 [- $rfin_y 2.0] [- $rfin_x 0.3] [+ $rfin_y 3.0]
+rect m4 [- $rfin_x 0.5] $rfin_y [+ $rfin_x 1.0] [+ $rfin_y 3.0]
+tag RFIN m4 0 [- $rfin_y 2.0] 2.0 [+ $rfin_y 3.0]
+
+# Run VHOLD and the code lines along the top edge
+# VHOLD sits lowest on metal4, so that the code pins rise past no other track.
+set hold_track [+ $row 203.62 0.7]
+rect m4 0.5 $hold_track [- $right 1.25] [+ $hold_track 1.2]
+set track_bottom [+ $hold_track 2.0]
+for {set k 0} {$k < 4} {incr k} {
+    set y [expr {$track_bottom + 1.6 * $k}]
+    set pin_x [expr {10.0 + 8.0 * $k}]
+
+    # Gate-source bank: from the stub's free end leftwards, then up
+    lassign [spot gsbank [expr {161.47 + 3.51 * $k}] 15.5] stub_x stub_y
+    set gs_x [expr {46.0 - 1.4 * $k}]
+    rect m1 $gs_x [- $stub_y 0.075] [+ $stub_x 0.5] [+ $stub_y 0.425]
+    rect via1 $gs_x [- $stub_y 0.075] [+ $gs_x 0.5] [+ $stub_y 0.425]
+    rect m2 $gs_x [- $stub_y 0.075] [+ $gs_x 0.5] [+ $y 0.8]
+    rect via2 $gs_x $y [+ $gs_x 0.5] [+ $y 0.8]
+
+    # Drain bank: from the stub's end rightwards, then up
+    lassign [spot dbank [expr {166.18 + 3.51 * $k}] 15.5] stub_x stub_y
+    set drain_code_x [expr {287.0 + 1.4 * $k}]
+    rect m1 [- $stub_x 0.5] [- $stub_y 0.075] [+ $drain_code_x 0.5] [+ $stub_y 0.425]
+    rect via1 $drain_code_x [- $stub_y 0.075] [+ $drain_code_x 0.5] [+ $stub_y 0.425]
+    rect m2 $drain_code_x [- $stub_y 0.075] [+ $drain_code_x 0.5] [+ $y 0.8]
+    rect via2 $drain_code_x $y [+ $drain_code_x 0.5] [+ $y 0.8]
+
+    # Track and pin
+    rect m3 $pin_x $y [+ $drain_code_x 0.5] [+ $y 0.8]
+    rect via3 $pin_x $y [+ $pin_x 1.0] [+ $y 0.8]
+    rect m4 $pin_x $y [+ $pin_x 1.0] $top
+    tag CODE$k m4 $pin_x [- $top 1.0] [+ $pin_x 1.0] $top
+}
+
+# Tap the gate-source bank's VHOLD on the left edge
+lassign [spot gsbank 150.0 40.93] hold_x hold_y
+rect m1 0.5 $hold_y [+ $hold_x 0.4] [+ $hold_y 0.5]
+rect via1 0.5 $hold_y 1.5 [+ $hold_y 0.5]
+rect m2 0.5 $hold_y 1.5 [+ $hold_track 1.2]
+rect via2 0.5 $hold_track 1.5 [+ $hold_track 1.2]
+rect m3 0.5 $hold_track 1.5 [+ $hold_track 1.2]
+rect via3 0.5 $hold_track 1.5 [+ $hold_track 1.2]
+
+# Tap the drain bank's VHOLD and run it down the right edge to the blank block
+lassign [spot dbank 155.6 40.53] hold_x hold_y
+set edge_x [- $right 2.25]
+rect via1 $hold_x $hold_y [+ $hold_x 0.4] [+ $hold_y 0.5]
+rect m2 $hold_x $hold_y [+ $edge_x 1.0] [+ $hold_y 0.5]
+rect m2 $edge_x 84.2 [+ $edge_x 1.0] [+ $hold_track 1.2]
+foreach layer {via2 m3 via3} { rect $layer $edge_x $hold_track [+ $edge_x 1.0] [+ $hold_track 1.2] }
+rect via2 [+ $edge_x 0.1] 84.4 [+ $edge_x 0.9] 85.5
+lassign [spot blank 35.25 -41.0] blank_hold_x blank_hold_y
+rect via3 $blank_hold_x [- $blank_hold_y 1.4] [+ $blank_hold_x 2.0] $blank_hold_y
+rect m3 $blank_hold_x [- $blank_hold_y 1.4] [+ $blank_hold_x 2.0] 85.7
+rect m3 $blank_hold_x 84.2 [+ $edge_x 1.0] 85.7
+rect m3 $edge_x 84.2 [+ $edge_x 1.0] 85.7
+
+# Join the gate-source bank's ground rail to the core's VSS and to the blank
+# block's VSS rail
+lassign [spot gsbank 1 -0.5] rail_x
+lassign [spot core -8.0 -117.4] vss_x
+rect m1 $rail_x 82.0 [+ $rail_x 1.0] [+ $row 0.3]
+rect m1 $rail_x 82.0 [+ $vss_x 3.0] 83.0
+rect m2 $vss_x 75.7 [+ $vss_x 3.0] [+ $row 1.2]
+rect via2 $vss_x [+ $row 0.2] [+ $vss_x 3.0] [+ $row 1.2]
+rect via1 $vss_x 82.0 [+ $vss_x 3.0] 83.0
+
+# Take the core's VDD down onto a metal4 strap along the channel
+lassign [spot core -14.4 -117.4] vdd_x
+set supply_bottom 78.7
+set supply_top 83.7
+rect m3 $vdd_x $supply_bottom [+ $vdd_x 2.8] [+ $row 1.2]
+rect via2 $vdd_x [+ $row 0.2] [+ $vdd_x 2.8] [+ $row 1.2]
+rect via3 $vdd_x $supply_bottom [+ $vdd_x 2.8] $supply_top
+rect m4 $vdd_x $supply_bottom 344.0 $supply_top
+
+# Join the blank block's VDD rail to the strap
+foreach layer {via2 m3} { rect $layer 230.0 73.7 234.0 74.7 }
+rect m3 230.0 73.7 234.0 $supply_top
+rect via3 230.0 $supply_bottom 234.0 $supply_top
+
+# Feed VCAS2 to the core under the strap on metal1
+lassign [spot core -17.8 -117.4] cascode_x
+lassign [spot blank 119.9 -47.0] blank_cascode_x
+rect m3 $cascode_x 77.4 [+ $cascode_x 0.9] [+ $row 0.5]
+foreach layer {via2 m2 via1} { rect $layer $cascode_x 77.4 [+ $cascode_x 0.9] 78.2 }
+foreach layer {via2 m2 via1} { rect $layer $blank_cascode_x 77.4 [+ $blank_cascode_x 1.4] 78.2 }
+rect m1 $cascode_x 77.4 [+ $blank_cascode_x 1.4] 78.2
+
+# Feed VCAS from the blank block's pin up into the core's bar
+lassign [spot blank 122.9 -47.0] vcas_x
+rect via2 $vcas_x 77.2 [+ $vcas_x 1.8] 78.2
+rect m2 $vcas_x 77.2 [+ $vcas_x 1.8] 85.5
+rect via2 $vcas_x 84.5 [+ $vcas_x 1.8] 85.5
+rect m3 $vcas_x 84.2 [+ $vcas_x 1.8] [+ $row 1.8]
+rect via3 $vcas_x [+ $row 0.2] [+ $vcas_x 1.8] [+ $row 1.8]
+
+# Bring RXEN to the bottom edge right of the blank block
+lassign [spot blank 103.7 -47.0] rxen_x
+set rxen_pin 302.0
+rect via2 $rxen_x 77.2 [+ $rxen_x 0.8] 78.2
+rect m2 $rxen_x 77.2 [+ $rxen_x 0.8] 82.5
+rect m2 $rxen_x 81.5 [+ $rxen_pin 1.0] 82.5
+rect m2 $rxen_pin 0 [+ $rxen_pin 1.0] 82.5
+tag RXEN m2 $rxen_pin 0 [+ $rxen_pin 1.0] 1.0
+
+# Join the blank block's VSS rail and the drain bank's substrate ring to the
+# VSS pin
+set ground_x 306.0
+rect via2 297.8 75.8 299.0 76.6
+rect m3 297.5 75.7 352.0 76.7
+rect m3 $ground_x 0 [+ $ground_x 6.0] 76.7
+tag VSS m3 $ground_x 0 [+ $ground_x 6.0] 1.0
+rect m1 350.0 75.7 352.0 [+ $row 0.8]
+foreach layer {via1 m2 via2} { rect $layer 350.0 75.7 352.0 76.7 }
+
+# Give the VDD strap its pin and feed the drain bank's supply from it
+set supply_x 316.0
+rect m4 $supply_x 0 [+ $supply_x 6.0] $supply_top
+tag VDD m4 $supply_x 0 [+ $supply_x 6.0] 1.0
+lassign [spot dbank 15.94 72.6] drain_vdd_x drain_vdd_y
+rect m2 $drain_vdd_x 79.0 [+ $drain_vdd_x 0.8] [+ $drain_vdd_y 1.2]
+foreach layer {via2 m3 via3} { rect $layer $drain_vdd_x 79.0 [+ $drain_vdd_x 0.8] 83.5 }
+
+# Write the macro and its abstract
 select top cell
+puts "syltune_lna: [format %.2f [expr {[box width] / 200.0}]] x [format %.2f [expr {[box height] / 200.0}]] um"
 gds write $out/syltune_lna.gds
-puts "wrote $out/syltune_lna.gds"
+lef write $out/syltune_lna.lef -hide
+puts "wrote $out/syltune_lna.gds and $out/syltune_lna.lef"
+
+# Check the macro's antennas
+# The sign-off does not check antennas, so a violation or a missing count
+# stops the build here.
+extract do local
+extract all
+antennacheck
+set count [feedback count]
+if {![string is integer -strict $count] || $count != 0} {
+    puts stderr "syltune_lna: antenna check gave '$count' violations"
+    exit 1
+}
+puts "syltune_lna: antenna check, 0 violations"
 
 quit -noprompt

@@ -269,6 +269,11 @@ module syltune_lna_model(RFIN, SRC, OUT, IREF, CODE3, CODE2, CODE1, CODE0, RXEN,
     (*type="instance"*) parameter real cw_vcas = 0.0;
     (*type="instance"*) parameter real cw_vcas2 = 0.0;
     (*type="instance"*) parameter real cw_vhold = 0.0;
+    (*type="instance"*) parameter real cc_rfin_gate = 0.0;
+    (*type="instance"*) parameter real cc_gate_src = 0.0;
+    (*type="instance"*) parameter real cc_gate_out = 0.0;
+    (*type="instance"*) parameter real cc_rfin_out = 0.0;
+    (*type="instance"*) parameter real cc_src_out = 0.0;
 
     // corner of the high pass on the small-signal conductances (s)
     parameter real tau = 50e-9 from (0:inf);
@@ -517,5 +522,10 @@ module syltune_lna_model(RFIN, SRC, OUT, IREF, CODE3, CODE2, CODE1, CODE0, RXEN,
         I(VCAS, VSS) <+ ddt(cw_vcas * V(VCAS, VSS));
         I(VCAS2, VSS) <+ ddt(cw_vcas2 * V(VCAS2, VSS));
         I(VHOLD, VSS) <+ ddt(cw_vhold * V(VHOLD, VSS));
+        I(RFIN, GATE) <+ ddt(cc_rfin_gate * V(RFIN, GATE));
+        I(GATE, SRC) <+ ddt(cc_gate_src * V(GATE, SRC));
+        I(GATE, OUT) <+ ddt(cc_gate_out * V(GATE, OUT));
+        I(RFIN, OUT) <+ ddt(cc_rfin_out * V(RFIN, OUT));
+        I(SRC, OUT) <+ ddt(cc_src_out * V(SRC, OUT));
     end
 endmodule

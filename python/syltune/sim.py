@@ -95,15 +95,19 @@ def model_instance(model, pins=PINS):
     return f".model syltune_model syltune_lna_model\nNDUT {pins} syltune_model\n{values}"
 
 
-def testbench(code, stimulus="VEMF emf 0 dc 0 ac 1", board="", model=None, supply="VDD vdd 0 {vdd}"):
+def testbench(code, stimulus="VEMF emf 0 dc 0 ac 1", board="", model=None, supply="VDD vdd 0 {vdd}", top=None):
     """The amplifier on its board, fed from an EMF behind 50 ohm, at one code.
 
     With model (a dict of instance parameters) the Verilog-A model stands in for the transistors.
+    With top (a subcircuit name) that cell, defined elsewhere in the deck, stands in for the
+    leaves under the routed top netlist.
     """
-    if model is None:
-        dut = f".include {ROOT}/spice/syltune_lna.spice\nXDUT {PINS} syltune_lna"
-    else:
+    if model is not None:
         dut = model_instance(model)
+    elif top is not None:
+        dut = f"XDUT {PINS} {top}"
+    else:
+        dut = f".include {ROOT}/spice/syltune_lna_routed.spice\nXDUT {PINS} syltune_lna"
     return f"""
 .include {ROOT}/board/syltune_board.spice
 {supply}
