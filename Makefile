@@ -10,7 +10,7 @@ PYTHON_EXE ?= /opt/eda/bin/python3
 CONFIG := signoff/syltune.toml
 CORNER ?= tt_027C_1v80
 
-.PHONY: setup test pytest layout layout-png model signoff sim noise-devices crossings plots curves devices records-models records-trim records-spread records-linearity records-noise model-records mim-check bank-rc results clean
+.PHONY: setup test pytest layout layout-png model signoff sim noise-devices crossings plots curves devices records-models records-trim records-spread records-linearity records-noise model-records mim-check bank-rc touchstone results clean
 
 setup: $(VENV)/.installed
 
@@ -145,6 +145,27 @@ bank-rc: setup layout
 	  magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/extract_rc.tcl $$cell || exit 1; \
 	done
 	$(PYTHON) scripts/bank_rc.py --jobs 2
+
+# Touchstone files of every code at the locked corners, with noise parameters at
+# typical, into build/touchstone, outside CI. NETLIST=flat simulates the whole
+# macro's flat extraction, build/extracted/syltune_lna.spice, and fails while it is
+# missing; NETLIST=leaves simulates the leaf extractions under spice/syltune_lna.spice.
+# TOUCHSTONE_CORNERS narrows the corners: make touchstone TOUCHSTONE_CORNERS=tt_027C_1v80
+NETLIST ?= flat
+TOUCHSTONE_CORNERS ?=
+touchstone: setup layout
+	rm -rf build/touchstone
+	corners="$(TOUCHSTONE_CORNERS)"; [ -n "$$corners" ] || corners=$$($(PYTHON) -m syltune.corners) || exit 1; \
+	mkdir -p build/touchstone; \
+	for corner in $$corners; do \
+	  start=$$(date +%s); \
+	  signoff sim corners/records.toml touchstone_$(NETLIST) --corner $$corner --samples 0 -j 1 \
+	    --out build/touchstone/runs/$$corner || exit 1; \
+	  files=$$(ls build/touchstone/runs/$$corner/spec/touchstone_$(NETLIST)/$$corner/*.s2p 2>/dev/null | wc -l); \
+	  [ "$$files" -eq 16 ] || { echo "touchstone: $$corner gave $$files files, expected 16"; exit 1; }; \
+	  cp build/touchstone/runs/$$corner/spec/touchstone_$(NETLIST)/$$corner/*.s2p build/touchstone/ || exit 1; \
+	  echo "touchstone: $$corner took $$(( $$(date +%s) - start )) s"; \
+	done
 
 # the results tables of README.md and doc/datasheet.rst, from the reports in build/signoff.
 # Set RUN_TREE to the git tree that ran the sign-off when its reports were copied from elsewhere.

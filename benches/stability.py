@@ -17,9 +17,12 @@ CODES = range(16)
 BAND_HZ = (10e6, 3e9)
 POINTS_PER_DECADE = 40
 
+# the hand-written top above the leaf cells that signoff hands over
+TOP = f".include {sim.ROOT}/spice/syltune_lna.spice"
+
 # port 1 replaces the source at the board input; port 2 sits on OUT at VDD, so it draws no DC through Ld
 PORTS = """
-.include {root}/spice/syltune_lna.spice
+{top}
 .include {root}/board/syltune_board.spice
 VDD vdd 0 {{vdd}}
 VP1 in 0 dc 0 ac 1 portnum 1 z0 50
@@ -35,8 +38,11 @@ PACKAGE_PINS = "rfin src out iref code3 code2 code1 code0 rxen vdd_die vss_die v
 PACKAGED = f"{PACKAGE}\nXDUT {PACKAGE_PINS} syltune_lna"
 
 
-def sparameter_runs(point, dut, osdi=False, name="stability"):
-    """S-parameters of every code from 10 MHz to 3 GHz, one deck; returns code -> vectors."""
+def sparameter_runs(point, dut, osdi=False, name="stability", top=TOP):
+    """S-parameters of every code from 10 MHz to 3 GHz, one deck; returns code -> vectors.
+
+    top is the line that defines syltune_lna above the point's netlist, empty where the netlist is the whole macro.
+    """
     low, high = BAND_HZ
     control = []
     for code in CODES:
@@ -47,7 +53,7 @@ def sparameter_runs(point, dut, osdi=False, name="stability"):
         # Append the upper edge, because a dec sweep stops at its last point below fstop
         control += ["unset wr_vecnames", "set appendwrite", f"sp lin 1 {high:g} {high:g}",
                     f"wrdata {name}_code{code}_sp.txt S_1_1 S_1_2 S_2_1 S_2_2", "destroy all"]
-    body = ".param code=0\n" + PORTS.format(root=sim.ROOT, tolerances=sim.board_tolerances(), dut=dut)
+    body = ".param code=0\n" + PORTS.format(top=top, root=sim.ROOT, tolerances=sim.board_tolerances(), dut=dut)
     sim.progress(f"S-parameters of 16 codes at {point.corner}")
     sim.run(point, name, sim.deck(point, "stability of all codes", body, "\n".join(control), osdi=osdi))
     return {code: read_wrdata(point.folder / f"{name}_code{code}_sp.txt") for code in CODES}

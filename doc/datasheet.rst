@@ -1151,6 +1151,40 @@ tt_027C_1v80 unless stated.
 .. image:: stability_k.png
 .. image:: peak_code.png
 
+Views
+-----
+
+``make touchstone`` writes the macro on its board as Touchstone v1 two-port
+files for your own RF simulations, one for each code at each of the five locked
+corners (build/touchstone/syltune_lna_CORNER_codeNN.s2p, 80 files). The files
+are generated and never committed. Port 1 is the board's input ahead of Lg,
+where the 50 ohm source sits in the benches, and port 2 is OUT with Ld to VDD
+and the 2 pF mixer load on it. Both ports are 50 ohm, RXEN is at VDD, and the
+board's parts are nominal. The S-parameters come from the stability bench's own
+ngspice .sp deck, from 10 MHz to 3 GHz at 40 points a decade, so near 300 MHz
+the points are about 18 MHz apart. Because port 2 loads the drain tank with 50 ohm,
+S21 peaks 20 to 25 MHz below the voltage gain into the mixer's 2 pF (code 0 at
+typical: 16.9 dB at 332 MHz, against a voltage-gain peak near 352 MHz).
+
+At tt_027C_1v80 each file also carries a noise block from 250 to 400 MHz in
+10 MHz steps, with NFmin, the magnitude and angle of Gamma_opt, and Rn
+normalised to 50 ohm. At each frequency, these are fitted to the noise figures
+behind six source impedances from ngspice .noise (R. Q. Lane, "The
+determination of device noise parameters", Proc. IEEE, 1969). Each file is read
+back with scikit-rf and compared with the simulation before it counts.
+
+By default the target simulates the whole macro's flat extraction,
+build/extracted/syltune_lna.spice, and fails while that file is missing. It is
+written by ``signoff extract signoff/syltune_lna.toml syltune_lna``, and that
+configuration does not exist yet. ``make touchstone NETLIST=leaves`` simulates
+the leaf cells that signoff hands over instead (the drawn cells extracted and
+the bias block as a schematic), under spice/syltune_lna.spice with its
+estimated route loads. The head of each file names its netlist, corner and
+code. At tt_027C_1v80 the leaves took about 70 s on one core, about 50 s of
+it for the noise. The other corners have no noise block and are expected to
+take about 20 s each, so the whole target should take about 2.5 minutes. Only
+tt_027C_1v80 has been run.
+
 Checks with nothing to judge
 ----------------------------
 

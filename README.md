@@ -164,7 +164,9 @@ stability benches with the board's inductors and reference current off their
 values at three locked corners. It runs outside CI (about 20 minutes on 6
 cores), and scripts/crossings_table.py writes doc/crossings.rst from it.
 `make curves` draws the datasheet's curves (doc/curves.txt names their runs),
-and `make devices` writes doc/records/device_voltages.txt.
+and `make devices` writes doc/records/device_voltages.txt. `make touchstone`
+writes Touchstone files of every code at the locked corners into
+build/touchstone (datasheet, Views).
 
 After a sign-off, `make results` writes its figures into the results tables of
 this README and of the datasheet (scripts/results.py). It fails on a verdict
