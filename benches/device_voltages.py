@@ -145,9 +145,9 @@ def mos_fields(fields):
         raise sim.SimulationError(f"{fields[0]} has {len(terminals)} terminals, drain, gate, source and bulk expected")
     fingers = 1
     for field in fields:
-        if field.startswith("nf="):
+        if field.startswith(("nf=", "m=")):
             try:
-                fingers = int(float(field[3:]))
+                fingers *= int(float(field.partition("=")[2]))
             except ValueError:
                 raise sim.SimulationError(f"{fields[0]}: {field} is not a finger count") from None
     return fields[0], terminals, fingers, MODELS[model]

@@ -278,9 +278,9 @@ the tolerance records do.
 Electrical characteristics
 --------------------------
 
-Every row simulates the core, both banks and the receive-enable cell
-extracted from their layout (capacitance only), with the bias block and the estimated loads of the routes
-between the cells from the schematic. Least and most are taken over the five
+Every row simulates the core, both banks, the bias block and the
+receive-enable cell extracted from their layout (capacitance only), with the
+estimated loads of the routes between the cells from the schematic. Least and most are taken over the five
 locked corners (tt_027C_1v80, ss_085C_1v62_rclow, ss_n40C_1v62_rchigh,
 ss_085C_1v62_rchigh and ff_n40C_1v98_rchigh) and, where a row names it, over 20
 fixed-seed mismatch samples of both banks at typical. Trimmed figures are taken
@@ -748,7 +748,11 @@ drain-source and drain-gate voltages stay within the rating at -30 dBm. VCAS
 follows the supply, which keeps M1's drain near 0.7 V at 1.98 V, so M2's
 drain-source voltage stays within the rating while OUT swings above the
 supply. The mirror's drain sits under a replica of the cascode, so M3 and M1
-see nearly the same drain voltage and the 30:1 ratio holds.
+see nearly the same drain voltage: at typical 0.49 and 0.54 V, and M1 carries
+31.3 times the reference. The fingers alone set the nominal 30:1, because M1
+and M3 are drawn from the same 5 um fingers. At ff_n40C_1v98_rchigh the mirror
+node sits only 0.12 V above M3's drain, the replica leaves saturation, M3's
+drain falls 0.11 V under M1's and the ratio reads 34.5.
 
 Trim procedure
 --------------
@@ -950,9 +954,10 @@ Magic's MIM over-count (``make mim-check``) are described under Layout.
 Layout
 ------
 
-The core, both banks and the receive-enable cell are drawn by
-layout/syltune.tcl from the kit's Magic device generators, and ``make layout`` writes build/layout/CELL.gds. The bias
-block and the routes between the cells are not drawn yet and stay a schematic.
+The core, both banks, the bias block and the receive-enable cell are drawn by
+layout/syltune.tcl from the kit's Magic device generators, and ``make layout``
+writes build/layout/CELL.gds. The routes between the cells are not drawn yet
+and stay a schematic.
 
 .. list-table::
    :header-rows: 1
@@ -987,6 +992,13 @@ block and the routes between the cells are not drawn yet and stay a schematic.
        wide metal3 to the VSS rail, the snaked gate-feed and hold resistors,
        the RXEN inverter, the pfet pass in its own ring tied to VDD, the
        pull-down, and the VHOLD divider with its 1.8 pF decoupling
+   * - syltune_bias
+     - 46.0 x 33.2 um
+     - the 1.8 pF bypass MIM with its top plate out to the left edge, M3 as a
+       4-finger device of 5 um fingers whose outer two are dummies tied to
+       VSS, with a poly gate bar at both ends, M4 in its own ring beside it,
+       and the divider (6 folds) and the gate feed (3 folds) as snakes above
+       the devices
 
 In the bank arrays the bits sit as follows (rows of the 5 x 3 active part):
 3 3 2 3 3, 2 1 0 1 2 and 3 3 2 3 3. In each bank the switch sources run on
@@ -997,6 +1009,47 @@ and VSSD) sit together at the bottom edge, beside the fixed MIM. The drain
 bank's p-wells sit in deep n-well stripes tied to VDD, so LVS sees VSS (the
 substrate) and VSSD (the p-wells) as two nets.
 
+The bias cell spans x from 0 to 46.0 um and y from -2.8 to 30.4 um in its own
+coordinates. GATE and VCAS leave on the right edge, which faces the core when
+the top cell places the bias at its left. MD, the mirror's drain, carries a
+plain label on its metal2 strap (x 39.75 to 40.75, y 3.6 to 5.8) so that a
+bench can probe it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 12 18 18 40
+
+   * - Pin
+     - Metal
+     - x (um)
+     - y (um)
+     - Edge
+   * - IREF
+     - metal4
+     - 0 to 1.0
+     - 14.0 to 16.0
+     - left, on the MIM's top plate
+   * - GATE
+     - metal3
+     - 45.0 to 46.0
+     - 16.8 to 17.7
+     - right
+   * - VCAS
+     - metal3
+     - 45.0 to 46.0
+     - 8.4 to 9.0
+     - right
+   * - VDD
+     - metal2
+     - 40.86 to 41.81
+     - 29.4 to 30.4
+     - top
+   * - VSS
+     - metal2
+     - 0 to 46.0
+     - -2.8 to -1.8
+     - bottom, the whole rail (labelled at x 0 to 2.0)
+
 The core's drain straps carry the whole drain current, about 3 mA at their
 ends. D1 (M1 drain to M2 source) and OUT each run on 2.1 um of metal2 with
 metal3 of the same width stitched on top through a via2 array, so the metal3
@@ -1005,7 +1058,7 @@ carries 73% of the current by sheet resistance: 1.04 mA/um on metal3 and
 on metal3 and 2.8 mA/um on metal2 at 90 C, and the open-PDK estimate for
 metal2 is about 0.65 mA/um.
 
-The analog configuration (signoff/syltune_core.toml) checks the four cells for
+The analog configuration (signoff/syltune_core.toml) checks the five cells for
 DRC (the kit's KLayout deck and Magic's full rules), LVS and extraction, at
 tt_027C_1v80, ss_085C_1v62_rclow and ff_n40C_1v98_rchigh, with one row on each
 cell alone. The areas and wiring capacitance below are the report's figures.
@@ -1138,6 +1191,7 @@ The pictures are generated from the built GDS by scripts/layout_png.py
 .. image:: layout_syltune_gsbank.png
 .. image:: layout_syltune_dbank.png
 .. image:: layout_syltune_blank.png
+.. image:: layout_syltune_bias.png
 
 Curves
 ------

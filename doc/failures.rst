@@ -507,3 +507,46 @@ up. The mirror takes the same terms with its replica's drain and gate at IREF.
 The row then read 5.46% at tt_027C_1v80, 5.50% at ss_085C_1v62_rclow, 6.91% at
 ss_n40C_1v62_rchigh, 5.54% at ss_085C_1v62_rchigh and 2.26% at
 ff_n40C_1v98_rchigh.
+
+Mirror ratio hung on how ngspice read nf
+----------------------------------------
+
+M3 was written as w=10 nf=2 and M1 as w=300 nf=60. ngspice picks a model bin
+by w/nf only under ngbehavior=hsa and by the whole w otherwise, so a deck run
+without the kit's setting put the devices in other bins. On the schematic at
+tt_027C_1v80 the mirror ratio (M1's drain current over a 100 uA reference)
+read 31.30 with the setting and 31.66 without it, and 37.07 without it once
+M3 alone was split into fingers. M1, M2 and M3 are now written as they are
+drawn, one 5 um finger's width with m as the finger count (and mult for the
+whole device's mismatch), and the ratio reads 31.30 both ways.
+
+The whole width also reached the corners. The kit shifts each device's
+threshold at a process corner by a factor of its instance w (delvto in
+models_fet.spice), so M3 at w=10 against M1's drawn fingers at w=5 read 35.18
+instead of 34.50 at ff_n40C_1v98_rchigh, where the power bench read 7.152 mW
+with the old bias schematic and reads 7.020 mW with the drawn bias.
+
+Metal3 too close to the bias MIM
+--------------------------------
+
+The first drawing of syltune_bias brought the MIM's top plate down on metal4
+to a via3 just under the bottom plate, and DRC failed on capm.11 (metal3 at
+least 1.34 um from the MIM), capm.2b_a (1.2 um from the bottom plate) and the
+wide-metal3 spacing. The metal4 now runs under the bottom plate to a via3
+past its corner, 1.34 um clear of both.
+
+Mirror ratio high at the fast corner
+------------------------------------
+
+On the drawn bias and core (benches/block_bias.sp) the mirror ratio reads
+31.30 at tt_027C_1v80, 30.48 at ss_085C_1v62_rclow and 34.50 at
+ff_n40C_1v98_rchigh, against the 30 that the fingers set. At the fast, cold
+corner the mirror node (IREF, 0.731 V) sits only 0.12 V above M3's drain, so
+the replica cascode M4 leaves saturation and M3's drain falls to 0.613 V
+against 0.723 V on M1's. Raising M4's gate alone by 0.4 V took M3's drain to
+0.702 V and the ratio to 30.96, so the drain mismatch carries nearly all of
+the error. The power bench read the same 34.4 there before the bias was drawn.
+Not fixed: M1's drain follows VCAS, which is set at 0.785 of VDD for M2's
+rating, and at that corner it sits within 10 mV of the mirror node, so no
+replica can hold M3's drain at M1's there. The bias_ratio row holds 28.5 to
+36, which passes the corners and fails a mirror one finger short or long.

@@ -551,6 +551,117 @@ gds write $out/syltune_blank.gds
 puts "wrote $out/syltune_blank.gds"
 foreach old [cellname list children syltune_blank] { cellname delete $old }
 
+# Draw the bias
+puts "Drawing syltune_bias"
+load syltune_bias
+
+# Set the bias floorplan
+set rail -2.8
+set level 3.4
+set replica 38.75
+set mirror 43.425
+set ladder 8.4
+set right 46.0
+set crown 30.4
+
+# Place the bypass MIM, its bottom plate down to the VSS rail on metal3
+device sky130_fd_pr__cap_mim_m3_1 CM 0 0 w 30 l 30
+rect m2 0 $rail $right [+ $rail 1]
+rect m3 2 $rail 24 0
+rect via2 2.2 [+ $rail 0.1] 23.8 [+ $rail 0.9]
+tag VSS m2 0 $rail 2 [+ $rail 1]
+
+# Bring the top plate out to the left edge, and on metal4 under the bottom
+# plate to a metal2 channel below the devices
+# The via3 lands past the plate's corner, because other metal3 must keep
+# 1.2 um from the bottom plate and 1.34 um from the MIM.
+rect m4 0 14 1 16
+tag IREF m4 0 14 1 16
+rect m4 27 -1.35 29.6 1
+rect m4 27 -1.35 35.2 -0.35
+rect m3 33.2 -1.35 35.2 -0.35
+rect via3 33.3 -1.25 34.0 -0.45
+rect via2 34.4 -1.25 35.1 -0.45
+rect m2 34.3 -1.35 [- $replica 0.09] -0.35
+
+# Place the mirror, a dummy finger at each end, and the replica cascode left of it
+device sky130_fd_pr__nfet_01v8 M3 [- $mirror 1.795] [- $level 3.55] w 5 l 0.15 nf 4 guard 1
+device sky130_fd_pr__nfet_01v8 M4 [- $replica 1.055] [- $level 3.55] w 5 l 0.15 nf 1 guard 1
+
+# Bar the mirror's two fingers together at both ends, as M1's are
+set ox $mirror
+set oy $level
+at poly -0.405 2.61 0.315 2.94
+at poly -0.315 -2.94 0.405 -2.61
+
+# Tie each dummy's gate to its columns, and both source pairs to the ring
+at m1 -1.09 -3.13 -0.35 -2.3
+at m1 0.35 2.3 1.09 2.89
+at m1 0.845 -3.13 1.075 -2.5
+at m1 -1.615 -3.44 1.615 -3.13
+at mcon -1.0 -3.37 1.0 -3.2
+riser [- $mirror 0.15] [- $level 3.2] $rail
+
+# Widen the lower gate contact, which the bars join to the upper one
+at m1 -0.1 -2.89 0.385 -2.66
+
+# Tie the replica's ring to VSS and widen its lower gate contact
+rect m1 [- $replica 0.875] [- $level 3.44] [+ $replica 0.875] [- $level 3.13]
+rect mcon [- $replica 0.6] [- $level 3.37] [+ $replica 0.6] [- $level 3.2]
+riser [+ $replica 0.3] [- $level 3.2] $rail
+rect m1 [- $replica 0.3] [- $level 2.89] [+ $replica 0.3] [- $level 2.66]
+
+# Strap MD from the replica's source to the mirror's drain on metal2
+rect via1 [+ $replica 0.09] [+ $level 0.3] [+ $replica 0.35] [+ $level 2.3]
+rect via1 [- $mirror 0.13] [+ $level 0.3] [+ $mirror 0.13] [+ $level 2.3]
+rect m2 [+ $replica 0.09] [+ $level 0.2] [+ $mirror 0.13] [+ $level 2.4]
+tag MD m2 [+ $replica 1] [+ $level 0.2] [+ $replica 2] [+ $level 2.4] 0
+
+# Join IREF: the replica's drain, the channel and the mirror's gate
+rect via1 [- $replica 0.35] [- $level 2.3] [- $replica 0.09] [+ $level 2.3]
+rect m2 [- $replica 0.35] -1.35 [- $replica 0.09] [+ $level 4.4]
+rect m2 [- $replica 0.35] [+ $level 3.9] [- $mirror 0.095] [+ $level 4.4]
+rect m1 [- $mirror 0.385] [+ $level 2.66] [- $mirror 0.095] [+ $ladder 1]
+rect via1 [- $mirror 0.37] [+ $level 3.95] [- $mirror 0.11] [+ $level 4.35]
+
+# Draw the divider and the gate feed as snakes above the devices
+# A snake's l includes its end contacts, so l is set for an extracted length
+# of 110, 30 and 24 um.
+set start 33.5
+lassign [snake RD $start $ladder 18.92 6] divider -
+lassign [snake RV [+ $divider 1.85] $ladder 11.3 3] supply supply_top
+lassign [snake RF [+ $supply 1.85] $ladder 9.3 3] feed feed_top
+riser $start [+ $ladder 1] $rail
+
+# Join VCAS at the foot of the divider, down to the replica's gate and out
+# to the right edge
+rect m1 $divider [+ $ladder 0.05] [+ $divider 2.2] [+ $ladder 0.55]
+rect m1 [- $replica 0.145] [+ $level 2.66] [+ $replica 0.145] [+ $ladder 0.55]
+rect via1 [- $replica 0.13] [+ $ladder 0.1] [+ $replica 0.13] [+ $ladder 0.5]
+rect m2 [- $replica 0.2] $ladder $right [+ $ladder 0.6]
+rect via2 [- $right 0.9] [+ $ladder 0.05] [- $right 0.1] [+ $ladder 0.55]
+rect m3 [- $right 1] $ladder $right [+ $ladder 0.6]
+tag VCAS m3 [- $right 1] $ladder $right [+ $ladder 0.6]
+
+# Bring GATE from the top of the feed to the right edge
+rect via1 [+ $feed 0.045] [- $feed_top 0.8] [+ $feed 0.305] [- $feed_top 0.1]
+rect m2 $feed [- $feed_top 0.9] $right $feed_top
+rect via2 [- $right 0.9] [- $feed_top 0.8] [- $right 0.1] [- $feed_top 0.1]
+rect m3 [- $right 1] [- $feed_top 0.9] $right $feed_top
+tag GATE m3 [- $right 1] [- $feed_top 0.9] $right $feed_top
+
+# Run VDD from the top of the divider's upper leg to the top edge
+rect m1 $supply $supply_top [+ $supply 0.35] $crown
+rect via1 [+ $supply 0.045] [- $crown 0.9] [+ $supply 0.305] [- $crown 0.1]
+rect m2 [- $supply 0.3] [- $crown 1] [+ $supply 0.65] $crown
+tag VDD m2 [- $supply 0.3] [- $crown 1] [+ $supply 0.65] $crown
+
+select top cell
+puts "syltune_bias: [format %.2f [expr {[box width] / 200.0}]] x [format %.2f [expr {[box height] / 200.0}]] um"
+gds write $out/syltune_bias.gds
+puts "wrote $out/syltune_bias.gds"
+foreach old [cellname list children syltune_bias] { cellname delete $old }
+
 # Paint a rectangle and label it
 proc pin {name layer x1 y1 x2 y2} {
     rect $layer $x1 $y1 $x2 $y2

@@ -42,12 +42,13 @@ VARIATIONS = ("mim", "junction", "core", "vth", "polycd", "vth_m1", "vth_m3",
 
 
 def instance_size(path, name):
-    """w and l (um) of one instance line in a subcircuit file."""
+    """Whole width (w times m) and length (um) of one instance line in a subcircuit file."""
     text = Path(path).read_text()
-    found = re.search(rf"(?im)^{re.escape(name)}\s.*?\bw\s*=\s*([\d.]+)\s+l\s*=\s*([\d.]+)", text)
+    found = re.search(rf"(?im)^{re.escape(name)}\s.*?\bw\s*=\s*([\d.]+)\s+l\s*=\s*([\d.]+)(.*)$", text)
     if not found:
         raise RecordError(f"{path}: no w and l on {name}")
-    return float(found.group(1)), float(found.group(2))
+    copies = re.search(r"\bm\s*=\s*(\d+)", found.group(3))
+    return float(found.group(1)) * (int(copies.group(1)) if copies else 1), float(found.group(2))
 
 
 def vth_weight(width, length):

@@ -3,13 +3,15 @@
 .subckt syltune_core RFIN GATE SRC OUT VCAS VCAS2 VDD VSS
 
 * input device, 60 fingers of 5 um: 3 mA at gm/ID near 14, Cgs small beside the bank
-XM1 D1 GATE SRC VSS sky130_fd_pr__nfet_01v8 w=300 l=0.15 nf=60
-+ ad=43.5 as=43.5 pd=317.4 ps=317.4
+* One finger's width with m as the count, as in syltune_bias, so that the
+* mirror ratio does not hang on how ngspice reads nf.
+XM1 D1 GATE SRC VSS sky130_fd_pr__nfet_01v8 w=5 l=0.15 m=60 mult=60
++ ad=0.725 as=0.725 pd=5.29 ps=5.29
 
 * cascode, half of M1: isolates the gate tank from the drain tank. Its gate is
 * VCAS2, which syltune_blank feeds from VCAS in receive and pulls to VSS in blank.
-XM2 OUT VCAS2 D1 VSS sky130_fd_pr__nfet_01v8 w=150 l=0.15 nf=30
-+ ad=21.75 as=21.75 pd=158.7 ps=158.7
+XM2 OUT VCAS2 D1 VSS sky130_fd_pr__nfet_01v8 w=5 l=0.15 m=30 mult=30
++ ad=0.725 as=0.725 pd=5.29 ps=5.29
 
 * input DC block, 20 units of 1.8 pF: ten times the gate capacitance at code 15
 XCB1 RFIN GATE sky130_fd_pr__cap_mim_m3_1 w=30 l=30

@@ -402,6 +402,8 @@ def test_devices_of_the_schematic(bench):
                     for device in parts))
     assert len(parts) == 17
     assert named[("m2", "M2")][2:7] == ("out", "xdut.vcas2", "xdut.xcore.d1", "0", 30)
+    assert named[("m1", "M1")].fingers == 60
+    assert named[("bias", "M3")][2:7] == ("xdut.xbias.md", "iref", "0", "0", 2)
     assert named[("blank", "switch")][2:7] == ("xdut.xblank.nb", "xdut.xblank.gb", "0", "0", 24)
     assert named[("blank", "pass")][2:7] == ("xdut.vcas2", "xdut.xblank.rxb", "xdut.vcas", "vdd", 4)
     assert [device.polarity for device in parts].count("p") == 2

@@ -116,3 +116,15 @@ def test_threshold_weight_is_the_kits():
     subcircuit = text[text.index(".subckt  sky130_fd_pr__nfet_01v8  d g s b"):]
     assert "delvto = {swx_vth*(0.008*8/l+0.992)*(0.035*7/w+0.965)*(0.001*56/(w*l)+0.999)}" in subcircuit[:2000]
     assert spread.vth_weight(300, 0.15) == pytest.approx(1.3705, abs=1e-4)
+
+
+# Device sizes
+
+def test_instance_size_counts_the_copies():
+    path = CASES / "instance_sizes.spice"
+    assert spread.instance_size(path, "XM1") == (300.0, 0.15)
+    assert spread.instance_size(path, "XM4") == (5.0, 0.15)
+    with pytest.raises(spread.RecordError, match="no w and l on XRF"):
+        spread.instance_size(path, "XRF")
+    with pytest.raises(spread.RecordError, match="no w and l on XM9"):
+        spread.instance_size(path, "XM9")
