@@ -834,8 +834,8 @@ puts "wrote $out/syltune_core.gds"
 # leaf's own checks saw.
 puts "Drawing syltune_lna"
 foreach old [cellname list allcells] { if {$old ne "(UNNAMED)"} { catch {cellname delete $old} } }
-foreach cell {syltune_core syltune_gsbank syltune_dbank syltune_blank} { gds read $out/$cell.gds }
-foreach cell {syltune_core syltune_gsbank syltune_dbank syltune_blank} {
+foreach cell {syltune_core syltune_gsbank syltune_dbank syltune_bias syltune_blank} { gds read $out/$cell.gds }
+foreach cell {syltune_core syltune_gsbank syltune_dbank syltune_bias syltune_blank} {
     load $cell
     select top cell
     set frame($cell) [lmap v [box values] {expr {$v / 200.0}}]
@@ -845,7 +845,8 @@ box values 0 0 0 0
 
 # Place a leaf with its bounding box's lower left at x y
 # The orientations: N as drawn, S turned half round, FS mirrored top to
-# bottom, W turned a quarter counter-clockwise, T mirrored about the diagonal.
+# bottom, FN mirrored left to right, W turned a quarter counter-clockwise, T
+# mirrored about the diagonal.
 proc leaf {cell name x y orient} {
     global frame placed
     box values [um $x] [um $y] [um $x] [um $y]
@@ -854,6 +855,7 @@ proc leaf {cell name x y orient} {
     switch $orient {
         S { clockwise 180 }
         FS { upsidedown }
+        FN { sideways }
         W { clockwise 270 }
         T { clockwise 90; upsidedown }
     }
@@ -872,6 +874,7 @@ proc spot {name fx fy} {
         N { list [expr {$x + $fx - $x1}] [expr {$y + $fy - $y1}] }
         S { list [expr {$x + $x2 - $fx}] [expr {$y + $y2 - $fy}] }
         FS { list [expr {$x + $fx - $x1}] [expr {$y + $y2 - $fy}] }
+        FN { list [expr {$x + $x2 - $fx}] [expr {$y + $fy - $y1}] }
         W { list [expr {$x + $y2 - $fy}] [expr {$y + $fx - $x1}] }
         T { list [expr {$x + $fy - $y1}] [expr {$y + $fx - $x1}] }
     }
@@ -895,7 +898,7 @@ proc vias {layer x1 y1 x2 y2} {
 # left of the core with its source strap and gate spine facing it, and the
 # drain bank right of the core with its top-plate spine facing the core's
 # output.
-set gap 8.0
+set gap 14.0
 leaf syltune_blank blank 0 0 S
 set row [expr {78.2 + $gap}]
 leaf syltune_gsbank gsbank 0 $row W
@@ -903,9 +906,18 @@ set core_x [expr {102.65 + 6.0}]
 leaf syltune_core core $core_x $row N
 set drain_x [expr {$core_x + 131.04 + 6.0}]
 leaf syltune_dbank dbank $drain_x $row T
+leaf syltune_bias bias 330.0 36.0 FN
 set right [expr {$drain_x + 134.06 + 4.0}]
 set top [expr {$row + 203.62 + 11.0}]
 puts "syltune_lna outline [format %.2f $right] x [format %.2f $top] um"
+
+# Lay the channel's tracks under the core row, each net at its own height
+set track(cascode) 78.6
+set track(enable) 80.0
+set track(ground) 81.6
+set track(vcas) 83.2
+set track(supply) 85.0
+set track(hold) 90.6
 
 # Run the source from the core's pad along the channel under the core row to
 # the bank's strap and out to the left edge, on metal3 and metal4 together
@@ -1009,81 +1021,112 @@ lassign [spot dbank 155.6 40.53] hold_x hold_y
 set edge_x [- $right 2.25]
 rect via1 $hold_x $hold_y [+ $hold_x 0.4] [+ $hold_y 0.5]
 rect m2 $hold_x $hold_y [+ $edge_x 1.0] [+ $hold_y 0.5]
-rect m2 $edge_x 84.2 [+ $edge_x 1.0] [+ $hold_track 1.2]
+rect m2 $edge_x $track(hold) [+ $edge_x 1.0] [+ $hold_track 1.2]
 foreach layer {via2 m3 via3} { rect $layer $edge_x $hold_track [+ $edge_x 1.0] [+ $hold_track 1.2] }
-rect via2 [+ $edge_x 0.1] 84.4 [+ $edge_x 0.9] 85.5
+rect via2 [+ $edge_x 0.1] [+ $track(hold) 0.2] [+ $edge_x 0.9] [+ $track(hold) 1.0]
 lassign [spot blank 35.25 -41.0] blank_hold_x blank_hold_y
 rect via3 $blank_hold_x [- $blank_hold_y 1.4] [+ $blank_hold_x 2.0] $blank_hold_y
-rect m3 $blank_hold_x [- $blank_hold_y 1.4] [+ $blank_hold_x 2.0] 85.7
-rect m3 $blank_hold_x 84.2 [+ $edge_x 1.0] 85.7
-rect m3 $edge_x 84.2 [+ $edge_x 1.0] 85.7
+rect m3 $blank_hold_x [- $blank_hold_y 1.4] [+ $blank_hold_x 2.0] [+ $track(hold) 1.2]
+rect m3 $blank_hold_x $track(hold) [+ $edge_x 1.0] [+ $track(hold) 1.2]
 
-# Join the gate-source bank's ground rail to the core's VSS and to the blank
-# block's VSS rail
+# Join every VSS: the gate-source bank's rail, the core's pad, the blank
+# block's rail, the drain bank's substrate ring and the pin
 lassign [spot gsbank 1 -0.5] rail_x
 lassign [spot core -8.0 -117.4] vss_x
-rect m1 $rail_x 82.0 [+ $rail_x 1.0] [+ $row 0.3]
-rect m1 $rail_x 82.0 [+ $vss_x 3.0] 83.0
-rect m2 $vss_x 75.7 [+ $vss_x 3.0] [+ $row 1.2]
+rect m1 $rail_x $track(ground) [+ $rail_x 1.0] [+ $row 0.3]
+rect m1 $rail_x $track(ground) [+ $drain_x 1.5] [+ $track(ground) 1.0]
+rect m3 $vss_x 75.7 [+ $vss_x 3.0] [+ $row 1.2]
 rect via2 $vss_x [+ $row 0.2] [+ $vss_x 3.0] [+ $row 1.2]
-rect via1 $vss_x 82.0 [+ $vss_x 3.0] 83.0
+rect via2 $vss_x 75.7 [+ $vss_x 3.0] 76.7
+foreach layer {via1 m2 via2} { rect $layer $vss_x $track(ground) [+ $vss_x 3.0] [+ $track(ground) 1.0] }
+foreach layer {via1 m2} { rect $layer $drain_x $track(ground) [+ $drain_x 1.5] [+ $track(ground) 1.0] }
+rect m2 $drain_x $track(ground) [+ $drain_x 1.5] [+ $row 0.8]
+rect via1 $drain_x [+ $row 0.05] [+ $drain_x 1.5] [+ $row 0.75]
+set ground_x 303.0
+rect via2 297.8 75.8 299.0 76.6
+rect m3 297.8 75.7 [+ $ground_x 6.0] 76.7
+rect m3 $ground_x 0 [+ $ground_x 6.0] 76.7
+tag VSS m3 $ground_x 0 [+ $ground_x 6.0] 1.0
 
-# Take the core's VDD down onto a metal4 strap along the channel
+# Take the core's VDD down onto a metal4 strap along the channel, with the
+# blank block's rail, the drain bank's supply and the pin
 lassign [spot core -14.4 -117.4] vdd_x
-set supply_bottom 78.7
-set supply_top 83.7
-rect m3 $vdd_x $supply_bottom [+ $vdd_x 2.8] [+ $row 1.2]
+set supply_top [+ $track(supply) 5.0]
+rect m3 $vdd_x $track(supply) [+ $vdd_x 2.8] [+ $row 1.2]
 rect via2 $vdd_x [+ $row 0.2] [+ $vdd_x 2.8] [+ $row 1.2]
-rect via3 $vdd_x $supply_bottom [+ $vdd_x 2.8] $supply_top
-rect m4 $vdd_x $supply_bottom 344.0 $supply_top
-
-# Join the blank block's VDD rail to the strap
+rect via3 $vdd_x $track(supply) [+ $vdd_x 2.8] $supply_top
+rect m4 $vdd_x $track(supply) 344.0 $supply_top
 foreach layer {via2 m3} { rect $layer 230.0 73.7 234.0 74.7 }
 rect m3 230.0 73.7 234.0 $supply_top
-rect via3 230.0 $supply_bottom 234.0 $supply_top
+rect via3 230.0 $track(supply) 234.0 $supply_top
+set supply_x 312.0
+rect m4 $supply_x 0 [+ $supply_x 6.0] $supply_top
+tag VDD m4 $supply_x 0 [+ $supply_x 6.0] 1.0
+lassign [spot dbank 15.94 72.6] drain_vdd_x drain_vdd_y
+rect m2 $drain_vdd_x $track(supply) [+ $drain_vdd_x 0.8] [+ $drain_vdd_y 1.2]
+foreach layer {via2 m3 via3} { rect $layer $drain_vdd_x $track(supply) [+ $drain_vdd_x 0.8] $supply_top }
 
-# Feed VCAS2 to the core under the strap on metal1
+# Feed VCAS2 to the core on metal1
 lassign [spot core -17.8 -117.4] cascode_x
 lassign [spot blank 119.9 -47.0] blank_cascode_x
-rect m3 $cascode_x 77.4 [+ $cascode_x 0.9] [+ $row 0.5]
-foreach layer {via2 m2 via1} { rect $layer $cascode_x 77.4 [+ $cascode_x 0.9] 78.2 }
-foreach layer {via2 m2 via1} { rect $layer $blank_cascode_x 77.4 [+ $blank_cascode_x 1.4] 78.2 }
-rect m1 $cascode_x 77.4 [+ $blank_cascode_x 1.4] 78.2
+set cascode_top [+ $track(cascode) 0.8]
+rect m3 $cascode_x $track(cascode) [+ $cascode_x 0.9] [+ $row 0.5]
+rect m3 $blank_cascode_x 77.2 [+ $blank_cascode_x 1.4] $cascode_top
+foreach layer {via2 m2 via1} {
+    rect $layer $cascode_x $track(cascode) [+ $cascode_x 0.9] $cascode_top
+    rect $layer $blank_cascode_x $track(cascode) [+ $blank_cascode_x 1.4] $cascode_top
+}
+rect m1 $cascode_x $track(cascode) [+ $blank_cascode_x 1.4] $cascode_top
 
-# Feed VCAS from the blank block's pin up into the core's bar
+# Feed VCAS from the blank block's pin straight up into the core's bar
 lassign [spot blank 122.9 -47.0] vcas_x
-rect via2 $vcas_x 77.2 [+ $vcas_x 1.8] 78.2
-rect m2 $vcas_x 77.2 [+ $vcas_x 1.8] 85.5
-rect via2 $vcas_x 84.5 [+ $vcas_x 1.8] 85.5
-rect m3 $vcas_x 84.2 [+ $vcas_x 1.8] [+ $row 1.8]
+rect m3 $vcas_x 77.2 [+ $vcas_x 1.8] [+ $row 1.8]
 rect via3 $vcas_x [+ $row 0.2] [+ $vcas_x 1.8] [+ $row 1.8]
 
 # Bring RXEN to the bottom edge right of the blank block
 lassign [spot blank 103.7 -47.0] rxen_x
-set rxen_pin 302.0
+set rxen_pin 300.0
+set enable_top [+ $track(enable) 1.0]
 rect via2 $rxen_x 77.2 [+ $rxen_x 0.8] 78.2
-rect m2 $rxen_x 77.2 [+ $rxen_x 0.8] 82.5
-rect m2 $rxen_x 81.5 [+ $rxen_pin 1.0] 82.5
-rect m2 $rxen_pin 0 [+ $rxen_pin 1.0] 82.5
+rect m2 $rxen_x 77.2 [+ $rxen_x 0.8] $enable_top
+rect m2 $rxen_x $track(enable) [+ $rxen_pin 1.0] $enable_top
+rect m2 $rxen_pin 0 [+ $rxen_pin 1.0] $enable_top
 tag RXEN m2 $rxen_pin 0 [+ $rxen_pin 1.0] 1.0
 
-# Join the blank block's VSS rail and the drain bank's substrate ring to the
-# VSS pin
-set ground_x 306.0
-rect via2 297.8 75.8 299.0 76.6
-rect m3 297.5 75.7 352.0 76.7
-rect m3 $ground_x 0 [+ $ground_x 6.0] 76.7
-tag VSS m3 $ground_x 0 [+ $ground_x 6.0] 1.0
-rect m1 350.0 75.7 352.0 [+ $row 0.8]
-foreach layer {via1 m2 via2} { rect $layer 350.0 75.7 352.0 76.7 }
+# Join the bias block: VCAS along its own track into the core's bar, GATE on
+# metal5 to the blank block's bar, its rails and the IREF pin
+lassign [spot bias 46.0 9.0] bias_vcas_x bias_vcas_y
+set vcas_top [+ $track(vcas) 1.0]
+set vcas_leg 236.0
+rect m3 [- $bias_vcas_x 2.0] [- $bias_vcas_y 0.6] $bias_vcas_x $bias_vcas_y
+foreach layer {via2 m2 via1} { rect $layer [- $bias_vcas_x 2.0] [- $bias_vcas_y 0.6] [- $bias_vcas_x 1.0] $bias_vcas_y }
+rect m1 [- $bias_vcas_x 2.0] [- $bias_vcas_y 0.6] [- $bias_vcas_x 1.0] $vcas_top
+rect m1 $vcas_leg $track(vcas) [- $bias_vcas_x 1.0] $vcas_top
+rect m1 $vcas_leg $track(vcas) [+ $vcas_leg 1.5] [+ $row 1.7]
+foreach layer {m2 m3} { rect $layer $vcas_leg [+ $row 0.05] [+ $vcas_leg 1.5] [+ $row 1.7] }
+foreach layer {via1 via2 via3} { rect $layer [+ $vcas_leg 0.15] [+ $row 0.25] [+ $vcas_leg 1.35] [+ $row 1.5] }
 
-# Give the VDD strap its pin and feed the drain bank's supply from it
-set supply_x 316.0
-rect m4 $supply_x 0 [+ $supply_x 6.0] $supply_top
-tag VDD m4 $supply_x 0 [+ $supply_x 6.0] 1.0
-lassign [spot dbank 15.94 72.6] drain_vdd_x drain_vdd_y
-rect m2 $drain_vdd_x 79.0 [+ $drain_vdd_x 0.8] [+ $drain_vdd_y 1.2]
-foreach layer {via2 m3 via3} { rect $layer $drain_vdd_x 79.0 [+ $drain_vdd_x 0.8] 83.5 }
+lassign [spot bias 46.0 17.7] bias_gate_x bias_gate_y
+set gate_leg 292.0
+rect m3 [- $bias_gate_x 3.0] [- $bias_gate_y 0.9] $bias_gate_x $bias_gate_y
+foreach layer {via3 m4 via4} { rect $layer [- $bias_gate_x 3.0] [- $bias_gate_y 2.0] [- $bias_gate_x 1.0] $bias_gate_y }
+rect m3 [- $bias_gate_x 3.0] [- $bias_gate_y 2.0] [- $bias_gate_x 1.0] $bias_gate_y
+rect m5 $gate_leg [- $bias_gate_y 2.0] [- $bias_gate_x 0.5] [+ $bias_gate_y 0.5]
+rect m5 $gate_leg 0 [+ $gate_leg 3.0] [+ $bias_gate_y 0.5]
+lassign [spot blank 10.0 31.2] bar_end
+rect m4 [- $bar_end 1.0] 0 [+ $gate_leg 3.5] 2.0
+rect via4 [+ $gate_leg 0.5] 0.3 [+ $gate_leg 2.5] 1.7
+
+lassign [spot bias 41.81 30.4] bias_vdd_x bias_vdd_y
+rect m2 $bias_vdd_x [- $bias_vdd_y 1.0] [+ $bias_vdd_x 0.95] $supply_top
+foreach layer {via2 m3 via3} { rect $layer $bias_vdd_x $track(supply) [+ $bias_vdd_x 0.95] $supply_top }
+lassign [spot bias 46.0 -2.8] bias_left bias_rail
+rect m2 $ground_x $bias_rail $bias_left [+ $bias_rail 1.0]
+rect via2 [+ $ground_x 0.2] [+ $bias_rail 0.1] [+ $ground_x 5.8] [+ $bias_rail 0.9]
+
+lassign [spot bias 0.0 16.0] bias_right bias_iref_y
+rect m4 [- $bias_right 1.0] [- $bias_iref_y 2.0] $right $bias_iref_y
+tag IREF m4 [- $right 2.0] [- $bias_iref_y 2.0] $right $bias_iref_y
 
 # Write the macro and its abstract
 select top cell
