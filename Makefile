@@ -10,7 +10,7 @@ PYTHON_EXE ?= /opt/eda/bin/python3
 CONFIG := signoff/syltune.toml
 CORNER ?= tt_027C_1v80
 
-.PHONY: setup test pytest layout layout-png model signoff sim noise-devices crossings plots curves devices records-models records-trim records-spread records-linearity records-noise model-records mim-check bank-rc touchstone results clean
+.PHONY: setup test pytest layout routes routes-check layout-png model signoff sim noise-devices crossings plots curves devices records-models records-trim records-spread records-linearity records-noise model-records mim-check bank-rc touchstone results clean
 
 setup: $(VENV)/.installed
 
@@ -23,6 +23,7 @@ $(VENV)/.installed: pyproject.toml
 # unit tests, then the whole sign-off
 test: setup
 	$(MAKE) pytest
+	$(MAKE) routes-check
 	$(MAKE) signoff
 
 pytest: setup
@@ -32,6 +33,16 @@ pytest: setup
 layout:
 	mkdir -p build/layout
 	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/syltune.tcl
+
+# the routes' capacitance from the macro's extraction, written into spice/
+routes: setup layout
+	$(PYTHON) scripts/routes.py
+
+# the committed route netlist against one written from the layout as it is now drawn
+routes-check: setup layout
+	mkdir -p build/routes
+	$(PYTHON) scripts/routes.py --out build/routes/syltune_lna_routed.spice
+	diff -u spice/syltune_lna_routed.spice build/routes/syltune_lna_routed.spice
 
 # pictures of the drawn cells for doc/
 layout-png: layout

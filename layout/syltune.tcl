@@ -374,7 +374,7 @@ proc bank {cell size top source fixed ground fingers feed} {
 }
 
 # Draw both banks
-bank syltune_gsbank 8.07 GATE SRC 18.4 VSS 6 1
+bank syltune_gsbank 8.07 GATE SRC 18.0 VSS 6 1
 bank syltune_dbank 8.98 OUT VSSD 5.4 VSSD 6 0
 foreach old $spent { cellname delete $old }
 
@@ -921,26 +921,28 @@ set track(hold) 90.6
 
 # Run the source from the core's pad along the channel under the core row to
 # the bank's strap and out to the left edge, on metal3 and metal4 together
-set channel [expr {78.2 + 1.0}]
 lassign [spot core -56.0 -117.4] source_left
 lassign [spot core -43.6 -117.4] source_right
-foreach layer {m3 m4} { rect $layer 0 $channel $source_right [- $row 1.0] }
-vias via3 0 $channel $source_right [- $row 1.0]
-rect m3 $source_left $channel $source_right [+ $row 0.5]
+set source_bottom [- $row 7.0]
+foreach layer {m3 m4} { rect $layer 70.35 $source_bottom $source_right [- $row 1.0] }
+vias via3 70.35 $source_bottom $source_right [- $row 1.0]
+rect m4 0 [- $row 4.0] 70.35 [- $row 1.0]
+rect m3 $source_left $source_bottom $source_right [+ $row 0.5]
 over m3 gsbank 1 -12.5 2 -2.5
-rect m3 70.35 $channel 80.35 [+ $row 0.5]
-rect m4 70.35 $channel 80.35 [+ $row 0.5]
-tag SRC m4 0 $channel 2 [- $row 1.0]
+rect m3 70.35 $source_bottom 80.35 [+ $row 0.5]
+rect m4 70.35 $source_bottom 80.35 [+ $row 0.5]
+tag SRC m4 0 [- $row 4.0] 2 [- $row 1.0]
 
 # Join GATE on metal5: the core's bar, the bank's spine and the blank bar
 lassign [spot core -65.52 -83.0] gate_x gate_bottom
 lassign [spot gsbank 51.12 -32.8] spine_right spine_bottom
 lassign [spot gsbank 61.12 -34.8] - spine_top
 set gate_right [+ $gate_x 10.0]
-rect m5 $gate_x 0 $gate_right $spine_top
+rect m5 $gate_x 0 [+ $gate_x 5.0] $spine_top
+rect m5 $gate_x $row $gate_right $spine_top
 rect m5 [- $spine_right 2.0] $spine_bottom $gate_right $spine_top
 rect via4 [+ $gate_x 0.5] [+ $gate_bottom 0.3] [- $gate_right 0.5] [+ $gate_bottom 2.7]
-rect via4 [+ $gate_x 0.5] 0.3 [- $gate_right 0.5] 1.7
+rect via4 [+ $gate_x 0.5] 0.3 [+ $gate_x 4.5] 1.7
 
 # Take OUT down from the core's strap on metal5, along under the core's
 # cascode decoupling, up the gap to the drain bank's spine and through it to
@@ -1107,15 +1109,15 @@ foreach layer {m2 m3} { rect $layer $vcas_leg [+ $row 0.05] [+ $vcas_leg 1.5] [+
 foreach layer {via1 via2 via3} { rect $layer [+ $vcas_leg 0.15] [+ $row 0.25] [+ $vcas_leg 1.35] [+ $row 1.5] }
 
 lassign [spot bias 46.0 17.7] bias_gate_x bias_gate_y
-set gate_leg 292.0
+set gate_leg 299.3
 rect m3 [- $bias_gate_x 3.0] [- $bias_gate_y 0.9] $bias_gate_x $bias_gate_y
 foreach layer {via3 m4 via4} { rect $layer [- $bias_gate_x 3.0] [- $bias_gate_y 2.0] [- $bias_gate_x 1.0] $bias_gate_y }
 rect m3 [- $bias_gate_x 3.0] [- $bias_gate_y 2.0] [- $bias_gate_x 1.0] $bias_gate_y
 rect m5 $gate_leg [- $bias_gate_y 2.0] [- $bias_gate_x 0.5] [+ $bias_gate_y 0.5]
-rect m5 $gate_leg 0 [+ $gate_leg 3.0] [+ $bias_gate_y 0.5]
+rect m5 $gate_leg 0 [+ $gate_leg 2.0] [+ $bias_gate_y 0.5]
 lassign [spot blank 10.0 31.2] bar_end
-rect m4 [- $bar_end 1.0] 0 [+ $gate_leg 3.5] 2.0
-rect via4 [+ $gate_leg 0.5] 0.3 [+ $gate_leg 2.5] 1.7
+rect m4 [- $bar_end 1.0] 0 [+ $gate_leg 2.0] 2.0
+rect via4 [+ $gate_leg 0.4] 0.3 [+ $gate_leg 1.6] 1.7
 
 lassign [spot bias 41.81 30.4] bias_vdd_x bias_vdd_y
 rect m2 $bias_vdd_x [- $bias_vdd_y 1.0] [+ $bias_vdd_x 0.95] $supply_top

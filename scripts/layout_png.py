@@ -7,7 +7,7 @@ from pathlib import Path
 import klayout.lay as lay
 
 ROOT = Path(__file__).resolve().parents[1]
-CELLS = ("syltune_core", "syltune_gsbank", "syltune_dbank", "syltune_blank", "syltune_bias")
+CELLS = ("syltune_lna", "syltune_core", "syltune_gsbank", "syltune_dbank", "syltune_bias", "syltune_blank")
 LAYERS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/klayout/tech/sky130A.lyp"
 WIDTH = 800
 
