@@ -374,7 +374,7 @@ proc bank {cell size top source fixed ground fingers feed} {
 }
 
 # Draw both banks
-bank syltune_gsbank 8.07 GATE SRC 18.0 VSS 6 1
+bank syltune_gsbank 8.07 GATE SRC 17.4 VSS 6 1
 bank syltune_dbank 8.98 OUT VSSD 5.4 VSSD 6 0
 foreach old $spent { cellname delete $old }
 

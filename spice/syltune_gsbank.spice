@@ -2,10 +2,10 @@
 
 .subckt syltune_gsbank GATE SRC CODE3 CODE2 CODE1 CODE0 VHOLD VSS
 
-* fixed part, 0.66 pF: tunes the input just under the drain tank, as the extraction
+* fixed part, 0.62 pF: tunes the input just under the drain tank, as the extraction
 * gives it with the blank unit's 0.25 pF off capacitance at the gate, which keeps
 * the picker's line within 1 MHz of the peaks
-XCF GATE SRC sky130_fd_pr__cap_mim_m3_1 w=18.0 l=18.0
+XCF GATE SRC sky130_fd_pr__cap_mim_m3_1 w=17.4 l=17.4
 
 * bit 0, one unit: 136 fF MIM, 30 um switch, for a bank Q of 84 at ss
 * and 85 C on the capacitance-only extraction. A wider one's off capacitance
