@@ -10,7 +10,7 @@ PYTHON_EXE ?= /opt/eda/bin/python3
 CONFIG := signoff/syltune.toml
 CORNER ?= tt_027C_1v80
 
-.PHONY: setup test pytest layout routes routes-check layout-png model signoff sim noise-devices crossings plots curves devices records-models records-trim records-spread records-linearity records-noise model-records mim-check bank-rc touchstone results clean
+.PHONY: setup test pytest layout routes routes-check routes-diff signoff-runs layout-png model signoff sim noise-devices crossings plots curves devices records-models records-trim records-spread records-linearity records-noise model-records mim-check bank-rc touchstone results clean
 
 setup: $(VENV)/.installed
 
@@ -23,8 +23,9 @@ $(VENV)/.installed: pyproject.toml
 # unit tests, then the whole sign-off
 test: setup
 	$(MAKE) pytest
-	$(MAKE) routes-check
-	$(MAKE) signoff
+	$(MAKE) layout model
+	$(MAKE) routes-diff
+	$(MAKE) signoff-runs
 
 pytest: setup
 	$(PYTHON) -m pytest -v tests
@@ -40,6 +41,9 @@ routes: setup layout
 
 # the committed route netlist against one written from the layout as it is now drawn
 routes-check: setup layout
+	$(MAKE) routes-diff
+
+routes-diff:
 	mkdir -p build/routes
 	$(PYTHON) scripts/routes.py --out build/routes/syltune_lna_routed.spice
 	diff -u spice/syltune_lna_routed.spice build/routes/syltune_lna_routed.spice
@@ -56,6 +60,9 @@ model:
 # every configuration in signoff/, the limits files aside
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 signoff: setup layout model
+	$(MAKE) signoff-runs
+
+signoff-runs:
 	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
 # one bench at one corner while designing: make sim BENCH=trim CORNER=ss_085C_1v62_rclow

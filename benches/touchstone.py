@@ -29,7 +29,7 @@ VDD vdd 0 {{vdd}}
 
 
 def macro_netlist(path):
-    """The top's include line for a netlist: none for the whole macro, spice/syltune_lna.spice above the leaves."""
+    """The top's include line for a netlist: none for the whole macro, the routed top netlist above the leaves."""
     path = Path(path)
     if not path.is_file():
         raise sim.SimulationError(f"{path} is missing: write the flat extraction with "

@@ -43,7 +43,7 @@ def test_missing_parameter_file_fails(names, tmp_path):
 @pytest.mark.parametrize("case, fault", [
     ("garbled", r"line 2 is not 'name = value'"),
     ("bad_value", r"line 2 gives vth the value '0.726V', not a number"),
-    ("short", r"207 model parameters missing \(g_rr, g_rg"),
+    ("short", r"212 model parameters missing \(g_rr, g_rg"),
     ("repeated", r"line 3 gives beta a second time"),
 ])
 def test_garbled_parameter_file_fails(names, case, fault):

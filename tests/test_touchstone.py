@@ -212,7 +212,7 @@ def test_flat_netlist_needs_no_top(cases):
 
 def test_leaves_get_the_top(cases):
     top, source = bench.macro_netlist(cases / "touchstone_leaves.spice")
-    assert top == f".include {ROOT / 'spice' / 'syltune_lna.spice'}"
+    assert top == f".include {ROOT / 'spice' / 'syltune_lna_routed.spice'}"
     assert "syltune_blank" in source
 
 
