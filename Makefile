@@ -175,6 +175,7 @@ touchstone: setup layout
 	rm -rf build/touchstone
 	corners="$(TOUCHSTONE_CORNERS)"; [ -n "$$corners" ] || corners=$$($(PYTHON) -m syltune.corners) || exit 1; \
 	mkdir -p build/touchstone; \
+	if [ "$(NETLIST)" = flat ]; then signoff extract signoff/syltune_lna.toml syltune_lna || exit 1; fi; \
 	for corner in $$corners; do \
 	  start=$$(date +%s); \
 	  signoff sim corners/records.toml touchstone_$(NETLIST) --corner $$corner --samples 0 -j 1 \

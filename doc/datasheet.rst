@@ -720,7 +720,7 @@ Blocks
        485 ohm), VCAS decoupling (3.6 pF)
    * - syltune_gsbank
      - spice/syltune_gsbank.spice
-     - 0.69 pF fixed MIM and 15 units of 136 fF MIM with a 30 um switch, bits
+     - 0.62 pF fixed MIM and 15 units of 136 fF MIM with a 30 um switch, bits
        of 1, 2, 4 and 8 units, 165 kohm hold resistors to VHOLD, 21 kohm
        switch-gate feeds
    * - syltune_dbank
@@ -740,7 +740,9 @@ Blocks
        pull-down, VHOLD divider at 0.66 of VDD with 1.8 pF of decoupling
    * - syltune_lna
      - spice/syltune_lna.spice
-     - top cell: wiring and estimated loads of the routes between the cells
+     - top cell: the five leaves and their wiring. The benches simulate
+       spice/syltune_lna_routed.spice, the same instances with the routes'
+       capacitance that scripts/routes.py writes from the macro's extraction
 
 An off unit's inner node rests at VHOLD through its hold resistor, so the
 switch's drain junction stays reverse-biased over the swing, and its
@@ -954,10 +956,86 @@ Magic's MIM over-count (``make mim-check``) are described under Layout.
 Layout
 ------
 
-The core, both banks, the bias block and the receive-enable cell are drawn by
-layout/syltune.tcl from the kit's Magic device generators, and ``make layout``
-writes build/layout/CELL.gds. The routes between the cells are not drawn yet
-and stay a schematic.
+layout/syltune.tcl draws the five leaf cells from the kit's Magic device
+generators and then the macro, syltune_lna, which places them and joins them
+with a few rectangles a net. ``make layout`` writes build/layout/CELL.gds for
+every cell, the macro's LEF abstract (build/layout/syltune_lna.lef) and runs
+Magic's antenna check on the whole macro, which stops the build on any
+violation (0 on the current layout).
+
+.. image:: layout_syltune_lna.png
+   :width: 100%
+
+The macro measures 383.75 x 306.82 um (0.118 mm2). The blank cell runs along
+the bottom edge with its GATE bar on metal4 at the edge. Above it, a channel
+carries VCAS2, RXEN, VSS, VCAS, a metal4 VDD strap and VHOLD on tracks of
+their own. The gate-source bank sits left of the core, turned so that its
+source strap and gate spine face the core's source pad and gate bar, and the
+drain bank sits right of the core, mirrored so that its top-plate spine meets
+OUT across a 6 um gap. The bias cell sits at the lower right. GATE joins the
+core's bar, the bank's spine, the blank bar and the bias feed on metal5. The
+code lines and VHOLD run along the top edge, VHOLD on metal4 below the code
+tracks on metal3. The drain bank's p-wells sit in deep n-well, tapped to
+VSSD, so LVS of the macro sees VSS (the substrate) and VSSD as two nets, and
+VSSD reaches only the drain bank.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 10 28 28 20
+
+   * - Pin
+     - Metal
+     - x (um)
+     - y (um)
+     - Edge
+   * - RFIN
+     - metal4
+     - 0 to 108.35
+     - 287.60 to 292.60
+     - left
+   * - SRC
+     - metal4
+     - 0 to 70.55
+     - 88.20 to 91.20
+     - left
+   * - CODE0..CODE3
+     - metal4
+     - 10, 18, 26, 34 (1 um wide)
+     - up to 306.82
+     - top
+   * - VSSD
+     - metal5
+     - 257.12 to 267.12
+     - up to 306.82
+     - top
+   * - OUT
+     - metal5
+     - to 383.75
+     - 151.93 to 154.43
+     - right
+   * - IREF
+     - metal4
+     - to 383.75
+     - 52.80 to 54.80
+     - right
+   * - RXEN
+     - metal2
+     - 300.00 to 301.00
+     - from 0
+     - bottom
+   * - VSS
+     - metal3
+     - 303.00 to 309.00
+     - from 0
+     - bottom
+   * - VDD
+     - metal4
+     - 312.00 to 318.00
+     - from 0
+     - bottom
+
+The x and y spans are those of each pin's port shape in the LEF; a pin's
+metal runs on from the edge into the macro.
 
 .. list-table::
    :header-rows: 1
@@ -973,14 +1051,14 @@ and stay a schematic.
        the bottom plates on GATE, RL, two 30 um VCAS decoupling units, D1 and
        OUT on metal2 with metal3 stitched on top
    * - syltune_gsbank
-     - 171.4 x 102.7 um
+     - 171.4 x 102.3 um
      - 15 units (MIM and 30 um switch) in a 5 x 3 array inside a ring of 20
        dummy units, each bit spread about the centre, source tracks on metal2
        and metal3 fed from both ends into a 10 um strap, a 10 um metal5 spine,
        the fixed MIM under the strap at the ports, snaked hold and gate-feed
        resistors
    * - syltune_dbank
-     - 203.4 x 133.8 um
+     - 203.6 x 134.1 um
      - built like the gate-source bank on its own ground VSSD, with a deep
        n-well stripe under each switch column, a VSS tap ring around the cell,
        the switch gates wired straight to the code pins and 11 pF of VDD to
@@ -994,11 +1072,22 @@ and stay a schematic.
        pull-down, and the VHOLD divider with its 1.8 pF decoupling
    * - syltune_bias
      - 46.0 x 33.2 um
-     - the 1.8 pF bypass MIM with its top plate out to the left edge, M3 as a
-       4-finger device of 5 um fingers whose outer two are dummies tied to
-       VSS, with a poly gate bar at both ends, M4 in its own ring beside it,
-       and the divider (6 folds) and the gate feed (3 folds) as snakes above
-       the devices
+     - the 1.8 pF bypass MIM with its top plate on IREF, M3 as a 4-finger
+       device of 5 um fingers whose outer two are dummies tied to VSS, with a
+       poly gate bar at both ends, M4 in its own ring beside it, and the
+       divider (6 folds) and the gate feed (3 folds) as snakes above the
+       devices; MD, the mirror's drain, carries a plain label for probing
+
+.. image:: layout_syltune_core.png
+   :width: 45%
+.. image:: layout_syltune_gsbank.png
+   :width: 45%
+.. image:: layout_syltune_dbank.png
+   :width: 45%
+.. image:: layout_syltune_blank.png
+   :width: 45%
+.. image:: layout_syltune_bias.png
+   :width: 20%
 
 In the bank arrays the bits sit as follows (rows of the 5 x 3 active part):
 3 3 2 3 3, 2 1 0 1 2 and 3 3 2 3 3. In each bank the switch sources run on
@@ -1008,47 +1097,6 @@ rows and a 10 um spine at the middle column. The ports (GATE and SRC, or OUT
 and VSSD) sit together at the bottom edge, beside the fixed MIM. The drain
 bank's p-wells sit in deep n-well stripes tied to VDD, so LVS sees VSS (the
 substrate) and VSSD (the p-wells) as two nets.
-
-The bias cell spans x from 0 to 46.0 um and y from -2.8 to 30.4 um in its own
-coordinates. GATE and VCAS leave on the right edge, which faces the core when
-the top cell places the bias at its left. MD, the mirror's drain, carries a
-plain label on its metal2 strap (x 39.75 to 40.75, y 3.6 to 5.8) so that a
-bench can probe it.
-
-.. list-table::
-   :header-rows: 1
-   :widths: 12 12 18 18 40
-
-   * - Pin
-     - Metal
-     - x (um)
-     - y (um)
-     - Edge
-   * - IREF
-     - metal4
-     - 0 to 1.0
-     - 14.0 to 16.0
-     - left, on the MIM's top plate
-   * - GATE
-     - metal3
-     - 45.0 to 46.0
-     - 16.8 to 17.7
-     - right
-   * - VCAS
-     - metal3
-     - 45.0 to 46.0
-     - 8.4 to 9.0
-     - right
-   * - VDD
-     - metal2
-     - 40.86 to 41.81
-     - 29.4 to 30.4
-     - top
-   * - VSS
-     - metal2
-     - 0 to 46.0
-     - -2.8 to -1.8
-     - bottom, the whole rail (labelled at x 0 to 2.0)
 
 The core's drain straps carry the whole drain current, about 3 mA at their
 ends. D1 (M1 drain to M2 source) and OUT each run on 2.1 um of metal2 with
@@ -1184,14 +1232,8 @@ source net. Both stay under 50 after three recorded attempts
 (doc/failures.rst) and are listed in signoff/pending. The target takes about
 8 minutes on two cores.
 
-The pictures are generated from the built GDS by scripts/layout_png.py
+The layout pictures are generated from the built GDS by scripts/layout_png.py
 (``make layout-png``).
-
-.. image:: layout_syltune_core.png
-.. image:: layout_syltune_gsbank.png
-.. image:: layout_syltune_dbank.png
-.. image:: layout_syltune_blank.png
-.. image:: layout_syltune_bias.png
 
 Curves
 ------

@@ -370,7 +370,10 @@ names the cover that the work still to come must provide.
      - serious
      - Five leaves with RXEN to syltune_blank only, and the swap planted in
        the top cell and the layout script together.
-     - Open. LVS of the whole macro, and the faults check (``monotonic``).
+     - LVS of the whole macro in signoff/syltune_lna.toml, and the faults
+       check: dbank_bits_swapped swaps CODE2 and CODE3 on the XDBANK line of
+       the top netlist and on the drain bank's code straps in the layout
+       script, is built by ``make layout`` and fails ``monotonic``.
    * - L5
      - The model's cascode-gate terms are linear about VCAS = 1.185 V, so
        VCAS at 0 pushes -2.96 mA into OUT with no supply, and blank would
@@ -496,8 +499,12 @@ names the cover that the work still to come must provide.
      - The leaves keep their layouts in the models configuration, and a
        committed generator writes the top cell's route capacitance from its
        extraction.
-     - Open. The whole macro's own analog configuration, with DRC, LVS,
-       extraction and one row on its flat netlist.
+     - signoff/syltune_lna.toml: DRC, LVS, extraction and the LEF of the
+       whole macro, and the rows ``macro_gain`` and ``macro_match`` (the gain
+       at 315 MHz on the flat extraction against the leaves under the routed
+       top netlist, within 0.3 dB). scripts/routes.py writes
+       spice/syltune_lna_routed.spice from the two extractions, and CI checks
+       it against the layout as drawn (``make routes-check``).
    * - P5
      - The model bench's two-tone (480 s), the recovery run and the mirror
        fault rerunning the whole model bench at every corner would put 11 to

@@ -550,3 +550,44 @@ Not fixed: M1's drain follows VCAS, which is set at 0.785 of VDD for M2's
 rating, and at that corner it sits within 10 mV of the mirror node, so no
 replica can hold M3's drain at M1's there. The bias_ratio row holds 28.5 to
 36, which passes the corners and fails a mirror one finger short or long.
+
+OUT cut off from its pin at the drain bank's spine
+--------------------------------------------------
+
+The first macro took OUT to the right edge on a metal5 run that started where
+the drain bank's spine was expected to end, at the top of its array. The spine
+ends at the last row with active units, 15.4 um short of that, so LVS found
+the core's OUT apart from the OUT pin. The run now starts over the spine.
+
+Route coupling from OUT to GATE
+-------------------------------
+
+OUT first left the core on a 6.2 um metal5 run 2.2 um under the core's GATE
+bar and rose beside the bar's end, which the macro's extraction gave as
+2.61 fF from OUT to GATE. The run now sits 10 um lower and is 2.5 um wide, and
+the rise keeps 3.3 um from the bar, which leaves 0.47 fF.
+
+Code 0's reach lost to the routes
+---------------------------------
+
+With the drawn routes in place of the estimated loads, code 0 peaked at
+347.13 MHz at ss_n40C_1v62_rchigh (349 at least), against 350.23 MHz with the
+estimates. The source route ran 12 um wide along the channel and GATE 10 um
+wide down to the blank bar, and the macro's extraction gave GATE and SRC
+25 fF and 39 fF to ground and 15 fF between them. The source route was
+narrowed to 6 um between the core and the bank with a 3 um lead to its pin,
+and GATE to 5 um below the core (347.50 MHz). The gate-source bank's fixed
+MIM then went from 18.4 to 18.0 um (348.27 MHz) and to 17.4 um (349.42 MHz),
+which leaves code 15 at 280.04 MHz at ss_085C_1v62_rclow on the netlist
+without Magic's term across the MIMs (281 at most).
+
+Channel tracks crossing on one metal
+------------------------------------
+
+The first channel under the core row gave each net a metal rather than a
+height, and the bias block's VCAS could reach the core's bar only across VSS
+and RXEN on metal1 and metal2. The channel grew from 8 to 14 um and each net
+took a track of its own (VCAS2, RXEN, VSS, VCAS, VDD, VHOLD), with the
+verticals on the metals that the tracks they cross do not use. The stack
+into the core's VCAS bar then sat 1.05 um from the decoupling MIM (capm.11
+and capm.2b_a), and was lowered to keep 1.3 um.
