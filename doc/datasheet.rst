@@ -1037,6 +1037,18 @@ VSSD reaches only the drain bank.
 The x and y spans are those of each pin's port shape in the LEF; a pin's
 metal runs on from the edge into the macro.
 
+The whole macro has a configuration of its own, signoff/syltune_lna.toml. It
+checks DRC, LVS and extraction of syltune_lna flattened, with its leaves
+listed beside it, and the LEF abstract against the layout. Its macro bench
+simulates the gain of all 16 codes on the flat extraction and on the leaves'
+own extractions under the routed top netlist, and compares the two at 315 MHz
+at the code that the leaves peak nearest to it (``macro_match``), at
+tt_027C_1v80, ss_085C_1v62_rclow and ff_n40C_1v98_rchigh.
+
+.. begin macro
+
+.. end macro
+
 .. list-table::
    :header-rows: 1
    :widths: 18 18 64

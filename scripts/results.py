@@ -15,7 +15,8 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
 
-CONFIGS = {"syltune": "signoff/syltune.toml", "syltune_core": "signoff/syltune_core.toml"}
+CONFIGS = {"syltune": "signoff/syltune.toml", "syltune_core": "signoff/syltune_core.toml",
+           "syltune_lna": "signoff/syltune_lna.toml"}
 PENDING = "signoff/pending"
 TYPICAL = "tt_027C_1v80"
 VERDICTS = ("PASS", "OPEN")
@@ -447,10 +448,10 @@ def write(tree, reports, readme, datasheet):
     head = head_lines(runs, commit, source)
     results = [result for run in runs for result in run.results]
     note = pending_sentence(results, pending)
-    main, core = runs
+    main, core, macro = runs
 
     readme_text = Path(readme).read_text()
-    body = head + "\n\n" + markdown_table([main]) + ("\n\n" + wrap(note) if note else "")
+    body = head + "\n\n" + markdown_table([main, macro]) + ("\n\n" + wrap(note) if note else "")
     readme_text = replace_block(readme_text, "results", body, markdown_comment)
 
     datasheet_text = Path(datasheet).read_text()
@@ -458,6 +459,8 @@ def write(tree, reports, readme, datasheet):
     datasheet_text = replace_block(datasheet_text, "electrical", body, rst_comment)
     body = head_lines([core], commit, source) + "\n\n" + cell_table(core) + "\n\n" + rst_rows(core, with_cell=True)
     datasheet_text = replace_block(datasheet_text, "cells", body, rst_comment)
+    body = head_lines([macro], commit, source) + "\n\n" + cell_table(macro) + "\n\n" + rst_rows(macro, with_cell=True)
+    datasheet_text = replace_block(datasheet_text, "macro", body, rst_comment)
 
     # write both only once every block is ready
     Path(readme).write_text(readme_text)

@@ -18,7 +18,7 @@ CASES = Path(__file__).parent / "cases"
 CORE = "* core\n"
 README = "# Syltune\n\n<!-- begin results -->\nold table\n<!-- end results -->\n\n## Using it\n"
 DATASHEET = ("Syltune\n=======\n\n.. begin electrical\n\nold\n\n.. end electrical\n\nLayout\n------\n\n"
-             ".. begin cells\n\n.. end cells\n")
+             ".. begin cells\n\n.. end cells\n\n.. begin macro\n\n.. end macro\n")
 
 
 def rows():

@@ -39,9 +39,11 @@ Higher code means more capacitance and a lower frequency; code 0 tunes highest.
 
 ## Results
 
-Every row simulates the core, both banks and the receive-enable cell extracted
-from their layout (layout/syltune.tcl) at the five locked corners of signoff/syltune.limits.toml,
-and the mismatch rows on 20 fixed-seed samples of both banks at typical.
+Every row of signoff/syltune.toml simulates the five leaf cells extracted from
+their layout (layout/syltune.tcl) under the routed top netlist at the five
+locked corners of signoff/syltune.limits.toml, and the mismatch rows on 20
+fixed-seed samples of both banks at typical. The macro rows run on the whole
+macro's flat extraction.
 Trimmed rows are taken at the code that the trim procedure picks for 285, 315
 and 345 MHz. The datasheet (doc/datasheet.rst) defines each row and gives its
 least and most values, the cells' own rows, the margins, the pins, the board
@@ -105,11 +107,21 @@ spread_refused and tolerance_inband_step, which are not rows of these reports.
 
 <!-- end results -->
 
+### What each bench simulates
+
+| bench | configuration | netlist |
+|---|---|---|
+| trim, sweep, stability, package, power, function, ringdown, iip3, devices_receive, devices_blank, recovery | signoff/syltune.toml | each leaf's own extraction (capacitance only), under spice/syltune_lna_routed.spice: the top cell's instances with the routes' capacitance that scripts/routes.py writes from the macro's extraction |
+| model, model_supply, model_iip3, model_recovery | signoff/syltune.toml | the same leaves and routes as the transistors' reference; the Verilog-A model is characterised from each leaf at its pins and carries the routes as loads and couplings |
+| core, gsbank, dbank, bias, blank | signoff/syltune_core.toml | each leaf's own extraction, alone |
+| macro | signoff/syltune_lna.toml | the whole macro's flat extraction, against the leaves under the routed top netlist |
+
 ## Status
 
-Every locked and project row is met on the extracted cells at the five locked
-corners and under mismatch, in receive and, for the receive-enable rows, in
-blank, and the drawn cells pass DRC and LVS. The bank faults, the layout fault,
+The whole macro is drawn (383.75 x 306.82 um), with its LEF abstract, and
+passes DRC, LVS and Magic's antenna check. Every locked and project row is met
+on the extracted cells and the routes at the five locked corners and under
+mismatch, in receive and, for the receive-enable rows, in blank. The bank faults, the layout fault,
 the ground-slip fault, the model fault, the drain bank's hold on VDD and M2's
 gate left on VCAS are planted (tests/faults), and each fails its row or LVS.
 The extremes of the ranges and the board tolerances are recorded in
@@ -118,6 +130,8 @@ table: both banks' Q on Magic's RC extraction stays under 50, Magic's MIM
 over-count is a tool item with `make mim-check` standing in, and the crossing
 and spread records each hold one figure outside its margin. The
 datasheet is doc/datasheet.rst.
+
+![The macro's layout](doc/layout_syltune_lna.png)
 
 ![Gain and S11 of all 16 codes at typical, extracted core and banks](doc/sweep_tt.png)
 
@@ -132,13 +146,16 @@ kit under `$PDK_ROOT`. Only a run
 whose last line is `SIGNOFF PASS` is signed off. A run that ends in
 `SIGNOFF OPEN` has failures that are all listed in signoff/pending.
 
-To set up and run the main job (the layout and the model, then both configurations in
-signoff/: DRC, LVS and extraction of the drawn cells, every bench at every
-corner, the mismatch run and the planted faults):
+To set up and run the main job (the layout and the model, then the three
+configurations in signoff/: DRC, LVS and extraction of the drawn cells and the
+whole macro, its LEF, every bench at every corner, the mismatch run and the
+planted faults):
 
     make setup signoff
 
-To run the tests (the Python unit tests, then the whole sign-off), as CI does:
+To run the tests (the Python unit tests, the layout, a check that
+spice/syltune_lna_routed.spice matches the layout as drawn, then the whole
+sign-off), as CI does:
 
     make test
 
@@ -168,31 +185,34 @@ and `make devices` writes doc/records/device_voltages.txt. `make touchstone`
 writes Touchstone files of every code at the locked corners into
 build/touchstone (datasheet, Views).
 
+After a change to the layout, `make routes` writes spice/syltune_lna_routed.spice
+again from the macro's extraction and the leaves' own (scripts/routes.py).
+
 After a sign-off, `make results` writes its figures into the results tables of
 this README and of the datasheet (scripts/results.py). It fails on a verdict
 other than PASS or OPEN, a missing report, row or value, and a value that it
 cannot read. Rows listed in signoff/pending are shown as unmet. The commit is
 the HEAD of the tree that ran, checked against the hashes of the inputs that
 the reports hold, and the date is the report's file time. To publish a run
-made in another clone (a CI run, for example), copy its build/signoff/syltune
-and build/signoff/syltune_core into build/signoff with their file times kept,
-and name that clone:
+made in another clone (a CI run, for example), copy its build/signoff/syltune,
+build/signoff/syltune_core and build/signoff/syltune_lna into build/signoff with
+their file times kept, and name that clone:
 
-    cp -a CLONE/build/signoff/syltune CLONE/build/signoff/syltune_core build/signoff/
+    cp -a CLONE/build/signoff/syltune CLONE/build/signoff/syltune_core CLONE/build/signoff/syltune_lna build/signoff/
     make results RUN_TREE=CLONE
 
 ## Layout of the repository
 
 | folder | contents |
 |---|---|
-| spice/ | the hand-written subcircuits |
+| spice/ | the hand-written subcircuits, and the routed top netlist that scripts/routes.py generates |
 | board/ | the off-chip parts shared by every bench |
 | benches/ | the benches that signoff runs (ngspice decks and Python command benches) |
 | python/syltune/ | measurements (noise figure, S11, Rollett K and abs(Delta), gain peak, tone amplitude, IIP3), the model's parameter extraction, the ngspice output reader, the bench runner, the records' stamps and tables, and the trim procedure |
 | model/ | the Verilog-A model |
-| layout/ | the Magic script that draws the core, both banks and the receive-enable cell, and the banks' RC extraction |
+| layout/ | the Magic script that draws the five leaf cells and the macro, writes its LEF and checks its antennas, and the banks' RC extraction |
 | tests/ | unit tests; tests/cases holds their inputs; tests/faults holds the planted faults |
-| signoff/ | the locked limits, the two configurations and the pending list |
+| signoff/ | the locked limits, the three configurations and the pending list |
 | corners/ | the configurations of the corner crossings and of the long records, run outside CI |
 | scripts/ | the generators of the results tables, the plots, the layout pictures, the long records on the model, the crossings and tolerance records with their table, and the banks' RC record |
 | doc/ | datasheet, design review, design failures, crossings, the long records (doc/records/), the curves and the layout pictures |
