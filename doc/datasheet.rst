@@ -929,7 +929,10 @@ bb39d00 and the records on the model at 9c0c065, whose cells are the same.
    * - doc/records/linearity.rst
      - ``make records-linearity``: input 1 dB point and IIP3 at codes 0, 5
        and 15 at typical, model and transistors side by side
-     - LINEARITY_RESULT
+     - at commit f571832, before the macro was drawn: input 1 dB point
+       -20.56, -19.63 and -18.69 dBm on the transistors at codes 0, 5 and
+       15; the model's IIP3 within 0.33 dB and its 1 dB point within
+       0.14 dB of theirs
    * - doc/records/model_checks.rst
      - ``make model-records``: the package bench and the power bench's
        start-up on the model at tt_027C_1v80 and ff_n40C_1v98_rchigh
