@@ -8,7 +8,7 @@ import numpy as np
 BENCHES = Path(__file__).resolve().parent
 sys.path[:0] = [str(BENCHES.parent / "python"), str(BENCHES)]
 
-from stability import BAND_HZ as K_BAND_HZ, sparameter_runs  # noqa: E402
+from stability import BAND_HZ as K_BAND_HZ, DIRECT, sparameter_runs  # noqa: E402
 from syltune import measure, sim, tester  # noqa: E402
 from syltune.measure import MeasurementError  # noqa: E402
 from syltune.spicedata import read_wrdata  # noqa: E402
@@ -111,7 +111,7 @@ def main():
     sim.run(point, "curves", sim.deck(point, "curves of gain and noise", body, "\n".join(control)))
 
     # run S-parameters at every code
-    sparameters = sparameter_runs(point)
+    sparameters = sparameter_runs(point, DIRECT)
 
     # print picks, noise and match
     band_hz = (BAND_MHZ[0] * 1e6, BAND_MHZ[1] * 1e6)
