@@ -175,10 +175,10 @@ touchstone: setup layout
 	rm -rf build/touchstone
 	corners="$(TOUCHSTONE_CORNERS)"; [ -n "$$corners" ] || corners=$$($(PYTHON) -m syltune.corners) || exit 1; \
 	mkdir -p build/touchstone; \
-	if [ "$(NETLIST)" = flat ]; then signoff extract signoff/syltune_lna.toml syltune_lna || exit 1; fi; \
+	config=corners/records.toml; [ "$(NETLIST)" = flat ] && config=corners/touchstone.toml; \
 	for corner in $$corners; do \
 	  start=$$(date +%s); \
-	  signoff sim corners/records.toml touchstone_$(NETLIST) --corner $$corner --samples 0 -j 1 \
+	  signoff sim $$config touchstone_$(NETLIST) --corner $$corner --samples 0 -j 1 \
 	    --out build/touchstone/runs/$$corner || exit 1; \
 	  files=$$(ls build/touchstone/runs/$$corner/spec/touchstone_$(NETLIST)/$$corner/*.s2p 2>/dev/null | wc -l); \
 	  [ "$$files" -eq 16 ] || { echo "touchstone: $$corner gave $$files files, expected 16"; exit 1; }; \

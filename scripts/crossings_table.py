@@ -162,7 +162,7 @@ def main():
         "=====================================",
         "",
         prose(stamp_sentence(manifest["stamp"]) + f" It ran {len(manifest['runs'])} bench runs on the extracted "
-              "core and banks with the bias block from its schematic, each with one ngspice thread."),
+              "leaf cells under the routed top netlist, each with one ngspice thread."),
         "",
         "Extremes",
         "--------",
