@@ -901,8 +901,12 @@ Records
 -------
 
 Records too long for CI run from make targets and are kept in doc/records/.
-Each names its run and commit. The circuit records below were made at commit
-bb39d00 and the records on the model at 9c0c065, whose cells are the same.
+Each names its run and commit. The crossings and the MIM check were made at
+commit 07ec6f5, on the drawn macro's routes and the trimmed fixed MIM of the
+gate-source bank. The other records predate the drawn macro: the circuit
+records were made at commit bb39d00, the records on the model at 9c0c065 and
+the linearity record at f571832, with the estimated route loads and the
+bank's earlier fixed MIM (18.4 um), and have not been run again.
 
 .. list-table::
    :header-rows: 1
@@ -1231,9 +1235,10 @@ Magic counts the metal4 over each MIM's metal3 as extra capacitance (84.03
 aF/um2 across every plate), which silicon does not have, and the sign-off
 cannot take it off. ``make mim-check`` (outside CI) runs the sweep bench at the
 five locked corners on the sign-off's netlist and on one without that term,
-and writes doc/records/mim_area.rst. At commit bb39d00 reach_code0,
-reach_code15 and inband_step held on both netlists at every corner, code 15
-reaching 280.61 MHz at ss_085C_1v62_rclow without the term. The over-count
+and writes doc/records/mim_area.rst. At commit 07ec6f5, with the drawn
+routes, reach_code0, reach_code15 and inband_step held on both netlists at
+every corner, code 15 reaching 280.04 MHz at ss_085C_1v62_rclow without the
+term. The over-count
 stays listed in signoff/pending as mim_overcount.
 
 ``make bank-rc`` writes doc/records/bank_rc.rst, also outside CI. It runs both
