@@ -1279,8 +1279,8 @@ and the 2 pF mixer load on it. Both ports are 50 ohm, RXEN is at VDD, and the
 board's parts are nominal. The S-parameters come from the stability bench's own
 ngspice .sp deck, from 10 MHz to 3 GHz at 40 points a decade, so near 300 MHz
 the points are about 18 MHz apart. Because port 2 loads the drain tank with 50 ohm,
-S21 peaks 20 to 25 MHz below the voltage gain into the mixer's 2 pF (code 0 at
-typical: 16.9 dB at 332 MHz, against a voltage-gain peak near 352 MHz).
+S21 peaks 15 to 25 MHz below the voltage gain into the mixer's 2 pF (code 0 at
+typical: 17.0 dB at 336 MHz, against a voltage-gain peak near 352 MHz).
 
 At tt_027C_1v80 each file also carries a noise block from 250 to 400 MHz in
 10 MHz steps, with NFmin, the magnitude and angle of Gamma_opt, and Rn
@@ -1289,17 +1289,17 @@ behind six source impedances from ngspice .noise (R. Q. Lane, "The
 determination of device noise parameters", Proc. IEEE, 1969). Each file is read
 back with scikit-rf and compared with the simulation before it counts.
 
-By default the target simulates the whole macro's flat extraction,
-build/extracted/syltune_lna.spice, and fails while that file is missing. It is
-written by ``signoff extract signoff/syltune_lna.toml syltune_lna``, and that
-configuration does not exist yet. ``make touchstone NETLIST=leaves`` simulates
-the leaf cells that signoff hands over instead (the drawn cells extracted and
-the bias block as a schematic), under spice/syltune_lna.spice with its
-estimated route loads. The head of each file names its netlist, corner and
-code. At tt_027C_1v80 the leaves took about 70 s on one core, about 50 s of
-it for the noise. The other corners have no noise block and are expected to
-take about 20 s each, so the whole target should take about 2.5 minutes. Only
-tt_027C_1v80 has been run.
+By default the target simulates the whole macro's flat extraction, which
+signoff hands over from corners/touchstone.toml (the macro's own
+configuration with the two locked corners that it leaves out).
+``make touchstone NETLIST=leaves`` simulates the leaf cells' own extractions
+under the routed top netlist instead. The head of each file names its
+netlist, corner and code. At commit 85c8ef9 the whole target wrote the 80 files in
+4 minutes on one core, shared with other simulations: 68 s at tt_027C_1v80
+with the noise block and 20 to 33 s at each other corner, each with its own
+extraction. The
+S21 peak of code 0 was 17.0 dB at 336 MHz at typical, 16.7 dB at 328 MHz at
+ss_085C_1v62_rchigh and 18.2 dB at 332 MHz at ff_n40C_1v98_rchigh.
 
 Checks with nothing to judge
 ----------------------------
