@@ -261,7 +261,7 @@ def note(curves_run, sweeps, made):
     if made["changed"]:
         source += f", with uncommitted changes to {', '.join(made['changed'])}"
     opening = (f"The pictures were drawn by scripts/datasheet_plots.py on {made['date']} at {source}. Every run "
-               "simulates the extracted core and banks with the bias block as a schematic, on "
+               "simulates the extracted leaf cells under the routed top netlist, on "
                "board/syltune_board.spice and without mismatch samples.")
     lines = ["Datasheet curves", "", textwrap.fill(opening, 100), ""]
 
