@@ -133,10 +133,12 @@ datasheet is doc/datasheet.rst.
 
 ![The macro's layout](doc/layout_syltune_lna.png)
 
-![Gain and S11 of all 16 codes at typical, extracted core and banks](doc/sweep_tt.png)
+![Gain and S11 of all 16 codes at typical, extracted leaves under the routed top](doc/sweep_tt.png)
 
-The figure is drawn by `make plots` (scripts/plots.py) from the sweep bench at
-tt_027C_1v80, run at commit 9c0c065.
+The layout picture is drawn by `make layout-png` (scripts/layout_png.py) from
+the GDS that `make layout` writes. The sweep figure is drawn by `make plots`
+(scripts/plots.py) from the sweep bench at tt_027C_1v80, run at commit
+666000a.
 
 ## Using it
 
