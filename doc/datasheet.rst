@@ -279,8 +279,9 @@ Electrical characteristics
 --------------------------
 
 Every row simulates the core, both banks, the bias block and the
-receive-enable cell extracted from their layout (capacitance only), with the
-estimated loads of the routes between the cells from the schematic. Least and most are taken over the five
+receive-enable cell extracted from their layout (capacitance only), under the
+routed top netlist, whose capacitors come from the whole macro's extraction
+(spice/syltune_lna_routed.spice). Least and most are taken over the five
 locked corners (tt_027C_1v80, ss_085C_1v62_rclow, ss_n40C_1v62_rchigh,
 ss_085C_1v62_rchigh and ff_n40C_1v98_rchigh) and, where a row names it, over 20
 fixed-seed mismatch samples of both banks at typical. Trimmed figures are taken
