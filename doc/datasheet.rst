@@ -903,8 +903,9 @@ Records
 
 Records too long for CI run from make targets and are kept in doc/records/.
 Each names its run and commit. The crossings and the MIM check were made at
-commit 07ec6f5, on the drawn macro's routes and the trimmed fixed MIM of the
-gate-source bank. The other records predate the drawn macro: the circuit
+commit 07ec6f5 and the banks' RC record at 666000a, on the drawn macro's
+routes and the trimmed fixed MIM of the gate-source bank. The other records
+predate the drawn macro: the circuit
 records were made at commit bb39d00, the records on the model at 9c0c065 and
 the linearity record at f571832, with the estimated route loads and the
 bank's earlier fixed MIM (18.4 um), and have not been run again.
@@ -1245,13 +1246,13 @@ stays listed in signoff/pending as mim_overcount.
 ``make bank-rc`` writes doc/records/bank_rc.rst, also outside CI. It runs both
 banks' block testbenches on Magic's resistance and capacitance extraction
 (layout/extract_rc.tcl) at the three corners of signoff/syltune_core.toml, next
-to the capacitance-only extraction that the sign-off judges. At commit bb39d00
-the wiring brings gsbank_q down to 48.55 and dbank_q to 40.23 at
+to the capacitance-only extraction that the sign-off judges. At commit 666000a
+the wiring brings gsbank_q down to 48.59 and dbank_q to 40.23 at
 ss_085C_1v62_rclow (84.2 and 69.6 on the capacitance-only extraction), with
-2.65 and 2.54 ohm in series with the switched capacitance, most of it on the
+2.64 and 2.54 ohm in series with the switched capacitance, most of it on the
 source net. Both stay under 50 after three recorded attempts
-(doc/failures.rst) and are listed in signoff/pending. The target takes about
-8 minutes on two cores.
+(doc/failures.rst) and are listed in signoff/pending. The target took 6
+minutes on two cores.
 
 The layout pictures are generated from the built GDS by scripts/layout_png.py
 (``make layout-png``).

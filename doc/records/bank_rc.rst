@@ -2,7 +2,7 @@ Bank Q on an RC extraction
 ==========================
 
 This record is generated, so run ``make bank-rc`` to renew it rather than editing it. Made by ``make bank-rc``
-at commit bb39d00 on 2026-12-25.
+at commit 666000a on 2026-12-25.
 
 The sign-off judges the banks' Q on Magic's capacitance-only extraction, which leaves out the resistance of
 the wiring that carries each bank's current: the unit source tracks on metal2, the metal3 trunks and the
@@ -26,43 +26,43 @@ overstate it when cold.
 The series resistance in the wiring tables is R = (1/Q - 1/Q0) / (2 pi f C), with f the deck's 345 MHz, C the
 span (span_ff) and Q0 the Q with every resistor shorted (1e-6 ohm), all from the same bank at the same corner.
 It is the resistance in series with the switched capacitance at code 15 that gives the fall in Q (gate-source
-bank 2.65 ohm, drain bank 2.54 ohm).
+bank 2.64 ohm, drain bank 2.54 ohm).
 
 Gate-source bank
 ----------------
 
 The RC extraction of syltune_gsbank holds 18056 resistors. Magic's own netlist has 2700 capacitors from a net
 with resistor nodes to its ground, which are scaled as described above. The largest difference of a net's
-capacitance from the capacitance-only extraction is then +2.8 fF on VSS (174.7 fF). The wrapper connects the
+capacitance from the capacitance-only extraction is then +2.8 fF on VSS (174.6 fF). The wrapper connects the
 extracted ports (VHOLD CODE0 CODE1 CODE2 CODE3 GATE VSS SRC) to the schematic's (GATE SRC CODE3 CODE2 CODE1
 CODE0 VHOLD VSS) by name.
 
 ===================  ================  ================  ======  ======  =========================  ===========
 corner               figure            capacitance only  RC      limit   verdict, capacitance only  verdict, RC
 ===================  ================  ================  ======  ======  =========================  ===========
-tt_027C_1v80         code0_ff          1124.4            1125.7
+tt_027C_1v80         code0_ff          1048.8            1050.1
 tt_027C_1v80         step0_ff          123.1             122.9
 tt_027C_1v80         step3_ff          975.6             974.7
 tt_027C_1v80         span_ff           1789.6            1787.8
 tt_027C_1v80         weight_error_pct  3.17              3.18    max 6   met                        met
-tt_027C_1v80         switched_q        106.88            52.76   min 50  met                        met
-ss_085C_1v62_rclow   code0_ff          1048.1            1049.3
+tt_027C_1v80         switched_q        106.88            52.82   min 50  met                        met
+ss_085C_1v62_rclow   code0_ff          980.8             982.0
 ss_085C_1v62_rclow   step0_ff          104.9             104.8
 ss_085C_1v62_rclow   step3_ff          829.8             829.0
 ss_085C_1v62_rclow   span_ff           1519.5            1517.9
 ss_085C_1v62_rclow   weight_error_pct  3.41              3.41    max 6   met                        met
-ss_085C_1v62_rclow   switched_q        84.23             48.55   min 50  met                        missed
-ff_n40C_1v98_rchigh  code0_ff          1203.4            1204.7
+ss_085C_1v62_rclow   switched_q        84.23             48.59   min 50  met                        missed
+ff_n40C_1v98_rchigh  code0_ff          1119.1            1120.4
 ff_n40C_1v98_rchigh  step0_ff          142.8             142.6
 ff_n40C_1v98_rchigh  step3_ff          1133.9            1133.0
 ff_n40C_1v98_rchigh  span_ff           2083.4            2081.5
 ff_n40C_1v98_rchigh  weight_error_pct  2.97              2.97    max 6   met                        met
-ff_n40C_1v98_rchigh  switched_q        153.75            58.72   min 50  met                        met
+ff_n40C_1v98_rchigh  switched_q        153.75            58.80   min 50  met                        met
 ===================  ================  ================  ======  ======  =========================  ===========
 
 Against gsbank_q (min 50), switched_q on the capacitance-only extraction is met at every corner (least 84.23
 at ss_085C_1v62_rclow), and on the RC extraction it is missed at ss_085C_1v62_rclow and met elsewhere (least
-48.55 at ss_085C_1v62_rclow).
+48.59 at ss_085C_1v62_rclow).
 
 The wiring resistance at ss_085C_1v62_rclow, where the RC extraction gives this bank its least Q, is shown
 below. Each line keeps the resistors of one net and shorts all others (line "all" keeps every resistor, line
@@ -72,18 +72,18 @@ capacitance-only extraction.
 ====  =========  ==========  =======================
 net   resistors  switched_q  series resistance (ohm)
 ====  =========  ==========  =======================
-all   18056      48.55       2.65
-SRC   2183       57.91       1.64
-N3    714        76.48       0.36
-GATE  32         77.09       0.33
+all   18056      48.59       2.64
+SRC   2183       57.89       1.64
+N3    714        76.49       0.36
+GATE  32         77.22       0.33
 N2    366        80.25       0.18
 N1    192        82.16       0.09
-N0    105        83.18       0.04
+N0    105        83.17       0.04
 none  0          84.20       0
 ====  =========  ==========  =======================
 
-Together the bank's wiring puts 2.65 ohm in series with its switched capacitance at code 15. The nets' own
-shares add up to 2.65 ohm. Each of CODE0, CODE1, CODE2, CODE3, G0, G1, G2, G3, VHOLD, VSS adds less than 0.01
+Together the bank's wiring puts 2.64 ohm in series with its switched capacitance at code 15. The nets' own
+shares add up to 2.64 ohm. Each of CODE0, CODE1, CODE2, CODE3, G0, G1, G2, G3, VHOLD, VSS adds less than 0.01
 ohm.
 
 Drain bank
