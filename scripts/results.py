@@ -25,7 +25,8 @@ DIGITS = 4
 # sign-off items that are not [[spec]] rows
 LISTINGS = {"corners"}
 
-ITEM = re.compile(r"^(?P<worst>\S+)(?: (?P<unit>[^\s(]+))? \((?P<limit>at (?:least|most) \S+)\) at (?P<where>.+?)"
+ITEM = re.compile(r"^(?P<worst>\S+)(?: (?P<unit>[^\s(]+))? \((?P<limit>at (?:least|most) [^\s,)]+(?:, at most [^\s)]+)?)\) "
+                  r"at (?P<where>.+?)"
                   r"(?:; (?P<count>\d+) values from (?P<least>\S+) to (?P<most>\S+?)(?:, \d+ outside)?)?$")
 STRETCH = re.compile(r"^stretch row (\w+), ([^:]+): (.*)$")
 SAMPLE = re.compile(r"^(\S+) sample (\d+)$")
@@ -46,6 +47,7 @@ class Row:
     cell: str = ""
     stretch: bool = False
     samples: int = 0
+    high: float | None = None
 
 
 @dataclass
@@ -86,11 +88,14 @@ def load_rows(path):
     rows = {}
     for spec in specs:
         bounds = [bound for bound in ("min", "max") if bound in spec]
-        if len(bounds) != 1:
-            raise ResultsError(f"{path}: row {spec.get('name')} has no single min or max")
-        rows[spec["name"]] = Row(spec["name"], bounds[0], float(spec[bounds[0]]), spec.get("unit", ""),
-                                 spec.get("about", ""), spec.get("cell", ""), bool(spec.get("stretch")),
-                                 int(spec.get("samples", 0)))
+        if not bounds:
+            raise ResultsError(f"{path}: row {spec.get('name')} has no min or max")
+        high = float(spec["max"]) if len(bounds) == 2 else None
+        if high is not None and high <= float(spec["min"]):
+            raise ResultsError(f"{path}: row {spec.get('name')} has its max at or under its min")
+        rows[spec["name"]] = Row(spec["name"], "both" if high is not None else bounds[0], float(spec[bounds[0]]),
+                                 spec.get("unit", ""), spec.get("about", ""), spec.get("cell", ""),
+                                 bool(spec.get("stretch")), int(spec.get("samples", 0)), high)
     if not rows:
         raise ResultsError(f"{path} defines no rows")
     return rows
@@ -148,7 +153,10 @@ def summarize(row, status, text, places, what):
     match = ITEM.match(text)
     if not match:
         raise ResultsError(f"{what}: cannot parse '{text}'")
-    worst = (min if row.bound == "min" else max)(value for _, value in places)
+    if row.bound == "both":
+        worst = min((value for _, value in places), key=lambda value: min(value - row.limit, row.high - value))
+    else:
+        worst = (min if row.bound == "min" else max)(value for _, value in places)
     printed = number(match["worst"], what)
     if not same(worst, printed):
         raise ResultsError(f"{what}: the report's worst {printed} is not the values' worst {worst}")
@@ -283,8 +291,12 @@ def figure(value, integral=False):
 
 
 def limit_text(row, unit=True):
-    words = "at least" if row.bound == "min" else "at most"
-    text = f"{words} {row.limit:g}" + (f" {row.unit}" if unit and row.unit else "")
+    if row.bound == "both":
+        text = f"{row.limit:g} to {row.high:g}"
+    else:
+        words = "at least" if row.bound == "min" else "at most"
+        text = f"{words} {row.limit:g}"
+    text += f" {row.unit}" if unit and row.unit else ""
     return f"{text} (stretch)" if row.stretch else text
 
 

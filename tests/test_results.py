@@ -227,3 +227,30 @@ def test_missing_marker_fails(tmp_path):
     (root / "README.md").write_text("# Syltune\n")
     with pytest.raises(ResultsError, match="markers of block results"):
         generate(root)
+
+
+# Rows with both bounds
+
+def two_sided():
+    return results.Row("ratio", "both", 28.5, high=36.0)
+
+
+@pytest.mark.parametrize("places, worst, where", [
+    ([("tt_027C_1v80", 31.3), ("ss_085C_1v62_rclow", 30.48), ("ff_n40C_1v98_rchigh", 34.5)], 34.5,
+     "ff_n40C_1v98_rchigh"),
+    ([("tt_027C_1v80", 31.3), ("ss_085C_1v62_rclow", 29.0), ("ff_n40C_1v98_rchigh", 34.5)], 29.0,
+     "ss_085C_1v62_rclow"),
+])
+def test_two_sided_row_takes_the_value_nearest_a_bound(places, worst, where):
+    text = f"{worst} (at least 28.5, at most 36) at {where}; 3 values from {min(v for _, v in places)} to " \
+           f"{max(v for _, v in places)}"
+    result = results.summarize(two_sided(), "pass", text, places, "test")
+    assert result.worst == worst and result.where == where
+    assert results.limit_text(two_sided()) == "28.5 to 36"
+
+
+def test_two_sided_row_refuses_a_wrong_worst():
+    places = [("tt_027C_1v80", 31.3), ("ss_085C_1v62_rclow", 30.48), ("ff_n40C_1v98_rchigh", 34.5)]
+    with pytest.raises(ResultsError, match="not the values' worst"):
+        results.summarize(two_sided(), "pass", "30.48 (at least 28.5, at most 36) at ss_085C_1v62_rclow; "
+                          "3 values from 30.48 to 34.5", places, "test")
