@@ -9,7 +9,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "python"))
 
-from syltune import characterise, linearity, measure, recovery, sim, tester, twotone  # noqa: E402
+from syltune import characterise, linearity, measure, netlist, recovery, routes, sim, tester, twotone  # noqa: E402
 from syltune.characterise import PORTS  # noqa: E402
 from syltune.spicedata import read_wrdata  # noqa: E402
 
@@ -86,10 +86,11 @@ def route_loads():
     pairs = {("GATE", "RFIN"): "cc_rfin_gate", ("GATE", "SRC"): "cc_gate_src", ("GATE", "OUT"): "cc_gate_out",
              ("OUT", "RFIN"): "cc_rfin_out", ("OUT", "SRC"): "cc_src_out"}
     loads = dict.fromkeys([*grounds.values(), *pairs.values()], 0.0)
-    found = 0
-    for first, second, value in re.findall(r"(?im)^C[GC]\d+\s+(\S+)\s+(\S+)\s+(\S+)\s*$", text):
-        farads = spice_value(value)
-        found += 1
+    cells = netlist.subcircuits(text)
+    if "syltune_lna" not in cells:
+        raise sim.SimulationError("the routed top netlist defines no syltune_lna")
+    found = routes.capacitors(cells["syltune_lna"][1])
+    for (first, second), farads in found.items():
         first, second = sorted((first.upper(), second.upper()))
         if (first, second) in pairs:
             loads[pairs[first, second]] += farads
@@ -100,14 +101,6 @@ def route_loads():
     if not found:
         raise sim.SimulationError("the routed top netlist holds no route capacitors")
     return loads
-
-
-def spice_value(text):
-    """Farads from a capacitor's value such as 12.5f or 3e-15."""
-    lowered = text.lower()
-    if lowered.endswith("f"):
-        return float(lowered[:-1]) * 1e-15
-    return float(lowered)
 
 
 def dc_sweep(path, names):

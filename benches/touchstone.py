@@ -42,7 +42,7 @@ def macro_netlist(path):
             raise sim.SimulationError(f"{path}: syltune_lna has pins {' '.join(cells['syltune_lna'][0])}, "
                                       f"expected {' '.join(ports)}")
         return "", f"the whole macro from {path.name}"
-    leaves = sorted({fields[-1] for fields in lines if fields[0].startswith("x")})
+    leaves = sorted({cell for _, _, cell in netlist.instances(lines)})
     missing = [leaf for leaf in leaves if leaf not in cells]
     if missing:
         raise sim.SimulationError(f"{path} defines neither syltune_lna nor {', '.join(missing)}")

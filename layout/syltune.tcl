@@ -844,9 +844,8 @@ load syltune_lna
 box values 0 0 0 0
 
 # Place a leaf with its bounding box's lower left at x y
-# The orientations: N as drawn, S turned half round, FS mirrored top to
-# bottom, FN mirrored left to right, W turned a quarter counter-clockwise, T
-# mirrored about the diagonal.
+# The orientations: N as drawn, S turned half round, FN mirrored left to
+# right, W turned a quarter counter-clockwise, T mirrored about the diagonal.
 proc leaf {cell name x y orient} {
     global frame placed
     box values [um $x] [um $y] [um $x] [um $y]
@@ -854,7 +853,6 @@ proc leaf {cell name x y orient} {
     identify $name
     switch $orient {
         S { clockwise 180 }
-        FS { upsidedown }
         FN { sideways }
         W { clockwise 270 }
         T { clockwise 90; upsidedown }
@@ -873,23 +871,10 @@ proc spot {name fx fy} {
     switch $orient {
         N { list [expr {$x + $fx - $x1}] [expr {$y + $fy - $y1}] }
         S { list [expr {$x + $x2 - $fx}] [expr {$y + $y2 - $fy}] }
-        FS { list [expr {$x + $fx - $x1}] [expr {$y + $y2 - $fy}] }
         FN { list [expr {$x + $x2 - $fx}] [expr {$y + $fy - $y1}] }
         W { list [expr {$x + $y2 - $fy}] [expr {$y + $fx - $x1}] }
         T { list [expr {$x + $fy - $y1}] [expr {$y + $fx - $x1}] }
     }
-}
-
-# Paint a rectangle given by two corners in a leaf's drawing
-proc over {layer name fx1 fy1 fx2 fy2} {
-    lassign [spot $name $fx1 $fy1] x1 y1
-    lassign [spot $name $fx2 $fy2] x2 y2
-    rect $layer [expr {min($x1, $x2)}] [expr {min($y1, $y2)}] [expr {max($x1, $x2)}] [expr {max($y1, $y2)}]
-}
-
-# Fill a rectangle with a via array, 0.2 um inside its edges
-proc vias {layer x1 y1 x2 y2} {
-    rect $layer [+ $x1 0.2] [+ $y1 0.2] [- $x2 0.2] [- $y2 0.2]
 }
 
 # Place the leaves
@@ -925,10 +910,9 @@ lassign [spot core -56.0 -117.4] source_left
 lassign [spot core -43.6 -117.4] source_right
 set source_bottom [- $row 7.0]
 foreach layer {m3 m4} { rect $layer 70.35 $source_bottom $source_right [- $row 1.0] }
-vias via3 70.35 $source_bottom $source_right [- $row 1.0]
+rect via3 70.55 [+ $source_bottom 0.2] [- $source_right 0.2] [- $row 1.2]
 rect m4 0 [- $row 4.0] 70.35 [- $row 1.0]
 rect m3 $source_left $source_bottom $source_right [+ $row 0.5]
-over m3 gsbank 1 -12.5 2 -2.5
 rect m3 70.35 $source_bottom 80.35 [+ $row 0.5]
 rect m4 70.35 $source_bottom 80.35 [+ $row 0.5]
 tag SRC m4 0 [- $row 4.0] 2 [- $row 1.0]

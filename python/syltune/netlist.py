@@ -40,6 +40,16 @@ def subcircuits(text):
     return cells
 
 
+def instances(statements):
+    """Instance name, nets and cell of each subcircuit call among a cell's statements."""
+    calls = []
+    for fields in statements:
+        if fields[0].startswith("x"):
+            nets = [field for field in fields[1:] if "=" not in field]
+            calls.append((fields[0], nets[:-1], nets[-1]))
+    return calls
+
+
 class Wiring(NamedTuple):
     path: str
     pins: dict
@@ -66,10 +76,7 @@ def bench_nets(cells_text, top_text, top="syltune_lna", dut="xdut", pins=sim.PIN
         return outside.get(net, f"{dut}.{net}")
 
     maps = {}
-    for fields in top_lines:
-        if not fields[0].startswith("x"):
-            continue
-        instance, nets, cell = fields[0], fields[1:-1], fields[-1]
+    for instance, nets, cell in instances(top_lines):
         if cell not in cells:
             raise sim.SimulationError(f"{instance} is a {cell}, which the cells' netlist does not define")
         ports = cells[cell][0]

@@ -3,7 +3,7 @@
 from collections import defaultdict
 
 from syltune.extraction import ExtractionError, spice_number
-from syltune.netlist import subcircuits
+from syltune.netlist import instances, subcircuits
 
 GROUND = "vss"
 SMALLEST = 0.05e-15
@@ -21,16 +21,6 @@ def capacitors(statements, rename=lambda net: net):
         if first != second:
             pairs[first, second] += spice_number(fields[3])
     return pairs
-
-
-def instances(statements):
-    """Instance name, nets and cell of each subcircuit call."""
-    calls = []
-    for fields in statements:
-        if fields[0].startswith("x"):
-            nets = [field for field in fields[1:] if "=" not in field]
-            calls.append((fields[0], nets[:-1], nets[-1]))
-    return calls
 
 
 def route_capacitance(top_text, flat_text, leaf_texts, top="syltune_lna"):
