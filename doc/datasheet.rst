@@ -829,7 +829,10 @@ The code is fused once per sensor, from a gain sweep on the tester at 27 C and
 1.80 V:
 
 1. Sweep the gain from the source to OUT at codes 0, 5, 10 and 15, from 250 to
-   380 MHz in steps of 0.5 MHz or finer.
+   380 MHz in steps of 0.5 MHz or finer. Take the sweep with the reader's own
+   Lg, Ls and Ld and its 2 pF load on OUT, and nothing else on OUT. A probe or
+   a 50 ohm port on OUT moves the drain tank's peak, so the picked code misses
+   its target or the sweep is refused.
 2. Write the sweep as a CSV file with the columns ``code``, ``freq_mhz`` and
    ``gain_db``, one row a point.
 3. Run ``syltune-trim SWEEP.csv --target F`` (python/syltune/trim.py), where

@@ -516,3 +516,9 @@ names the cover that the work still to come must provide.
        (the bias's characterisation and the model's supply alone), the model
        bench runs once on CI's critical path, and the README gives CI's time
        and its longest bench.
+   * - Q1
+     - Trim step 1 left OUT's load and the inductors open; a probe or 50 ohm
+       port moves the drain tank's peak, so picks miss or are refused.
+     - serious
+     - It now requires the reader's network alone on OUT.
+     - doc/datasheet.rst
